@@ -1,0 +1,33 @@
+# PILAR: `make` builds the library; `make test` runs every check (see README).
+SHELL  := /bin/bash
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+JOBS   ?= $(shell nproc)
+LIB    := build/gds/pilar.gds
+SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
+
+.PHONY: all library tools venv gds drc lvs pex sim copycheck report test clean
+all: library
+
+tools:
+	@$(PYTHON) -m pilar.signoff.tools
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell).
+library: tools venv gds
+gds drc lvs pex sim copycheck report: tools venv
+	@$(SIGNOFF) $@
+
+# Every check, stage by stage with timings, then the assertions (pytest).
+test: tools venv
+	$(PY) -m pilar.signoff.stages
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+`timescale 1ns / 1ps
+// pilar__conb_1: constant outputs HI = 1, LO = 0.
+module pilar__conb_1 (
+    output HI, output LO
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule

@@ -1,0 +1,10 @@
+`timescale 1ns / 1ps
+// pilar__inv_1: Y = ~A
+module pilar__inv_1 (
+    input A, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign Y = ~A;
+endmodule

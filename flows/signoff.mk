@@ -1,0 +1,32 @@
+# Per-cell sign-off targets; called by the top Makefile with PY and LIB set.
+# One result file per cell and verb under build/signoff/<cell>/; `-k` lets one failing cell
+# not stop the others (the tests report it).
+CELLS := $(shell $(PY) -m pilar.cells)
+S     := build/signoff
+SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
+
+.PHONY: gds drc lvs pex sim copycheck report
+.SECONDEXPANSION:
+gds: $(LIB)
+$(LIB): $(SRC)
+	$(PY) -m pilar.build gds $@
+
+drc:       $(CELLS:%=$(S)/%/drc.json)
+lvs:       $(CELLS:%=$(S)/%/lvs.json)
+pex:       $(CELLS:%=$(S)/%/pex.spice)
+sim:       $(CELLS:%=$(S)/%/sim.json)
+copycheck: $(CELLS:%=$(S)/%/copy.json)
+
+$(S)/%/drc.json: $(LIB) flows/magic_drc.tcl pilar/signoff/drc.py
+	$(PY) -m pilar.signoff.drc $(LIB) $* $@
+$(S)/%/lvs.json: $(LIB) cells/$$*/$$*.spice flows/magic_extract.tcl pilar/signoff/lvs.py
+	$(PY) -m pilar.signoff.lvs $(LIB) $* $@
+$(S)/%/pex.spice: $(LIB) flows/magic_extract.tcl
+	$(PY) -m pilar.signoff.extract pex $(LIB) $* $@
+$(S)/%/sim.json: $(S)/%/pex.spice cells/$$*/$$*.v pilar/signoff/sim.py
+	$(PY) -m pilar.signoff.sim $* $< $@
+$(S)/%/copy.json: $(LIB) pilar/signoff/copycheck.py
+	$(PY) -m pilar.signoff.copycheck $(LIB) $* $@
+
+report:
+	$(PY) -m pilar.signoff.report

@@ -1,0 +1,102 @@
+"""The PILAR cell list: every cell declared once. Views, checks, tests and the Makefile loop
+over CELLS; nothing globs for files.
+
+kind:
+  logic  - combinational; extracted simulation against the Verilog model on every input vector
+  tie    - constant outputs; stated test: each output within 5% of its rail under TIE_LOAD
+  tap, fill, decap - no logic; stated test: no DC path VPWR-VGND (leakage < LEAK_BOUND),
+           decap capacitance measured
+"""
+import importlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Row height and placement grid, chosen by PILAR (pilar.tech takes them from here, so that
+# reading the cell list does not load the PDKMaster technology).
+ROW_H, TRACK = 2.72, 0.46
+
+ROOT = Path(__file__).resolve().parent.parent
+POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str
+    tracks: int                       # width in TRACK units
+    generator: str                    # "module.function" under pilar.layout, drawing a Canvas
+    inputs: tuple = ()
+    outputs: tuple = ()
+    rows: int = 1                     # 1: SITE pilar_row, 2: SITE pilar_dbl
+    function: dict = field(default_factory=dict)   # output -> boolean expression (docs, Liberty)
+    power: tuple = POWER_PINS         # the tap has no separate body pins: it ties them
+    params: dict = field(default_factory=dict)     # keyword arguments of the generator
+
+    def draw(self, canvas):
+        module, func = self.generator.rsplit(".", 1)
+        getattr(importlib.import_module(f"pilar.layout.{module}"), func)(canvas, **self.params)
+
+    @property
+    def width(self):
+        return round(self.tracks * TRACK, 3)
+
+    @property
+    def height(self):
+        return self.rows * ROW_H
+
+    @property
+    def area(self):
+        return round(self.width * self.height, 4)
+
+    @property
+    def pins(self):
+        """Port order of the schematic and the Verilog model."""
+        return self.inputs + self.outputs + self.power
+
+    @property
+    def dir(self):
+        return ROOT / "cells" / self.name
+
+    @property
+    def schematic(self):
+        return self.dir / f"{self.name}.spice"
+
+    @property
+    def model(self):
+        return self.dir / f"{self.name}.v"
+
+
+CELLS = [
+    Cell("pilar__tap_1", "tap", 1, "wellcells.tap", power=("VPWR", "VGND")),
+    Cell("pilar__fill_1", "fill", 1, "wellcells.fill"),
+    Cell("pilar__fill_2", "fill", 2, "wellcells.fill"),
+    Cell("pilar__fill_4", "fill", 4, "wellcells.fill"),
+    Cell("pilar__fill_8", "fill", 8, "wellcells.fill"),
+    Cell("pilar__decap_4", "decap", 4, "wellcells.decap"),
+    Cell("pilar__conb_1", "tie", 4, "gates.conb", outputs=("HI", "LO"),
+         function={"HI": "1", "LO": "0"}),
+    Cell("pilar__inv_1", "logic", 3, "gates.inv", ("A",), ("Y",), function={"Y": "!A"}),
+    Cell("pilar__inv_2", "logic", 3, "gates.inv", ("A",), ("Y",),
+         function={"Y": "!A"}, params={"nf": 2}),
+    Cell("pilar__buf_2", "logic", 6, "gates.buf", ("A",), ("X",), function={"X": "A"}),
+    Cell("pilar__nand2_1", "logic", 3, "gates.nand2", ("A", "B"), ("Y",),
+         function={"Y": "!(A&B)"}),
+    Cell("pilar__nor2_1", "logic", 3, "gates.nor2", ("A", "B"), ("Y",),
+         function={"Y": "!(A|B)"}),
+    Cell("pilar__dhbuf_1", "logic", 3, "gates.dhbuf", ("A",), ("X",), rows=2,
+         function={"X": "A"}),
+]
+
+BY_NAME = {c.name: c for c in CELLS}
+
+
+def get(name):
+    """The declared cell of that name, or a clear error listing the known ones."""
+    try:
+        return BY_NAME[name]
+    except KeyError:
+        raise SystemExit(f"unknown cell '{name}'; PILAR cells are: {', '.join(BY_NAME)}") from None
+
+
+if __name__ == "__main__":      # the Makefile's cell list
+    print(" ".join(c.name for c in CELLS))

@@ -1,0 +1,47 @@
+"""Damaged copies of a cell, for proving that a check can fail. The copy is written under
+build/, never over the library: a case is a small JSON under tests/cases/:
+
+  {"check": "drc", "cell": "pilar__inv_1", "add": {"layer": "li1", "box": [x0, y0, x1, y1]}}
+  {"check": "lvs", "cell": "...", "remove": {"layers": ["li1", "li1.pin"], "box": [...]}}
+
+"add" draws a rectangle; "remove" deletes every shape of the layers that overlaps the box
+(um, cell coordinates). Magic reads pin-purpose shapes as conductors, so a cut through a pin
+names both the drawing and the pin layer. Other keys of a case are read by the test that uses it.
+"""
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+
+from pilar.layers import LAYERS
+
+
+def load(path):
+    return json.loads(Path(path).read_text())
+
+
+def damage(lib, case, out):
+    """Write `out`: the library with case["cell"] damaged as the case says."""
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    cell = ly.cell(case["cell"])
+    if cell is None:
+        raise LookupError(f"{lib} has no cell {case['cell']}")
+    changed = 0
+    if "add" in case:
+        layer = ly.layer(*LAYERS[case["add"]["layer"]])
+        cell.shapes(layer).insert(kdb.DBox(*case["add"]["box"]))
+        changed += 1
+    if "remove" in case:
+        box = kdb.DBox(*case["remove"]["box"]).to_itype(ly.dbu)
+        for name in case["remove"]["layers"]:
+            shapes = cell.shapes(ly.layer(*LAYERS[name]))
+            doomed = list(shapes.each_overlapping(box))
+            for s in doomed:
+                shapes.erase(s)
+            changed += len(doomed)
+    if not changed:
+        raise ValueError(f"case {case} changed nothing in {case['cell']}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out

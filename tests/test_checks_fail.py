@@ -1,0 +1,96 @@
+"""Every check can fail: each rejects a small damaged input from tests/cases/. Bad input
+(a wrong cell name, a missing tool) gets a clear error naming the problem."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from pilar import cells as C
+from pilar.signoff import copycheck, drc, lvs, sim
+from pilar.signoff.damage import damage, load
+from pilar.signoff.extract import extract
+from pilar.signoff.tools import BUILD, ROOT
+
+CASES = ROOT / "tests" / "cases"
+WORK = BUILD / "cases"
+
+
+def test_drc_rejects_li1_spacing(lib):
+    case = load(CASES / "drc_li1_spacing.json")
+    gds = damage(lib, case, WORK / "drc" / "damaged.gds")
+    workdir = WORK / "drc"
+    from pilar.build import placements
+    placements(gds, case["cell"], workdir)
+    r = drc.check(workdir / "tapped.gds", f"tapped__{case['cell']}", workdir)
+    assert r["magic"] > 0 and any("li.3" in k for k in r["magic_rules"]), r
+    assert r["klayout"] > 0 and any("li.3" in k for k in r["klayout_rules"]), r
+    assert not r["pass"]
+
+
+def test_lvs_rejects_missing_contact(lib):
+    case = load(CASES / "lvs_inv1_no_drain_contact.json")
+    gds = damage(lib, case, WORK / "lvs_contact" / "damaged.gds")
+    r = lvs.check(gds, case["cell"], C.get(case["cell"]).schematic, WORK / "lvs_contact")
+    assert not r["match"] and not r["pass"], r
+
+
+def test_lvs_rejects_wrong_width(lib):
+    r = lvs.check(lib, "pilar__nand2_1", CASES / "lvs_nand2_1_wrong_width.spice", WORK / "lvs_width")
+    assert r["property_errors"] and not r["pass"], r
+
+
+def test_sim_rejects_wrong_model(lib):
+    workdir = WORK / "sim_model"
+    cell = C.get("pilar__nand2_1")
+    netlist = extract(lib, cell.name, workdir, "pex")
+    r = sim.check(cell, netlist, workdir, model=CASES / "sim_nand2_1_as_and2.v")
+    assert not r["pass"] and r["tt"]["mismatches"], r
+
+
+def test_sim_rejects_cut_output(lib):
+    case = load(CASES / "sim_nor2_1_cut_output.json")
+    workdir = WORK / "sim_cut"
+    gds = damage(lib, case, workdir / "damaged.gds")
+    netlist = extract(gds, case["cell"], workdir, "pex")
+    r = sim.check(C.get(case["cell"]), netlist, workdir)
+    assert not r["pass"], r
+
+
+def test_copycheck_rejects_kit_copy(tmp_path):
+    case = load(CASES / "copy_kit_inv_1.json")
+    gds = str(tmp_path / "copy.gds")
+    copycheck.make_kit_copy(gds, case["kit_cell"], case["as"])
+    r = copycheck.check(gds, case["as"])
+    assert not r["pass"] and r["closest"] == case["kit_cell"] and r["closest_ratio"] <= 0.05, r
+
+
+def test_copycheck_rejects_kit_subcell(tmp_path):
+    case = load(CASES / "copy_kit_inv_1.json")
+    gds = str(tmp_path / "sub.gds")
+    copycheck.make_kit_subcell(gds, case["kit_cell"], case["as"])
+    r = copycheck.check(gds, case["as"])
+    assert not r["pass"] and case["kit_cell"] in r["kit_names_found"], r
+
+
+def test_unknown_cell_is_named(lib, tmp_path):
+    for module in ("drc", "lvs", "copycheck"):
+        p = subprocess.run([sys.executable, "-m", f"pilar.signoff.{module}", str(lib), "pilar__nope_1",
+                            str(tmp_path / "out.json")], cwd=ROOT, capture_output=True, text=True)
+        assert p.returncode != 0 and "pilar__nope_1" in p.stderr, (module, p.stderr[-300:])
+        assert not (tmp_path / "out.json").exists()
+
+
+def test_missing_tool_is_named(tmp_path):
+    """With magic and ngspice off PATH the run stops at once and names them."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for tool in ("netgen", "klayout", "iverilog", "vvp", "openroad", "sta", "yosys"):
+        (bindir / tool).symlink_to(shutil.which(tool))
+    env = {**os.environ, "PATH": f"{bindir}:/bin"}
+    p = subprocess.run([sys.executable, "-m", "pilar.signoff.tools"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode != 0
+    assert "magic" in p.stderr and "ngspice" in p.stderr, p.stderr
