@@ -3,6 +3,8 @@ over CELLS; nothing globs for files.
 
 kind:
   logic  - combinational; extracted simulation against the Verilog model on every input vector
+  state  - holds state (C-elements, latches): every input combination is applied after a
+           set and after a reset vector, so set, reset and hold are all covered
   tie    - constant outputs; stated test: each output within 5% of its rail under TIE_LOAD
   tap, fill, decap - no logic; stated test: no DC path VPWR-VGND (leakage < LEAK_BOUND),
            decap capacitance measured
@@ -31,6 +33,8 @@ class Cell:
     function: dict = field(default_factory=dict)   # output -> boolean expression (docs, Liberty)
     power: tuple = POWER_PINS         # the tap has no separate body pins: it ties them
     params: dict = field(default_factory=dict)     # keyword arguments of the generator
+    set_reset: tuple = ()             # state cells: (set vector, reset vector) as dicts
+    clocks: dict = field(default_factory=dict)     # pin -> the value that turns the cell off
 
     def draw(self, canvas):
         module, func = self.generator.rsplit(".", 1)
@@ -85,6 +89,24 @@ CELLS = [
          function={"Y": "!(A|B)"}),
     Cell("pilar__dhbuf_1", "logic", 3, "gates.dhbuf", ("A",), ("X",), rows=2,
          function={"X": "A"}),
+    # the hardened-latch family (double height, gate-matrix generator)
+    Cell("pilar__isc_1", "state", 4, "latches.isc_cell", ("C", "P", "N"), ("Y",), rows=2,
+         set_reset=({"C": 0, "P": 0, "N": 0}, {"C": 1, "P": 1, "N": 1})),
+    Cell("pilar__iscc_1", "state", 6, "latches.iscc_cell", ("C", "P", "N", "CK", "CKN"), ("Y",),
+         rows=2, clocks={"CK": 1, "CKN": 0},
+         set_reset=({"C": 0, "P": 0, "N": 0, "CK": 0, "CKN": 1},
+                    {"C": 1, "P": 1, "N": 1, "CK": 0, "CKN": 1})),
+    Cell("pilar__ce2_1", "state", 3, "latches.ce2_cell", ("A", "B"), ("Y",), rows=2,
+         set_reset=({"A": 0, "B": 0}, {"A": 1, "B": 1})),
+    Cell("pilar__cec_1", "state", 5, "latches.cec_cell", ("A", "B", "CK", "CKN"), ("Y",), rows=2,
+         clocks={"CK": 1, "CKN": 0},
+         set_reset=({"A": 0, "B": 0, "CK": 0, "CKN": 1}, {"A": 1, "B": 1, "CK": 0, "CKN": 1})),
+    Cell("pilar__tcec_1", "state", 6, "latches.tcec_cell", ("A", "B", "C", "CK", "CKN"), ("Y",),
+         rows=2, clocks={"CK": 1, "CKN": 0},
+         set_reset=({"A": 0, "B": 0, "C": 0, "CK": 0, "CKN": 1},
+                    {"A": 1, "B": 1, "C": 1, "CK": 0, "CKN": 1})),
+    Cell("pilar__dnul_1", "state", 23, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
+         clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1})),
 ]
 
 BY_NAME = {c.name: c for c in CELLS}

@@ -41,6 +41,8 @@ def test_sim(cell):
         assert r[corner]["pass"], f"{corner}: {r[corner]}"
         if r["kind"] == "logic":
             assert r[corner]["vectors"] == 2 ** len(next(c for c in CELLS if c.name == cell).inputs)
+        if r["kind"] == "state":
+            assert r[corner]["vectors"] >= 4 * 2 ** len(next(c for c in CELLS if c.name == cell).inputs)
 
 
 @pytest.mark.parametrize("cell", NAMES)

@@ -42,19 +42,35 @@ def tapped(layout, cell):
     return top
 
 
+NEIGHBOUR = "pilar__inv_1"     # the single-height cell that double-height cells are mixed with
+
+
 def array(layout, cell):
     """Three rows (single height, middle row flipped) or three row pairs (double height, the
-    middle pair flipped top-bottom), each: tap, cell, cell mirrored left-right, cell, tap."""
+    middle pair flipped top-bottom), each: tap, cell, cell mirrored left-right, tap, cell, tap.
+    A row pair also holds a single-height cell in each of its rows, abutting the last cell.
+    (The middle tap keeps wide cells within the latch-up tap distance.)"""
     top = layout.create_cell(f"array__{cell.name}")
     for k in range(3):
         y = k * cell.height
         flip = k == 1
         x = 0.0
-        for i in range(cell.rows):
-            _place(top, TAP, x, y + i * ROW_H, mirror_x=(i % 2 == 1) ^ (flip and cell.rows == 1))
-        x += TRACK
-        for mirror_y in (False, True, False):
+
+        def taps(x):
+            for i in range(cell.rows):
+                _place(top, TAP, x, y + i * ROW_H,
+                       mirror_x=(i % 2 == 1) ^ (flip and cell.rows == 1))
+            return TRACK
+
+        x += taps(x)
+        for mirror_y in (False, True):
             x += _place(top, cell.name, x, y, mirror_x=flip, mirror_y=mirror_y)
-        for i in range(cell.rows):
-            _place(top, TAP, x, y + i * ROW_H, mirror_x=(i % 2 == 1) ^ (flip and cell.rows == 1))
+        x += taps(x)
+        x += _place(top, cell.name, x, y, mirror_x=flip)
+        if cell.rows == 2:
+            w = 0.0
+            for i in range(2):
+                w = _place(top, NEIGHBOUR, x, y + i * ROW_H, mirror_x=(i == 1))
+            x += w
+        taps(x)
     return top

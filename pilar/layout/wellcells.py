@@ -3,9 +3,11 @@ from pilar import tech as T
 from pilar.layout.canvas import draw_frame
 from pilar.layout.devices import HALF_LICON, contact, diffusion, licon_stack
 
-TAP_X = (T.DIFF_EDGE + 0.01, T.TRACK - T.DIFF_EDGE - 0.01)      # 0.17 wide tap strip
+TAP_X = (T.DIFF_EDGE, T.TRACK - T.DIFF_EDGE)      # 0.19 wide tap strip (ntap area, nsd.10b)
 PTAP_Y = (T.DIFF_S / 2, 0.775)          # clear of the mirrored row's tap by DIFF_S
-NTAP_Y = (1.925, T.ROW_H - T.DIFF_S / 2)
+# nsdm of the tap starts IMPL_S above the highest nsdm/psdm split of any cell (the gate-matrix
+# cells' 1.67), so that the corner it makes with a neighbour's nsdm keeps nsdm.2
+NTAP_Y = (2.05 + T.DIFF_IMPL_ENC, T.ROW_H - T.DIFF_S / 2)
 
 
 def tap(c):

@@ -36,6 +36,7 @@ def main(mode, lib, cell, out):
     from pilar import cells as C
     C.get(cell)
     netlist = extract(lib, cell, BUILD / mode / cell, mode)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(out).with_name(Path(out).name + ".tmp")
     shutil.copyfile(netlist, tmp)
     tmp.replace(out)

@@ -30,7 +30,7 @@ def sim_cell(res, corner):
     if not res:
         return "missing"
     r = res[corner]
-    if res["kind"] == "logic":
+    if res["kind"] in ("logic", "state"):
         return f"{'pass' if r['pass'] else 'FAIL'} ({r['vectors']} vectors)"
     if res["kind"] == "tie":
         return f"{'pass' if r['pass'] else 'FAIL'} HI {r['HI']:.3f} V, LO {r['LO'] * 1e3:.1f} mV"

@@ -4,6 +4,9 @@ models at tt (1.80 V, 25 C) and ss (1.60 V, 100 C).
 logic cells: every input combination is driven; the expected outputs come from the cell's
   Verilog model run in iverilog on the same vectors. An output counts as 1 above 90% and as 0
   below 10% of VDD, sampled at the end of each vector; anything between fails.
+state cells: every input combination after the set vector and after the reset vector. Between
+  two vectors the pins change in three steps: clocks that turn the cell off, then data, then
+  clocks that turn it on (as a latch is used), and the outputs are compared after every step.
 tie: each output within TIE_TOL of its rail, TIE_SETTLE after VDD ramps up, under TIE_LOAD.
 tap, fill, decap: no DC path: |I(VPWR)| below LEAK_BOUND; the decap's capacitance (VPWR to
   VGND, 1 MHz) is measured and reported.
@@ -21,7 +24,7 @@ from pilar.signoff.extract import subckt
 from pilar.signoff.tools import BUILD, pdk, run, write_json
 
 CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100)}   # corner: (model lib, VDD, temp)
-PERIOD = 2e-9           # one input vector
+PERIOD = 1.5e-9         # one input vector (or step)
 EDGE = 50e-12           # input slew (0-100%)
 LOAD = 5e-15            # on every logic output
 HIGH, LOW = 0.9, 0.1    # fractions of VDD that read as 1 / 0
@@ -33,7 +36,20 @@ BODY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
 def vectors(cell):
-    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    """The input steps of the test: a list of {pin: 0/1}."""
+    combos = [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+    if cell.kind != "state":
+        return combos
+    set_, reset = cell.set_reset
+    seq = [v for c in combos for v in (set_, c, reset, c)]
+    steps = [seq[0]]
+    for v in seq[1:]:
+        u = steps[-1]
+        off = {p: v[p] for p, val in cell.clocks.items() if v[p] == val and u[p] != val}
+        first = {**u, **off}
+        data = {**first, **{p: v[p] for p in cell.inputs if p not in cell.clocks}}
+        steps += [s for s in (first, data, dict(v)) if s != steps[-1]]
+    return steps
 
 
 def expected(cell, vecs, workdir, model):
@@ -149,11 +165,11 @@ def check(cell, netlist, workdir, model=None):
     t0 = time.time()
     Path(workdir).mkdir(parents=True, exist_ok=True)
     res = {}
-    if cell.kind == "logic":
+    if cell.kind in ("logic", "state"):
         vecs = vectors(cell)
         want = expected(cell, vecs, workdir, model or cell.model)
     for corner in CORNERS:
-        if cell.kind == "logic":
+        if cell.kind in ("logic", "state"):
             res[corner] = sim_logic(cell, netlist, corner, workdir, vecs, want)
         elif cell.kind == "tie":
             res[corner] = sim_tie(cell, netlist, corner, workdir)

@@ -1,0 +1,614 @@
+"""Gate-matrix generator for transistor-level cells (the latch family): devices on a regular
+column grid, every connection routed on met1/met2 by a small grid router.
+
+A half-row (one row of a cell, upright or mirrored) is a list of slots, alternating contact
+slots and gate slots, SLOT apart (contact to gate), starting and ending with a contact:
+
+  contact slot  ("net_n", "net_p")   a diffusion contact with its li1 strip; "VGND"/"VPWR" run to
+                                     the rail. "." = diffusion continues, no contact (a series
+                                     junction); None = no diffusion on that side.
+  gate slot     ("gate_n", "gate_p") the nmos / pmos gate nets; None = no device on that side;
+                                     "~" = diffusion passes with no gate (spacing for pads).
+
+Template (row-local, um): nmos 0.42 wide, pmos 0.69 wide, so that a gate whose nmos and pmos
+nets differ (a split gate) has room for two poly contacts one above the other: a nmos gate
+contacts at the LOW level, a pmos gate at the HIGH level, a through gate at either. Two gate
+contacts on one level must be two gate pitches apart.
+
+Routing: met1 on four levels per half-row (n contacts, low pads, high pads, p contacts), met2
+anywhere on the same grid; met1 cannot cross a rail, met2 can. mcons sit on li1 strips and
+pads; vias where a route changes layer. Grid occupancy keeps every spacing rule (see Router).
+"""
+import heapq
+
+import klayout.db as kdb
+import random
+
+from pilar import tech as T
+from pilar.layout.canvas import draw_frame
+from pilar.layout.devices import HALF_LICON, licon_stack
+
+SLOT = T.COL_PITCH / 2                       # 0.215: contact slot to gate slot
+X0 = T.DIFF_EDGE + HALF_LICON + T.LICON_DIFF_ENC[0]       # first slot, 0.26
+NDIFF = (T.NDIFF_Y0, T.NDIFF_Y0 + 0.42)      # (0.235, 0.655)
+LOW = NDIFF[1] + T.POLYCONT_DIFF_S           # 0.845: nmos-gate licon bottom
+PAD_EY = T.LICON_POLY_ENC[1]                 # poly pad: 0.08 above/below the licon
+PAD_EX = T.LICON_POLY_ENC[0]                 # 0.05 left/right
+HIGH = LOW + T.LICON + 2 * PAD_EY + T.POLY_S  # 1.385: pmos-gate licon bottom
+SPLIT_Y = HIGH + T.LICON + T.POLYCONT_PSDM_S + 0.005       # 1.67 nsdm/psdm split
+PDIFF = (SPLIT_Y + T.DIFF_IMPL_ENC, T.PDIFF_Y1)            # (1.795, 2.485)
+NPC = (LOW - T.NPC_LICON_ENC, HIGH + T.LICON + T.NPC_LICON_ENC)
+LI_MIN = T.LI_RAIL_W / 2 + T.LI_S            # li1 not on a rail stays this far from the edges
+
+# met1 levels (row-local y of mcon centres): n contacts, low pads, high pads, p contacts.
+# Pins on the contact levels get a narrow, tall met1 pad (0.06 enclosure up/down) so that a
+# via two slots away still clears them; pins on the pad levels a wide, flat one.
+PAD_WIDE = (T.MCON + 2 * T.M1_MCON_ENC[1], T.MCON + 2 * T.M1_MCON_ENC[0])   # 0.29 x 0.23
+PAD_TALL = PAD_WIDE[::-1]                                                   # 0.23 x 0.29
+LONE_PAD_W = 0.37            # a net with one pin has only its pad: 0.37 x 0.23 meets met1.6
+VIA_PAD = (T.VIA + 2 * T.VIA_ENC[1], T.VIA + 2 * T.VIA_ENC[0])            # 0.32 x 0.26
+LEVELS = (T.RAIL_W / 2 + T.M1_S + PAD_TALL[1] / 2,             # 0.525: tall pad clears the rail
+          LOW + T.LICON / 2, HIGH + T.LICON / 2,                # 0.93, 1.47
+          HIGH + T.LICON / 2 + VIA_PAD[1] / 2 + T.M1_S + PAD_TALL[1] / 2)   # 1.885
+CONTACT_LEVELS = (0, 3)
+WIRE = T.M1_W                                # route width, met1 and met2
+# met2-only tracks (no vias, no met1): below the lowest level and above the highest one,
+# M2_S clear of a via's met2 pad.
+M2_ONLY = (LEVELS[0] - VIA_PAD[1] / 2 - T.M1_S - WIRE / 2,               # 0.185
+           LEVELS[3] + VIA_PAD[1] / 2 + T.M1_S + WIRE / 2)               # 2.245
+
+
+def level_table(rows):
+    """Every routing level of a cell, upwards in y: (y, half, k) with k the met1 level of that
+    half-row (0..3), or None for a met2-only track."""
+    out = []
+    for half in range(rows):
+        local = [(y, k) for k, y in enumerate(LEVELS)] + [(y, None) for y in M2_ONLY]
+        for y, k in local:
+            out.append((y if half == 0 else T.DBL_H - y, half, k))
+    if rows == 2:
+        out.append((T.ROW_H, None, None))          # over the middle VPWR rail, met2 only
+    return sorted(out)
+
+
+class MatrixError(ValueError):
+    pass
+
+
+def _check_halves(name, halves):
+    for h, slots in enumerate(halves):
+        if not slots:
+            continue
+        if len(slots) % 2 == 0:
+            raise MatrixError(f"{name} half {h}: slots must alternate contact/gate and end on a contact")
+        for i in range(1, len(slots), 2):
+            for side in (0, 1):
+                g = slots[i][side]
+                if g not in (None, "~"):
+                    for j in (i - 1, i + 1):
+                        if slots[j][side] is None:
+                            raise MatrixError(f"{name} half {h} slot {i}: gate {g} has no diffusion at slot {j}")
+
+
+def _pad_levels(name, slots):
+    """Pad levels per gate slot: {i: {"low": net, "high": net}}; through gates alternate."""
+    pads = {}
+    for i in range(1, len(slots), 2):
+        gn, gp = (g if g not in (None, "~") else None for g in slots[i])
+        if gn is None and gp is None:
+            continue
+        if gn == gp:
+            prev = pads.get(i - 2, {})
+            lvl = "high" if "low" in prev else "low"
+            pads[i] = {lvl: gn}
+        else:
+            pads[i] = {k: v for k, v in (("low", gn), ("high", gp)) if v}
+        for lvl in pads[i]:
+            if lvl in pads.get(i - 2, {}):
+                raise MatrixError(f"{name}: gate slots {i - 2} and {i} both need a {lvl} contact; "
+                                  "put a '~' gate slot between them")
+    return pads
+
+
+def spread(slots):
+    """Insert a spacer ('~' gate, '.' contact) wherever two gate contacts would share a level
+    two slots apart; the spacer lengthens the diffusion of the contact before it."""
+    out = list(slots)
+    i = 1
+    while i < len(out):
+        try:
+            _pad_levels("", out[:i + 1])
+        except MatrixError:
+            c = out[i - 1]
+            out[i:i] = [tuple("~" if v is not None else None for v in c),
+                        tuple("." if v is not None else None for v in c)]
+        i += 2
+    return out
+
+
+def join(*programs):
+    """Concatenate slot programs; a shared end contact is merged, different ones are
+    separated by a diffusion break (three empty slots)."""
+    out = list(programs[0])
+    for p in programs[1:]:
+        if out[-1] == p[0]:
+            out += list(p[1:])
+        else:
+            out += [(None, None)] * 3 + list(p)
+    return out
+
+
+def draw_half(r, slots, pads, name):
+    """Diffusion, contacts, gates and pads of one half-row. Returns the pin nodes:
+    {net: [(slot, level)]} with level 0..3 as in LEVELS."""
+    pins = {}
+    x = lambda i: X0 + i * SLOT
+    r.rect("nsdm", 0, 0, r.c.width, SPLIT_Y)
+    r.rect("psdm", 0, SPLIT_Y, r.c.width, T.ROW_H)
+    r.rect("npc", 0, NPC[0], r.c.width, NPC[1])
+    for side, span, lvl in ((0, NDIFF, 0), (1, PDIFF, 3)):
+        # diffusion runs: maximal slot ranges whose contacts and gates all have this side
+        i = 0
+        while i < len(slots):
+            if slots[i][side] is None:
+                i += 1
+                continue
+            j = i
+            while j + 2 < len(slots) and slots[j + 1][side] is not None and slots[j + 2][side] is not None:
+                j += 2
+            if j == i:
+                raise MatrixError(f"{name}: lone contact at slot {i} side {side}")
+            r.rect("diff", x(i) - HALF_LICON - T.LICON_DIFF_ENC[0], span[0],
+                   x(j) + HALF_LICON + T.LICON_DIFF_ENC[0], span[1])
+            i = j + 2
+        for i in range(0, len(slots), 2):
+            net = slots[i][side]
+            if net in (None, "."):
+                continue
+            e = T.LICON_DIFF_ENC[1]
+            lo, hi = span[0] + e, span[1] - e
+            rail = {"VGND": 0, "VPWR": 1}.get(net)
+            if rail != 0 and side == 0:
+                lo = max(lo, LI_MIN + T.LI_LICON_ENC[1])
+            if rail != 1 and side == 1:
+                hi = min(hi, T.ROW_H - LI_MIN - T.LI_LICON_ENC[1])
+            l0, l1 = licon_stack(r, x(i), lo, hi, 0.0)
+            y0, y1 = l0 - T.LI_LICON_ENC[1], l1 + T.LI_LICON_ENC[1]
+            if rail is not None:
+                if rail != side:
+                    raise MatrixError(f"{name}: {net} contact on the wrong diffusion at slot {i}")
+                y0, y1 = (0.0, y1) if side == 0 else (y0, T.ROW_H)
+            else:
+                pins.setdefault(net, []).append((i, lvl))
+            r.rect("li1", x(i) - T.LI_W / 2, y0, x(i) + T.LI_W / 2, y1)
+    for i in range(1, len(slots), 2):
+        gn, gp = slots[i]
+        gx0, gx1 = x(i) - T.POLY_W / 2, x(i) + T.POLY_W / 2
+        bottom, top = NDIFF[0] - T.POLY_ENDCAP, PDIFF[1] + T.POLY_ENDCAP
+        p = pads.get(i, {})
+        if gn not in (None, "~") and gn == gp:
+            r.rect("poly", gx0, bottom, gx1, top)
+        else:
+            if gn not in (None, "~"):
+                r.rect("poly", gx0, bottom, gx1, LOW + T.LICON + PAD_EY)
+            if gp not in (None, "~"):
+                r.rect("poly", gx0, HIGH - PAD_EY, gx1, top)
+        for lvl, net in p.items():
+            y = LOW if lvl == "low" else HIGH
+            r.rect("poly", x(i) - HALF_LICON - PAD_EX, y - PAD_EY, x(i) + HALF_LICON + PAD_EX,
+                   y + T.LICON + PAD_EY)
+            r.rect("licon1", x(i) - HALF_LICON, y, x(i) + HALF_LICON, y + T.LICON)
+            r.rect("li1", x(i) - HALF_LICON - T.LI_LICON_ENC[1], y,
+                   x(i) + HALF_LICON + T.LI_LICON_ENC[1], y + T.LICON)
+            pins.setdefault(net, []).append((i, 1 if lvl == "low" else 2))
+    return pins
+
+
+# ---------------------------------------------------------------------------------------------
+# Router. Nodes: (layer, slot, level); layer 1 = met1, 2 = met2; levels are numbered upwards
+# in y over the whole cell (4 per half-row). Spacing by occupancy: two nets never sit on
+# neighbouring slots of one level and layer (pads 0.29 wide, 0.215 apart), and a via (0.32
+# wide pads on both layers) keeps other nets two slots away on its level.
+
+
+# step costs (met2 along a level costs 1): met1 along a pin level blocks pins, keep it short
+M1_ALONG, M1_UP, M2_UP, M3_UP, M3_ALONG, VIA_COST = 3.0, 1.5, 2.0, 1.0, 1.5, 2.0
+VIA2 = 0.2
+VIA2_M2_PAD = (VIA2 + 2 * 0.085, VIA2 + 2 * 0.04)     # via2.4a: met2 0.085 on one pair of sides
+VIA2_M3_PAD = VIA2 + 2 * 0.065                        # met3.4
+M3_AREA = 0.24
+M3_W = VIA2_M3_PAD      # met3 wires as wide as the via2 pads: no 0.015 ledges to make notches
+M3_S = 0.3
+SPACE = {1: T.M1_S, 2: T.M1_S, 3: M3_S}               # met2 spacing = met1's 0.14
+VERBOSE = False
+TRIES = 8                  # routing restarts (seeds) before a cell is declared unroutable
+HIST_STEP, PRES_GROW = 1.0, 1.15
+M3_GROW = 0.07     # met3 bars grow at most this much at each end to meet M3_AREA
+
+
+def _box(x, y, w, h):
+    return (x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+
+def _gap(a, b):
+    dx = max(0.0, a[0] - b[2], b[0] - a[2])
+    dy = max(0.0, a[1] - b[3], b[1] - a[3])
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+class Router:
+    """Negotiated-congestion maze router (PathFinder) on the slot x level grid. Every net is
+    routed by A*; each step's metal (wire, via pads) is checked against the metal already
+    placed, as rectangles, with the layer's spacing: pins of other nets are hard obstacles, other
+    routes cost more each round (present and history cost) until nothing conflicts.
+
+    Layers: met1 on the pin levels of a half-row, met2 along and across levels, met3 (the
+    vertical layer) up and down. Pins are fixed and never given up."""
+
+    def __init__(self, nslots, levels, pins, pin_boxes):
+        self.nslots, self.levels = nslots, levels
+        self.nlev = len(levels)
+        self.pins = pins                                   # net -> [(slot, level)]
+        m1 = [i for i, (_, half, k) in enumerate(levels) if k is not None]
+        self.m1_next = {i: [j for j in m1 if levels[j][1] == levels[i][1]
+                            and abs(levels[j][2] - levels[i][2]) == 1] for i in m1}
+        self.hard = {}                                     # (layer, slot) -> [(box, net)]
+        for net, boxes in pin_boxes.items():
+            for s, box in boxes:
+                self.hard.setdefault((1, s), []).append((box, net))
+
+    def m3_level(self, l):
+        """met3 (0.3 wide, 0.33 pads) keeps off the outermost tracks, near the cell's edges."""
+        return 0 < l < self.nlev - 1
+
+    def xy(self, s, l):
+        return X0 + s * SLOT, self.levels[l][0]
+
+    def _moves(self, node):
+        layer, s, l = node
+        for ds in (-1, 1):
+            lo, hi = (1, self.nslots - 2) if layer == 3 else (0, self.nslots - 1)
+            if layer == 3 and not self.m3_level(l):
+                continue
+            if lo <= s + ds <= hi:
+                yield (layer, s + ds, l), {1: M1_ALONG, 2: 1.0, 3: M3_ALONG}[layer]
+        for dl in (-1, 1):
+            if layer == 3 and not self.m3_level(l + dl):
+                continue
+            if 0 <= l + dl < self.nlev and layer in (2, 3):
+                yield (layer, s, l + dl), M2_UP if layer == 2 else M3_UP
+        if layer == 1:
+            for m in self.m1_next[l]:
+                yield (1, s, m), M1_UP
+        if self.levels[l][2] is not None and layer in (1, 2):
+            yield (3 - layer, s, l), VIA_COST                   # via1 on met1 levels
+        if layer == 2 and 1 <= s < self.nslots - 1 and self.m3_level(l):
+            yield (3, s, l), VIA_COST                           # met3 stays off the cell edges
+        if layer == 3:
+            yield (2, s, l), VIA_COST
+
+    def shapes(self, a, b):
+        """Metal of a step a -> b: [(layer, slot, box)]."""
+        (xa, ya), (xb, yb) = self.xy(a[1], a[2]), self.xy(b[1], b[2])
+        if a[0] == b[0]:
+            w = M3_W if a[0] == 3 else WIRE
+            box = (min(xa, xb) - w / 2, min(ya, yb) - w / 2, max(xa, xb) + w / 2, max(ya, yb) + w / 2)
+            if a[0] == 3:                      # room for the min-area extension
+                box = (box[0], box[1] - M3_GROW, box[2], box[3] + M3_GROW)
+            return [(a[0], a[1], box), (a[0], b[1], box)]
+        pair = {a[0], b[0]}
+        if pair == {1, 2}:
+            return [(ly, a[1], _box(xa, ya, *VIA_PAD)) for ly in (1, 2)]
+        q = VIA2_M3_PAD
+        return [(2, a[1], _box(xa, ya, *VIA2_M2_PAD)),
+                (3, a[1], (xa - q / 2, ya - q / 2 - M3_GROW, xa + q / 2, ya + q / 2 + M3_GROW))]
+
+    def step_shapes(self, st):
+        sh = self._shape_cache.get(st)
+        if sh is None:
+            sh = self._shape_cache[st] = self.shapes(*st)
+        return sh
+
+    @staticmethod
+    def _hit(sa, sb):
+        for la, _, ba in sa:
+            for lb, _, bb in sb:
+                if la == lb and _gap(ba, bb) < SPACE[la] - 1e-9:
+                    return True
+        return False
+
+    def _pin_block(self, st):
+        """Nets whose pins this step comes too near (cached: pins never move)."""
+        out = self._pin_cache.get(st)
+        if out is None:
+            out = set()
+            for layer, s, box in self.step_shapes(st):
+                for ds in range(-3, 4):
+                    for obox, onet in self.hard.get((layer, s + ds), ()):
+                        if _gap(box, obox) < SPACE[layer] - 1e-9:
+                            out.add(onet)
+            self._pin_cache[st] = out
+        return out
+
+    def _near_steps(self, st):
+        """Every possible step whose metal could come near step st."""
+        out = self._near_cache.get(st)
+        if out is None:
+            out = set()
+            (a, b) = st
+            for ly in (1, 2, 3):
+                for s in range(min(a[1], b[1]) - 4, max(a[1], b[1]) + 5):
+                    for l in range(min(a[2], b[2]) - 2, max(a[2], b[2]) + 3):
+                        if not (0 <= s < self.nslots and 0 <= l < self.nlev):
+                            continue
+                        n = (ly, s, l)
+                        if ly == 1 and self.levels[l][2] is None:
+                            continue
+                        for m, _ in self._moves(n):
+                            c = (n, m) if n <= m else (m, n)
+                            if self._hit(self.step_shapes(st), self.step_shapes(c)):
+                                out.add(c)
+            self._near_cache[st] = out
+        return out
+
+    def _mark(self, net, steps, block, sign):
+        for st in steps:
+            for c in self._near_steps(st):
+                d = block.setdefault(c, {})
+                d[net] = d.get(net, 0) + sign
+                if not d[net]:
+                    del d[net]
+
+    def route(self, rounds=150, seed=1):
+        rng = random.Random(seed)
+        self._shape_cache, self._pin_cache, self._near_cache = {}, {}, {}
+        nets = sorted((n for n, p in self.pins.items() if len(p) > 1), key=self._span)
+        hist, block, routes = {}, {}, {}
+        self.trace = []
+        pres = 0.5
+        for _ in range(rounds):
+            for net in nets:
+                if net in routes:                               # rip up
+                    self._mark(net, routes[net], block, -1)
+                steps = self._route_net(net, block, hist, pres)
+                if steps is None:
+                    raise MatrixError(f"net {net} cannot reach all its pins")
+                routes[net] = steps
+                self._mark(net, steps, block, +1)
+            bad = set()
+            for net, steps in routes.items():
+                for st in steps:
+                    if set(block.get(st, {})) - {net}:
+                        bad.update(st)
+                cuts = {self._cut(*st) for st in steps if st[0][0] != st[1][0]}
+                for p, s, l in self._cuts_too_close(cuts):
+                    bad.update({(p, s, l), (p + 1, s, l)})
+            if not bad:
+                return {net: list(steps) for net, steps in routes.items()}
+            self.trace.append(len(bad))
+            self.last = (routes, block)
+            if VERBOSE:
+                print("round", len(self.trace), "conflicts", len(bad), flush=True)
+            for n in bad:
+                hist[n] = hist.get(n, 0.0) + HIST_STEP
+            pres = min(pres * PRES_GROW, 1e4)
+            rng.shuffle(nets)
+        raise MatrixError(f"routing did not converge after {rounds} rounds; conflicts per round "
+                          f"{self.trace[:5]} ... {self.trace[-5:]}")
+
+    def _route_net(self, net, block, hist, pres):
+        pins = [(1, s, l) for s, l in self.pins[net]]
+        tree, steps = {pins[0]}, []
+        for target in pins[1:]:
+            if target in tree:
+                continue
+            own_cuts = {self._cut(a, b) for a, b in steps if a[0] != b[0]}
+            path = self._astar(tree, target, net, block, hist, pres, own_cuts)
+            if path is None:
+                return None
+            steps += [(a, b) if a <= b else (b, a) for a, b in zip(path, path[1:])]
+            tree.update(path)
+        return list(dict.fromkeys(steps))
+
+    @staticmethod
+    def _cut(a, b):
+        """(layer pair, slot, level) of the via a step makes, or None."""
+        return (min(a[0], b[0]), a[1], a[2]) if a[0] != b[0] else None
+
+    @staticmethod
+    def _cuts_too_close(cuts):
+        """Nodes of a net's vias that sit one slot from another of the same kind (0.065 apart)."""
+        out = set()
+        for (p, s, l) in cuts:
+            if (p, s + 1, l) in cuts:
+                out |= {(p, s, l), (p, s + 1, l)}
+        return out
+
+    def _astar(self, tree, target, net, block, hist, pres, own_cuts=frozenset()):
+        h = lambda n: abs(n[1] - target[1]) + abs(n[2] - target[2])
+        frontier = [(h(n), 0.0, n) for n in tree]
+        heapq.heapify(frontier)
+        came, cost = {n: None for n in tree}, {n: 0.0 for n in tree}
+        while frontier:
+            _, g, node = heapq.heappop(frontier)
+            if node == target:
+                path = [node]
+                while came[path[-1]] is not None:
+                    path.append(came[path[-1]])
+                return path[::-1]
+            if g > cost[node]:
+                continue
+            for nxt, step in self._moves(node):
+                st = (node, nxt) if node <= nxt else (nxt, node)
+                if self._pin_block(st) - {net}:
+                    continue
+                cut = self._cut(node, nxt)
+                if cut and ((cut[0], cut[1] - 1, cut[2]) in own_cuts or
+                            (cut[0], cut[1] + 1, cut[2]) in own_cuts):
+                    continue
+                others = len(set(block.get(st, {})) - {net})
+                ng = g + (step + hist.get(nxt, 0.0)) * (1 + pres * others)
+                if ng < cost.get(nxt, float("inf")):
+                    cost[nxt], came[nxt] = ng, node
+                    heapq.heappush(frontier, (ng + h(nxt), ng, nxt))
+        return None
+
+    def _span(self, net):
+        s = [p[0] for p in self.pins[net]]
+        l = [p[1] for p in self.pins[net]]
+        return (max(s) - min(s)) + 2 * (max(l) - min(l))
+
+
+def pin_pads(levels, pins):
+    """The met1 pad of every pin: {net: [(slot, box)]}. Contact-level pins get a tall pad,
+    pad-level pins a wide one, a net's only pin a longer one (met1.6 area)."""
+    out = {}
+    for net, nodes in pins.items():
+        for s, l in nodes:
+            x, y = X0 + s * SLOT, levels[l][0]
+            if len(nodes) == 1:
+                if levels[l][2] in CONTACT_LEVELS:
+                    raise MatrixError(f"lone pin {net} on a contact level")
+                w, h = LONE_PAD_W, PAD_WIDE[1]
+            else:
+                w, h = PAD_TALL if levels[l][2] in CONTACT_LEVELS else PAD_WIDE
+            out.setdefault(net, []).append((s, _box(x, y, w, h)))
+    return out
+
+
+def draw_routes(c, levels, routes, pins, pads, ports):
+    """Wires, vias, mcons and pads; met1 pin shapes for the ports; same-net gaps closed."""
+    names = {1: "met1", 2: "met2", 3: "met3"}
+    xy = lambda n: (X0 + n[1] * SLOT, levels[n[2]][0])
+    for net in pins:
+        edges = routes.get(net, [])
+        drawn = {1: [], 2: [], 3: []}
+        for a, b in edges:
+            (xa, ya), (xb, yb) = xy(a), xy(b)
+            if a[0] == b[0]:
+                h = (M3_W if a[0] == 3 else WIRE) / 2
+                drawn[a[0]].append((min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h))
+            elif {a[0], b[0]} == {1, 2}:
+                v = T.VIA / 2
+                c.rect("via", xa - v, ya - v, xa + v, ya + v)
+                drawn[1].append(_box(xa, ya, *VIA_PAD))
+                drawn[2].append(_box(xa, ya, *VIA_PAD))
+            else:
+                v, q = VIA2 / 2, VIA2_M3_PAD
+                c.rect("via2", xa - v, ya - v, xa + v, ya + v)
+                drawn[2].append(_box(xa, ya, *VIA2_M2_PAD))
+                drawn[3].append(_box(xa, ya, q, q))
+        drawn[3] = _min_area(drawn[3], M3_AREA)
+        for s, box in pads.get(net, []):
+            drawn[1].append(box)
+        for layer, boxes in drawn.items():
+            for box in boxes + _bridges(boxes, SPACE[layer]):
+                c.rect(names[layer], *box)
+    for net, nodes in pins.items():
+        for (s, l), (_, box) in zip(nodes, pads[net]):
+            x, y = X0 + s * SLOT, levels[l][0]
+            m = T.MCON / 2
+            c.rect("mcon", x - m, y - m, x + m, y + m)
+            if net in ports and (s, l) == nodes[0]:
+                c.rect("met1.pin", *box)
+                c.text("met1.label", net, x, y)
+                c.pins[net] = "met1"
+
+
+def _min_area(boxes, area):
+    """Grow every connected piece of metal smaller than `area` along its longer side."""
+    dbu = 0.001
+    region = kdb.Region()
+    for b in boxes:
+        region.insert(kdb.Box(*(round(v / dbu) for v in b)))
+    out = list(boxes)
+    for poly in region.merged().each():
+        a = poly.area() * dbu * dbu
+        if a >= area:
+            continue
+        bb = poly.bbox()
+        x0, y0, x1, y1 = bb.left * dbu, bb.bottom * dbu, bb.right * dbu, bb.top * dbu
+        if x1 - x0 >= y1 - y0:
+            grow = (area - a) / (y1 - y0) / 2 + 0.005
+            out.append((x0 - grow, y0, x1 + grow, y1))
+        else:
+            grow = (area - a) / (x1 - x0) / 2 + 0.005
+            out.append((x0, y0 - grow, x1, y1 + grow))
+    return out
+
+
+def _bridges(boxes, space):
+    """Fill the gap between two shapes of one net that face each other closer than the spacing
+    rule (a notch); only across a gap whose sides overlap, so the fill stays between them."""
+    out = []
+    ok = lambda b: b[2] - b[0] > 1e-3 and b[3] - b[1] > 1e-3
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            g = _gap(a, b)
+            if not 0 < g < space:
+                continue
+            if a[1] < b[3] and b[1] < a[3]:          # side by side
+                y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+                x0, x1 = (a[2], b[0]) if a[2] <= b[0] else (b[2], a[0])
+                if ok((x0, y0, x1, y1)):
+                    out.append((x0, y0, x1, y1))
+            elif a[0] < b[2] and b[0] < a[2]:        # one above the other
+                x0, x1 = max(a[0], b[0]), min(a[2], b[2])
+                y0, y1 = (a[3], b[1]) if a[3] <= b[1] else (b[3], a[1])
+                if ok((x0, y0, x1, y1)):
+                    out.append((x0, y0, x1, y1))
+    return out
+
+
+def matrix_cell(c, halves, ports, seed=1, labels=()):
+    """Draw a cell from its half-row slot lists (row 0 first) and route it.
+    ports: the signal pins (every other net is internal); labels: internal nets to name in the
+    layout (a met1 label, no pin), so that extraction keeps their names."""
+    name = c.name
+    if len(halves) != c.rows:
+        raise MatrixError(f"{name}: {len(halves)} half-rows for a {c.rows}-row cell")
+    _check_halves(name, halves)
+    nslots = max(len(h) for h in halves)
+    need = X0 + (nslots - 1) * SLOT + X0
+    if need > c.width + 1e-9:
+        raise MatrixError(f"{name}: {nslots} slots need {need:.3f} um, cell is {c.width} um")
+    draw_frame(c)
+    pins = {}
+    levels = level_table(c.rows)
+    index = {(half, k): i for i, (_, half, k) in enumerate(levels) if k is not None}
+    for h, slots in enumerate(halves):
+        if not slots:               # an empty half-row: rails and nwell only
+            continue
+        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots), name).items():
+            pins.setdefault(net, []).extend((s, index[(h, l)]) for s, l in nodes)
+    missing = [p for p in ports if p not in pins]
+    if missing:
+        raise MatrixError(f"{name}: port(s) {missing} touch no device")
+    pads = pin_pads(levels, pins)
+    router = Router(nslots, levels, pins, pads)
+    for attempt in range(TRIES):            # negotiation can stall: restart with another order
+        try:
+            routes = router.route(seed=seed + attempt)
+            break
+        except MatrixError as e:
+            if attempt == TRIES - 1:
+                raise MatrixError(f"{name}: {e} (seeds {seed}..{seed + attempt})") from None
+    draw_routes(c, levels, routes, pins, pads, ports)
+    for net in labels:
+        s, l = pins[net][0]
+        c.text("met1.label", net, X0 + s * SLOT, levels[l][0])
+    return routes
+
+
+def slots_needed(halves):
+    return max(len(h) for h in halves)
+
+
+def tracks_for(halves):
+    """Cell width in tracks for these half-rows."""
+    need = X0 + (slots_needed(halves) - 1) * SLOT + X0
+    return int(-(-round(need / T.TRACK, 6) // 1))
