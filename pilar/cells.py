@@ -35,6 +35,7 @@ class Cell:
     params: dict = field(default_factory=dict)     # keyword arguments of the generator
     set_reset: tuple = ()             # state cells: (set vector, reset vector) as dicts
     clocks: dict = field(default_factory=dict)     # pin -> the value that turns the cell off
+    seu: bool = False                 # hardened storage: runs the SEU injection suite
 
     def draw(self, canvas):
         module, func = self.generator.rsplit(".", 1)
@@ -106,7 +107,7 @@ CELLS = [
          set_reset=({"A": 0, "B": 0, "C": 0, "CK": 0, "CKN": 1},
                     {"A": 1, "B": 1, "C": 1, "CK": 0, "CKN": 1})),
     Cell("pilar__dnul_1", "state", 23, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
-         clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1})),
+         clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
 ]
 
 BY_NAME = {c.name: c for c in CELLS}
@@ -120,5 +121,6 @@ def get(name):
         raise SystemExit(f"unknown cell '{name}'; PILAR cells are: {', '.join(BY_NAME)}") from None
 
 
-if __name__ == "__main__":      # the Makefile's cell list
-    print(" ".join(c.name for c in CELLS))
+if __name__ == "__main__":      # the Makefile's cell lists: all, or `seu` for the hardened ones
+    import sys
+    print(" ".join(c.name for c in CELLS if sys.argv[1:] != ["seu"] or c.seu))

@@ -72,16 +72,8 @@ def tcec_cell(c):
     _part(c, ce(["A", "B", "C"], "Y", clock=("CKN", "CK")), ["A", "B", "C", "CK", "CKN", "Y"])
 
 
-def dnul(c):
-    """pilar__dnul_1: DNU-tolerant latch, pins D, GATE, Q like sky130_fd_sc_hd__dlxtp_1.
-
-    Six ISCs in a loop: ISCi has C = Ni, P = N(i+4), N = N(i+2) and drives N(i+1); ISC1, 3, 5
-    are clocked (off while transparent). TG0-2 write D onto N0, N2, N4; TG3 is the fast D-to-Q
-    path. The output TCE (inputs N1, N3, N5) is clocked: while GATE = 1, TG3 drives Q, and an
-    unclocked TCE would still drive Q from the old N1/N3/N5 until the loop caught up, fighting
-    TG3 on every D edge; clocked, it drives Q only in hold. GATE_N is made here by an
-    inverter; GATE itself is the clock of the nmos TG devices and the pmos clocked devices.
-    """
+def dnul_halves():
+    """The two half-row slot programs of pilar__dnul_1 (row 0, row 1), before spreading."""
     ck = ("CKN", "GATE")
     N = [f"N{i}" for i in range(6)]
 
@@ -94,4 +86,31 @@ def dnul(c):
     half_b = join(loop_isc(4), rev(loop_isc(3)), tgate("N4", "D", "GATE", "CKN"),
                   tgate("D", "Q", "GATE", "CKN"), ce(["N1", "N3", "N5"], "Q", clock=ck),
                   rev(loop_isc(2)))
-    matrix_cell(c, [spread(half_a), spread(half_b)], ["D", "GATE", "Q"], labels=N)
+    return [spread(half_a), spread(half_b)]
+
+
+def isc_gate_site(i, side):
+    """Cell coordinates (um) of the mcon that ties ISCi's P (side "P") or N (side "N") gate
+    contact to its loop node in pilar__dnul_1: where a damaged copy cuts it."""
+    from pilar import tech as T
+    from pilar.layout.matrix import LEVELS, SLOT, X0
+    want = (f"N{(i + 2) % 6}", f"N{(i + 4) % 6}")          # the split gate (N input, P input)
+    for half, slots in enumerate(dnul_halves()):
+        hits = [k for k, g in enumerate(slots) if k % 2 and tuple(g) == want]
+        if hits:
+            y = LEVELS[2] if side == "P" else LEVELS[1]
+            return X0 + hits[0] * SLOT, (y if half == 0 else T.DBL_H - y)
+    raise ValueError(f"no ISC{i} in pilar__dnul_1")
+
+
+def dnul(c):
+    """pilar__dnul_1: DNU-tolerant latch, pins D, GATE, Q like sky130_fd_sc_hd__dlxtp_1.
+
+    Six ISCs in a loop: ISCi has C = Ni, P = N(i+4), N = N(i+2) and drives N(i+1); ISC1, 3, 5
+    are clocked (off while transparent). TG0-2 write D onto N0, N2, N4; TG3 is the fast D-to-Q
+    path. The output TCE (inputs N1, N3, N5) is clocked: while GATE = 1, TG3 drives Q, and an
+    unclocked TCE would still drive Q from the old N1/N3/N5 until the loop caught up, fighting
+    TG3 on every D edge; clocked, it drives Q only in hold. GATE_N is made here by an
+    inverter; GATE itself is the clock of the nmos TG devices and the pmos clocked devices.
+    """
+    matrix_cell(c, dnul_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)])

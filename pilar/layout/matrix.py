@@ -236,10 +236,6 @@ def _gap(a, b):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _touch(a, b):
-    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
-
-
 class Router:
     """Negotiated-congestion maze router (PathFinder) on the slot x level grid. Every net is
     routed by A*; each step's metal (wire, via pads) is checked against the metal already
@@ -390,7 +386,6 @@ class Router:
             if not bad:
                 return {net: list(steps) for net, steps in routes.items()}
             self.trace.append(len(bad))
-            self.last = (routes, block)
             if VERBOSE:
                 print("round", len(self.trace), "conflicts", len(bad), flush=True)
             for n in bad:
@@ -602,13 +597,3 @@ def matrix_cell(c, halves, ports, seed=1, labels=()):
         s, l = pins[net][0]
         c.text("met1.label", net, X0 + s * SLOT, levels[l][0])
     return routes
-
-
-def slots_needed(halves):
-    return max(len(h) for h in halves)
-
-
-def tracks_for(halves):
-    """Cell width in tracks for these half-rows."""
-    need = X0 + (slots_needed(halves) - 1) * SLOT + X0
-    return int(-(-round(need / T.TRACK, 6) // 1))

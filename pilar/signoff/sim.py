@@ -88,7 +88,8 @@ def ngspice(deck, workdir, name):
     workdir = Path(workdir)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (workdir / f"{name}.cir").write_text(deck)
-    run(["ngspice", "-b", f"{name}.cir"], workdir, f"{name}.log")
+    # one thread per run: make -j already fills the cores, threads would only contend
+    run(["ngspice", "-b", f"{name}.cir"], workdir, f"{name}.log", env={"OMP_NUM_THREADS": "1"})
     text = (workdir / f"{name}.log").read_text(errors="replace")
     vals = {}
     for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):

@@ -1,0 +1,277 @@
+"""SEU injection on the extracted (parasitic) netlist of a hardened latch.
+
+The paper's double-exponential current I(t) = Q/(tau2 - tau1) * (exp(-t/tau2) - exp(-t/tau1)),
+tau1 = 50 ps, tau2 = 164 ps, is injected into the struck node in the direction that pushes it
+away from the value it holds (the bench integrates the pulse and checks it carries Q).
+
+  single: the critical charge of every node of {N0..N5, Q} at both stored values: the least Q
+          that takes the struck node across VDD/2 (bisection, many cases per ngspice run).
+  pairs:  every pair of those nodes, both stored values, struck at the same instant with
+          Q_INJ = PAIR_FACTOR x the largest single-node critical charge (rounded up to 1 fC):
+          Q must be back within 10% of its rail at the end of the hold phase, and the next
+          write (the opposite value) and hold must work.
+
+Timeline of every copy: write D = v with GATE = 1, close at T_CLOSE, D flips at T_DFLIP (the
+latch must ignore it), strike at T_STRIKE, hold until T_HOLD_END, write !v, close, check at T_END.
+
+  python -m pilar.signoff.seu CELL PEX.spice CORNER OUT.json [--hold 1e-3]
+"""
+import itertools
+import json
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+from pilar.signoff.extract import subckt
+from pilar.signoff.sim import ngspice
+from pilar.signoff.tools import BUILD, pdk, write_json
+
+CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100), "ff": ("ff", 1.95, -40)}
+TAU1, TAU2 = 50e-12, 164e-12
+NODES = ("N0", "N1", "N2", "N3", "N4", "N5", "Q")
+PAIR_FACTOR = 3.0
+HOLD_TOL = 0.10                  # Q within 10% of VDD of its rail
+T_CLOSE, T_DFLIP, T_STRIKE = 1e-9, 1.5e-9, 2e-9
+T_HOLD_END, T_REOPEN_END, T_END = 5e-9, 6.5e-9, 8e-9
+T_SINGLE_END = 3.5e-9            # single-node runs stop 1.5 ns after the strike (99.9% of Q)
+Q_LOAD = 5e-15
+BISECT_POINTS, BISECT_ROUNDS, Q_MAX = 2, 5, 100e-15     # 3**5: 0.41 fC resolution
+
+
+def pulse(q, ts):
+    """ngspice expression of the injected current (A), zero before ts."""
+    return (f"{q:.6e}/({TAU2:.3e}-{TAU1:.3e})*(exp(-(time-{ts:.3e})/{TAU2:.3e})"
+            f"-exp(-(time-{ts:.3e})/{TAU1:.3e}))*(time>{ts:.3e})")
+
+
+def probe_netlist(pex, cell, workdir):
+    """The extracted subcircuit with the storage nodes made ports, so the bench can strike them."""
+    text = Path(pex).read_text()
+    ports, _ = subckt(pex, cell)
+    for n in NODES[:-1]:
+        if not re.search(rf"\s{n}\s", text):
+            raise RuntimeError(f"{pex}: node {n} is not in the extracted netlist (label it)")
+    head = re.search(rf"^\.subckt\s+{cell}\b.*$", text, re.M | re.I)
+    probe_ports = ports + list(NODES[:-1])
+    text = text[:head.start()] + f".subckt {cell}_probe {' '.join(probe_ports)}" + text[head.end():]
+    out = Path(workdir) / f"{cell}_probe.spice"
+    out.write_text(text)
+    return out, probe_ports
+
+
+class Bench:
+    """One ngspice deck with many copies of the latch, each with its own strikes."""
+
+    def __init__(self, cell, pex, corner, workdir, end=T_END, hold=None):
+        self.cell, self.corner, self.workdir = cell, corner, Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.netlist, self.ports = probe_netlist(pex, cell, workdir)
+        lib, self.vdd, temp = CORNERS[corner]
+        self.end = end
+        self.hold = hold                            # a long hold instead of T_HOLD_END
+        self.lines = [f"* SEU bench {cell} {corner}",
+                      f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+                      f".include {self.netlist}", f".temp {temp}", f".param vdd={self.vdd}",
+                      "Vdd vdd 0 {vdd}"]
+        hold_end = hold or T_HOLD_END
+        e = 50e-12
+        # GATE: write, close, (hold), write again, close
+        g = [(0, 1), (T_CLOSE, 1), (T_CLOSE + e, 0), (hold_end, 0), (hold_end + e, 1),
+             (hold_end + T_REOPEN_END - T_HOLD_END, 1), (hold_end + T_REOPEN_END - T_HOLD_END + e, 0)]
+        pwl = lambda pts: "PWL(" + " ".join(f"{t:.4e} {x * self.vdd:.3f}" for t, x in pts) + ")"
+        self.lines.append(f"Vg gate 0 {pwl(g)}")
+        for v in (0, 1):
+            self.lines.append(f"Vd{v} d{v} 0 {pwl([(0, v), (T_DFLIP, v), (T_DFLIP + e, 1 - v)])}")
+        self.copies = 0
+        self.meas = []
+
+    def copy(self, value, strikes, ts=T_STRIKE):
+        """A latch storing `value`, struck at ts: strikes = [(node, charge, node_value)]."""
+        k = self.copies
+        self.copies += 1
+        nets = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "D": f"d{value}",
+                "GATE": "gate", "Q": f"q{k}", **{n: f"n{k}_{n.lower()}" for n in NODES[:-1]}}
+        self.lines.append(f"X{k} {' '.join(nets[p] for p in self.ports)} {self.cell}_probe")
+        self.lines.append(f"Cq{k} q{k} 0 {Q_LOAD}")
+        for j, (node, q, held) in enumerate(strikes):
+            n = nets[node]
+            a, b = (n, "0") if held else ("0", n)      # pull a 1 down, push a 0 up
+            self.lines.append(f"Bs{k}_{j} {a} {b} I={pulse(q, ts)}")
+        return k, nets
+
+    def measure(self, name, expr):
+        self.meas.append(f".meas tran {name} {expr}")
+
+    def run(self, tag):
+        # the pulse must carry Q: integrate it on a spare node
+        qref = 10e-15
+        self.lines += ["Vchk chk 0 0", f"Bchk 0 chk I={pulse(qref, 0.0)}"]
+        self.measure("qchk", f"INTEG i(Vchk) FROM=0 TO={self.end:.4e}")
+        maxstep = "" if not self.hold else " 0 1e-7"
+        deck = self.lines + self.meas + [f".tran 5p {self.end:.4e}{maxstep}", ".end"]
+        t0 = time.time()
+        vals = ngspice("\n".join(deck) + "\n", self.workdir, tag)
+        if self.end < 3e-9:
+            raise RuntimeError("runs shorter than 3 ns cannot check the pulse's charge")
+        carried = abs(vals.get("qchk", 0.0))
+        if not math.isclose(carried, qref, rel_tol=0.01):
+            raise RuntimeError(f"injected pulse carries {carried:.4e} C, not {qref:.4e} C")
+        return vals, time.time() - t0
+
+
+def golden(cell, pex, corner, workdir):
+    """Node values (0/1) at the strike instant for each stored value, from an unstruck run."""
+    b = Bench(cell, pex, corner, workdir, end=T_SINGLE_END)
+    for v in (0, 1):
+        k, nets = b.copy(v, [])
+        for n in NODES:
+            b.measure(f"g{v}_{n.lower()}", f"FIND v({nets[n]}) AT={T_STRIKE:.4e}")
+    vals, _ = b.run("golden")
+    out = {}
+    for v in (0, 1):
+        out[v] = {n: int(vals[f"g{v}_{n.lower()}"] > b.vdd / 2) for n in NODES}
+        if out[v]["Q"] != v:
+            raise RuntimeError(f"{cell} {corner}: stores Q = {out[v]['Q']} after writing {v}")
+    return out
+
+
+def critical_charges(cell, pex, corner, workdir, gold):
+    """Bisection, BISECT_POINTS charges per case and round, all cases in one deck per round."""
+    cases = [(v, n) for v in (0, 1) for n in NODES]
+    lo = {c: 0.0 for c in cases}
+    hi = {c: Q_MAX for c in cases}
+    seconds = 0.0
+    for rnd in range(BISECT_ROUNDS):
+        b = Bench(cell, pex, corner, workdir, end=T_SINGLE_END)
+        tried = {}
+        for (v, n) in cases:
+            for i in range(BISECT_POINTS):
+                q = lo[(v, n)] + (hi[(v, n)] - lo[(v, n)]) * (i + 1) / (BISECT_POINTS + 1)
+                held = gold[v][n]
+                k, nets = b.copy(v, [(n, q, held)])
+                fn = "MIN" if held else "MAX"
+                b.measure(f"c{k}", f"{fn} v({nets[n]}) FROM={T_STRIKE:.4e} TO={T_SINGLE_END:.4e}")
+                tried.setdefault((v, n), []).append((q, k, held))
+        vals, secs = b.run(f"qcrit{rnd}")
+        seconds += secs
+        for c, pts in tried.items():
+            for q, k, held in pts:
+                flipped = vals[f"c{k}"] < b.vdd / 2 if held else vals[f"c{k}"] > b.vdd / 2
+                if flipped:
+                    hi[c] = min(hi[c], q)
+                else:
+                    lo[c] = max(lo[c], q)
+    unbounded = [c for c in cases if hi[c] >= Q_MAX]
+    if unbounded:
+        raise RuntimeError(f"no flip up to {Q_MAX:.0e} C for {unbounded}")
+    return {f"{n}@{v}": hi[(v, n)] for (v, n) in cases}, seconds
+
+
+def pair_test(cell, pex, corner, workdir, gold, q_inj, hold=None, tag="pairs"):
+    """Every pair x both stored values at q_inj; Q's excursion, hold and next write."""
+    hold_end = hold or T_HOLD_END
+    end = hold_end + T_END - T_HOLD_END
+    b = Bench(cell, pex, corner, workdir, end=end, hold=hold)
+    copies = {}
+    for v in (0, 1):
+        for pair in itertools.combinations(NODES, 2):
+            k, nets = b.copy(v, [(n, q_inj, gold[v][n]) for n in pair])
+            q = nets["Q"]
+            b.measure(f"x{k}", f"{'MIN' if v else 'MAX'} v({q}) FROM={T_STRIKE:.4e} TO={hold_end:.4e}")
+            b.measure(f"h{k}", f"FIND v({q}) AT={hold_end - 0.05e-9:.4e}")
+            b.measure(f"w{k}", f"FIND v({q}) AT={end - 0.05e-9:.4e}")
+            for n in NODES[:-1]:
+                b.measure(f"s{k}_{n.lower()}", f"FIND v({nets[n]}) AT={hold_end - 0.05e-9:.4e}")
+            copies[(v, pair)] = k
+    vals, secs = b.run(tag)
+    vdd = b.vdd
+    rows = []
+    for (v, pair), k in copies.items():
+        rail = vdd * v
+        excursion = abs(vals[f"x{k}"] - rail)
+        held = abs(vals[f"h{k}"] - rail) <= HOLD_TOL * vdd
+        rewritten = abs(vals[f"w{k}"] - vdd * (1 - v)) <= HOLD_TOL * vdd
+        state = {n: int(vals[f"s{k}_{n.lower()}"] > vdd / 2) for n in NODES[:-1]}
+        rows.append({"value": v, "pair": list(pair), "q_excursion_V": round(excursion, 4),
+                     "held": held, "rewritten": rewritten, "nodes_after": state,
+                     "pass": held and rewritten})
+    return rows, secs
+
+
+def run_suite(cell, pex, corner, workdir, hold=None, q_inj=None):
+    t0 = time.time()
+    workdir = Path(workdir)
+    gold = golden(cell, pex, corner, workdir)
+    qcrit, _ = critical_charges(cell, pex, corner, workdir, gold) if q_inj is None else ({}, 0)
+    if q_inj is None:
+        q_inj = math.ceil(PAIR_FACTOR * max(qcrit.values()) * 1e15) * 1e-15
+    rows, _ = pair_test(cell, pex, corner, workdir, gold, q_inj)
+    res = {"cell": cell, "corner": corner, "vdd": CORNERS[corner][1],
+           "qcrit_C": qcrit, "q_inj_C": q_inj, "pairs": rows,
+           "pass": all(r["pass"] for r in rows)}
+    if hold:
+        hrows, _ = pair_test(cell, pex, corner, workdir, gold, q_inj, hold=hold, tag="pairs_long")
+        res["long_hold_s"] = hold
+        res["long_hold_pairs"] = hrows
+        res["long_hold_pass"] = all(r["held"] for r in hrows)
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def damaged(lib, case, intact, workdir):
+    """Cut one ISC's P or N gate contact from its loop node (the gate floats), re-extract, strike
+    every pair at the intact cell's charge, and say whether the suite flags it: by Q failing,
+    or by storage nodes ending in a state the intact cell's never end in after the same strike."""
+    from pilar.layout.latches import isc_gate_site
+    from pilar.signoff.damage import damage
+    from pilar.signoff.extract import extract
+    workdir = Path(workdir)
+    x, y = isc_gate_site(case["isc"], case["gate"])
+    h = 0.1                                       # the mcon (0.17) at the site, nothing else
+    cut = {**case, "remove": {"layers": ["mcon"], "box": [x - h, y - h, x + h, y + h]}}
+    gds = damage(lib, cut, workdir / "damaged.gds")
+    pex = extract(gds, case["cell"], workdir, "pex")
+    res = {"case": case, "site_um": [round(x, 3), round(y, 3)], "q_inj_C": intact["q_inj_C"]}
+    try:
+        gold = golden(case["cell"], pex, intact["corner"], workdir)
+    except RuntimeError as e:                     # it no longer stores what is written
+        return {**res, "caught_by": "Q", "detail": str(e), "flagged": True}
+    rows, _ = pair_test(case["cell"], pex, intact["corner"], workdir, gold, intact["q_inj_C"])
+    ref = {(r["value"], tuple(r["pair"])): r for r in intact["pairs"]}
+    q_fail = [r for r in rows if not r["pass"]]
+    state = [r for r in rows if r["nodes_after"] != ref[(r["value"], tuple(r["pair"]))]["nodes_after"]]
+    by = "Q" if q_fail else "node state" if state else None
+    return {**res, "caught_by": by, "flagged": by is not None,
+            "q_failures": [(r["value"], r["pair"]) for r in q_fail],
+            "state_differences": [(r["value"], r["pair"]) for r in state]}
+
+
+def main(argv):
+    if argv[:1] == ["damaged"]:
+        if len(argv) != 5:
+            sys.exit("usage: python -m pilar.signoff.seu damaged LIB.gds CASE.json INTACT.json OUT.json")
+        _, lib, case_path, intact_path, out = argv
+        case = json.loads(Path(case_path).read_text())
+        intact = json.loads(Path(intact_path).read_text())
+        tag = Path(case_path).stem
+        write_json(out, damaged(lib, case, intact, BUILD / "seu_damaged" / tag))
+        return
+    hold = None
+    if "--hold" in argv:
+        i = argv.index("--hold")
+        hold = float(argv[i + 1])
+        argv = argv[:i] + argv[i + 2:]
+    if len(argv) != 4:
+        sys.exit(__doc__)
+    cell, pex, corner, out = argv
+    if corner not in CORNERS:
+        sys.exit(f"unknown corner {corner}; corners are {', '.join(CORNERS)}")
+    if not Path(pex).exists():
+        sys.exit(f"no extracted netlist {pex}: run make pex first")
+    write_json(out, run_suite(cell, pex, corner, BUILD / "seu" / cell / corner, hold=hold))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

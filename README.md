@@ -13,7 +13,8 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys, 
 its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
-`make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make report`.
+`make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
+`make report` (reports/signoff.md and reports/seu.md).
 
 ## Layout of the repository
 
@@ -21,7 +22,7 @@ Single verbs, each over every cell, results in build/signoff/<cell>/:
 |---|---|
 | pilar/cells.py | the cell list: every cell declared once (pins, kind, width, rows, generator) |
 | pilar/tech.py | rule values from c4m.pdk.sky130.tech, plus the few PILAR chooses (row, grid, rails) |
-| pilar/layout/ | canvas + row template, device helpers, one generator module per cell family |
+| pilar/layout/ | canvas + row template, device helpers, one generator module per cell family: wellcells (tap, fill, decap), gates (inv, buf, nand, nor, tie), latches (ISC, C-elements, DNUL) on matrix.py (gate-matrix placement + router) |
 | cells/<cell>/ | the hand-written SPICE schematic (LVS reference) and Verilog model of each cell |
 | flows/ | Magic Tcl scripts and the per-cell sign-off Makefile |
 | pilar/signoff/ | DRC, LVS, extraction, simulation, copy check, report, stage runner |
@@ -39,10 +40,28 @@ Single verbs, each over every cell, results in build/signoff/<cell>/:
 - No taps inside cells: pilar__tap_1 ties nwell to VPWR and substrate to VGND. Its implants stay
   off the logic cells' nsdm/psdm split so that any cell abuts it.
 
+## The hardened latch (pilar__dnul_1)
+
+The DNU-tolerant latch of ../shared/references/000_849797e5b44ddb7e.txt: six input-split
+C-elements in a loop (ISC1/3/5 clocked), TG0-TG2 writing D onto N0/N2/N4, TG3 as the fast D-to-Q
+path, and a clocked three-input C-element on N1/N3/N5 driving Q in hold (clocked so that it
+never fights TG3 while transparent). Pins D, GATE, Q like sky130_fd_sc_hd__dlxtp_1; GATE_N is
+made inside. Its parts are cells too: pilar__isc_1, iscc_1, ce2_1, cec_1, tcec_1. Clock devices
+of the clocked parts sit next to the output, so an off part holds its output without sharing
+charge with its stack. All are double height (SITE pilar_dbl), drawn by the gate-matrix
+generator (pilar/layout/matrix.py): nmos 0.42 / pmos 0.69 um, a split-gate template with two
+poly-contact levels, and a negotiated-congestion maze router on met1 (pins), met2 and met3.
+The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps their names.
+
+`make seu` strikes the extracted netlist (reports/seu.md): single-node critical charges of
+N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss and ff;
+damaged copies with one ISC's P or N input cut (tests/cases/seu_*.json) must be flagged.
+
 ## Cells and checks
 
-Cells: tap_1, fill_1/2/4/8, decap_4, conb_1, inv_1, inv_2, buf_2, nand2_1, nor2_1, and the
-double-height test cell dhbuf_1 (a buffer over two rows). Every cell, every check:
+Cells: tap_1, fill_1/2/4/8, decap_4, conb_1, inv_1, inv_2, buf_2, nand2_1, nor2_1, the
+double-height test cell dhbuf_1 (a buffer over two rows), and the latch family above. Every
+cell, every check:
 
 1. Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid on; the test
    asserts that those sections ran) on the cell between two taps and in an abutment array (cell,
@@ -70,3 +89,5 @@ double-height test cell dhbuf_1 (a buffer over two rows). Every cell, every chec
 - PDKMaster does not model npc, and its licon-in-diffusion enclosure (0.12) is stricter than the
   kit's licon.5c (0.06): those values are named in pilar/tech.py with their rule numbers.
 - pmos devices are sky130_fd_pr__pfet_01v8 (no hvtp), nmos sky130_fd_pr__nfet_01v8.
+- The latch-family cells use met2 and met3 inside the cell (the router needs two free layers
+  above the pin layer); their LEF will carry those as obstructions.
