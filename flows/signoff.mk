@@ -8,7 +8,7 @@ SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
-.PHONY: gds drc lvs pex sim copycheck seu report
+.PHONY: gds drc lvs pex sim copycheck seu compare report
 .SECONDEXPANSION:
 gds: $(LIB)
 $(LIB): $(SRC)
@@ -41,6 +41,11 @@ endef
 $(foreach k,$(SEU_CORNERS),$(eval $(call seu_corner,$(k))))
 $(S)/damaged/seu_dnul_%.json: tests/cases/seu_dnul_%.json $(S)/pilar__dnul_1/seu_tt.json $(LIB)
 	$(PY) -m pilar.signoff.seu damaged $(LIB) $< $(S)/pilar__dnul_1/seu_tt.json $@
+
+# pilar__dnul_1 beside the kit's dlxtp_1 in one bench (reports/dnul.md)
+compare: $(S)/compare.json
+$(S)/compare.json: $(LIB) pilar/signoff/compare.py
+	$(PY) -m pilar.signoff.compare $@
 
 report:
 	$(PY) -m pilar.signoff.report

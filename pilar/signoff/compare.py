@@ -1,0 +1,164 @@
+"""pilar__dnul_1 beside sky130_fd_sc_hd__dlxtp_1 (reports/dnul.md): both Magic-extracted with
+parasitic capacitance (the kit cell from $PDK_ROOT's GDS, at run time) and simulated in one
+ngspice deck per corner, each measurement on its own copy of each latch, 5 fF on Q, inputs
+with 50 ps edges.
+
+  D to Q       GATE = 1, D rises / falls: 50% to 50%
+  GATE to Q    D changed while closed, GATE rises: 50% to 50% (Q rising and falling)
+  setup        the least D-before-GATE-falls (D rising and falling, SETUP_STEP apart) for which
+               Q holds the new value afterwards; the larger of the two
+  energy       supply energy of one write (four writes of alternating data, averaged)
+  leakage      supply current in hold, mean of Q = 0 and Q = 1
+
+  python -m pilar.signoff.compare OUT.json
+"""
+import json
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from pilar.signoff.extract import extract, subckt
+from pilar.signoff.sim import ngspice
+from pilar.signoff.tools import BUILD, pdk, write_json
+
+OURS, KIT = "pilar__dnul_1", "sky130_fd_sc_hd__dlxtp_1"
+CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100)}
+EDGE, LOAD = 50e-12, 5e-15
+SETUP_STEP, SETUP_N = 25e-12, 24
+PAPER = {"delay_ps": 2.30, "power_uW": 0.28, "area_um2": 74.20e-3, "setup_ps": 22.03,
+         "qcrit_fC": 4.05, "note": "22 nm, 0.8 V (Table 1 of the reference)"}
+
+
+def kit_netlist(workdir):
+    """Extract the kit latch from the kit's GDS (read at run time, written under build/)."""
+    src = pdk() / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    ly = kdb.Layout()
+    ly.read(str(src))
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    out = Path(workdir) / "kit.gds"
+    opts = kdb.SaveLayoutOptions()
+    opts.select_cell(ly.cell(KIT).cell_index())
+    ly.write(str(out), opts)
+    return extract(out, KIT, workdir, "pex")
+
+
+def pwl(pts, vdd):
+    return "PWL(" + " ".join(f"{t:.4e} {v * vdd:.3f}" for t, v in pts) + ")"
+
+
+def step(t0, level0, changes):
+    """PWL points: start at level0, then (time, new level) with EDGE ramps."""
+    pts, level = [(0.0, level0)], level0
+    for t, v in changes:
+        pts += [(t, level), (t + EDGE, v)]
+        level = v
+    return pts
+
+
+class Deck:
+    def __init__(self, corner, netlists):
+        lib, self.vdd, temp = CORNERS[corner]
+        self.lines = [f"* {OURS} vs {KIT} at {corner}",
+                      f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+                      *(f".include {n}" for n in netlists.values()), f".temp {temp}",
+                      f"Vdd vdd 0 {self.vdd}"]
+        self.ports = {c: subckt(n, c)[0] for c, n in netlists.items()}
+        self.meas, self.k = [], 0
+
+    def latch(self, cell, d, gate, own_supply=False):
+        """A copy of `cell` with D and GATE waveforms; returns (q node, supply source name)."""
+        k = self.k
+        self.k += 1
+        sup = f"vdd{k}" if own_supply else "vdd"
+        if own_supply:
+            self.lines.append(f"Vdd{k} vdd{k} 0 {self.vdd}")
+        self.lines += [f"Vd{k} d{k} 0 {pwl(d, self.vdd)}", f"Vg{k} g{k} 0 {pwl(gate, self.vdd)}",
+                       f"Cq{k} q{k} 0 {LOAD}"]
+        nets = {"D": f"d{k}", "GATE": f"g{k}", "Q": f"q{k}", "VPWR": sup, "VPB": sup,
+                "VGND": "0", "VNB": "0"}
+        self.lines.append(f"X{k} {' '.join(nets[p] for p in self.ports[cell])} {cell}")
+        return f"q{k}", f"d{k}", f"g{k}", (f"Vdd{k}" if own_supply else None)
+
+
+def measure(corner, netlists, workdir):
+    d = Deck(corner, netlists)
+    half = d.vdd / 2
+    out = {}
+    for cell in (OURS, KIT):
+        tag = "o" if cell == OURS else "k"
+        # D to Q: transparent, D rises at 1 ns, falls at 3 ns
+        q, dn, gn, _ = d.latch(cell, step(0, 0, [(1e-9, 1), (3e-9, 0)]), step(0, 1, []))
+        d.meas += [f".meas tran {tag}_dq_r TRIG v({dn}) VAL={half} RISE=1 TARG v({q}) VAL={half} RISE=1",
+                   f".meas tran {tag}_dq_f TRIG v({dn}) VAL={half} FALL=1 TARG v({q}) VAL={half} FALL=1"]
+        # GATE to Q: closed at 0.5 ns holding !v, D = v at 1 ns, GATE opens at 2 ns
+        for v, edge in ((1, "RISE"), (0, "FALL")):
+            q, dn, gn, _ = d.latch(cell, step(0, 1 - v, [(1e-9, v)]),
+                                   step(0, 1, [(0.5e-9, 0), (2e-9, 1)]))
+            d.meas.append(f".meas tran {tag}_gq_{edge.lower()} TRIG v({gn}) VAL={half} RISE=1 "
+                          f"TARG v({q}) VAL={half} {edge}=1")
+        # setup: hold !v, open at 1 ns, D = v at (3 ns - s), close at 3 ns; Q at 5 ns must be v
+        for v in (1, 0):
+            for i in range(SETUP_N):
+                s = i * SETUP_STEP
+                q, dn, gn, _ = d.latch(cell, step(0, 1 - v, [(3e-9 - s - EDGE, v)]),
+                                       step(0, 1, [(0.5e-9, 0), (1e-9, 1), (3e-9 - EDGE / 2, 0)]))
+                d.meas.append(f".meas tran {tag}_su{v}_{i} FIND v({q}) AT=5e-9")
+        # energy: four writes of alternating data, each a 1 ns GATE pulse, own supply
+        gate = step(0, 0, [(t, x) for c in range(4) for t, x in ((1e-9 + 2e-9 * c, 1), (2e-9 + 2e-9 * c, 0))])
+        data = step(0, 0, [(0.5e-9 + 2e-9 * c, (c + 1) % 2) for c in range(4)])
+        q, dn, gn, sup = d.latch(cell, data, gate, own_supply=True)
+        d.meas.append(f".meas tran {tag}_energy INTEG par('-i({sup})*{d.vdd}') FROM=0.4e-9 TO=8.4e-9")
+        # leakage in hold, Q = 0 and Q = 1
+        for v in (0, 1):
+            q, dn, gn, sup = d.latch(cell, step(0, v, []), step(0, 1, [(0.5e-9, 0)]), own_supply=True)
+            d.meas.append(f".meas tran {tag}_leak{v} FIND i({sup}) AT=8e-9")
+    d.lines += d.meas + [".tran 10p 9e-9", ".end"]
+    vals = ngspice("\n".join(d.lines) + "\n", workdir, f"compare_{corner}")
+    for cell in (OURS, KIT):
+        tag = "o" if cell == OURS else "k"
+        setups = []
+        for v in (1, 0):
+            ok = [i for i in range(SETUP_N)
+                  if (vals[f"{tag}_su{v}_{i}"] > half) == bool(v)]
+            # the least setup from which every larger one also captures
+            first = next((i for i in range(SETUP_N) if all(j in ok for j in range(i, SETUP_N))), None)
+            setups.append(None if first is None else first * SETUP_STEP)
+        out[cell] = {
+            "d_to_q_rise_ps": vals[f"{tag}_dq_r"] * 1e12, "d_to_q_fall_ps": vals[f"{tag}_dq_f"] * 1e12,
+            "gate_to_q_rise_ps": vals[f"{tag}_gq_rise"] * 1e12,
+            "gate_to_q_fall_ps": vals[f"{tag}_gq_fall"] * 1e12,
+            "setup_ps": None if None in setups else max(setups) * 1e12,
+            "energy_per_write_fJ": vals[f"{tag}_energy"] / 4 * 1e15,
+            "leakage_pA": -(vals[f"{tag}_leak0"] + vals[f"{tag}_leak1"]) / 2 * 1e12,
+        }
+    return out
+
+
+def area(cell_name):
+    from pilar.cells import BY_NAME
+    if cell_name in BY_NAME:
+        return BY_NAME[cell_name].area
+    import re
+    lef = (pdk() / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef").read_text()
+    m = re.search(rf"MACRO {cell_name}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef, re.S)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def main(out, lib="build/gds/pilar.gds"):
+    t0 = time.time()
+    work = BUILD / "compare"
+    work.mkdir(parents=True, exist_ok=True)
+    netlists = {OURS: extract(lib, OURS, work / "ours", "pex"), KIT: kit_netlist(work / "kit")}
+    res = {"area_um2": {OURS: area(OURS), KIT: area(KIT)}, "paper_dnul": PAPER}
+    for corner in CORNERS:
+        res[corner] = measure(corner, netlists, work)
+    res["seconds"] = round(time.time() - t0, 1)
+    write_json(out, res)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    main(sys.argv[1])
