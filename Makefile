@@ -7,7 +7,8 @@ JOBS   ?= $(shell nproc)
 LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
-.PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare report test clean
+.PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare report test clean \
+	lef char lib views
 all: library
 
 tools:
@@ -21,8 +22,14 @@ $(VENV)/.installed: requirements.txt
 
 # The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell).
 library: tools venv gds
-gds drc lvs pex sim copycheck seu compare report: tools venv
+gds drc lvs pex sim copycheck seu compare report lef char lib: tools venv
 	@$(SIGNOFF) $@
+
+# Regenerate lib/ (LEF, Liberty at three corners, Verilog) and check it (build/views/*.json).
+views: tools venv
+	@$(SIGNOFF) views
+	@for f in build/views/pilar.lef build/views/pilar.v build/views/*.lib; do \
+	  cp $$f lib/$$(basename $$f).tmp && mv lib/$$(basename $$f).tmp lib/$$(basename $$f); done
 
 # Every check, stage by stage with timings, then the assertions (pytest).
 test: tools venv

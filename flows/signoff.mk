@@ -49,3 +49,38 @@ $(S)/compare.json: $(LIB) pilar/signoff/compare.py
 
 report:
 	$(PY) -m pilar.signoff.report
+
+# Library views (pilar/views/): written under build/views/; `make views` at the top copies them
+# to lib/, and tests/test_views.py asserts that lib/ equals a fresh build/views/.
+V := build/views
+VIEW_CORNERS := $(shell $(PY) -m pilar.views.char corners)
+VIEW_LIBS := $(foreach k,$(VIEW_CORNERS),$(V)/$(word 2,$(subst :, ,$(k))).lib)
+.PHONY: lef char lib views
+lef:   $(V)/pilar.lef $(V)/lef_check.json
+char:  $(foreach k,$(VIEW_CORNERS),$(CELLS:%=$(S)/%/char_$(word 1,$(subst :, ,$(k))).json))
+lib:   $(VIEW_LIBS)
+views: lef lib $(V)/pilar.v $(V)/interp.json $(V)/sta.json $(V)/yosys.json
+
+$(V)/pilar.lef: $(LIB) pilar/views/lef.py
+	$(PY) -m pilar.views.lef write $(LIB) $@
+$(V)/lef_check.json: $(V)/pilar.lef
+	$(PY) -m pilar.views.lef check $(LIB) $< $@
+$(V)/pilar.v: $(CELLS:%=cells/%/%.v) pilar/views/verilog.py
+	$(PY) -m pilar.views.verilog $@
+define view_corner
+$(S)/%/char_$(1).json: $(S)/%/pex.spice pilar/views/char.py
+	$(PY) -m pilar.views.char $$* $$< $(1) $$@
+$(V)/$(2).lib: $(CELLS:%=$(S)/%/char_$(1).json) pilar/views/liberty.py
+	$(PY) -m pilar.views.liberty $(1) $$@ $(CELLS:%=$(S)/%/char_$(1).json)
+endef
+$(foreach k,$(VIEW_CORNERS),$(eval $(call view_corner,$(word 1,$(subst :, ,$(k))),$(word 2,$(subst :, ,$(k))))))
+# checks of the views: a random arc per cell re-simulated between index points (seed printed;
+# SEED=n repeats a run), OpenSTA on every Liberty, yosys/abc mapping
+$(V)/interp.json: $(VIEW_LIBS) pilar/views/check.py .FORCE
+	$(PY) -m pilar.views.check interp $(or $(SEED),random) $@
+$(V)/sta.json: $(VIEW_LIBS) $(V)/pilar.v pilar/views/check.py
+	$(PY) -m pilar.views.check sta $@
+$(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
+	$(PY) -m pilar.views.check yosys $@
+.PHONY: .FORCE
+.FORCE:

@@ -1,0 +1,504 @@
+"""Characterization of one cell at one corner on its Magic-extracted netlist with parasitic
+capacitance (build/signoff/<cell>/pex.spice), for the Liberty views.
+
+Everything is derived from the cell list and the cell's Verilog model (run in iverilog): the
+next-state table, the timing arcs (each input toggled in the first context, in a fixed order,
+that flips an output), whether the cell is a D latch (then setup, hold and pulse width against
+its clock are measured too). No per-cell numbers are typed.
+
+One ngspice process per cell and corner: the 7 loads are 7 copies of the cell in one deck,
+each with its own sources and supply, driven through the same timeline of single-pin steps
+(every measured step is one arc); the deck is run once per slew (alterparam + reset), so the
+models load once. Constraints are found by a bracketed search
+(SEARCH_RUNS decks, each testing SEARCH_K offsets of every case at once).
+
+  python -m pilar.views.char CELL PEX.spice CORNER OUT.json
+"""
+import itertools
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from pilar import cells as C
+from pilar.signoff.extract import subckt
+from pilar.signoff.sim import ngspice
+from pilar.signoff.tools import BUILD, pdk, run, write_json
+
+# corner: (model section, VDD, temperature, Liberty name)
+CORNERS = {"tt": ("tt", 1.80, 25, "pilar__tt_025C_1v80"),
+           "ss": ("ss", 1.60, 100, "pilar__ss_100C_1v60"),
+           "ff": ("ff", 1.95, -40, "pilar__ff_n40C_1v95")}
+SLEWS = (0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5)              # ns, 20%-80% of VDD
+LOADS = (0.0005, 0.0015, 0.004, 0.009, 0.02, 0.04, 0.08)       # pF
+SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds; delays are 50% to 50%
+T_STEP = 8e-9           # a measured step: slowest ramp (2.5 ns) plus the slowest response
+T_SET = 2e-9            # an unmeasured step that sets up a context (fastest slew)
+T_KEEP = 0.3e-9         # an unmeasured step that leaves the outputs as they are
+LEAK_WIN = 0.5e-9       # supply current averaged over the last LEAK_WIN of each step
+CAP_POINT = (3, 0)      # (slew, load) index of the copy whose input charge gives pin capacitance
+SIG = 4                 # significant digits of every number written
+TSTEP = "10p"           # print step, and so the largest time step ngspice takes: 20p put the
+                        # 20%-80% points of the fastest edges several ps off, 10p about 1 ps
+CON_TSTEP = "20p"       # constraints read Q 1.5 ns after the event: a pass/fail, not a time
+# constraints of D latches: slews (indices into SLEWS) of the 3 x 3 tables, search range
+CON_SLEWS = (0, 6)       # 2 x 2 tables: the search is the costliest part of a latch
+CON_RANGE = (-0.5e-9, 1.5e-9)
+SEARCH_K, SEARCH_RUNS = 1, 7        # offsets per case per deck, decks: bisection, 2 ns / 2^7
+
+
+def sig(v):
+    return float(f"{v:.{SIG}g}")
+
+
+# ---- behaviour from the Verilog model ----------------------------------------------------------
+def behaviour(c, workdir):
+    """{(input values tuple, prior output tuple): output tuple} from the cell's model."""
+    combos = list(itertools.product((0, 1), repeat=len(c.inputs)))
+    inits = [c.set_reset[0], c.set_reset[1]] if c.kind == "state" else [None]
+    tb = ["`timescale 1ns / 1ps", "module tb;", *(f"  reg {i};" for i in c.inputs),
+          *(f"  wire {o};" for o in c.outputs),
+          f"  {c.name} dut({', '.join(f'.{p}({p})' for p in c.inputs + c.outputs)});",
+          "  initial begin"]
+    order = []
+    for init in inits:
+        for combo in combos:
+            if init is not None:
+                tb += [f"    {i} = 1'b{init[i]};" for i in c.inputs]
+                tb += ["    #1;", '    $display("P ' + " ".join("%b" for _ in c.outputs) + '"'
+                       + "".join(f", {o}" for o in c.outputs) + ");"]
+            tb += [f"    {i} = 1'b{v};" for i, v in zip(c.inputs, combo)]
+            tb += ["    #1;", '    $display("V ' + " ".join("%b" for _ in c.outputs) + '"'
+                   + "".join(f", {o}" for o in c.outputs) + ");"]
+            order.append(combo)
+    tb += ["  end", "endmodule"]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "tb.v").write_text("\n".join(tb) + "\n")
+    run(["iverilog", "-o", "tb.vvp", "tb.v", str(c.model.resolve())], workdir, "iverilog.log")
+    run(["vvp", "tb.vvp"], workdir, "vvp.log")
+    lines = (workdir / "vvp.log").read_text().splitlines()
+    table, prior = {}, None
+    it = iter(order)
+    for l in lines:
+        if l.startswith("P "):
+            prior = tuple(int(b) if b in "01" else None for b in l.split()[1:])
+        elif l.startswith("V "):
+            out = tuple(int(b) if b in "01" else None for b in l.split()[1:])
+            if None in out or (prior is not None and None in prior):
+                raise ValueError(f"{c.name}: its model gives x/z (prior {prior}, out {out})")
+            table[(next(it), prior if c.kind == "state" else None)] = out
+    if len(table) != len(order):
+        raise ValueError(f"{c.name}: iverilog gave {len(table)} of {len(order)} rows")
+    return table
+
+
+def step_fn(c, table):
+    """next(inputs, prior) -> outputs; combinational cells ignore prior."""
+    if c.kind != "state":
+        return lambda v, s: table[(v, None)]
+    priors = sorted({k[1] for k in table})
+    if len(priors) != 2:
+        raise ValueError(f"{c.name}: set and reset vectors must give different outputs")
+    return lambda v, s: table[(v, s)]
+
+
+def latch_model(c, nxt):
+    """For a state cell: ("dlatch", clock, enable value, data pin) if it is a D latch, else
+    ("latch", set combos, reset combos), both from the table. Raises on toggling behaviour."""
+    combos = list(itertools.product((0, 1), repeat=len(c.inputs)))
+    for k, off in c.clocks.items():
+        ki = c.inputs.index(k)
+        for d in c.inputs:
+            if d == k:
+                continue
+            di = c.inputs.index(d)
+            if all(nxt(v, (s,)) == ((s,) if v[ki] == off else (v[di],)) for v in combos for s in (0, 1)):
+                return ("dlatch", k, 1 - off, d)
+    sets, resets = [], []
+    for v in combos:
+        o0, o1 = nxt(v, (0,)), nxt(v, (1,))
+        if o0 == o1:
+            (sets if o0 == (1,) else resets).append(v)
+        elif o0 != (0,):
+            raise ValueError(f"{c.name}: output toggles on {v}: not a latch or C-element")
+    return ("latch", sets, resets)
+
+
+# ---- arcs and the stimulus timeline -------------------------------------------------------------
+def arcs(c, nxt):
+    """[(pin, output, input edge, output edge, context, prior)]: for every input, output and
+    output edge, the first context (other inputs, prior state) in which toggling the input
+    gives that output edge. Order fixed by the cell list, so runs are reproducible."""
+    out = []
+    priors = [(0,), (1,)] if c.kind == "state" else [None]
+    for pin in c.inputs:
+        pi = c.inputs.index(pin)
+        for oi, o in enumerate(c.outputs):
+            for oedge in (1, 0):
+                found = None
+                for combo in itertools.product((0, 1), repeat=len(c.inputs)):
+                    for s in priors:
+                        before = nxt(combo, s)
+                        for iedge in (1, 0):
+                            if combo[pi] != 1 - iedge:
+                                continue
+                            after_in = tuple(iedge if j == pi else b for j, b in enumerate(combo))
+                            after = nxt(after_in, before)
+                            if before[oi] == 1 - oedge and after[oi] == oedge:
+                                found = (pin, o, iedge, oedge, combo, before)
+                                break
+                        if found:
+                            break
+                    if found:
+                        break
+                if found:
+                    out.append(found)
+    return out
+
+
+def walk(c, nxt, cur, state, target, want=None):
+    """Single-pin steps from inputs `cur` to `target` ending in state `want` (any if None):
+    first as a latch is driven (clocks turning the cell off, then data pins, then clocks turning
+    it on), else the first other order that works. Returns (steps, state) or None."""
+    diff = [p for p in c.inputs if cur[c.inputs.index(p)] != target[c.inputs.index(p)]]
+    first = ([p for p in diff if p in c.clocks and target[c.inputs.index(p)] == c.clocks[p]]
+             + [p for p in diff if p not in c.clocks]
+             + [p for p in diff if p in c.clocks and target[c.inputs.index(p)] != c.clocks[p]])
+    for order in [first] + list(itertools.permutations(diff)):
+        v, st, steps = list(cur), state, []
+        for p in order:
+            i = c.inputs.index(p)
+            v[i] = target[i]
+            st = nxt(tuple(v), st)
+            steps.append(tuple(v))
+        if want is None or st == want:
+            return steps, st
+    return None
+
+
+def timeline(c, nxt, arclist):
+    """(initial inputs, [(t, inputs after the step, measured arc index or None, step length)],
+    end time). Each arc: reach its context and prior state in single-pin steps (through the
+    set or reset vector if need be), then toggle the pin."""
+    n = len(c.inputs)
+    cur = tuple(c.set_reset[0][p] for p in c.inputs) if c.kind == "state" else (0,) * n
+    state = nxt(cur, (0,))      # (the set vector's output; combinational cells ignore it)
+    start = cur
+    events, t = [], T_SET
+    for k, (pin, o, iedge, oedge, combo, prior) in enumerate(arclist):
+        route = walk(c, nxt, cur, state, combo, prior)
+        for init in (c.set_reset if (route is None and c.kind == "state") else ()):
+            vec = tuple(init[p] for p in c.inputs)
+            a = walk(c, nxt, cur, state, vec)
+            b = walk(c, nxt, vec, a[1], combo, prior)
+            if b is not None:
+                route = (a[0] + b[0], b[1])
+                break
+        if route is None:
+            raise ValueError(f"{c.name}: no single-pin route to the context of arc {pin}->{o} "
+                             f"({dict(zip(c.inputs, combo))}, {o} = {prior})")
+        seq, end = route
+        st = state
+        for v in seq:
+            new = nxt(v, st)
+            # a step that moves the output settles for T_SET; one that keeps it only for
+            # T_KEEP, so that an output left floating in a hold state has no time to drift
+            dt = T_SET if new != st else T_KEEP
+            events.append((t, v, None, dt))
+            t += dt
+            st = new
+        state = end
+        cur = seq[-1] if seq else cur
+        cur = tuple(iedge if j == c.inputs.index(pin) else b for j, b in enumerate(cur))
+        state = nxt(cur, state)
+        events.append((t, cur, k, T_STEP))
+        t += T_STEP
+    return start, events, t
+
+
+# ---- decks --------------------------------------------------------------------------------------
+def header(c, netlist, corner):
+    lib, vdd, temp, _ = CORNERS[corner]
+    return [f"* characterization of {c.name} at {corner}",
+            f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+            f".include {Path(netlist).resolve()}", f".temp {temp}"], vdd
+
+
+def re_vec(line):
+    """The v(...) and i(...) vectors a .meas line reads."""
+    return re.findall(r"\b[vi]\([^)]*\)", line)
+
+
+def ramp(slew_ns):
+    """0-100% ramp time (s) of a linear edge with `slew_ns` between the slew thresholds."""
+    return slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
+
+
+def pwl(points, vdd):
+    """A PWL source; a time given as a string is an expression (of the ramp parameter r)."""
+    t = lambda x: f"'{x}'" if isinstance(x, str) else f"{x:.6e}"
+    return "PWL(" + " ".join(f"{t(x)} {v * vdd:.4f}" for x, v in points) + ")"
+
+
+def copy(lines, ports, c, tag, vdd, waves, load_pf):
+    """One instance with its own supply (V{tag}), input sources and output loads."""
+    nets = {"VPWR": f"vdd{tag}", "VPB": f"vdd{tag}", "VGND": "0", "VNB": "0"}
+    lines.append(f"Vdd{tag} vdd{tag} 0 {vdd}")
+    for p in c.inputs:
+        nets[p] = f"{p.lower()}{tag}"
+        lines.append(f"V{p.lower()}{tag} {nets[p]} 0 {pwl(waves[p], vdd)}")
+    for o in c.outputs:
+        nets[o] = f"{o.lower()}{tag}"
+        lines.append(f"C{o.lower()}{tag} {nets[o]} 0 {load_pf}p")
+    lines.append(f"X{tag} {' '.join(nets[p] for p in ports)} {c.name}")
+    return nets
+
+
+def waves_for(c, start, events):
+    """Input waveforms of the timeline: measured steps ramp in r (a parameter: one deck serves
+    every slew), set-up steps at the fastest slew."""
+    fast = ramp(SLEWS[0])
+    waves = {p: [(0.0, start[i])] for i, p in enumerate(c.inputs)}
+    level = list(start)
+    for t, v, k, _ in events:
+        for i, p in enumerate(c.inputs):
+            if v[i] != level[i]:
+                end = f"{t:.6e}+r" if k is not None else t + fast
+                waves[p] += [(t, level[i]), (end, v[i])]
+                level[i] = v[i]
+    return waves
+
+
+def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name):
+    """Run the timeline on one copy per load, once per slew (alterparam + reset in one ngspice
+    process: the models load once and each run's edges line up). {(slew i, load j): {arc: ...}}."""
+    lines, vdd = header(c, netlist, corner)
+    ports, _ = subckt(netlist, c.name)
+    unknown = [p for p in ports if p not in c.pins]
+    if unknown:
+        raise ValueError(f"{c.name}: extracted port(s) {unknown} are not cell pins")
+    start, events, tend = timeline(c, nxt, arclist)
+    lines.append(f".param r={ramp(slews[0]):.6e}")
+    meas = []
+    for n, load in enumerate(loads):
+        nets = copy(lines, ports, c, n, vdd, waves_for(c, start, events), load)
+        for t, v, k, dt in events:
+            if k is None:
+                continue
+            pin, o, iedge, oedge, _, _ = arclist[k]
+            e, on = ("RISE" if oedge else "FALL"), nets[o]
+            pre = f"a{k}_{n}"
+            for frac, key in ((0.5, "t50"), (SLEW_LO, "tlo"), (SLEW_HI, "thi")):
+                meas.append(f"meas tran {pre}_{key} WHEN v({on})={frac * vdd:.4f} {e}=1 TD={t:.6e}")
+            meas.append(f"meas tran {pre}_q INTEG i(vdd{n}) FROM={t:.6e} TO={t + dt:.6e}")
+            meas.append(f"meas tran {pre}_lk AVG i(vdd{n}) FROM={t + dt - LEAK_WIN:.6e} TO={t + dt:.6e}")
+            meas.append(f"meas tran {pre}_qin INTEG i(v{pin.lower()}{n}) FROM={t:.6e} TO={t + dt:.6e}")
+    # keep only what is measured: saving every node costs memory and time
+    save = sorted({w for l in meas for w in re_vec(l)})
+    lines += [".save " + " ".join(save), ".control"]
+    for si, slew in enumerate(slews):
+        if si:
+            lines += [f"alterparam r={ramp(slew):.6e}", "reset"]
+        lines += [f'echo "SLEW {si}"', f"tran {TSTEP} {tend:.6e}", *meas]
+    lines += [".endc", ".end"]
+    text = run_blocks("\n".join(lines) + "\n", workdir, name)
+    out = {}
+    for si, slew in enumerate(slews):
+        vals = text.get(si, {})
+        for n, load in enumerate(loads):
+            for t, v, k, dt in events:
+                if k is None:
+                    continue
+                pre = f"a{k}_{n}"
+                got = {key: vals.get(f"{pre}_{key}") for key in ("t50", "tlo", "thi", "q", "lk", "qin")}
+                pin, o, iedge, oedge = arclist[k][:4]
+                # An output that starts past its first slew threshold (charge shared onto a
+                # floating output in a hold state: isc_1, iscc_1) has no such crossing: its
+                # transition is then twice the 50%-to-second-threshold time, and counted.
+                first = "tlo" if oedge else "thi"
+                half = False
+                if got[first] is None and got["t50"] is not None and got["tlo" if first == "thi" else "thi"] is not None:
+                    other = got["tlo" if first == "thi" else "thi"]
+                    got[first] = got["t50"] - (other - got["t50"])
+                    half = True
+                if None in got.values():
+                    raise RuntimeError(f"{c.name} {corner}: arc {arclist[k][:4]} at slew {slew} ns, "
+                                       f"load {load} pF: no {[k2 for k2, x in got.items() if x is None]} "
+                                       f"(see {workdir}/{name}.log)")
+                t_in = t + ramp(slew) / 2
+                leak = -got["lk"]                      # supply current into the cell, A
+                e_sup = (-got["q"] - leak * dt) * vdd  # supply energy of the step above leakage, J
+                e_load = load * 1e-12 * vdd ** 2 if oedge else 0.0
+                out.setdefault((si, n), {})[k] = {
+                    "delay": (got["t50"] - t_in) * 1e9, "transition": abs(got["thi"] - got["tlo"]) * 1e9,
+                    "energy": (e_sup - e_load) * 1e12,  # pJ
+                    "leak": leak * vdd * 1e9,            # nW, in the state after the step
+                    "cin": abs(got["qin"]) / vdd * 1e12,  # pF
+                    "state": list(v), "half_swing": half}
+    return out
+
+
+def run_blocks(deck, workdir, name):
+    """Run a deck whose control block echoes `SLEW i` before each run: {i: {name: value}}."""
+    ngspice(deck, workdir, name)
+    out, cur = {}, None
+    for l in (Path(workdir) / f"{name}.log").read_text(errors="replace").splitlines():
+        m = re.match(r"^SLEW (\d+)", l)
+        if m:
+            cur = out.setdefault(int(m.group(1)), {})
+            continue
+        m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", l)
+        if m and cur is not None:
+            cur[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def leakage_only(c, netlist, corner, workdir):
+    lines, vdd = header(c, netlist, corner)
+    ports, _ = subckt(netlist, c.name)
+    nets = {p: {"VPWR": "vdd", "VPB": "vdd"}.get(p, "0") for p in C.POWER_PINS}
+    nets.update({o: o.lower() for o in c.outputs})
+    lines += [f"Vdd vdd 0 {vdd}", f"X0 {' '.join(nets[p] for p in ports)} {c.name}",
+              ".control", "op", 'echo "RESULT leak $&i(vdd)"', ".endc", ".end"]
+    vals = ngspice("\n".join(lines) + "\n", workdir, f"leak_{corner}")
+    if "leak" not in vals:
+        raise RuntimeError(f"{c.name} {corner}: no leakage result ({workdir})")
+    return abs(vals["leak"]) * vdd * 1e9
+
+
+# ---- D-latch constraints ------------------------------------------------------------------------
+def constraint_cases(c, model):
+    """[(name, related slew, constrained slew, data edge)] of a D latch."""
+    cases = []
+    for kind in ("setup", "hold"):
+        for e in (1, 0):
+            for gi in CON_SLEWS:
+                for di in CON_SLEWS:
+                    cases.append((kind, gi, di, e))
+    for e in (1, 0):
+        cases.append(("pulse", CON_SLEWS[0], CON_SLEWS[0], e))
+    return cases
+
+
+def case_waves(case, off, en, vdd_unused=None):
+    """(data wave, gate wave, time to read Q, expected Q) of one constraint case at offset `off`
+    (s). setup: data toggles `off` before the closing gate edge (50% to 50%); hold: data toggles
+    `off` after it, and Q must keep the old value; pulse: the gate is open for `off`."""
+    kind, gi, di, e = case
+    rg, rd = ramp(SLEWS[gi]), ramp(SLEWS[di])
+    on, off_v = en, 1 - en
+    t_close = 3e-9
+    if kind == "pulse":
+        t_open = 4e-9
+        gate = [(0, on), (1e-9, on), (1e-9 + rg, off_v), (t_open, off_v), (t_open + rg, on),
+                (t_open + rg + off, on), (t_open + 2 * rg + off, off_v)]
+        data = [(0, 1 - e), (2e-9, 1 - e), (2e-9 + rd, e)]
+        return data, gate, t_open + 2 * rg + off + 1.5e-9, e
+    gate = [(0, on), (t_close - rg / 2, on), (t_close + rg / 2, off_v)]
+    t_d = t_close - off if kind == "setup" else t_close + off
+    data = [(0, 1 - e), (t_d - rd / 2, 1 - e), (t_d + rd / 2, e)]
+    return data, gate, max(t_close, t_d) + rd + 1.5e-9, (e if kind == "setup" else 1 - e)
+
+
+def constraints(c, netlist, corner, workdir, model):
+    """{case: least passing offset (ns)} by a bracketed search over SEARCH_RUNS decks."""
+    _, k, en, d = model
+    ports, _ = subckt(netlist, c.name)
+    cases = constraint_cases(c, model)
+    lo = {cs: max(CON_RANGE[0], 0.0) if cs[0] == "pulse" else CON_RANGE[0] for cs in cases}
+    hi = {cs: CON_RANGE[1] for cs in cases}
+    for r in range(SEARCH_RUNS):
+        lines, vdd = header(c, netlist, corner)
+        probes, meas, tend = [], [], 0
+        for ci, cs in enumerate(cases):
+            for j in range(SEARCH_K):
+                off = lo[cs] + (hi[cs] - lo[cs]) * (j + 1) / (SEARCH_K + 1)
+                data, gate, t_read, want = case_waves(cs, off, en)
+                tag = f"c{ci}_{j}"
+                waves = {d: data, k: gate}
+                nets = copy(lines, ports, c, tag, vdd, waves, LOADS[0])
+                meas.append(f".meas tran {tag} FIND v({nets[c.outputs[0]]}) AT={t_read:.6e}")
+                probes.append((cs, off, tag, want))
+                tend = max(tend, t_read)
+        save = sorted({w for l in meas for w in re_vec(l)})
+        lines += meas + [".save " + " ".join(save), f".tran {CON_TSTEP} {tend + 1e-10:.6e}", ".end"]
+        vals = ngspice("\n".join(lines) + "\n", workdir, f"con_{corner}_{r}")
+        for cs in cases:
+            res = [(off, (vals[tag] > vdd / 2) == bool(want)) for c2, off, tag, want in probes if c2 == cs]
+            # the bracket: the largest failing offset below the smallest passing one
+            passing = [o for o, ok in res if ok]
+            if not passing:
+                lo[cs] = res[-1][0]
+                continue
+            first = min(passing)
+            fails = [o for o, ok in res if not ok and o < first]
+            hi[cs] = first
+            lo[cs] = max(fails) if fails else lo[cs]
+    for cs in cases:
+        if hi[cs] >= CON_RANGE[1]:
+            raise RuntimeError(f"{c.name} {corner}: {cs} passes nowhere in {CON_RANGE}")
+    return {"|".join(map(str, cs)): hi[cs] * 1e9 for cs in cases}
+
+
+# ---- one cell, one corner ----------------------------------------------------------------------
+def characterize(c, netlist, corner):
+    t0 = time.time()
+    work = BUILD / "char" / c.name / corner
+    work.mkdir(parents=True, exist_ok=True)
+    res = {"cell": c.name, "corner": corner, "kind": c.kind, "area": c.area,
+           "slews": list(SLEWS), "loads": list(LOADS)}
+    if c.kind not in ("logic", "state"):
+        res["leakage"] = sig(leakage_only(c, netlist, corner, work))
+        res["seconds"] = round(time.time() - t0, 1)
+        return res
+    table = behaviour(c, work)
+    nxt = step_fn(c, table)
+    if c.kind == "state":
+        res["model"] = list(latch_model(c, nxt))
+    arclist = arcs(c, nxt)
+    m = measure_arcs(c, netlist, corner, work, SLEWS, LOADS, nxt, arclist, f"arcs_{corner}")
+    res["arcs"] = []
+    for k, (pin, o, iedge, oedge, combo, prior) in enumerate(arclist):
+        grid = lambda key: [[sig(m[(si, li)][k][key]) for li in range(len(LOADS))]
+                            for si in range(len(SLEWS))]
+        res["arcs"].append({"pin": pin, "output": o, "in_edge": iedge, "out_edge": oedge,
+                            "context": dict(zip(c.inputs, combo)),
+                            "prior": None if prior is None else prior[0],
+                            "delay": grid("delay"), "transition": grid("transition"),
+                            "energy": grid("energy")})
+    res["half_swing_points"] = sum(x["half_swing"] for p in m.values() for x in p.values())
+    cap = m[CAP_POINT]
+    res["pin_cap"] = {p: sig(max(cap[k]["cin"] for k, a in enumerate(arclist) if a[0] == p))
+                      for p in c.inputs if any(a[0] == p for a in arclist)}
+    leaks = {}
+    for k in cap:
+        leaks.setdefault(tuple(cap[k]["state"]), []).append(cap[k]["leak"])
+    res["leakage_states"] = [{"when": dict(zip(c.inputs, s)), "value": sig(sum(v) / len(v))}
+                             for s, v in sorted(leaks.items())]
+    res["leakage"] = sig(sum(x["value"] for x in res["leakage_states"]) / len(leaks))
+    if c.kind == "state" and res["model"][0] == "dlatch":
+        res["constraints"] = {k2: sig(v) for k2, v in
+                              constraints(c, netlist, corner, work, res["model"]).items()}
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def main(cell, netlist, corner, out):
+    """One cell at one corner; `corners` alone prints corner:library-name pairs (for make)."""
+    c = C.get(cell)
+    if corner not in CORNERS:
+        sys.exit(f"unknown corner '{corner}'; corners are {', '.join(CORNERS)}")
+    if not Path(netlist).exists():
+        sys.exit(f"no extracted netlist {netlist}: run make pex first")
+    write_json(out, characterize(c, netlist, corner))
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["corners"]:
+        print(" ".join(f"{k}:{v[3]}" for k, v in CORNERS.items()))
+        sys.exit(0)
+    if len(sys.argv) != 5:
+        sys.exit(__doc__)
+    main(*sys.argv[1:])

@@ -1,0 +1,254 @@
+"""Checks of the generated views (build/views/), each writing a JSON result for the tests.
+
+  interp SEED|random OUT.json  for every cell with arcs, one arc, corner and table point between
+                               index points (drawn from SEED, printed) re-simulated in ngspice on
+                               the extracted netlist; delay and transition must be within
+                               INTERP_TOL of the Liberty's bilinear interpolation
+  sta OUT.json                 OpenSTA reads each Liberty (no warning allowed) and reports a path
+                               through every cell with arcs in a netlist that uses every cell
+  yosys OUT.json               yosys maps a small design onto the tt Liberty with abc
+
+  python -m pilar.views.check interp|sta|yosys ...
+"""
+import json
+import random
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from pilar import cells as C
+from pilar.signoff.tools import BUILD, run, write_json
+from pilar.views import char as CH
+
+VIEWS = BUILD / "views"
+INTERP_TOL = 0.10
+
+
+def lib_path(corner):
+    return VIEWS / f"{CH.CORNERS[corner][3]}.lib"
+
+
+# ---- a small Liberty reader (groups, simple and complex attributes) ----------------------------
+def parse_liberty(text):
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+    toks = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
+    pos = 0
+
+    def group():
+        nonlocal pos
+        node = {"attrs": {}, "groups": []}
+        while pos < len(toks) and toks[pos] != "}":
+            name = toks[pos]
+            pos += 1
+            if toks[pos] == ":":
+                node["attrs"][name] = toks[pos + 1].strip('"')
+                pos += 3 if toks[pos + 2] == ";" else 2
+            elif toks[pos] == "(":
+                args = []
+                pos += 1
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(toks[pos].strip('"'))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    sub = group()
+                    pos += 1
+                    node["groups"].append((name, args, sub))
+                else:
+                    node["attrs"].setdefault(name, []).append(args)
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+            else:
+                raise ValueError(f"Liberty syntax near token {pos}: {toks[pos - 1:pos + 3]}")
+        return node
+
+    root = group()
+    return root["groups"][0]
+
+
+def values(g):
+    return [[float(x) for x in row.split(",")] for row in g["attrs"]["values"][0]]
+
+
+def timing_tables(lib, cell):
+    """{(pin, output, table name): 7x7 values} of the combinational/edge arcs of a cell."""
+    _, _, libg = lib
+    out = {}
+    for name, args, g in libg["groups"]:
+        if name != "cell" or args[0] != cell:
+            continue
+        for pn, pargs, pg in g["groups"]:
+            if pn != "pin":
+                continue
+            for tn, _, tg in pg["groups"]:
+                if tn != "timing" or "constraint" in "".join(x[0] for x in tg["groups"]):
+                    continue
+                for kind, _, vg in tg["groups"]:
+                    out[(tg["attrs"]["related_pin"], pargs[0], kind)] = values(vg)
+    return out
+
+
+def bilinear(xs, ys, table, x, y):
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y)
+    fx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    fy = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - fx) * (1 - fy) * table[i][j] + fx * (1 - fy) * table[i + 1][j]
+            + (1 - fx) * fy * table[i][j + 1] + fx * fy * table[i + 1][j + 1])
+
+
+def interp_one(c, rng, libs):
+    corner = rng.choice(sorted(CH.CORNERS))
+    work = BUILD / "views" / "interp" / c.name
+    work.mkdir(parents=True, exist_ok=True)
+    nxt = CH.step_fn(c, CH.behaviour(c, work))
+    arclist = CH.arcs(c, nxt)
+    arc = rng.choice(arclist)
+    i, j = rng.randrange(len(CH.SLEWS) - 1), rng.randrange(len(CH.LOADS) - 1)
+    slew = round((CH.SLEWS[i] * CH.SLEWS[i + 1]) ** 0.5, 5)     # between index points
+    load = round((CH.LOADS[j] * CH.LOADS[j + 1]) ** 0.5, 6)
+    pin, o, iedge, oedge = arc[:4]
+    pre = "rise" if oedge else "fall"
+    tables = timing_tables(libs[corner], c.name)
+    netlist = BUILD / "signoff" / c.name / "pex.spice"
+    got = CH.measure_arcs(c, netlist, corner, work, [slew], [load], nxt, [arc], f"interp_{corner}")[(0, 0)][0]
+    res = {"corner": corner, "arc": f"{pin}->{o} in {'rise' if iedge else 'fall'}, out {pre}",
+           "slew_ns": slew, "load_pF": load}
+    for key, tname in (("delay", f"cell_{pre}"), ("transition", f"{pre}_transition")):
+        want = bilinear(CH.SLEWS, CH.LOADS, tables[(pin, o, tname)], slew, load)
+        res[key] = {"spice": round(got[key], 6), "liberty": round(want, 6),
+                    "error": round(abs(got[key] - want) / abs(want), 4)}
+    res["pass"] = all(res[k]["error"] <= INTERP_TOL for k in ("delay", "transition"))
+    return c.name, res
+
+
+def interp(seed, out):
+    seed = random.SystemRandom().randrange(1 << 30) if seed == "random" else int(seed)
+    print(f"interpolation check: seed {seed} (SEED={seed} repeats this draw)", flush=True)
+    t0 = time.time()
+    libs = {k: ("library", [], parse_liberty(lib_path(k).read_text())) for k in CH.CORNERS}
+    cells = [c for c in C.CELLS if c.kind in ("logic", "state")]
+    rngs = {c.name: random.Random(f"{seed}:{c.name}") for c in cells}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        res = dict(ex.map(lambda c: interp_one(c, rngs[c.name], libs), cells))
+    for name, r in res.items():
+        print(f"  {name:16} {r['corner']} {r['arc']:28} slew {r['slew_ns']} load {r['load_pF']}: "
+              f"delay err {r['delay']['error']:.1%}, transition err {r['transition']['error']:.1%}")
+    write_json(out, {"seed": seed, "tolerance": INTERP_TOL, "cells": res,
+                     "pass": all(r["pass"] for r in res.values()), "seconds": round(time.time() - t0, 1)})
+
+
+# ---- OpenSTA ------------------------------------------------------------------------------------
+def sta_netlist():
+    """A chain through every cell with arcs: each cell's data inputs take the previous net, a
+    D latch's clock the port clk; conb drives two outputs; tap/fill/decap are placed unconnected.
+    Returns (verilog text, [(instance, output pin)] to report through)."""
+    lines, through, net, k = [], [], "din", 0
+    wires = []
+    for c in C.CELLS:
+        inst = f"u{k}_{c.name.split('__')[1]}"
+        k += 1
+        if c.kind in ("tap", "fill", "decap"):
+            lines.append(f"  {c.name} {inst} ();")
+            continue
+        if c.kind == "tie":
+            lines.append(f"  {c.name} {inst} (" + ", ".join(f".{o}({o.lower()})" for o in c.outputs) + ");")
+            continue
+        out = f"n{k}"
+        wires.append(out)
+        clock = None
+        if c.kind == "state":       # a D latch (found from its model) is clocked by clk
+            model = CH.latch_model(c, CH.step_fn(c, CH.behaviour(c, VIEWS / "sta" / c.name)))
+            clock = model[1] if model[0] == "dlatch" else None
+        conn = [f".{p}({'clk' if p == clock else net})" for p in c.inputs]
+        conn.append(f".{c.outputs[0]}({out})")
+        lines.append(f"  {c.name} {inst} ({', '.join(conn)});")
+        through.append((inst, c.outputs[0]))
+        net = out
+    tie = next(c for c in C.CELLS if c.kind == "tie")
+    ports = ["input din", "input clk", *(f"output {o.lower()}" for o in tie.outputs), "output dout"]
+    text = "\n".join([f"module top ({', '.join(p.split()[1] for p in ports)});",
+                      *(f"  {p};" for p in ports), *(f"  wire {w};" for w in wires), *lines,
+                      f"  assign dout = {net};", "endmodule"]) + "\n"
+    return text, through
+
+
+def sta(out):
+    work = VIEWS / "sta"
+    work.mkdir(parents=True, exist_ok=True)
+    res = {"libs": {}}
+    for corner in CH.CORNERS:
+        (work / f"read_{corner}.tcl").write_text(f"read_liberty {lib_path(corner).resolve()}\nexit\n")
+        run(["sta", "-no_init", "-exit", f"read_{corner}.tcl"], work, f"read_{corner}.log")
+        log = (work / f"read_{corner}.log").read_text()
+        res["libs"][corner] = [l for l in log.splitlines() if re.search(r"warning|error", l, re.I)]
+    text, through = sta_netlist()
+    (work / "top.v").write_text(text)
+    tcl = [f"read_liberty {lib_path('tt').resolve()}", "read_verilog top.v", "link_design top",
+           "create_clock -name clk -period 20 [get_ports clk]",
+           "set_input_delay 0 -clock clk [get_ports din]",
+           "set_output_delay 0 -clock clk [all_outputs]", "set_load 0.005 [all_outputs]"]
+    for inst, pin in through:
+        tcl += [f'puts "THROUGH {inst}"', f"report_checks -through [get_pins {inst}/{pin}] -digits 3"]
+    tcl.append("exit")
+    (work / "paths.tcl").write_text("\n".join(tcl) + "\n")
+    run(["sta", "-no_init", "-exit", "paths.tcl"], work, "paths.log")
+    log = (work / "paths.log").read_text()
+    paths = {}
+    for block in log.split("THROUGH ")[1:]:
+        inst = block.split()[0]
+        m = re.search(r"^\s*([-0-9.]+)\s+data arrival time", block, re.M)
+        paths[inst] = {"path": "Startpoint:" in block and m is not None,
+                       "arrival_ns": float(m.group(1)) if m else None}
+    res["paths"] = paths
+    res["link_warnings"] = [l for l in log.splitlines() if re.search(r"warning|error", l, re.I)]
+    res["pass"] = (not any(res["libs"].values()) and not res["link_warnings"]
+                   and len(paths) == len(through) and all(p["path"] for p in paths.values()))
+    write_json(out, res)
+
+
+# ---- yosys --------------------------------------------------------------------------------------
+DESIGN = """module top (input [3:0] a, input [3:0] b, input s, output [3:0] y, output eq, output gt);
+  assign y = s ? (a & ~b) : (a | b);
+  assign eq = (a == b);
+  assign gt = (a > b);
+endmodule
+"""
+
+
+def yosys(out):
+    work = VIEWS / "yosys"
+    work.mkdir(parents=True, exist_ok=True)
+    lib = lib_path("tt").resolve()
+    (work / "design.v").write_text(DESIGN)
+    script = [f"read_liberty -lib {lib}", "read_verilog design.v", "synth -top top -flatten",
+              f"abc -liberty {lib}", "opt_clean", f"stat -liberty {lib}",
+              "select -assert-none t:$_*", "write_verilog -noattr mapped.v"]
+    (work / "map.ys").write_text("\n".join(script) + "\n")
+    run(["yosys", "-q", "-l", "yosys.log", "map.ys"], work, "yosys.out")
+    log = (work / "yosys.log").read_text()
+    cells = {m.group(2): int(m.group(1)) for m in re.finditer(r"^\s+(\d+)\s+[\d.]*\s*(\w+)\s*$", log, re.M)
+             if m.group(2).startswith("pilar__")}
+    if not cells:
+        cells = {m.group(1): int(m.group(2)) for m in re.finditer(r"^\s+(pilar__\w+)\s+(\d+)", log, re.M)}
+    mapped = (work / "mapped.v").read_text()
+    used = sorted(set(re.findall(r"^\s*(\w+)\s+\S+\s*\(", mapped, re.M)) - {"module"})
+    foreign = [u for u in used if not u.startswith("pilar__")]
+    write_json(out, {"cells": cells, "used": used, "foreign": foreign,
+                     "pass": bool(used) and not foreign})
+
+
+if __name__ == "__main__":
+    a = sys.argv[1:]
+    if a[:1] == ["interp"] and len(a) == 3:
+        interp(a[1], a[2])
+    elif a[:1] == ["sta"] and len(a) == 2:
+        sta(a[1])
+    elif a[:1] == ["yosys"] and len(a) == 2:
+        yosys(a[1])
+    else:
+        sys.exit(__doc__)

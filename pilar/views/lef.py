@@ -1,0 +1,254 @@
+"""lib/pilar.lef, generated from the library GDS (nothing typed per cell), and its check.
+
+A pin is the connected shape, on the layer its label sits on, that carries a pin label (a label
+on a pin-purpose shape of that layer); power pins are the met1 rails, VPB the nwell, VNB the
+pwell pin box. Everything else on li1, met1, met2 and met3 is an obstruction. Units: the
+kit's technology LEF (read from $PDK_ROOT at run time; this file has its own basename).
+
+  python -m pilar.views.lef write LIB.gds OUT.lef
+  python -m pilar.views.lef check LIB.gds LEF OUT.json
+"""
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from pilar import cells as C
+from pilar.layers import LAYERS
+from pilar.views import write_atomic
+
+SITES = {1: "pilar_row", 2: "pilar_dbl"}
+ROUTING = ("li1", "met1", "met2", "met3")
+CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
+USE = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
+# the layer a body pin is drawn on, and the layer the LEF names it by (kit tech LEF names)
+BODY = {"VPB": "nwell", "VNB": "pwell"}
+
+
+def _layer(ly, name):
+    return ly.layer(*LAYERS[name])
+
+
+def region(ly, cell, name):
+    if name not in LAYERS:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(_layer(ly, name))).merged()
+
+
+def pin_labels(ly, cell):
+    """[(name, layer, point)] of every label on a pin-purpose shape of the same layer."""
+    out = []
+    for lname in ("li1", "met1", "met2", "nwell", "pwell"):
+        pins = region(ly, cell, f"{lname}.pin")
+        it = cell.begin_shapes_rec(_layer(ly, f"{lname}.label"))
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                p = it.trans() * s.text.trans.disp.to_p()
+                if pins.interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1))).count():
+                    out.append((s.text.string, lname, p))
+            it.next()
+    return sorted(out, key=lambda t: (t[0], t[1], t[2].y, t[2].x))
+
+
+def rects(reg):
+    """Sorted rectangles (dbu) covering a Manhattan region."""
+    out = []
+    for poly in reg.merged().each():
+        for t in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+            b = t.bbox()
+            if kdb.Polygon(b).area() != t.area():
+                raise ValueError(f"non-Manhattan shape at {b}: the LEF writer takes rectangles only")
+            out.append((b.left, b.bottom, b.right, b.top))
+    return sorted(out, key=lambda r: (r[1], r[0], r[3], r[2]))
+
+
+def cell_pins(ly, cell, c):
+    """pin -> {lef layer: Region} for one cell; raises on a declared pin with no label."""
+    pins = {}
+    for name, lname, p in pin_labels(ly, cell):
+        if lname in BODY.values():
+            shape = region(ly, cell, "nwell" if lname == "nwell" else "pwell.pin")
+        else:
+            shape = region(ly, cell, lname)
+        piece = shape.interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1)))
+        if piece.is_empty():
+            raise ValueError(f"{c.name}: pin label {name} on {lname} touches no {lname} shape")
+        pins.setdefault(name, {}).setdefault(lname, kdb.Region())
+        pins[name][lname] = (pins[name][lname] + piece).merged()
+    missing = [p for p in c.pins if p not in pins]
+    extra = [p for p in pins if p not in c.pins]
+    if missing or extra:
+        raise ValueError(f"{c.name}: GDS pin labels {sorted(pins)} do not match the cell list "
+                         f"{list(c.pins)} (missing {missing}, not declared {extra})")
+    return pins
+
+
+def fmt(v, dbu):
+    return f"{v * dbu:.3f}"
+
+
+def macro(ly, c):
+    if not ly.has_cell(c.name):
+        raise ValueError(f"the library GDS has no cell {c.name}: rebuild it (make gds)")
+    cell = ly.cell(ly.cell_by_name(c.name))
+    dbu = ly.dbu
+    bnd = region(ly, cell, "prBoundary").bbox()
+    if bnd.empty() or (bnd.left, bnd.bottom) != (0, 0):
+        raise ValueError(f"{c.name}: prBoundary missing or not at the origin ({bnd})")
+    pins = cell_pins(ly, cell, c)
+    L = [f"MACRO {c.name}", f"  CLASS {CLASS.get(c.kind, 'CORE')} ;", f"  FOREIGN {c.name} ;",
+         "  ORIGIN 0.000 0.000 ;", f"  SIZE {fmt(bnd.width(), dbu)} BY {fmt(bnd.height(), dbu)} ;",
+         "  SYMMETRY X Y ;", f"  SITE {SITES[c.rows]} ;"]
+    for name in c.pins:
+        direction = "INPUT" if name in c.inputs else "OUTPUT" if name in c.outputs else "INOUT"
+        L += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {USE.get(name, 'SIGNAL')} ;",
+              "    PORT"]
+        for lname, reg in sorted(pins[name].items()):
+            L.append(f"      LAYER {lname} ;")
+            L += [f"        RECT {' '.join(fmt(v, dbu) for v in r)} ;" for r in rects(reg)]
+        L += ["    END", f"  END {name}"]
+    obs = []
+    for lname in ROUTING:
+        rest = region(ly, cell, lname)
+        for p in pins.values():
+            if lname in p:
+                rest -= p[lname]
+        if not rest.is_empty():
+            obs.append(f"    LAYER {lname} ;")
+            obs += [f"      RECT {' '.join(fmt(v, dbu) for v in r)} ;" for r in rects(rest)]
+    if obs:
+        L += ["  OBS", *obs, "  END"]
+    L.append(f"END {c.name}")
+    return L
+
+
+def lef_text(lib):
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    L = ["# PILAR cell LEF, generated from the layout by pilar/views/lef.py: do not edit.",
+         "# Use with the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) from $PDK_ROOT.",
+         "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    for rows, site in SITES.items():
+        L += [f"SITE {site}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+              f"  SIZE {C.TRACK:.3f} BY {rows * C.ROW_H:.3f} ;", f"END {site}", ""]
+    for c in C.CELLS:
+        L += macro(ly, c) + [""]
+    L.append("END LIBRARY")
+    return "\n".join(L) + "\n"
+
+
+# ---- reading back and checking ---------------------------------------------------------------
+def parse(path):
+    """{macro: {"size": (w, h), "site": s, "pins": {pin: [(layer, (x0, y0, x1, y1))]}, "obs": [...]}}"""
+    out, cur, pin, layer, section = {}, None, None, None, None
+    for raw in Path(path).read_text().splitlines():
+        t = raw.split("#")[0].replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            cur = out.setdefault(t[1], {"size": None, "site": None, "pins": {}, "obs": []})
+        elif cur is None:
+            continue
+        elif t[0] == "SIZE":
+            cur["size"] = (float(t[1]), float(t[3]))
+        elif t[0] == "SITE":
+            cur["site"] = t[1]
+        elif t[0] == "PIN":
+            pin, section = t[1], "pin"
+            cur["pins"][pin] = []
+        elif t[0] == "OBS":
+            section = "obs"
+        elif t[0] == "LAYER":
+            layer = t[1]
+        elif t[0] == "RECT":
+            r = (layer, tuple(float(v) for v in t[1:5]))
+            (cur["pins"][pin] if section == "pin" else cur["obs"]).append(r)
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            section = None
+    return out
+
+
+def netlist(ly, cell):
+    """Connectivity li1-mcon-met1-via-met2-via2-met3 with the labels as net names."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    lay = {}
+    for n in ("li1", "mcon", "met1", "via", "met2", "via2", "met3"):
+        lay[n] = l2n.make_layer(_layer(ly, n), n)
+    for n in ("li1", "met1", "met2"):
+        lay[n + ".label"] = l2n.make_text_layer(_layer(ly, n + ".label"), n + ".label")
+    for a, v, b in (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
+        l2n.connect(lay[a]); l2n.connect(lay[a], lay[v]); l2n.connect(lay[v], lay[b])
+    l2n.connect(lay["met3"])
+    for n in ("li1", "met1", "met2"):
+        l2n.connect(lay[n], lay[n + ".label"])
+    l2n.extract_netlist()
+    return l2n, lay
+
+
+def check(lib, lef):
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    views = parse(lef)
+    dbu = ly.dbu
+    res = {}
+    for c in C.CELLS:
+        errs = []
+        m = views.get(c.name)
+        if m is None:
+            res[c.name] = {"pass": False, "errors": [f"no MACRO {c.name} in {lef}"]}
+            continue
+        cell = ly.cell(ly.cell_by_name(c.name))
+        bnd = region(ly, cell, "prBoundary").bbox()
+        size = (round(bnd.width() * dbu, 3), round(bnd.height() * dbu, 3))
+        if m["size"] != size:
+            errs.append(f"SIZE {m['size']} is not the prBoundary {size}")
+        if m["site"] != SITES[c.rows]:
+            errs.append(f"SITE {m['site']}, a {c.rows}-row cell uses {SITES[c.rows]}")
+        l2n, lay = netlist(ly, cell)
+        nwell, pwell = region(ly, cell, "nwell"), region(ly, cell, "pwell.pin")
+        for pin, shapes in sorted(m["pins"].items()):
+            for lname, r in shapes:
+                box = kdb.Box(*(round(v / dbu) for v in r))
+                if lname in ("nwell", "pwell"):
+                    host = nwell if lname == "nwell" else pwell
+                    if not (kdb.Region(box) - host).is_empty():
+                        errs.append(f"{pin} {lname} {r} is not on the GDS {lname}")
+                    if BODY.get(pin) != lname:
+                        errs.append(f"{pin} on {lname}: only {', '.join(BODY)} are body pins")
+                    continue
+                if lname not in lay:
+                    errs.append(f"{pin} on unknown layer {lname}")
+                    continue
+                if not (kdb.Region(box) - region(ly, cell, lname)).is_empty():
+                    errs.append(f"{pin} {lname} {r} is not covered by GDS {lname}")
+                    continue
+                net = l2n.probe_net(lay[lname], kdb.DPoint((r[0] + r[2]) / 2, (r[1] + r[3]) / 2))
+                names = {n for n in (net.name,) if n} if net else set()
+                if net is not None and not names:
+                    names = {t for t in net.expanded_name().split(",")}
+                if pin not in names:
+                    errs.append(f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}")
+        labels = {n for n, _, _ in pin_labels(ly, cell)}
+        missing = sorted(labels - set(m["pins"]))
+        if missing:
+            errs.append(f"GDS pin label(s) {missing} have no LEF pin")
+        res[c.name] = {"pass": not errs, "errors": errs, "size": size,
+                       "pins": len(m["pins"]), "obs_rects": len(m["obs"])}
+    return res
+
+
+def main(argv):
+    if argv[:1] == ["write"] and len(argv) == 3:
+        write_atomic(argv[2], lef_text(argv[1]))
+    elif argv[:1] == ["check"] and len(argv) == 4:
+        from pilar.signoff.tools import write_json
+        res = check(argv[1], argv[2])
+        write_json(argv[3], {"pass": all(r["pass"] for r in res.values()), "cells": res})
+    else:
+        raise SystemExit(__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
