@@ -65,7 +65,7 @@ $(V)/pilar.lef: $(LIB) pilar/views/lef.py
 	$(PY) -m pilar.views.lef write $(LIB) $@
 $(V)/lef_check.json: $(V)/pilar.lef
 	$(PY) -m pilar.views.lef check $(LIB) $< $@
-$(V)/pilar.v: $(CELLS:%=cells/%/%.v) pilar/views/verilog.py
+$(V)/pilar.v: $(foreach c,$(CELLS),cells/$(c)/$(c).v) pilar/views/verilog.py
 	$(PY) -m pilar.views.verilog $@
 define view_corner
 $(S)/%/char_$(1).json: $(S)/%/pex.spice pilar/views/char.py

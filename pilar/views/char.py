@@ -178,7 +178,7 @@ def walk(c, nxt, cur, state, target, want=None):
     return None
 
 
-def timeline(c, nxt, arclist):
+def timeline(c, nxt, arclist, t_step=None):
     """(initial inputs, [(t, inputs after the step, measured arc index or None, step length)],
     end time). Each arc: reach its context and prior state in single-pin steps (through the
     set or reset vector if need be), then toggle the pin."""
@@ -213,8 +213,8 @@ def timeline(c, nxt, arclist):
         cur = seq[-1] if seq else cur
         cur = tuple(iedge if j == c.inputs.index(pin) else b for j, b in enumerate(cur))
         state = nxt(cur, state)
-        events.append((t, cur, k, T_STEP))
-        t += T_STEP
+        events.append((t, cur, k, t_step or T_STEP))
+        t += t_step or T_STEP
     return start, events, t
 
 
@@ -271,7 +271,7 @@ def waves_for(c, start, events):
     return waves
 
 
-def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name):
+def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, t_step=None):
     """Run the timeline on one copy per load, once per slew (alterparam + reset in one ngspice
     process: the models load once and each run's edges line up). {(slew i, load j): {arc: ...}}."""
     lines, vdd = header(c, netlist, corner)
@@ -279,7 +279,7 @@ def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name):
     unknown = [p for p in ports if p not in c.pins]
     if unknown:
         raise ValueError(f"{c.name}: extracted port(s) {unknown} are not cell pins")
-    start, events, tend = timeline(c, nxt, arclist)
+    start, events, tend = timeline(c, nxt, arclist, t_step)
     lines.append(f".param r={ramp(slews[0]):.6e}")
     meas = []
     for n, load in enumerate(loads):
@@ -324,7 +324,7 @@ def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name):
                     got[first] = got["t50"] - (other - got["t50"])
                     half = True
                 if None in got.values():
-                    raise RuntimeError(f"{c.name} {corner}: arc {arclist[k][:4]} at slew {slew} ns, "
+                    raise MissingCrossing(f"{c.name} {corner}: arc {arclist[k][:4]} at slew {slew} ns, "
                                        f"load {load} pF: no {[k2 for k2, x in got.items() if x is None]} "
                                        f"(see {workdir}/{name}.log)")
                 t_in = t + ramp(slew) / 2
@@ -338,6 +338,10 @@ def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name):
                     "cin": abs(got["qin"]) / vdd * 1e12,  # pF
                     "state": list(v), "half_swing": half}
     return out
+
+
+class MissingCrossing(RuntimeError):
+    """An output did not reach a threshold within its step."""
 
 
 def run_blocks(deck, workdir, name):
@@ -458,7 +462,17 @@ def characterize(c, netlist, corner):
     if c.kind == "state":
         res["model"] = list(latch_model(c, nxt))
     arclist = arcs(c, nxt)
-    m = measure_arcs(c, netlist, corner, work, SLEWS, LOADS, nxt, arclist, f"arcs_{corner}")
+    # a slow cell (a stack of four at ss under the largest load) may not settle in T_STEP: then
+    # the whole table is measured again with steps twice as long (recorded as step_ns)
+    for t_step in (T_STEP, 2 * T_STEP):
+        try:
+            m = measure_arcs(c, netlist, corner, work, SLEWS, LOADS, nxt, arclist, f"arcs_{corner}", t_step)
+            break
+        except MissingCrossing as e:
+            if t_step != T_STEP:
+                raise
+            print(f"{e}; measuring again with {2 * T_STEP * 1e9:g} ns steps", flush=True)
+    res["step_ns"] = round(t_step * 1e9, 3)
     res["arcs"] = []
     for k, (pin, o, iedge, oedge, combo, prior) in enumerate(arclist):
         grid = lambda key: [[sig(m[(si, li)][k][key]) for li in range(len(LOADS))]

@@ -115,7 +115,11 @@ def interp_one(c, rng, libs):
     pre = "rise" if oedge else "fall"
     tables = timing_tables(libs[corner], c.name)
     netlist = BUILD / "signoff" / c.name / "pex.spice"
-    got = CH.measure_arcs(c, netlist, corner, work, [slew], [load], nxt, [arc], f"interp_{corner}")[(0, 0)][0]
+    # the whole timeline, as characterized: a stacked cell's delay depends on the charge its
+    # internal nodes were left with, i.e. on the steps before the arc
+    step = json.loads((BUILD / "signoff" / c.name / f"char_{corner}.json").read_text())["step_ns"] * 1e-9
+    got = CH.measure_arcs(c, netlist, corner, work, [slew], [load], nxt, arclist,
+                          f"interp_{corner}", step)[(0, 0)][arclist.index(arc)]
     res = {"corner": corner, "arc": f"{pin}->{o} in {'rise' if iedge else 'fall'}, out {pre}",
            "slew_ns": slew, "load_pF": load}
     for key, tname in (("delay", f"cell_{pre}"), ("transition", f"{pre}_transition")):
@@ -130,7 +134,7 @@ def interp(seed, out):
     seed = random.SystemRandom().randrange(1 << 30) if seed == "random" else int(seed)
     print(f"interpolation check: seed {seed} (SEED={seed} repeats this draw)", flush=True)
     t0 = time.time()
-    libs = {k: ("library", [], parse_liberty(lib_path(k).read_text())) for k in CH.CORNERS}
+    libs = {k: parse_liberty(lib_path(k).read_text()) for k in CH.CORNERS}
     cells = [c for c in C.CELLS if c.kind in ("logic", "state")]
     rngs = {c.name: random.Random(f"{seed}:{c.name}") for c in cells}
     with ThreadPoolExecutor(max_workers=2) as ex:

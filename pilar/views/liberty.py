@@ -1,17 +1,18 @@
 """lib/pilar__<corner>.lib: NLDM Liberty of every cell at one corner, written from the
 characterization results of pilar/views/char.py (build/signoff/<cell>/char_<corner>.json).
 
-State cells are written as a Liberty `latch` group, which OpenSTA and yosys both read:
-  D latches (found from the model): enable = the clock, data_in = D; D -> Q combinational,
+State cells, as found from their Verilog model:
+  D latches: a Liberty `latch` group (enable = the clock, data_in = D); D -> Q combinational,
     clock -> Q edge arcs, setup/hold against the closing edge, minimum pulse width.
-  C-elements: enable = (the input states that force the output), data_in = (those that force
-    it to 1); since the two sets never overlap, the latch is exact: the output holds in every
-    other state. Their arcs are combinational from each input.
-The statetable group would say the same, but yosys' Liberty reader skips statetable cells and
-OpenSTA reads them only recently; the latch form is read by both.
+  C-elements: a `statetable` (one row per input vector: H, L, or N = hold) and the output's
+    `state_function`; arcs combinational from each input. A latch group (enable = the forcing
+    states, data_in = the setting ones) says the same, but OpenSTA 3.1 warns on every arc of
+    such a cell ("no latch enable found"); it reads the statetable without a warning, and
+    yosys reads both (it maps only combinational cells with abc).
 
   python -m pilar.views.liberty CORNER OUT.lib CHAR.json...
 """
+import itertools
 import json
 import sys
 from pathlib import Path
@@ -57,9 +58,13 @@ def cell_lines(c, r):
     for p in c.power:
         L += [f'    pg_pin ("{p}") {{', f'      pg_type : "{PG[p]}";', f'      voltage_name : "{p}";', "    }"]
     model = r.get("model")
-    if model and model[0] == "latch":
-        L += ['    latch ("IQ", "IQN") {', f'      enable : "{sop(c.inputs, model[1] + model[2])}";',
-              f'      data_in : "{sop(c.inputs, model[1])}";', "    }"]
+    if model and model[0] == "latch":       # a C-element: statetable, next state per input row
+        rows = []
+        for combo in itertools.product((0, 1), repeat=len(c.inputs)):
+            nxt = "H" if list(combo) in model[1] else "L" if list(combo) in model[2] else "N"
+            rows.append(" ".join("H" if v else "L" for v in combo) + f" : - : {nxt}")
+        body = ", \\\n               ".join(rows)
+        L += [f'    statetable ("{" ".join(c.inputs)}", "IQ") {{', f'      table : "{body}";', "    }"]
     elif model and model[0] == "dlatch":
         _, clk, en, d = model
         L += ['    latch ("IQ", "IQN") {', f'      enable : "{clk if en else "!" + clk}";',
@@ -78,6 +83,8 @@ def cell_lines(c, r):
         L += [f'    pin ("{o}") {{', '      direction : "output";']
         if c.kind == "tie" or c.kind == "logic":
             L.append(f'      function : "{c.function[o]}";')
+        elif model[0] == "latch":
+            L.append('      state_function : "IQ";')
         else:
             L.append('      function : "IQ";')
         L += [*related]

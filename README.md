@@ -113,13 +113,22 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
   leakage per visited input state and its mean, pin capacitance (input charge of a 0.14 ns edge /
   VDD), area, pg_pins (VPWR, VGND, VPB nwell, VNB pwell). Corners: tt 1.80 V 25 C, ss 1.60 V
   100 C, ff 1.95 V -40 C, each with the kit's combined model section.
-  - State cells are Liberty `latch` groups. For the C-elements enable = (input states that
-    force the output), data_in = (those that force it to 1): the two sets never overlap, so this
-    is exact, and OpenSTA and yosys both read latch groups (yosys' Liberty reader does not take
-    statetable). pilar__dnul_1 is recognised from its model as a D latch (enable GATE, data D):
-    D->Q combinational, GATE->Q rising_edge, setup_falling / hold_falling of D (2 x 2 tables
-    at slews 0.01 and 1.5 ns, bisection to 16 ps: Q must hold the new (setup) / old (hold)
-    value), and min_pulse_width_high of GATE.
+  - State cells: pilar__dnul_1 is recognised from its model as a D latch and written as a
+    Liberty `latch` group (enable GATE, data_in D): D->Q combinational, GATE->Q rising_edge,
+    setup_falling / hold_falling of D (2 x 2 tables at slews 0.01 and 1.5 ns, bisection to
+    16 ps; pass = Q holds the new (setup) / old (hold) value 1.5 ns after), and
+    min_pulse_width_high of GATE. The C-elements (isc, iscc, ce2, cec, tcec) are written as a
+    `statetable` (one row per input vector: H, L or N = hold) with `state_function` on the
+    output and combinational arcs from each input. A latch group (enable = the forcing input
+    states, data_in = the setting ones) would be exact too, but OpenSTA 3.1 warns on every arc
+    of such a cell ("no latch enable found"); it reads the statetable with no warning, and yosys
+    reads both (abc maps only the combinational cells).
+  - isc_1 and iscc_1 leave their output floating in some hold states (inside pilar__dnul_1 the
+    loop holds it), and charge sharing lifts it to about 0.38 V at tt before the arc: where the
+    output starts past the first slew threshold, the transition is taken as twice the time from
+    50% to the second threshold (counted as half_swing_points in the result: 5 of 196 for isc_1
+    at tt). A cell whose slowest point does not settle within the 8 ns step is measured again
+    with 16 ns steps (tcec_1 at ss).
   - Everything is derived from the cell's Verilog model (iverilog): next-state table, arcs
     (the first context in a fixed order in which the input flips the output), unateness.
   - Characterization is our own ngspice runs, not CharLib: CharLib 1.0.0 (the PyPI release)
@@ -127,7 +136,8 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
     each time: hours for 27 cells x 3 corners), and its sequential support is edge-triggered
     flip-flops only; it has no latch or C-element model. Ours runs one ngspice process per cell
     and corner: 7 copies (one per load) in one deck, each with its own supply and sources,
-    re-run per slew with `alterparam`/`reset`. Max time step 10 ps (20 ps moved the 20%/80%
+    re-run per slew with `alterparam`/`reset`, and saving only the measured vectors. Max time
+    step 10 ps (20 ps moved the 20%/80%
     points of the fastest edges by several ps). Numbers are written to 4 significant digits,
     so regeneration on the same tools gives the same file.
 - **lib/pilar.v**: cells/<cell>/<cell>.v joined (pilar/views/verilog.py), power pins under
@@ -165,3 +175,15 @@ For OpenROAD-flow-scripts, a platform folder of one's own sets SC_LEF=lib/pilar.
 LIB_FILES=lib/pilar__tt_025C_1v80.lib, PLACE_SITE=pilar_row, ADDITIONAL_SITES=pilar_dbl,
 TAP_CELL_NAME=pilar__tap_1, FILL_CELLS=pilar__fill_1 ... pilar__fill_8,
 TIEHI_CELL_AND_PORT="pilar__conb_1 HI", TIELO_CELL_AND_PORT="pilar__conb_1 LO".
+
+Measured on this machine (8 cores shared with other jobs, load average about 9): `make char`
+for 19 cells x 3 corners at -j2 took 23.4 min wall (2826 s summed over the 57 runs: tt 1025 s,
+ss 1074 s, ff 728 s; pilar__dnul_1 alone 361 / 581 / 199 s, of which the setup/hold search is
+7 decks); writing the three Liberty files, the LEF and the view checks take under a minute.
+That is about twice the 12-minute aim: the latch's 49-point table over a 36 ns timeline and its
+constraint search dominate.
+
+pilar__dnul_1 against the kit's sky130_fd_sc_hd__dlxtp_1 at tt, both from their Liberty files
+(bilinear at 0.06 ns slew, 5 fF): D->Q rise / fall 53.3 / 44.5 ps (kit 340.3 / 239.1 ps),
+GATE->Q rise / fall 163.7 / 66.3 ps (kit 323.2 / 281.3 ps); in line with the one-bench
+comparison of reports/dnul.md (46.2 / 34.9 and 153.3 / 55.3 ps at 50 ps edges).
