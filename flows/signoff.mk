@@ -59,7 +59,7 @@ VIEW_LIBS := $(foreach k,$(VIEW_CORNERS),$(V)/$(word 2,$(subst :, ,$(k))).lib)
 lef:   $(V)/pilar.lef $(V)/lef_check.json
 char:  $(foreach k,$(VIEW_CORNERS),$(CELLS:%=$(S)/%/char_$(word 1,$(subst :, ,$(k))).json))
 lib:   $(VIEW_LIBS)
-views: lef lib $(V)/pilar.v $(V)/interp.json $(V)/sta.json $(V)/yosys.json
+views: lef lib $(V)/pilar.v $(V)/interp.json $(V)/sta.json $(V)/openroad.json $(V)/yosys.json
 
 $(V)/pilar.lef: $(LIB) pilar/views/lef.py
 	$(PY) -m pilar.views.lef write $(LIB) $@
@@ -80,6 +80,8 @@ $(V)/interp.json: $(VIEW_LIBS) pilar/views/check.py .FORCE
 	$(PY) -m pilar.views.check interp $(or $(SEED),random) $@
 $(V)/sta.json: $(VIEW_LIBS) $(V)/pilar.v pilar/views/check.py
 	$(PY) -m pilar.views.check sta $@
+$(V)/openroad.json: $(V)/pilar.lef $(VIEW_LIBS) pilar/views/check.py
+	$(PY) -m pilar.views.check openroad $@
 $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 	$(PY) -m pilar.views.check yosys $@
 .PHONY: .FORCE

@@ -101,6 +101,11 @@ def test_opensta():
     assert r["paths"] and all(p["path"] for p in r["paths"].values()), r["paths"]
 
 
+def test_openroad_reads_views():
+    r = result("openroad.json")
+    assert r["cells"] == len(CELLS) and not r["warnings"], r
+
+
 def test_yosys_abc():
     r = result("yosys.json")
     assert r["used"] and not r["foreign"], r

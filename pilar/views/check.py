@@ -6,9 +6,11 @@
                                INTERP_TOL of the Liberty's bilinear interpolation
   sta OUT.json                 OpenSTA reads each Liberty (no warning allowed) and reports a path
                                through every cell with arcs in a netlist that uses every cell
+  openroad OUT.json            OpenROAD reads the kit's tech LEF, lib/pilar.lef and the tt Liberty
+                               with no warning and creates every cell
   yosys OUT.json               yosys maps a small design onto the tt Liberty with abc
 
-  python -m pilar.views.check interp|sta|yosys ...
+  python -m pilar.views.check interp|sta|openroad|yosys ...
 """
 import json
 import random
@@ -215,6 +217,24 @@ def sta(out):
     write_json(out, res)
 
 
+# ---- OpenROAD -----------------------------------------------------------------------------------
+def openroad(out):
+    """OpenROAD reads the kit's technology LEF, our cell LEF and the tt Liberty without a warning."""
+    from pilar.signoff.tools import pdk
+    work = VIEWS / "openroad"
+    work.mkdir(parents=True, exist_ok=True)
+    tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    (work / "read.tcl").write_text(f"read_lef {tlef}\nread_lef {(VIEWS / 'pilar.lef').resolve()}\n"
+                                   f"read_liberty {lib_path('tt').resolve()}\nexit\n")
+    run(["openroad", "-no_init", "-exit", "read.tcl"], work, "read.log")
+    log = (work / "read.log").read_text()
+    m = re.search(r"pilar\.lef, created (\d+) library cells", log)
+    warnings = [l for l in log.splitlines() if re.search(r"\[(WARNING|ERROR)", l)]
+    cells = int(m.group(1)) if m else 0
+    write_json(out, {"cells": cells, "warnings": warnings,
+                     "pass": cells == len(C.CELLS) and not warnings})
+
+
 # ---- yosys --------------------------------------------------------------------------------------
 DESIGN = """module top (input [3:0] a, input [3:0] b, input s, output [3:0] y, output eq, output gt);
   assign y = s ? (a & ~b) : (a | b);
@@ -252,6 +272,8 @@ if __name__ == "__main__":
         interp(a[1], a[2])
     elif a[:1] == ["sta"] and len(a) == 2:
         sta(a[1])
+    elif a[:1] == ["openroad"] and len(a) == 2:
+        openroad(a[1])
     elif a[:1] == ["yosys"] and len(a) == 2:
         yosys(a[1])
     else:
