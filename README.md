@@ -129,6 +129,9 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
     50% to the second threshold (counted as half_swing_points in the result: 5 of 196 for isc_1
     at tt). A cell whose slowest point does not settle within the 8 ns step is measured again
     with 16 ns steps (tcec_1 at ss).
+  - Internal power of pilar__dnul_1's D->Q and GATE->Q rising arcs is negative (about
+    -0.03 pJ at 9 fF, tt): Q is charged through the transmission gate TG3 from the D driver,
+    not from VPWR, so the supply energy is less than the C_load*VDD^2 the convention subtracts.
   - Everything is derived from the cell's Verilog model (iverilog): next-state table, arcs
     (the first context in a fixed order in which the input flips the output), unateness.
   - Characterization is our own ngspice runs, not CharLib: CharLib 1.0.0 (the PyPI release)
