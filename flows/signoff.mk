@@ -3,12 +3,13 @@
 # not stop the others (the tests report it).
 CELLS := $(shell $(PY) -m pilar.cells)
 SEU_CELLS := $(shell $(PY) -m pilar.cells seu)
+LOGIC_CELLS := $(shell $(PY) -m pilar.cells logic)
 SEU_CORNERS := tt ss ff
 SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
-.PHONY: gds drc lvs pex sim copycheck seu compare report
+.PHONY: gds drc lvs pex sim copycheck seu compare report logic
 .SECONDEXPANSION:
 gds: $(LIB)
 $(LIB): $(SRC)
@@ -46,6 +47,12 @@ $(S)/damaged/seu_dnul_%.json: tests/cases/seu_dnul_%.json $(S)/pilar__dnul_1/seu
 compare: $(S)/compare.json
 $(S)/compare.json: $(LIB) pilar/signoff/compare.py
 	$(PY) -m pilar.signoff.compare $@
+
+# rise/fall of every arc and the kit neighbours, per bench cell (reports/logic.md)
+logic: $(LOGIC_CELLS:%=$(S)/%/logic.json)
+	$(PY) -m pilar.signoff.logic report
+$(S)/%/logic.json: $(S)/%/pex.spice pilar/signoff/logic.py
+	$(PY) -m pilar.signoff.logic $* $< $@
 
 report:
 	$(PY) -m pilar.signoff.report

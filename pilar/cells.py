@@ -36,6 +36,8 @@ class Cell:
     set_reset: tuple = ()             # state cells: (set vector, reset vector) as dicts
     clocks: dict = field(default_factory=dict)     # pin -> the value that turns the cell off
     seu: bool = False                 # hardened storage: runs the SEU injection suite
+    kit: tuple = ()                   # kit cells it is compared with in the logic bench
+    load: float = 0.0                 # logic bench output load (F); 0: not in the bench
 
     def draw(self, canvas):
         module, func = self.generator.rsplit(".", 1)
@@ -108,6 +110,21 @@ CELLS = [
                     {"A": 1, "B": 1, "C": 1, "CK": 0, "CKN": 1})),
     Cell("pilar__dnul_1", "state", 23, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
+    # the XOR family (single height, gate-matrix generator), sized for equal rise and fall
+    Cell("pilar__xor2_1", "logic", 9, "xors.xor2", ("A", "B"), ("X",), function={"X": "A^B"},
+         params={"wn": 0.36, "wp": 0.69}, kit=("sky130_fd_sc_hd__xor2_1",), load=5e-15),
+    Cell("pilar__xor2_2", "logic", 13, "xors.xor2", ("A", "B"), ("X",), function={"X": "A^B"},
+         params={"buffered": True, "wn": 0.36, "wp": 0.69}, kit=("sky130_fd_sc_hd__xor2_2",),
+         load=10e-15),
+    Cell("pilar__xnor2_1", "logic", 9, "xors.xor2", ("A", "B"), ("Y",), function={"Y": "!(A^B)"},
+         params={"inverted": True, "wn": 0.36, "wp": 0.69}, kit=("sky130_fd_sc_hd__xnor2_1",),
+         load=5e-15),
+    Cell("pilar__xnor2_2", "logic", 13, "xors.xor2", ("A", "B"), ("Y",), function={"Y": "!(A^B)"},
+         params={"inverted": True, "buffered": True, "wn": 0.36, "wp": 0.69},
+         kit=("sky130_fd_sc_hd__xnor2_2",), load=10e-15),
+    Cell("pilar__xor3_1", "logic", 19, "xors.xor3", ("A", "B", "C"), ("X",),
+         function={"X": "A^B^C"}, params={"wn": 0.36, "wp": 0.69},
+         kit=("sky130_fd_sc_hd__xor3_1",), load=5e-15),
 ]
 
 BY_NAME = {c.name: c for c in CELLS}
@@ -121,6 +138,7 @@ def get(name):
         raise SystemExit(f"unknown cell '{name}'; PILAR cells are: {', '.join(BY_NAME)}") from None
 
 
-if __name__ == "__main__":      # the Makefile's cell lists: all, or `seu` for the hardened ones
+if __name__ == "__main__":      # the Makefile's cell lists: all, `seu` (hardened), `logic` (bench)
     import sys
-    print(" ".join(c.name for c in CELLS if sys.argv[1:] != ["seu"] or c.seu))
+    pick = {"seu": lambda c: c.seu, "logic": lambda c: c.load > 0}.get(sys.argv[1] if sys.argv[1:] else "")
+    print(" ".join(c.name for c in CELLS if pick is None or pick(c)))

@@ -138,15 +138,31 @@ def join(*programs):
     return out
 
 
-def draw_half(r, slots, pads, name):
+WMIN = 0.36                 # diff/tap.2: a standard cell's transistors are at least 0.36 wide
+
+
+def diff_spans(wn=None, wp=None):
+    """nmos and pmos diffusion spans; a narrower device keeps the edge next to the pad levels
+    (nmos top, pmos bottom), so pads and levels never move."""
+    if wn is not None and not WMIN - 1e-9 <= wn <= NDIFF[1] - NDIFF[0] + 1e-9:
+        raise MatrixError(f"nmos width {wn} outside [{WMIN}, {NDIFF[1] - NDIFF[0]:.2f}]")
+    if wp is not None and not WMIN - 1e-9 <= wp <= PDIFF[1] - PDIFF[0] + 1e-9:
+        raise MatrixError(f"pmos width {wp} outside [{WMIN}, {PDIFF[1] - PDIFF[0]:.2f}]")
+    return (NDIFF if wn is None else (NDIFF[1] - wn, NDIFF[1]),
+            PDIFF if wp is None else (PDIFF[0], PDIFF[0] + wp))
+
+
+def draw_half(r, slots, pads, name, wn=None, wp=None):
     """Diffusion, contacts, gates and pads of one half-row. Returns the pin nodes:
-    {net: [(slot, level)]} with level 0..3 as in LEVELS."""
+    {net: [(slot, level)]} with level 0..3 as in LEVELS. wn / wp: device widths other than
+    the template's (WMIN up to 0.42 / 0.69), for sizing."""
     pins = {}
+    nd, pd = diff_spans(wn, wp)
     x = lambda i: X0 + i * SLOT
     r.rect("nsdm", 0, 0, r.c.width, SPLIT_Y)
     r.rect("psdm", 0, SPLIT_Y, r.c.width, T.ROW_H)
     r.rect("npc", 0, NPC[0], r.c.width, NPC[1])
-    for side, span, lvl in ((0, NDIFF, 0), (1, PDIFF, 3)):
+    for side, span, lvl in ((0, nd, 0), (1, pd, 3)):
         # diffusion runs: maximal slot ranges whose contacts and gates all have this side
         i = 0
         while i < len(slots):
@@ -386,6 +402,7 @@ class Router:
             if not bad:
                 return {net: list(steps) for net, steps in routes.items()}
             self.trace.append(len(bad))
+            self.last_bad = bad
             if VERBOSE:
                 print("round", len(self.trace), "conflicts", len(bad), flush=True)
             for n in bad:
@@ -559,7 +576,7 @@ def _bridges(boxes, space):
     return out
 
 
-def matrix_cell(c, halves, ports, seed=1, labels=()):
+def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
     layout (a met1 label, no pin), so that extraction keeps their names."""
@@ -578,7 +595,7 @@ def matrix_cell(c, halves, ports, seed=1, labels=()):
     for h, slots in enumerate(halves):
         if not slots:               # an empty half-row: rails and nwell only
             continue
-        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots), name).items():
+        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots), name, wn, wp).items():
             pins.setdefault(net, []).extend((s, index[(h, l)]) for s, l in nodes)
     missing = [p for p in ports if p not in pins]
     if missing:

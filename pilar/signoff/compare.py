@@ -31,17 +31,20 @@ PAPER = {"delay_ps": 2.30, "power_uW": 0.28, "area_um2": 74.20e-3, "setup_ps": 2
          "qcrit_fC": 4.05, "note": "22 nm, 0.8 V (Table 1 of the reference)"}
 
 
-def kit_netlist(workdir):
-    """Extract the kit latch from the kit's GDS (read at run time, written under build/)."""
+def kit_netlist(workdir, cell=KIT):
+    """Extract a kit cell (the latch by default) from the kit's GDS (read at run time, written
+    under build/)."""
     src = pdk() / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
     ly = kdb.Layout()
     ly.read(str(src))
     Path(workdir).mkdir(parents=True, exist_ok=True)
     out = Path(workdir) / "kit.gds"
     opts = kdb.SaveLayoutOptions()
-    opts.select_cell(ly.cell(KIT).cell_index())
+    if not ly.has_cell(cell):
+        raise SystemExit(f"the kit GDS {src} has no cell {cell}")
+    opts.select_cell(ly.cell(cell).cell_index())
     ly.write(str(out), opts)
-    return extract(out, KIT, workdir, "pex")
+    return extract(out, cell, workdir, "pex")
 
 
 def pwl(pts, vdd):

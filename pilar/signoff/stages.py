@@ -9,7 +9,7 @@ import time
 
 from pilar.signoff.tools import BUILD, ROOT, require
 
-STAGES = ("gds", "drc", "lvs", "pex", "sim", "copycheck", "seu", "compare", "report")
+STAGES = ("gds", "drc", "lvs", "pex", "sim", "copycheck", "seu", "compare", "logic", "report")
 
 
 def table(timing):
