@@ -1,17 +1,23 @@
-* pilar__xnor2_1: Y = !(A ^ B). Input inverters Ab, Bb; core: nmos (A.Bb)|(Ab.B), pmos (A|Bb)&(Ab|B).
-* nmos 0.36 um, pmos 0.69 um everywhere (sized for equal rise and fall, reports/logic.md);
-* nmos below 0.42 um in a standard cell is the kit's special_nfet_01v8 (what Magic extracts)
+* pilar__xnor2_1: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q); Y = !x by a NAND2 with tied inputs and one pmos.
+* nmos 0.42 um, pmos 0.69 um (every stage a NAND2: one pmos up, two nmos down)
 .subckt pilar__xnor2_1 A B Y VPWR VGND VPB VNB
-XMNA Ab A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPA Ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNB Bb B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPB Bb B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNc1 Y B cs1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc2 cs1 Ab VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc3 VGND Bb cs2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc4 cs2 A Y VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPc1 m B Y VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc2 Y Ab m VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc3 m Bb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc4 VPWR A m VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN1a n A 1s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN1b 1s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1a n A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP1b n B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN2a p n 2s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2b 2s A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2a p n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP2b p A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN3a q n 3s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3b 3s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3a q n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP3b q B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN4a x q 4s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4b 4s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP4a x q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP4b x p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN5a Y x 5s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5b 5s x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP5 Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 .ends

@@ -1,21 +1,24 @@
-* pilar__xor2_2: X = A ^ B. Input inverters Ab, Bb; XNOR core on n; two-finger output inverter.
-* nmos 0.36 um, pmos 0.69 um everywhere (sized for equal rise and fall, reports/logic.md);
-* nmos below 0.42 um in a standard cell is the kit's special_nfet_01v8 (what Magic extracts)
+* pilar__xor2_2: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q) in two fingers.
+* nmos 0.42 um, pmos 0.69 um (every stage a NAND2: one pmos up, two nmos down)
 .subckt pilar__xor2_2 A B X VPWR VGND VPB VNB
-XMNA Ab A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPA Ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNB Bb B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPB Bb B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNc1 n B cs1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc2 cs1 Ab VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc3 VGND Bb cs2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc4 cs2 A n VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPc1 m B n VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc2 n Ab m VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc3 m Bb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc4 VPWR A m VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNo1 X n VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNo2 X n VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPo1 X n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPo2 X n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN1a n A 1s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN1b 1s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1a n A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP1b n B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN2a p n 2s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2b 2s A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2a p n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP2b p A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN3a q n 3s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3b 3s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3a q n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP3b q B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN41a X q 41s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN41b 41s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP41a X q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP41b X p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN42a X q 42s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN42b 42s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP42a X q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP42b X p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 .ends

@@ -1,29 +1,36 @@
-* pilar__xor3_1: X = A ^ B ^ C. Stage 1: inverters Ab, Bb and an XOR core giving P = A ^ B; stage 2: inverters Pb, Cb and an XOR core giving X = P ^ C.
-* nmos 0.36 um, pmos 0.69 um everywhere (sized for equal rise and fall, reports/logic.md);
-* nmos below 0.42 um in a standard cell is the kit's special_nfet_01v8 (what Magic extracts)
+* pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs: n1 = !(A.B), p1 = !(A.n1), q1 = !(B.n1), P = !(p1.q1); n2 = !(P.C), p2 = !(P.n2), q2 = !(C.n2), X = !(p2.q2).
+* nmos 0.42 um, pmos 0.69 um (every stage a NAND2: one pmos up, two nmos down)
 .subckt pilar__xor3_1 A B C X VPWR VGND VPB VNB
-XMNA Ab A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPA Ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNB Bb B VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPB Bb B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNc1 P Bb cs1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc2 cs1 Ab VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc3 VGND B cs2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNc4 cs2 A P VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPc1 m1 Bb P VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc2 P Ab m1 VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc3 m1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPc4 VPWR A m1 VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNP Pb P VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPP Pb P VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNC Cb C VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPC Cb C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMNd1 X Cb ds1 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNd2 ds1 Pb VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNd3 VGND C ds2 VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMNd4 ds2 P X VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
-XMPd1 m2 Cb X VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPd2 X Pb m2 VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPd3 m2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMPd4 VPWR P m2 VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN1a n1 A 1s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN1b 1s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1a n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP1b n1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN2a p1 n1 2s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2b 2s A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2a p1 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP2b p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN3a q1 n1 3s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3b 3s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3a q1 n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP3b q1 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN4a P q1 4s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4b 4s p1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP4a P q1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP4b P p1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN5a n2 P 5s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5b 5s C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP5a n2 P VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP5b n2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN6a p2 n2 6s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN6b 6s P VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP6a p2 n2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP6b p2 P VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN7a q2 n2 7s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN7b 7s C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP7a q2 n2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP7b q2 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN8a X q2 8s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN8b 8s p2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP8a X q2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP8b X p2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 .ends

@@ -1,55 +1,60 @@
 """The XOR family on the gate-matrix generator, single height (SITE pilar_row).
 
-Every cell is the complementary 12-transistor XOR: input inverters make Ab, Bb, and a core
-with a 2-high nmos stack and a 2-high pmos stack on every path
+Every cell is the four-NAND XOR, n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q): each stage is
+a NAND2, one pmos up and two nmos in series down, and the template's widths (nmos 0.42, pmos
+0.69) make that stage rise and fall alike at tt. Every input-to-output arc is a chain of such
+stages, so every arc is balanced by construction (reports/logic.md). The XNORs add a NAND2 with
+tied inputs and one pmos as the inverter (a plain inverter's single nmos is about twice as fast
+as its pmos); the parity cell is two XORs in a row.
 
-    XOR  pull-down (A.B) | (Ab.Bb)      pull-up (A|B) & (Ab|Bb)
-    XNOR pull-down (A.Bb) | (Ab.B)      pull-up (A|Bb) & (Ab|B)
+The complementary 12-transistor XOR (input inverters and a core with two pmos in series on
+every pull-up) was tried first: it is smaller (9 tracks) but the two series pmos cannot be
+balanced within this template (pmos at most 0.69, a standard-cell nmos at least 0.36 um):
+rise/fall up to 1.9 at tt.
 
-so that every input-to-output arc rises and falls through the same kind of path: either the
-input's own device pair in the core, or its inverter and then the core. Rise and fall then
-balance with one pmos/nmos width ratio (wn, wp) for the whole cell, which is what the sizing
-(reports/logic.md) tunes. The parity cell is two such stages, the first one's output P
-inverted like an input.
-
-Slot programs (see pilar.layout.matrix): the core's nmos series nodes are '.' (no contact),
-its pmos middle node m is contacted at both ends and at the centre.
+Slot programs (see pilar.layout.matrix): stages share rail contacts pairwise; other stage
+boundaries are diffusion breaks.
 """
 from pilar.layout.matrix import join, matrix_cell, spread
 
 RAILS = ("VGND", "VPWR")
 
 
-def inverters(a, ab, b, bb):
-    """Two inverters sharing their rail contact: a -> ab, b -> bb."""
-    return [(ab, ab), (a, a), RAILS, (b, b), (bb, bb)]
+def nand(a, b, y):
+    """NAND2 from its output contact to the rails: nmos y a . b VGND, pmos y a|b VPWR."""
+    return [(y, "VPWR"), (a, a), (".", y), (b, b), RAILS]
 
 
-def core(a, ab, b, bb, y, m, fingers=1):
-    """XOR core y = a ^ b (pass b, bb swapped for XNOR). One finger: nmos y bb . ab VGND b . a y,
-    pmos m bb y ab m b VPWR a m (this order routes in one row: the output's pmos contact is not
-    next to a contact of m); more fingers repeat it, sharing the end contact (y, m)."""
-    one = [(y, m), (bb, bb), (".", y), (ab, ab), ("VGND", m), (b, b), (".", "VPWR"), (a, a), (y, m)]
-    prog = list(one)
-    for k in range(1, fingers):
-        prog += one[1:]
-    return prog
+def nand_x2(a, b, y):
+    """Two NAND2 fingers between rail contacts: nmos VGND b . a y a . b VGND."""
+    return [RAILS, (b, b), (".", y), (a, a), (y, "VPWR"), (a, a), (".", y), (b, b), RAILS]
 
 
-def xor2(c, inverted=False, buffered=False, wn=None, wp=None):
-    """pilar__xor2_N / pilar__xnor2_N: X = A ^ B, or Y = !(A ^ B) when inverted. buffered: the
-    core makes the complement on node n and a two-finger inverter drives the output (the _2
-    cells: a two-finger core does not route in one row)."""
-    y = "Y" if inverted else "X"
-    b, bb = ("Bb", "B") if inverted != buffered else ("B", "Bb")
-    prog = join(inverters("A", "Ab", "B", "Bb"), core("A", "Ab", b, bb, "n" if buffered else y, "m"))
-    if buffered:
-        prog = join(prog, [(y, y), ("n", "n"), RAILS, ("n", "n"), (y, y)])
-    matrix_cell(c, [spread(prog)], ["A", "B", y], wn=wn, wp=wp)
+def tied_nand(a, y, drive=1):
+    """An inverter drawn as a NAND2 with both inputs tied and one pmos per finger: it rises and
+    falls like the NAND stages before it (a plain inverter's single nmos is twice as strong).
+    nmos VGND a . a y, pmos VPWR ~ VPWR a y (the first gate has no pmos: '~')."""
+    one = [RAILS, (a, "~"), (".", "VPWR"), (a, a), (y, y)]
+    return one if drive == 1 else one + one[::-1][1:]
 
 
-def xor3(c, wn=None, wp=None):
-    """pilar__xor3_1: X = A ^ B ^ C, P = A ^ B then X = P ^ C."""
-    prog = join(inverters("A", "Ab", "B", "Bb"), core("A", "Ab", "B", "Bb", "P", "m1"),
-                inverters("P", "Pb", "C", "Cb"), core("P", "Pb", "C", "Cb", "X", "m2"))
-    matrix_cell(c, [spread(prog)], ["A", "B", "C", "X"], wn=wn, wp=wp)
+def nand_xor(c, inverted=False, drive=1, wn=None, wp=None):
+    """pilar__xor2_N (X = A ^ B) or, inverted, pilar__xnor2_N (Y = !(A ^ B), the XOR then a
+    tied NAND). drive=2: the output stage has two fingers. wn, wp: device widths (sizing)."""
+    pair = join(nand("A", "B", "n"), nand("n", "A", "p")[::-1])
+    if inverted:
+        prog = join(pair, join(nand("q", "p", "x"), tied_nand("x", "Y", drive)), nand("n", "B", "q"))
+    else:
+        # q next to the output in both: with p there the two-finger stage rose 10% slow
+        last = nand_x2("q", "p", "X") if drive == 2 else nand("q", "p", "X")[::-1]
+        prog = join(pair, nand("n", "B", "q"), last)
+    matrix_cell(c, [spread(prog)], ["A", "B", "Y" if inverted else "X"], wn=wn, wp=wp)
+
+
+def nand_xor3(c, wn=None, wp=None):
+    """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs, P = A ^ B then X = P ^ C."""
+    def xor(a, b, y, k):
+        n, p, q = (f"{v}{k}" for v in "npq")
+        return join(join(nand(a, b, n), nand(n, a, p)[::-1]), nand(n, b, q), nand(q, p, y)[::-1])
+    matrix_cell(c, [spread(join(xor("A", "B", "P", 1), xor("P", "C", "X", 2)))],
+                ["A", "B", "C", "X"], wn=wn, wp=wp)
