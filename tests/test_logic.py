@@ -6,8 +6,10 @@ import json
 import pytest
 
 from pilar.cells import CELLS
-from pilar.signoff.logic import CORNERS, RATIO_BAND
-from pilar.signoff.tools import BUILD
+from pilar.signoff import logic
+from pilar.signoff.extract import extract
+from pilar.signoff.logic import CORNERS, RATIO_BAND, off_band
+from pilar.signoff.tools import BUILD, ROOT
 
 BENCH = [c for c in CELLS if c.load]
 
@@ -22,10 +24,8 @@ def result(cell):
 def test_rise_fall_balanced(cell):
     arcs = result(cell)["tt"][cell.name]["arcs"]
     assert len(arcs) == len(cell.inputs) * 2 ** (len(cell.inputs) - 1)    # every XOR side vector
-    lo, hi = RATIO_BAND
-    off = [(a["arc"], k, a[k]) for a in arcs for k in ("delay_ratio", "tran_ratio")
-           if a[k] is None or not lo <= a[k] <= hi]
-    assert not off, f"ratios outside [{lo}, {hi}]: {off}"
+    off = off_band(arcs)
+    assert not off, f"ratios outside {RATIO_BAND}: {off}"
 
 
 @pytest.mark.parametrize("cell", BENCH, ids=lambda c: c.name)
@@ -48,3 +48,16 @@ def test_every_quantity_measured(cell, corner):
             assert not missing, f"{name} {corner} {a['arc']}: not measured: {missing}"
         for k in ("worst_delay_ps", "energy_fJ", "leakage_pA"):
             assert m[k] is not None and m[k] > 0, f"{name} {corner}: {k} = {m[k]}"
+
+
+def test_bench_rejects_weak_pmos(lib):
+    """A damaged copy (tests/cases/logic_*.json: every pmos of the extracted cell narrowed)
+    rises slowly, and the bench says so."""
+    case = json.loads((ROOT / "tests" / "cases" / "logic_xor2_1_weak_pmos.json").read_text())
+    cell = next(c for c in CELLS if c.name == case["cell"])
+    work = BUILD / "cases" / "logic"
+    net = extract(lib, cell.name, work, "pex")
+    bad = logic.set_widths(net, case["device"], case["width"], work / "damaged.spice")
+    arcs = logic.measure(cell, "tt", {cell.name: bad}, work)[cell.name]["arcs"]
+    assert off_band(arcs), arcs
+    assert all(a["rise_tran_ps"] > 1.1 * a["fall_tran_ps"] for a in arcs), arcs

@@ -60,6 +60,25 @@ def arcs(cell):
     return out
 
 
+def off_band(arcs):
+    """(arc, ratio name, value) of every ratio outside RATIO_BAND (or not measured)."""
+    lo, hi = RATIO_BAND
+    return [(a["arc"], k, a[k]) for a in arcs for k in ("delay_ratio", "tran_ratio")
+            if a[k] is None or not lo <= a[k] <= hi]
+
+
+def set_widths(netlist, device, width, out):
+    """A damaged copy of a netlist: every `device` made `width` wide (tests/cases/logic_*;
+    a width the kit's model bins cover)."""
+    text = Path(netlist).read_text()
+    pat = re.compile(rf"^(X\S*\s.*\b{re.escape(device)}\b.*?\bw=)([\d.]+)", re.M)
+    text, n = pat.subn(lambda m: f"{m.group(1)}{width}", text)
+    if not n:
+        raise ValueError(f"{netlist} has no {device} to scale")
+    Path(out).write_text(text)
+    return out
+
+
 def arc_name(pin, side, o):
     return f"{pin}->{o}" + (" (" + " ".join(f"{k}={v}" for k, v in side.items()) + ")" if side else "")
 
@@ -230,6 +249,11 @@ def report():
                              f"{fmt(min(dr, default=None), '.2f')}-{fmt(max(dr, default=None), '.2f')} | "
                              f"{fmt(min(tr, default=None), '.2f')}-{fmt(max(tr, default=None), '.2f')} | "
                              f"{fmt(m['energy_fJ'])} | {fmt(m['leakage_pA'])} |")
+    lines += ["", "Area target (no larger than the kit neighbour, kit areas from the kit LEF): " +
+              "; ".join(f"{c.name} {results[c.name]['area_um2'][c.name]:.2f} vs {k.split('__')[-1]} "
+                        f"{results[c.name]['area_um2'][k]:.2f} um2 "
+                        f"{'met' if results[c.name]['area_um2'][c.name] <= results[c.name]['area_um2'][k] + 1e-6 else 'MISSED'}"
+                        for c in cells if results[c.name] for k in c.kit) + "."]
     lines += ["", "Bench time per cell (s, tt and ss, with the kit extraction): " +
               ", ".join(f"{n} {r['seconds']}" for n, r in results.items() if r), ""]
     out = ROOT / "reports" / "logic.md"

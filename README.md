@@ -14,7 +14,7 @@ its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
-`make report` (reports/signoff.md and reports/seu.md).
+`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md).
 
 ## Layout of the repository
 
@@ -57,10 +57,25 @@ The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps
 N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss and ff;
 damaged copies with one ISC's P or N input cut (tests/cases/seu_*.json) must be flagged.
 
+## The XOR family (pilar__xor2_1/2, xnor2_1/2, xor3_1)
+
+Single height, on the gate-matrix generator (one half-row). Every cell is the four-NAND XOR
+(n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q)): each stage has one pmos up and two nmos in
+series down, which the template's 0.42 / 0.69 um devices balance at tt, so every arc rises and
+falls alike. The XNORs add a NAND2 with tied inputs and one pmos as the inverter; xor3_1 is two
+XORs in a row; the _2 cells have a two-finger output stage. `make logic` (pilar/signoff/logic.py)
+measures every arc (each input with each sensitizing value of the others) on the extracted
+netlist at tt and ss, 50 ps input edges, the cell's declared load (Cell.load: 5 fF for _1, 10 fF
+for _2): delays 50%-50%, transitions 20%-80%, rise/fall ratios, and puts each cell beside the
+kit cells it declares (Cell.kit), extracted from the kit GDS at run time: area, worst delay,
+energy per transition, leakage (reports/logic.md). tests/test_logic.py asserts every ratio in
+[0.9, 1.1] at tt and each cell no larger than its kit neighbour.
+
 ## Cells and checks
 
 Cells: tap_1, fill_1/2/4/8, decap_4, conb_1, inv_1, inv_2, buf_2, nand2_1, nor2_1, the
-double-height test cell dhbuf_1 (a buffer over two rows), and the latch family above. Every
+double-height test cell dhbuf_1 (a buffer over two rows), the latch family and the XOR family
+above. Every
 cell, every check:
 
 1. Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid on; the test
