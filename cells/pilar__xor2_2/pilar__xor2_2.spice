@@ -1,0 +1,24 @@
+* pilar__xor2_2: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q) in two fingers.
+* nmos 0.42 um, pmos 0.69 um (every stage a NAND2: one pmos up, two nmos down)
+.subckt pilar__xor2_2 A B X VPWR VGND VPB VNB
+XMN1a n A 1s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN1b 1s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP1a n A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP1b n B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN2a p n 2s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN2b 2s A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2a p n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP2b p A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN3a q n 3s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN3b 3s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3a q n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP3b q B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN41a X q 41s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN41b 41s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP41a X q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP41b X p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN42a X q 42s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN42b 42s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP42a X q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP42b X p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+.ends
