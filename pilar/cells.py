@@ -108,6 +108,8 @@ CELLS = [
                     {"A": 1, "B": 1, "C": 1, "CK": 0, "CKN": 1})),
     Cell("pilar__dnul_1", "state", 23, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
+    Cell("pilar__dnulk_1", "state", 28, "latches.dnulk", ("D", "GATE"), ("Q",), rows=2,
+         clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
 ]
 
 BY_NAME = {c.name: c for c in CELLS}

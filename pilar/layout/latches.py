@@ -114,3 +114,28 @@ def dnul(c):
     inverter; GATE itself is the clock of the nmos TG devices and the pmos clocked devices.
     """
     matrix_cell(c, dnul_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)])
+
+
+def keeper():
+    """The output keeper of pilar__dnulk_1: QB = !Q, and Q held through a device gated by QB in
+    series with three in parallel gated by N1, N3, N5 (on each stack). The path towards the
+    rail that the output C-element drives is open whenever that C-element is on (N1 = N3 = N5),
+    so the keeper, made of minimum devices, never fights it; it holds Q while the C-element is
+    off. Internal nodes KN, KP join the QB device to the parallel ones."""
+    return join(inverter("Q", "QB"),
+                [RAILS, ("N5", "N5"), ("KN", "KP"), ("N3", "N3"), RAILS, ("N1", "N1"),
+                 ("KN", "KP"), ("QB", "QB"), ("Q", "Q")])
+
+
+def dnulk_halves():
+    """pilar__dnulk_1: the halves of pilar__dnul_1, the keeper after row 0's."""
+    a, b = dnul_halves()
+    return [spread(join(a, keeper())), b]
+
+
+def dnulk(c):
+    """pilar__dnulk_1: pilar__dnul_1 with an output keeper for long storage (the paper's
+    DNUL_keeper, section 3.2). After some double upsets one of N1, N3, N5 stays wrong until the
+    next write, the output C-element is off and Q would be held only by its capacitance against
+    leakage (through TG3 to D among others); the keeper (see keeper()) holds it."""
+    matrix_cell(c, dnulk_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)])
