@@ -20,7 +20,7 @@ pex:       $(CELLS:%=$(S)/%/pex.spice)
 sim:       $(CELLS:%=$(S)/%/sim.json)
 copycheck: $(CELLS:%=$(S)/%/copy.json)
 seu:       $(foreach c,$(SEU_CELLS),$(SEU_CORNERS:%=$(S)/$(c)/seu_%.json)) \
-           $(SEU_CASES:%=$(S)/damaged/%.json)
+           $(SEU_CASES:%=$(S)/damaged/%.json) $(SEU_CELLS:%=$(S)/%/hold_ss.json)
 
 $(S)/%/drc.json: $(LIB) flows/magic_drc.tcl pilar/signoff/drc.py
 	$(PY) -m pilar.signoff.drc $(LIB) $* $@
@@ -39,6 +39,9 @@ $(S)/%/seu_$(1).json: $(S)/%/pex.spice pilar/signoff/seu.py
 	$(PY) -m pilar.signoff.seu $$* $$< $(1) $$@
 endef
 $(foreach k,$(SEU_CORNERS),$(eval $(call seu_corner,$(k))))
+# every pair, then 1 ms of hold at ss (100 C), at the charge of the ss run
+$(S)/%/hold_ss.json: $(S)/%/pex.spice $(S)/%/seu_ss.json pilar/signoff/seu.py
+	$(PY) -m pilar.signoff.seu hold $* $< $(S)/$*/seu_ss.json $@
 $(S)/damaged/seu_dnul_%.json: tests/cases/seu_dnul_%.json $(S)/pilar__dnul_1/seu_tt.json $(LIB)
 	$(PY) -m pilar.signoff.seu damaged $(LIB) $< $(S)/pilar__dnul_1/seu_tt.json $@
 

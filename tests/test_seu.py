@@ -6,7 +6,7 @@ import json
 import pytest
 
 from pilar.cells import CELLS
-from pilar.signoff.seu import CORNERS, NODES, PAIR_FACTOR
+from pilar.signoff.seu import CORNERS, LONG_HOLD, NODES, PAIR_FACTOR
 from pilar.signoff.tools import BUILD, ROOT
 
 HARDENED = [c.name for c in CELLS if c.seu]
@@ -35,3 +35,24 @@ def test_cut_isc_input_is_flagged(case):
     r = load(BUILD / "signoff" / "damaged" / case.name)
     assert r["flagged"], f"{case.stem}: the suite did not notice the cut ({r})"
     assert r["caught_by"] in ("Q", "node state")
+
+
+@pytest.mark.parametrize("cell", HARDENED)
+def test_long_hold(cell):
+    """1 ms of hold at ss after every pair, at the ss run's charge. The keeper variant must hold
+    Q in every pair; the plain latch is only reported (it may lose Q: that is what the keeper
+    is for), but every pair must be there and the next write must work for both."""
+    r = load(BUILD / "signoff" / cell / "hold_ss.json")
+    intact = load(BUILD / "signoff" / cell / "seu_ss.json")
+    assert r["hold_s"] >= LONG_HOLD == 1e-3 and r["corner"] == "ss" and r["temp_C"] == 100
+    assert r["q_inj_C"] == intact["q_inj_C"]
+    assert len(r["pairs"]) == 2 * 21
+    assert not r["not_rewritten"], f"next write failed after the long hold: {r['not_rewritten']}"
+    if cell == "pilar__dnulk_1":
+        assert not r["lost"], f"the keeper let Q go after {r['lost']}"
+
+
+def test_long_hold_sees_a_loss():
+    """The long-hold bench can fail: the plain latch, without a keeper, loses Q after some pairs."""
+    r = load(BUILD / "signoff" / "pilar__dnul_1" / "hold_ss.json")
+    assert r["lost"], "no pair lost Q in 1 ms without a keeper: the bench may not model leakage"

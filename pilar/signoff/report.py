@@ -125,6 +125,7 @@ def seu_report():
                     cells_.append(f"{p['q_excursion_V']:.2f}" + ("" if p["pass"] else " FAIL"))
             text.append(f"| {'+'.join(pair)} | " + " | ".join(cells_) + " |")
         text.append("")
+    text += long_hold_section()
     dmg = sorted((BUILD / "signoff" / "damaged").glob("seu_*.json"))
     if dmg:
         text += ["## Damaged copies (one ISC input cut, the gate floats; tt, intact charge)", "",
@@ -142,6 +143,31 @@ def seu_report():
     print(f"wrote {out.relative_to(ROOT)}")
 
 
+
+
+def long_hold_section():
+    """The 1 ms hold after every pair (build/signoff/<cell>/hold_ss.json), cells side by side."""
+    from pilar.signoff.seu import LONG_TMAX
+    res = {c.name: load(c.name, "hold_ss") for c in C.CELLS if c.seu}
+    res = {k: v for k, v in res.items() if v}
+    if not res:
+        return []
+    r0 = next(iter(res.values()))
+    text = [f"## Long hold: every pair, then {r0['hold_s'] * 1e3:g} ms of hold at ss "
+            f"({r0['vdd']} V, {r0['temp_C']} C)", "",
+            f"Same pairs and charge as the ss run ({r0['q_inj_C'] * 1e15:.0f} fC per node), D at "
+            "the opposite value during the hold (TG3 leaks towards it); Q at the end of the hold "
+            "(V) and whether it is within 10% of its rail; then the next write. Time steps: at most "
+            f"20 ps through the strike, at most {LONG_TMAX * 1e6:g} us after it.", "",
+            "| cell | pairs held | Q lost after (stored value: pair) | rewritten | ngspice time (s) |",
+            "|---|---|---|---|---|"]
+    for cell, r in res.items():
+        lost = ", ".join(f"{v}: {'+'.join(p)}" for v, p in r["lost"]) or "none"
+        n = len(r["pairs"])
+        text.append(f"| {cell} | {n - len(r['lost'])} / {n} | {lost} | "
+                    f"{n - len(r['not_rewritten'])} / {n} | {r['ngspice_seconds']:.0f} |")
+    text.append("")
+    return text
 
 
 def dnul_report():

@@ -14,7 +14,13 @@ away from the value it holds (the bench integrates the pulse and checks it carri
 Timeline of every copy: write D = v with GATE = 1, close at T_CLOSE, D flips at T_DFLIP (the
 latch must ignore it), strike at T_STRIKE, hold until T_HOLD_END, write !v, close, check at T_END.
 
+  long hold: every pair at that corner's charge, then LONG_HOLD (1 ms) of hold at ss (1.60 V,
+          100 C) with D at the opposite value (TG3 leaks towards it): Q must still be within 10%
+          of its rail, and the next write must work. Time steps are at most 20 ps through the
+          strike and at most LONG_TMAX after it; the bench's pulse-charge check covers the strike.
+
   python -m pilar.signoff.seu CELL PEX.spice CORNER OUT.json [--hold 1e-3]
+  python -m pilar.signoff.seu hold CELL PEX.spice SEU_ss.json OUT.json
 """
 import itertools
 import json
@@ -37,7 +43,10 @@ T_CLOSE, T_DFLIP, T_STRIKE = 1e-9, 1.5e-9, 2e-9
 T_HOLD_END, T_REOPEN_END, T_END = 5e-9, 6.5e-9, 8e-9
 T_SINGLE_END = 3.5e-9            # single-node runs stop 1.5 ns after the strike (99.9% of Q)
 Q_LOAD = 5e-15
+LONG_TMAX = 1e-6                 # max time step of the long-hold runs
+LONG_HOLD, LONG_CORNER = 1e-3, "ss"
 BISECT_POINTS, BISECT_ROUNDS, Q_MAX = 2, 5, 100e-15     # 3**5: 0.41 fC resolution
+Q_MAX_GROW = 2                   # above Q_MAX: 200 fC / 3**5 = 0.82 fC, then 2.5 fC resolution
 
 
 def pulse(q, ts):
@@ -80,7 +89,7 @@ class Bench:
         # GATE: write, close, (hold), write again, close
         g = [(0, 1), (T_CLOSE, 1), (T_CLOSE + e, 0), (hold_end, 0), (hold_end + e, 1),
              (hold_end + T_REOPEN_END - T_HOLD_END, 1), (hold_end + T_REOPEN_END - T_HOLD_END + e, 0)]
-        pwl = lambda pts: "PWL(" + " ".join(f"{t:.4e} {x * self.vdd:.3f}" for t, x in pts) + ")"
+        pwl = lambda pts: "PWL(" + " ".join(f"{t:.9e} {x * self.vdd:.3f}" for t, x in pts) + ")"
         self.lines.append(f"Vg gate 0 {pwl(g)}")
         for v in (0, 1):
             self.lines.append(f"Vd{v} d{v} 0 {pwl([(0, v), (T_DFLIP, v), (T_DFLIP + e, 1 - v)])}")
@@ -105,17 +114,22 @@ class Bench:
         self.meas.append(f".meas tran {name} {expr}")
 
     def run(self, tag):
-        # the pulse must carry Q: integrate it on a spare node
-        qref = 10e-15
-        self.lines += ["Vchk chk 0 0", f"Bchk 0 chk I={pulse(qref, 0.0)}"]
-        self.measure("qchk", f"INTEG i(Vchk) FROM=0 TO={self.end:.4e}")
-        maxstep = "" if not self.hold else " 0 1e-7"
-        deck = self.lines + self.meas + [f".tran 5p {self.end:.4e}{maxstep}", ".end"]
+        # the pulse must carry Q: the solver integrates it on a spare 1 pF (time steps as coarse
+        # as the strikes'), read back as V = Q / C; the 1 TOhm only gives the node a DC path
+        qref, cref = 10e-15, 1e-12
+        self.lines += [f"Bchk 0 chk I={pulse(qref, T_STRIKE)}", f"Cchk chk 0 {cref}", "Rchk chk 0 1e12"]
+        self.measure("qchk", f"FIND v(chk) AT={self.end:.9e}")
+        maxstep = ""
+        if self.hold:       # time steps of at most 20 ps through the strike (PWL corners), then coarse
+            pts = " ".join(f"{T_STRIKE + k * 20e-12:.9e} {k % 2}" for k in range(101))
+            self.lines += [f"Vbp bp 0 PWL(0 0 {pts})", "Rbp bp 0 1k"]
+            maxstep = f" 0 {LONG_TMAX:.1e}"
+        deck = self.lines + self.meas + [f".tran 5p {self.end:.9e}{maxstep}", ".end"]
         t0 = time.time()
         vals = ngspice("\n".join(deck) + "\n", self.workdir, tag)
         if self.end < 3e-9:
             raise RuntimeError("runs shorter than 3 ns cannot check the pulse's charge")
-        carried = abs(vals.get("qchk", 0.0))
+        carried = abs(vals.get("qchk", 0.0)) * cref
         if not math.isclose(carried, qref, rel_tol=0.01):
             raise RuntimeError(f"injected pulse carries {carried:.4e} C, not {qref:.4e} C")
         return vals, time.time() - t0
@@ -138,34 +152,43 @@ def golden(cell, pex, corner, workdir):
 
 
 def critical_charges(cell, pex, corner, workdir, gold):
-    """Bisection, BISECT_POINTS charges per case and round, all cases in one deck per round."""
+    """Bisection, BISECT_POINTS charges per case and round, all cases in one deck per round.
+    A case that does not flip below Q_MAX (a node with a keeper) is bisected again above it, up
+    to Q_MAX * 3**Q_MAX_GROW, in decks of only those cases."""
     cases = [(v, n) for v in (0, 1) for n in NODES]
     lo = {c: 0.0 for c in cases}
     hi = {c: Q_MAX for c in cases}
     seconds = 0.0
-    for rnd in range(BISECT_ROUNDS):
-        b = Bench(cell, pex, corner, workdir, end=T_SINGLE_END)
-        tried = {}
-        for (v, n) in cases:
-            for i in range(BISECT_POINTS):
-                q = lo[(v, n)] + (hi[(v, n)] - lo[(v, n)]) * (i + 1) / (BISECT_POINTS + 1)
-                held = gold[v][n]
-                k, nets = b.copy(v, [(n, q, held)])
-                fn = "MIN" if held else "MAX"
-                b.measure(f"c{k}", f"{fn} v({nets[n]}) FROM={T_STRIKE:.4e} TO={T_SINGLE_END:.4e}")
-                tried.setdefault((v, n), []).append((q, k, held))
-        vals, secs = b.run(f"qcrit{rnd}")
-        seconds += secs
-        for c, pts in tried.items():
-            for q, k, held in pts:
-                flipped = vals[f"c{k}"] < b.vdd / 2 if held else vals[f"c{k}"] > b.vdd / 2
-                if flipped:
-                    hi[c] = min(hi[c], q)
-                else:
-                    lo[c] = max(lo[c], q)
-    unbounded = [c for c in cases if hi[c] >= Q_MAX]
-    if unbounded:
-        raise RuntimeError(f"no flip up to {Q_MAX:.0e} C for {unbounded}")
+    todo, top = list(cases), Q_MAX
+    for grow in range(Q_MAX_GROW + 1):
+        for rnd in range(BISECT_ROUNDS):
+            b = Bench(cell, pex, corner, workdir, end=T_SINGLE_END)
+            tried = {}
+            for (v, n) in todo:
+                for i in range(BISECT_POINTS):
+                    q = lo[(v, n)] + (hi[(v, n)] - lo[(v, n)]) * (i + 1) / (BISECT_POINTS + 1)
+                    held = gold[v][n]
+                    k, nets = b.copy(v, [(n, q, held)])
+                    fn = "MIN" if held else "MAX"
+                    b.measure(f"c{k}", f"{fn} v({nets[n]}) FROM={T_STRIKE:.4e} TO={T_SINGLE_END:.4e}")
+                    tried.setdefault((v, n), []).append((q, k, held))
+            vals, secs = b.run(f"qcrit{rnd}" + (f"_grow{grow}" if grow else ""))
+            seconds += secs
+            for c, pts in tried.items():
+                for q, k, held in pts:
+                    flipped = vals[f"c{k}"] < b.vdd / 2 if held else vals[f"c{k}"] > b.vdd / 2
+                    if flipped:
+                        hi[c] = min(hi[c], q)
+                    else:
+                        lo[c] = max(lo[c], q)
+        todo = [c for c in cases if hi[c] >= top]
+        if not todo or grow == Q_MAX_GROW:
+            break
+        for c in todo:
+            lo[c], hi[c] = top, 3 * top
+        top *= 3
+    if todo:
+        raise RuntimeError(f"no flip up to {top:.0e} C for {todo}")
     return {f"{n}@{v}": hi[(v, n)] for (v, n) in cases}, seconds
 
 
@@ -179,11 +202,11 @@ def pair_test(cell, pex, corner, workdir, gold, q_inj, hold=None, tag="pairs"):
         for pair in itertools.combinations(NODES, 2):
             k, nets = b.copy(v, [(n, q_inj, gold[v][n]) for n in pair])
             q = nets["Q"]
-            b.measure(f"x{k}", f"{'MIN' if v else 'MAX'} v({q}) FROM={T_STRIKE:.4e} TO={hold_end:.4e}")
-            b.measure(f"h{k}", f"FIND v({q}) AT={hold_end - 0.05e-9:.4e}")
-            b.measure(f"w{k}", f"FIND v({q}) AT={end - 0.05e-9:.4e}")
+            b.measure(f"x{k}", f"{'MIN' if v else 'MAX'} v({q}) FROM={T_STRIKE:.9e} TO={hold_end:.9e}")
+            b.measure(f"h{k}", f"FIND v({q}) AT={hold_end - 0.05e-9:.9e}")
+            b.measure(f"w{k}", f"FIND v({q}) AT={end - 0.05e-9:.9e}")
             for n in NODES[:-1]:
-                b.measure(f"s{k}_{n.lower()}", f"FIND v({nets[n]}) AT={hold_end - 0.05e-9:.4e}")
+                b.measure(f"s{k}_{n.lower()}", f"FIND v({nets[n]}) AT={hold_end - 0.05e-9:.9e}")
             copies[(v, pair)] = k
     vals, secs = b.run(tag)
     vdd = b.vdd
@@ -218,6 +241,23 @@ def run_suite(cell, pex, corner, workdir, hold=None, q_inj=None):
         res["long_hold_pass"] = all(r["held"] for r in hrows)
     res["seconds"] = round(time.time() - t0, 1)
     return res
+
+
+def long_hold(cell, pex, intact, workdir):
+    """Every pair at the intact run's charge (3x Qcrit at ss), then LONG_HOLD of hold."""
+    if intact["corner"] != LONG_CORNER or intact["cell"] != cell:
+        raise RuntimeError(f"long hold needs {cell}'s {LONG_CORNER} SEU result, got "
+                           f"{intact['cell']} at {intact['corner']}")
+    t0 = time.time()
+    gold = golden(cell, pex, LONG_CORNER, workdir)
+    rows, secs = pair_test(cell, pex, LONG_CORNER, workdir, gold, intact["q_inj_C"],
+                           hold=LONG_HOLD, tag="pairs_long")
+    return {"cell": cell, "corner": LONG_CORNER, "vdd": CORNERS[LONG_CORNER][1],
+            "temp_C": CORNERS[LONG_CORNER][2], "hold_s": LONG_HOLD, "q_inj_C": intact["q_inj_C"],
+            "pairs": rows, "lost": [(r["value"], r["pair"]) for r in rows if not r["held"]],
+            "not_rewritten": [(r["value"], r["pair"]) for r in rows if not r["rewritten"]],
+            "pass": all(r["pass"] for r in rows), "ngspice_seconds": round(secs, 1),
+            "seconds": round(time.time() - t0, 1)}
 
 
 def damaged(lib, case, intact, workdir):
@@ -257,6 +297,15 @@ def main(argv):
         intact = json.loads(Path(intact_path).read_text())
         tag = Path(case_path).stem
         write_json(out, damaged(lib, case, intact, BUILD / "seu_damaged" / tag))
+        return
+    if argv[:1] == ["hold"]:
+        if len(argv) != 5:
+            sys.exit("usage: python -m pilar.signoff.seu hold CELL PEX.spice SEU_ss.json OUT.json")
+        _, cell, pex, intact_path, out = argv
+        if not Path(pex).exists():
+            sys.exit(f"no extracted netlist {pex}: run make pex first")
+        intact = json.loads(Path(intact_path).read_text())
+        write_json(out, long_hold(cell, pex, intact, BUILD / "seu" / cell / "hold"))
         return
     hold = None
     if "--hold" in argv:

@@ -53,14 +53,26 @@ generator (pilar/layout/matrix.py): nmos 0.42 / pmos 0.69 um, a split-gate templ
 poly-contact levels, and a negotiated-congestion maze router on met1 (pins), met2 and met3.
 The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps their names.
 
-`make seu` strikes the extracted netlist (reports/seu.md): single-node critical charges of
-N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss and ff;
-damaged copies with one ISC's P or N input cut (tests/cases/seu_*.json) must be flagged.
+pilar__dnulk_1 is the same latch with an output keeper for long storage (the paper's
+DNUL_keeper): after some double upsets one of N1/N3/N5 stays wrong until the next write, the
+output C-element is off and Q would float. The keeper is QB = !Q and, on each stack, a device
+gated by QB in series with three in parallel gated by N1, N3, N5: whenever the output
+C-element is on, the keeper's path to the other rail is open, so minimum devices do not fight
+it (no long-L or stacked weak devices needed), and while it is off the keeper holds Q.
+28 tracks (70.1 um2), the keeper after row 0's devices.
+
+`make seu` strikes the extracted netlist (reports/seu.md) of both latches: single-node critical
+charges of N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss
+and ff; then every pair at the ss charge followed by 1 ms of hold at ss (100 C) with D at the
+opposite value (build/signoff/<cell>/hold_ss.json): pilar__dnulk_1 must hold Q after every
+pair, pilar__dnul_1's losses are reported. Damaged copies with one ISC's P or N input cut
+(tests/cases/seu_*.json) must be flagged.
 
 ## Cells and checks
 
 Cells: tap_1, fill_1/2/4/8, decap_4, conb_1, inv_1, inv_2, buf_2, nand2_1, nor2_1, the
-double-height test cell dhbuf_1 (a buffer over two rows), and the latch family above. Every
+double-height test cell dhbuf_1 (a buffer over two rows), and the latch family above
+(with dnulk_1). Every
 cell, every check:
 
 1. Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid on; the test
