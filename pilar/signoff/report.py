@@ -155,16 +155,17 @@ def long_hold_section():
     r0 = next(iter(res.values()))
     text = [f"## Long hold: every pair, then {r0['hold_s'] * 1e3:g} ms of hold at ss "
             f"({r0['vdd']} V, {r0['temp_C']} C)", "",
-            f"Same pairs and charge as the ss run ({r0['q_inj_C'] * 1e15:.0f} fC per node), D at "
-            "the opposite value during the hold (TG3 leaks towards it); Q at the end of the hold "
-            "(V) and whether it is within 10% of its rail; then the next write. Time steps: at most "
+            "Same pairs and charge per node as the cell's ss run, D at the opposite value during "
+            "the hold (TG3 leaks towards it); held = Q within 10% of its rail at the end of the "
+            "hold; then the next write. Time steps: at most "
             f"20 ps through the strike, at most {LONG_TMAX * 1e6:g} us after it.", "",
-            "| cell | pairs held | Q lost after (stored value: pair) | rewritten | ngspice time (s) |",
-            "|---|---|---|---|---|"]
+            "| cell | injected per node (fC) | pairs held | Q lost after (stored value: pair) | "
+            "rewritten | ngspice time (s) |",
+            "|---|---|---|---|---|---|"]
     for cell, r in res.items():
         lost = ", ".join(f"{v}: {'+'.join(p)}" for v, p in r["lost"]) or "none"
         n = len(r["pairs"])
-        text.append(f"| {cell} | {n - len(r['lost'])} / {n} | {lost} | "
+        text.append(f"| {cell} | {r['q_inj_C'] * 1e15:.0f} | {n - len(r['lost'])} / {n} | {lost} | "
                     f"{n - len(r['not_rewritten'])} / {n} | {r['ngspice_seconds']:.0f} |")
     text.append("")
     return text

@@ -118,7 +118,7 @@ class Bench:
         # as the strikes'), read back as V = Q / C; the 1 TOhm only gives the node a DC path
         qref, cref = 10e-15, 1e-12
         self.lines += [f"Bchk 0 chk I={pulse(qref, T_STRIKE)}", f"Cchk chk 0 {cref}", "Rchk chk 0 1e12"]
-        self.measure("qchk", f"FIND v(chk) AT={self.end:.9e}")
+        self.measure("qchk", f"FIND v(chk) AT={self.end - 10e-12:.9e}")
         maxstep = ""
         if self.hold:       # time steps of at most 20 ps through the strike (PWL corners), then coarse
             pts = " ".join(f"{T_STRIKE + k * 20e-12:.9e} {k % 2}" for k in range(101))

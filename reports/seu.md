@@ -48,6 +48,61 @@ Largest Q excursion of each pair (V), tt / ss / ff, stored 0 then 1:
 | N4+Q | 2.84 | 2.75 | 2.48 | 2.41 | 3.11 | 3.01 |
 | N5+Q | 2.85 | 2.75 | 2.48 | 2.40 | 3.14 | 3.01 |
 
+## pilar__dnulk_1
+
+Critical charge (fC), node @ stored value:
+
+| node | tt @0 | tt @1 | ss @0 | ss @1 | ff @0 | ff @1 |
+|---|---|---|---|---|---|---|
+| N0 | 34.2 | 22.6 | 21.8 | 17.7 | 49.0 | 27.2 |
+| N1 | 31.7 | 48.6 | 24.7 | 30.9 | 38.3 | 69.1 |
+| N2 | 32.9 | 21.8 | 21.0 | 16.9 | 47.7 | 26.3 |
+| N3 | 32.9 | 49.4 | 25.9 | 31.7 | 39.5 | 70.4 |
+| N4 | 32.1 | 21.0 | 20.6 | 16.5 | 46.9 | 25.5 |
+| N5 | 30.9 | 46.9 | 23.9 | 30.0 | 37.0 | 67.5 |
+| Q | 72.8 | 45.7 | 44.9 | 35.0 | 102.5 | 56.8 |
+
+| corner | VDD | injected per node (fC) | pairs held | largest Q excursion (V) |
+|---|---|---|---|---|
+| tt | 1.8 | 219 | 42 / 42 | 2.85 (N1+Q @0) |
+| ss | 1.6 | 135 | 42 / 42 | 2.47 (N1+Q @0) |
+| ff | 1.95 | 308 | 42 / 42 | 3.14 (N1+Q @0) |
+
+Largest Q excursion of each pair (V), tt / ss / ff, stored 0 then 1:
+
+| pair | tt @0 | tt @1 | ss @0 | ss @1 | ff @0 | ff @1 |
+|---|---|---|---|---|---|---|
+| N0+N1 | 0.00 | 0.03 | 0.00 | 0.02 | 0.00 | 0.03 |
+| N0+N2 | 0.05 | 0.08 | 0.05 | 0.07 | 0.05 | 0.09 |
+| N0+N3 | 0.02 | 0.05 | 0.02 | 0.03 | 0.02 | 0.06 |
+| N0+N4 | 0.06 | 0.10 | 0.07 | 0.09 | 0.06 | 0.11 |
+| N0+N5 | 0.01 | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 |
+| N0+Q | 2.84 | 2.75 | 2.47 | 2.40 | 3.12 | 3.01 |
+| N1+N2 | 0.01 | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 |
+| N1+N3 | 0.02 | 0.00 | 0.03 | 0.00 | 0.02 | 0.00 |
+| N1+N4 | 0.01 | 0.03 | 0.01 | 0.03 | 0.01 | 0.04 |
+| N1+N5 | 0.01 | 0.00 | 0.02 | 0.00 | 0.01 | 0.00 |
+| N1+Q | 2.85 | 2.73 | 2.47 | 2.39 | 3.14 | 2.99 |
+| N2+N3 | 0.00 | 0.04 | 0.00 | 0.03 | 0.00 | 0.05 |
+| N2+N4 | 0.06 | 0.09 | 0.06 | 0.08 | 0.05 | 0.10 |
+| N2+N5 | 0.02 | 0.04 | 0.02 | 0.03 | 0.02 | 0.05 |
+| N2+Q | 2.84 | 2.75 | 2.47 | 2.40 | 3.12 | 3.01 |
+| N3+N4 | 0.01 | 0.00 | 0.02 | 0.00 | 0.01 | 0.00 |
+| N3+N5 | 0.02 | 0.00 | 0.02 | 0.00 | 0.02 | 0.00 |
+| N3+Q | 2.85 | 2.73 | 2.47 | 2.39 | 3.14 | 2.99 |
+| N4+N5 | 0.00 | 0.04 | 0.00 | 0.03 | 0.00 | 0.04 |
+| N4+Q | 2.84 | 2.75 | 2.47 | 2.40 | 3.13 | 3.01 |
+| N5+Q | 2.85 | 2.73 | 2.47 | 2.39 | 3.14 | 3.00 |
+
+## Long hold: every pair, then 1 ms of hold at ss (1.6 V, 100 C)
+
+Same pairs and charge per node as the cell's ss run, D at the opposite value during the hold (TG3 leaks towards it); held = Q within 10% of its rail at the end of the hold; then the next write. Time steps: at most 20 ps through the strike, at most 1 us after it.
+
+| cell | injected per node (fC) | pairs held | Q lost after (stored value: pair) | rewritten | ngspice time (s) |
+|---|---|---|---|---|---|
+| pilar__dnul_1 | 84 | 36 / 42 | 0: N0+N1, 0: N0+N2, 0: N0+N4, 0: N2+N3, 0: N2+N4, 0: N4+N5 | 42 / 42 | 212 |
+| pilar__dnulk_1 | 135 | 42 / 42 | none | 42 / 42 | 347 |
+
 ## Damaged copies (one ISC input cut, the gate floats; tt, intact charge)
 
 | case | cut at (um) | flagged | caught by | pairs where Q failed | pairs with other node states |
