@@ -124,7 +124,9 @@ class Bench:
             pts = " ".join(f"{T_STRIKE + k * 20e-12:.9e} {k % 2}" for k in range(101))
             self.lines += [f"Vbp bp 0 PWL(0 0 {pts})", "Rbp bp 0 1k"]
             maxstep = f" 0 {LONG_TMAX:.1e}"
-        deck = self.lines + self.meas + [f".tran 5p {self.end:.9e}{maxstep}", ".end"]
+        # 10 ps print step (and so at most 10 ps time steps): a fifth of tau1; the charge check
+        # above proves the pulse is still integrated within 1%
+        deck = self.lines + self.meas + [f".tran 10p {self.end:.9e}{maxstep}", ".end"]
         t0 = time.time()
         vals = ngspice("\n".join(deck) + "\n", self.workdir, tag)
         if self.end < 3e-9:
