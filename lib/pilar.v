@@ -207,3 +207,65 @@ module pilar__dnul_1 (
     always @* if (GATE) q = D;
     assign Q = q;
 endmodule
+
+// pilar__dnulk_1: DNU-tolerant latch with output keeper, transparent while GATE = 1 (as sky130_fd_sc_hd__dlxtp).
+module pilar__dnulk_1 (
+    input D, input GATE, output Q
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    reg q;
+    always @* if (GATE) q = D;
+    assign Q = q;
+endmodule
+
+// pilar__xor2_1: X = A ^ B
+module pilar__xor2_1 (
+    input A, input B, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign X = A ^ B;
+endmodule
+
+// pilar__xor2_2: X = A ^ B
+module pilar__xor2_2 (
+    input A, input B, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign X = A ^ B;
+endmodule
+
+// pilar__xnor2_1: Y = ~(A ^ B)
+module pilar__xnor2_1 (
+    input A, input B, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign Y = ~(A ^ B);
+endmodule
+
+// pilar__xnor2_2: Y = ~(A ^ B)
+module pilar__xnor2_2 (
+    input A, input B, output Y
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign Y = ~(A ^ B);
+endmodule
+
+// pilar__xor3_1: X = A ^ B ^ C
+module pilar__xor3_1 (
+    input A, input B, input C, output X
+`ifdef USE_POWER_PINS
+    , inout VPWR, inout VGND, inout VPB, inout VNB
+`endif
+);
+    assign X = A ^ B ^ C;
+endmodule
