@@ -21,10 +21,11 @@ import klayout.db as kdb
 
 from pilar.signoff.extract import extract, subckt
 from pilar.signoff.sim import ngspice
+from pilar.signoff import tools
 from pilar.signoff.tools import BUILD, pdk, write_json
 
 OURS, KIT = "pilar__dnul_1", "sky130_fd_sc_hd__dlxtp_1"
-CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100)}
+CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}
 EDGE, LOAD = 50e-12, 5e-15
 SETUP_STEP, SETUP_N = 25e-12, 24
 PAPER = {"delay_ps": 2.30, "power_uW": 0.28, "area_um2": 74.20e-3, "setup_ps": 22.03,

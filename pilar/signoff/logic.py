@@ -27,9 +27,10 @@ from pilar import cells as C
 from pilar.signoff.compare import area, kit_netlist
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
+from pilar.signoff import tools
 from pilar.signoff.tools import BUILD, ROOT, pdk, write_json
 
-CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100)}
+CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}
 EDGE = 50e-12
 T_EDGE = 1e-9            # input edge time
 T_END = 4e-9             # every output has settled well before (slowest arc at ss < 1 ns)

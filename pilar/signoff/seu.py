@@ -32,9 +32,10 @@ from pathlib import Path
 
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
+from pilar.signoff import tools
 from pilar.signoff.tools import BUILD, pdk, write_json
 
-CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100), "ff": ("ff", 1.95, -40)}
+CORNERS = tools.CORNERS
 TAU1, TAU2 = 50e-12, 164e-12
 NODES = ("N0", "N1", "N2", "N3", "N4", "N5", "Q")
 PAIR_FACTOR = 3.0

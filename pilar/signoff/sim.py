@@ -21,9 +21,10 @@ from pathlib import Path
 
 from pilar import cells as C
 from pilar.signoff.extract import subckt
+from pilar.signoff import tools
 from pilar.signoff.tools import BUILD, pdk, run, write_json
 
-CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100)}   # corner: (model lib, VDD, temp)
+CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}   # corner: (model lib, VDD, temp)
 PERIOD = 1.5e-9         # one input vector (or step)
 EDGE = 50e-12           # input slew (0-100%)
 LOAD = 5e-15            # on every logic output

@@ -37,6 +37,12 @@ def require():
         sys.exit("PILAR cannot run: missing " + ", ".join(gone))
 
 
+# Process corners as the kit names them: corner -> (model section of sky130.lib.spice, VDD, temp C).
+# Every bench takes its corners from here (sim, compare, logic: tt and ss; seu and char: all three).
+CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100), "ff": ("ff", 1.95, -40)}
+LIBERTY_NAMES = {"tt": "pilar__tt_025C_1v80", "ss": "pilar__ss_100C_1v60", "ff": "pilar__ff_n40C_1v95"}
+
+
 def run(cmd, cwd, log, env=None, timeout=600):
     """Run a tool with its output in `log`; raise with the log's tail if it fails."""
     cwd = Path(cwd)

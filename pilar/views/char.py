@@ -24,12 +24,11 @@ from pathlib import Path
 from pilar import cells as C
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
+from pilar.signoff import tools
 from pilar.signoff.tools import BUILD, pdk, run, write_json
 
 # corner: (model section, VDD, temperature, Liberty name)
-CORNERS = {"tt": ("tt", 1.80, 25, "pilar__tt_025C_1v80"),
-           "ss": ("ss", 1.60, 100, "pilar__ss_100C_1v60"),
-           "ff": ("ff", 1.95, -40, "pilar__ff_n40C_1v95")}
+CORNERS = {k: (*v, tools.LIBERTY_NAMES[k]) for k, v in tools.CORNERS.items()}
 SLEWS = (0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5)              # ns, 20%-80% of VDD
 LOADS = (0.0005, 0.0015, 0.004, 0.009, 0.02, 0.04, 0.08)       # pF
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds; delays are 50% to 50%
