@@ -9,7 +9,9 @@ its clock are measured too). No per-cell numbers are typed.
 One ngspice process per cell and corner: the 7 loads are 7 copies of the cell in one deck,
 each with its own sources and supply, driven through the same timeline of single-pin steps
 (every measured step is one arc); the deck is run once per slew (alterparam + reset), so the
-models load once. Constraints are found by a bracketed search
+models load once. Each step lasts only as long as the outputs take to settle (its ramp plus a
+settle time that starts at SETTLE and is doubled for a slew until every output has settled),
+so that fast cells are not simulated through nanoseconds of nothing. Constraints are found by a bracketed search
 (SEARCH_RUNS decks, each testing SEARCH_K offsets of every case at once).
 
   python -m pilar.views.char CELL PEX.spice CORNER OUT.json
@@ -32,8 +34,11 @@ CORNERS = {k: (*v, tools.LIBERTY_NAMES[k]) for k, v in tools.CORNERS.items()}
 SLEWS = (0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5)              # ns, 20%-80% of VDD
 LOADS = (0.0005, 0.0015, 0.004, 0.009, 0.02, 0.04, 0.08)       # pF
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds; delays are 50% to 50%
-T_STEP = 8e-9           # a measured step: slowest ramp (2.5 ns) plus the slowest response
-T_SET = 2e-9            # an unmeasured step that sets up a context (fastest slew)
+SETTLE = 3e-9           # first guess of how long an output takes to settle after its input's
+                        # edge (at the largest load); doubled, per slew, until every output
+                        # has crossed both thresholds and is within SETTLED of its rail
+SETTLE_MAX = 48e-9
+SETTLED = 0.02          # of VDD: an output this close to its rail at the end of a step
 T_KEEP = 0.3e-9         # an unmeasured step that leaves the outputs as they are
 LEAK_WIN = 0.5e-9       # supply current averaged over the last LEAK_WIN of each step
 CAP_POINT = (3, 0)      # (slew, load) index of the copy whose input charge gives pin capacitance
@@ -177,15 +182,33 @@ def walk(c, nxt, cur, state, target, want=None):
     return None
 
 
-def timeline(c, nxt, arclist, t_step=None):
+class Time(tuple):
+    """A time a + ns * settle + nr * ramp (s): one timeline serves every slew and settle time,
+    which are ngspice parameters s and r."""
+    def __new__(cls, a=0.0, ns=0, nr=0):
+        return super().__new__(cls, (a, ns, nr))
+
+    def __add__(self, o):
+        return Time(self[0] + o[0], self[1] + o[1], self[2] + o[2])
+
+    def at(self, settle, r):
+        return self[0] + self[1] * settle + self[2] * r
+
+    def expr(self):
+        return f"{self[0]:.6e}+{self[1]}*s+{self[2]}*r"
+
+
+def timeline(c, nxt, arclist):
     """(initial inputs, [(t, inputs after the step, measured arc index or None, step length)],
-    end time). Each arc: reach its context and prior state in single-pin steps (through the
-    set or reset vector if need be), then toggle the pin."""
+    end time), times as Time. Each arc: reach its context and prior state in single-pin steps
+    (through the set or reset vector if need be), then toggle the pin. A step that moves an
+    output lasts the settle time (plus the ramp if measured); one that keeps them only T_KEEP,
+    so that an output left floating in a hold state has no time to drift."""
     n = len(c.inputs)
     cur = tuple(c.set_reset[0][p] for p in c.inputs) if c.kind == "state" else (0,) * n
     state = nxt(cur, (0,))      # (the set vector's output; combinational cells ignore it)
     start = cur
-    events, t = [], T_SET
+    events, t = [], Time(0.0, 1, 0)
     for k, (pin, o, iedge, oedge, combo, prior) in enumerate(arclist):
         route = walk(c, nxt, cur, state, combo, prior)
         for init in (c.set_reset if (route is None and c.kind == "state") else ()):
@@ -202,9 +225,7 @@ def timeline(c, nxt, arclist, t_step=None):
         st = state
         for v in seq:
             new = nxt(v, st)
-            # a step that moves the output settles for T_SET; one that keeps it only for
-            # T_KEEP, so that an output left floating in a hold state has no time to drift
-            dt = T_SET if new != st else T_KEEP
+            dt = Time(0.0, 1, 0) if new != st else Time(T_KEEP)
             events.append((t, v, None, dt))
             t += dt
             st = new
@@ -212,8 +233,9 @@ def timeline(c, nxt, arclist, t_step=None):
         cur = seq[-1] if seq else cur
         cur = tuple(iedge if j == c.inputs.index(pin) else b for j, b in enumerate(cur))
         state = nxt(cur, state)
-        events.append((t, cur, k, t_step or T_STEP))
-        t += t_step or T_STEP
+        dt = Time(0.0, 1, 1)
+        events.append((t, cur, k, dt))
+        t += dt
     return start, events, t
 
 
@@ -258,85 +280,120 @@ def copy(lines, ports, c, tag, vdd, waves, load_pf):
 def waves_for(c, start, events):
     """Input waveforms of the timeline: measured steps ramp in r (a parameter: one deck serves
     every slew), set-up steps at the fastest slew."""
-    fast = ramp(SLEWS[0])
+    fast = Time(ramp(SLEWS[0]))
     waves = {p: [(0.0, start[i])] for i, p in enumerate(c.inputs)}
     level = list(start)
     for t, v, k, _ in events:
         for i, p in enumerate(c.inputs):
             if v[i] != level[i]:
-                end = f"{t:.6e}+r" if k is not None else t + fast
-                waves[p] += [(t, level[i]), (end, v[i])]
+                end = t + (Time(0.0, 0, 1) if k is not None else fast)
+                waves[p] += [(t.expr(), level[i]), (end.expr(), v[i])]
                 level[i] = v[i]
     return waves
 
 
-def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, t_step=None):
+def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, settles=None):
     """Run the timeline on one copy per load, once per slew (alterparam + reset in one ngspice
-    process: the models load once and each run's edges line up). {(slew i, load j): {arc: ...}}."""
+    process: the models load once). A slew whose outputs have not settled within a step (a
+    threshold crossed after the step's end, or the output not within SETTLED of its rail at it)
+    is run again with the settle time doubled. Returns ({(slew i, load j): {arc: ...}},
+    [settle time of each slew, s])."""
+    settle = list(settles) if settles else [SETTLE] * len(slews)
+    out, pending, attempt = {}, list(range(len(slews))), 0
+    while pending:
+        res = run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist,
+                        f"{name}_{attempt}" if attempt else name, {si: settle[si] for si in pending})
+        again = []
+        for si in pending:
+            if isinstance(res[si], str):
+                settle[si] *= 2
+                if settle[si] > SETTLE_MAX:
+                    raise MissingCrossing(res[si])
+                print(f"{res[si]}: settle {settle[si] * 1e9:g} ns", flush=True)
+                again.append(si)
+            else:
+                out.update({(si, n): v for n, v in res[si].items()})
+        pending, attempt = again, attempt + 1
+    return out, settle
+
+
+def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, settle):
+    """One ngspice process: the runs of the slews in `settle` ({slew index: settle time}).
+    {slew index: {load index: {arc: values}} or a string saying what did not settle}."""
     lines, vdd = header(c, netlist, corner)
     ports, _ = subckt(netlist, c.name)
     unknown = [p for p in ports if p not in c.pins]
     if unknown:
         raise ValueError(f"{c.name}: extracted port(s) {unknown} are not cell pins")
-    start, events, tend = timeline(c, nxt, arclist, t_step)
-    lines.append(f".param r={ramp(slews[0]):.6e}")
-    meas = []
-    for n, load in enumerate(loads):
-        nets = copy(lines, ports, c, n, vdd, waves_for(c, start, events), load)
-        for t, v, k, dt in events:
-            if k is None:
-                continue
-            pin, o, iedge, oedge, _, _ = arclist[k]
-            e, on = ("RISE" if oedge else "FALL"), nets[o]
-            pre = f"a{k}_{n}"
-            for frac, key in ((0.5, "t50"), (SLEW_LO, "tlo"), (SLEW_HI, "thi")):
-                meas.append(f"meas tran {pre}_{key} WHEN v({on})={frac * vdd:.4f} {e}=1 TD={t:.6e}")
-            meas.append(f"meas tran {pre}_q INTEG i(vdd{n}) FROM={t:.6e} TO={t + dt:.6e}")
-            meas.append(f"meas tran {pre}_lk AVG i(vdd{n}) FROM={t + dt - LEAK_WIN:.6e} TO={t + dt:.6e}")
-            meas.append(f"meas tran {pre}_qin INTEG i(v{pin.lower()}{n}) FROM={t:.6e} TO={t + dt:.6e}")
+    start, events, tend = timeline(c, nxt, arclist)
+    order = sorted(settle)
+    s0, r0 = settle[order[0]], ramp(slews[order[0]])
+    lines.append(f".param r={r0:.6e} s={s0:.6e}")
+    nets = [copy(lines, ports, c, n, vdd, waves_for(c, start, events), load)
+            for n, load in enumerate(loads)]
+    blocks, saved = [], set()
+    for si in order:
+        sv, r = settle[si], ramp(slews[si])
+        meas = []
+        for n in range(len(loads)):
+            for t, v, k, dt in events:
+                if k is None:
+                    continue
+                pin, o, iedge, oedge, _, _ = arclist[k]
+                e, on = ("RISE" if oedge else "FALL"), nets[n][o]
+                pre, t0, t1 = f"a{k}_{n}", t.at(sv, r), (t + dt).at(sv, r)
+                for frac, key in ((0.5, "t50"), (SLEW_LO, "tlo"), (SLEW_HI, "thi")):
+                    meas.append(f"meas tran {pre}_{key} WHEN v({on})={frac * vdd:.4f} {e}=1 TD={t0:.6e}")
+                meas.append(f"meas tran {pre}_end FIND v({on}) AT={t1:.6e}")
+                meas.append(f"meas tran {pre}_q INTEG i(vdd{n}) FROM={t0:.6e} TO={t1:.6e}")
+                meas.append(f"meas tran {pre}_lk AVG i(vdd{n}) FROM={t1 - LEAK_WIN:.6e} TO={t1:.6e}")
+                meas.append(f"meas tran {pre}_qin INTEG i(v{pin.lower()}{n}) FROM={t0:.6e} TO={t1:.6e}")
+        saved |= {w for l in meas for w in re_vec(l)}
+        pre = [] if si == order[0] else [f"alterparam r={r:.6e}", f"alterparam s={sv:.6e}", "reset"]
+        blocks += pre + [f'echo "SLEW {si}"', f"tran {TSTEP} {tend.at(sv, r) + 1e-10:.6e}", *meas]
     # keep only what is measured: saving every node costs memory and time
-    save = sorted({w for l in meas for w in re_vec(l)})
-    lines += [".save " + " ".join(save), ".control"]
-    for si, slew in enumerate(slews):
-        if si:
-            lines += [f"alterparam r={ramp(slew):.6e}", "reset"]
-        lines += [f'echo "SLEW {si}"', f"tran {TSTEP} {tend:.6e}", *meas]
-    lines += [".endc", ".end"]
+    lines += [".save " + " ".join(sorted(saved)), ".control", *blocks, ".endc", ".end"]
     text = run_blocks("\n".join(lines) + "\n", workdir, name)
-    out = {}
-    for si, slew in enumerate(slews):
-        vals = text.get(si, {})
+    result = {}
+    for si in order:
+        sv, r, slew = settle[si], ramp(slews[si]), slews[si]
+        vals, per, late = text.get(si, {}), {}, None
         for n, load in enumerate(loads):
             for t, v, k, dt in events:
                 if k is None:
                     continue
-                pre = f"a{k}_{n}"
-                got = {key: vals.get(f"{pre}_{key}") for key in ("t50", "tlo", "thi", "q", "lk", "qin")}
+                pre, t0, t1 = f"a{k}_{n}", t.at(sv, r), (t + dt).at(sv, r)
+                got = {key: vals.get(f"{pre}_{key}") for key in ("t50", "tlo", "thi", "end", "q", "lk", "qin")}
                 pin, o, iedge, oedge = arclist[k][:4]
                 # An output that starts past its first slew threshold (charge shared onto a
                 # floating output in a hold state: isc_1, iscc_1) has no such crossing: its
                 # transition is then twice the 50%-to-second-threshold time, and counted.
                 first = "tlo" if oedge else "thi"
+                second = "thi" if oedge else "tlo"
                 half = False
-                if got[first] is None and got["t50"] is not None and got["tlo" if first == "thi" else "thi"] is not None:
-                    other = got["tlo" if first == "thi" else "thi"]
-                    got[first] = got["t50"] - (other - got["t50"])
+                if got[first] is None and got["t50"] is not None and got[second] is not None:
+                    got[first] = got["t50"] - (got[second] - got["t50"])
                     half = True
+                where = (f"{c.name} {corner}: arc {arclist[k][:4]} at slew {slew} ns, load {load} pF, "
+                         f"settle {sv * 1e9:g} ns (see {workdir}/{name}.log)")
                 if None in got.values():
-                    raise MissingCrossing(f"{c.name} {corner}: arc {arclist[k][:4]} at slew {slew} ns, "
-                                       f"load {load} pF: no {[k2 for k2, x in got.items() if x is None]} "
-                                       f"(see {workdir}/{name}.log)")
-                t_in = t + ramp(slew) / 2
-                leak = -got["lk"]                      # supply current into the cell, A
-                e_sup = (-got["q"] - leak * dt) * vdd  # supply energy of the step above leakage, J
+                    late = late or f"{where}: no {[k2 for k2, x in got.items() if x is None]}"
+                    continue
+                if got[second] > t1 or abs(got["end"] - oedge * vdd) > SETTLED * vdd:
+                    late = late or f"{where}: not settled at the step's end ({got['end']:.3f} V)"
+                    continue
+                t_in = t0 + r / 2
+                leak = -got["lk"]                       # supply current into the cell, A
+                e_sup = (-got["q"] - leak * (t1 - t0)) * vdd  # supply energy above leakage, J
                 e_load = load * 1e-12 * vdd ** 2 if oedge else 0.0
-                out.setdefault((si, n), {})[k] = {
+                per.setdefault(n, {})[k] = {
                     "delay": (got["t50"] - t_in) * 1e9, "transition": abs(got["thi"] - got["tlo"]) * 1e9,
                     "energy": (e_sup - e_load) * 1e12,  # pJ
                     "leak": leak * vdd * 1e9,            # nW, in the state after the step
                     "cin": abs(got["qin"]) / vdd * 1e12,  # pF
                     "state": list(v), "half_swing": half}
-    return out
+        result[si] = late or per
+    return result
 
 
 class MissingCrossing(RuntimeError):
@@ -461,17 +518,8 @@ def characterize(c, netlist, corner):
     if c.kind == "state":
         res["model"] = list(latch_model(c, nxt))
     arclist = arcs(c, nxt)
-    # a slow cell (a stack of four at ss under the largest load) may not settle in T_STEP: then
-    # the whole table is measured again with steps twice as long (recorded as step_ns)
-    for t_step in (T_STEP, 2 * T_STEP):
-        try:
-            m = measure_arcs(c, netlist, corner, work, SLEWS, LOADS, nxt, arclist, f"arcs_{corner}", t_step)
-            break
-        except MissingCrossing as e:
-            if t_step != T_STEP:
-                raise
-            print(f"{e}; measuring again with {2 * T_STEP * 1e9:g} ns steps", flush=True)
-    res["step_ns"] = round(t_step * 1e9, 3)
+    m, settles = measure_arcs(c, netlist, corner, work, SLEWS, LOADS, nxt, arclist, f"arcs_{corner}")
+    res["settle_ns"] = [round(x * 1e9, 3) for x in settles]
     res["arcs"] = []
     for k, (pin, o, iedge, oedge, combo, prior) in enumerate(arclist):
         grid = lambda key: [[sig(m[(si, li)][k][key]) for li in range(len(LOADS))]

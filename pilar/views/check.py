@@ -26,6 +26,7 @@ from pilar.views import char as CH
 
 VIEWS = BUILD / "views"
 INTERP_TOL = 0.10
+NEAR_ZERO = 0.10     # |delay| below this fraction of the transition: error relative to the transition
 
 
 def lib_path(corner):
@@ -118,16 +119,25 @@ def interp_one(c, rng, libs):
     tables = timing_tables(libs[corner], c.name)
     netlist = BUILD / "signoff" / c.name / "pex.spice"
     # the whole timeline, as characterized: a stacked cell's delay depends on the charge its
-    # internal nodes were left with, i.e. on the steps before the arc
-    step = json.loads((BUILD / "signoff" / c.name / f"char_{corner}.json").read_text())["step_ns"] * 1e-9
-    got = CH.measure_arcs(c, netlist, corner, work, [slew], [load], nxt, arclist,
-                          f"interp_{corner}", step)[(0, 0)][arclist.index(arc)]
+    # internal nodes were left with, i.e. on the steps before the arc (settle time: the longer
+    # of the two neighbouring slews')
+    settle = json.loads((BUILD / "signoff" / c.name / f"char_{corner}.json").read_text())["settle_ns"]
+    m, _ = CH.measure_arcs(c, netlist, corner, work, [slew], [load], nxt, arclist,
+                           f"interp_{corner}", [max(settle[i], settle[i + 1]) * 1e-9])
+    got = m[(0, 0)][arclist.index(arc)]
     res = {"corner": corner, "arc": f"{pin}->{o} in {'rise' if iedge else 'fall'}, out {pre}",
            "slew_ns": slew, "load_pF": load}
-    for key, tname in (("delay", f"cell_{pre}"), ("transition", f"{pre}_transition")):
-        want = bilinear(CH.SLEWS, CH.LOADS, tables[(pin, o, tname)], slew, load)
-        res[key] = {"spice": round(got[key], 6), "liberty": round(want, 6),
-                    "error": round(abs(got[key] - want) / abs(want), 4)}
+    want = {key: bilinear(CH.SLEWS, CH.LOADS, tables[(pin, o, tname)], slew, load)
+            for key, tname in (("delay", f"cell_{pre}"), ("transition", f"{pre}_transition"))}
+    for key in ("delay", "transition"):
+        # A delay within a tenth of the output's transition of zero (a slow input edge into a
+        # fast output: the output crosses 50% about when the input does) has no meaningful
+        # relative error: it is compared as a fraction of that transition instead.
+        near_zero = key == "delay" and abs(want["delay"]) < NEAR_ZERO * want["transition"]
+        scale = want["transition"] if near_zero else abs(want[key])
+        res[key] = {"spice": round(got[key], 6), "liberty": round(want[key], 6),
+                    "error": round(abs(got[key] - want[key]) / scale, 4),
+                    "relative_to": "transition (delay near zero)" if near_zero else key}
     res["pass"] = all(res[k]["error"] <= INTERP_TOL for k in ("delay", "transition"))
     return c.name, res
 

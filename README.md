@@ -153,8 +153,12 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
     loop holds it), and charge sharing lifts it to about 0.38 V at tt before the arc: where the
     output starts past the first slew threshold, the transition is taken as twice the time from
     50% to the second threshold (counted as half_swing_points in the result: 5 of 196 for isc_1
-    at tt). A cell whose slowest point does not settle within the 8 ns step is measured again
-    with 16 ns steps (tcec_1 at ss).
+    at tt). Each step lasts its input ramp plus a settle time, 3 ns at first; a slew whose
+    outputs are not all within 2% of their rail at a step's end (or cross a threshold after it)
+    is run again with the settle time doubled (tcec_1: 12 ns, its four-high pmos stack into
+    80 fF), recorded per slew as settle_ns. Measuring a crossing only inside its own step is
+    what keeps a late crossing out of the table (an earlier fixed 8 ns step let tcec_1's
+    A->Y rise at 80 fF read 15.5 ns instead of 3.9).
   - Internal power of pilar__dnul_1's D->Q and GATE->Q rising arcs is negative (about
     -0.03 pJ at 9 fF, tt): Q is charged through the transmission gate TG3 from the D driver,
     not from VPWR, so the supply energy is less than the C_load*VDD^2 the convention subtracts.
@@ -180,7 +184,11 @@ Checks (build/views/*.json, asserted by tests/test_views.py):
 - Interpolation: for every cell with arcs, one arc, corner and a (slew, load) point between
   index points (geometric means) are drawn from a seed that is printed (`SEED=n make views`
   repeats a draw); ngspice on the extracted netlist must agree with the Liberty's bilinear
-  interpolation within 10% for delay and transition.
+  interpolation within 10% for delay and transition. Where the interpolated delay is within
+  a tenth of the output transition of zero (a slow input edge into a fast output; the delay
+  changes sign across the table), a relative error is meaningless: there the delay error is
+  taken relative to the transition (seen: inv_2 at ff, 1.02 ns slew, 6 fF: -2.1 ps simulated,
+  -5.1 ps interpolated, a 3 ps bilinear error on a 134 ps edge). The result names which.
 - OpenSTA reads each Liberty with no warning and reports a path through every cell with arcs
   in a netlist that uses every cell (build/views/sta/); yosys maps a small design with abc onto
   the tt Liberty using only pilar cells (build/views/yosys/).
