@@ -94,3 +94,21 @@ def test_missing_tool_is_named(tmp_path):
                        capture_output=True, text=True)
     assert p.returncode != 0
     assert "magic" in p.stderr and "ngspice" in p.stderr, p.stderr
+
+
+def test_cmp4_swapped_ab_is_rejected(lib):
+    """pilar__cmp4_1 with A and B exchanged (pin labels swapped): LVS fails, and the extracted
+    simulation fails on GT (EQ is symmetric in A and B, so only GT can catch it)."""
+    case = load(CASES / "cmp4_swap_ab.json")
+    workdir = WORK / "cmp4_swap"
+    gds = damage(lib, case, workdir / "damaged.gds")
+    cell = C.get(case["cell"])
+    r = lvs.check(gds, cell.name, cell.schematic, workdir / "lvs")
+    assert not r["match"] and not r["pass"], r
+    netlist = extract(gds, cell.name, workdir / "sim", "pex")
+    s = sim.check(cell, netlist, workdir / "sim")
+    assert not s["pass"], s
+    for corner in ("tt", "ss"):
+        bad = {m["output"] for m in s[corner]["mismatches"]}
+        assert bad == {"GT"}, (corner, bad)
+        assert len(s[corner]["mismatches"]) == 2 * 120, corner    # every A != B vector, A < B and A > B

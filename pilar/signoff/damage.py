@@ -4,6 +4,10 @@ build/, never over the library: a case is a small JSON under tests/cases/:
   {"check": "drc", "cell": "pilar__inv_1", "add": {"layer": "li1", "box": [x0, y0, x1, y1]}}
   {"check": "lvs", "cell": "...", "remove": {"layers": ["li1", "li1.pin"], "box": [...]}}
 
+  {"check": "lvs", "cell": "...", "swap_labels": [["A0", "B0"], ...]}
+
+"swap_labels" exchanges the names of pin labels (every label layer), so the pins are connected
+the other way round;
 "add" draws a rectangle; "remove" deletes every shape of the layers that overlaps the box
 (um, cell coordinates). Magic reads pin-purpose shapes as conductors, so a cut through a pin
 names both the drawing and the pin layer. Other keys of a case are read by the test that uses it.
@@ -40,6 +44,16 @@ def damage(lib, case, out):
             for s in doomed:
                 shapes.erase(s)
             changed += len(doomed)
+    if "swap_labels" in case:
+        pairs = {}
+        for a, b in case["swap_labels"]:
+            pairs[a], pairs[b] = b, a
+        for name in (n for n in LAYERS if n.endswith(".label")):
+            shapes = cell.shapes(ly.layer(*LAYERS[name]))
+            for s in list(shapes.each()):
+                if s.is_text() and s.text_string in pairs:
+                    s.text_string = pairs[s.text_string]
+                    changed += 1
     if not changed:
         raise ValueError(f"case {case} changed nothing in {case['cell']}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
