@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
-.PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare report test clean
+.PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare kitcmp report test clean
 all: library
 
 tools:
@@ -21,7 +21,7 @@ $(VENV)/.installed: requirements.txt
 
 # The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell).
 library: tools venv gds
-gds drc lvs pex sim copycheck seu compare report: tools venv
+gds drc lvs pex sim copycheck seu compare kitcmp report: tools venv
 	@$(SIGNOFF) $@
 
 # Every check, stage by stage with timings, then the assertions (pytest).

@@ -8,7 +8,7 @@ SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
-.PHONY: gds drc lvs pex sim copycheck seu compare report
+.PHONY: gds drc lvs pex sim copycheck seu compare kitcmp report
 .SECONDEXPANSION:
 gds: $(LIB)
 $(LIB): $(SRC)
@@ -46,6 +46,11 @@ $(S)/damaged/seu_dnul_%.json: tests/cases/seu_dnul_%.json $(S)/pilar__dnul_1/seu
 compare: $(S)/compare.json
 $(S)/compare.json: $(LIB) pilar/signoff/compare.py
 	$(PY) -m pilar.signoff.compare $@
+
+# pilar__cmp4_1 beside the yosys + abc mapping of its Verilog onto the kit (reports/cmp4.md)
+kitcmp: $(S)/kitcmp.json
+$(S)/kitcmp.json: $(LIB) pilar/signoff/kitcmp.py flows/cmp4_kit.tcl cells/pilar__cmp4_1/pilar__cmp4_1.v
+	$(PY) -m pilar.signoff.kitcmp $@
 
 report:
 	$(PY) -m pilar.signoff.report

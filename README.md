@@ -57,10 +57,25 @@ The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps
 N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss and ff;
 damaged copies with one ISC's P or N input cut (tests/cases/seu_*.json) must be flagged.
 
+## The comparator (pilar__cmp4_1)
+
+4-bit unsigned magnitude comparator, single height (SITE pilar_row), 64 tracks (29.44 x 2.72 um):
+inputs A0..A3, B0..B3 (plain names, no bus brackets: Magic, netgen, Verilog and LEF all take
+them), outputs EQ = (A == B) and GT = (A > B). Static CMOS on the gate-matrix generator
+(pilar/layout/comparators.py): per bit an inverter and a NAND2/NOR2 pair (g = A & !B and
+nl = A | !B), GT by an AOI21 / OAI21 / AOI21 ripple and an output inverter, EQ by per-pair
+NAND2/NOR2, a NAND2 and a NOR3; 96 devices at nmos 0.42 / pmos 0.69. The cell is wider than
+the latch-up reach allows between outside taps when two copies abut, so it carries its own tap
+column in the middle and, like pilar__tap_1, has no separate VPB / VNB pins (bodies tied to
+VPWR / VGND). `make kitcmp` maps the same Verilog with yosys + abc onto sky130_fd_sc_hd
+(flows/cmp4_kit.tcl, Liberty from $PDK_ROOT) and simulates both extracted netlists in one
+bench (reports/cmp4.md). A copy with the A and B pin labels exchanged
+(tests/cases/cmp4_swap_ab.json) fails LVS and the extracted simulation (on GT).
+
 ## Cells and checks
 
 Cells: tap_1, fill_1/2/4/8, decap_4, conb_1, inv_1, inv_2, buf_2, nand2_1, nor2_1, the
-double-height test cell dhbuf_1 (a buffer over two rows), and the latch family above. Every
+double-height test cell dhbuf_1 (a buffer over two rows), the latch family above and cmp4_1. Every
 cell, every check:
 
 1. Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid on; the test
