@@ -1,11 +1,11 @@
 * pilar__cmp4_1: 4-bit unsigned magnitude comparator, EQ = (A == B), GT = (A > B).
 * Static CMOS, nmos 0.42 / pmos 0.69 (the gate-matrix template); inverters have two fingers.
-*   bits 0, 1, 3: An = !A, g = NOR(An, B) = A & !B, nl = NAND(An, B) = A | !B ("not less")
-*   bit 2:        Bn = !B, ng = NAND(A, Bn) = !g,   l = NOR(A, Bn) = !A & B
-*   GT = g3 + nl3 (g2 + nl2 (g1 + nl1 g0)):
-*     X1n = AOI21(nl1, g0; g1), X2 = OAI21(l2, X1n; ng2), GTn = AOI21(nl3, X2; g3), GT = !GTn
-*   EQ = NOR3(W01, W23, K): W01 = NAND(nl0, nl1), W23 = NAND(ng2, nl3),
-*     K = NAND(Z01, Z23), Z01 = NOR(g0, g1), Z23 = NOR(l2, g3)
+*   per bit: An = !A, g = NOR(An, B) = A & !B, nl = NAND(An, B) = A | !B ("not less")
+*   GT = g3 + nl3 g2 + nl3 nl2 (g1 + nl1 g0), two levels:
+*     H01n = AOI21(nl1, g0; g1), G23n = AOI21(nl3, g2; g3), W23 = NAND(nl2, nl3),
+*     GT = OAI21(W23, H01n; G23n)
+*   EQ = NOR3(W01, W23, K): W01 = NAND(nl0, nl1), K = NAND(Z01, Z23),
+*     Z01 = NOR(g0, g1), Z23 = NOR(g2, g3)
 * A tap column in the cell ties the bodies to VPWR / VGND: no VPB / VNB pins.
 * Series devices are listed from the output towards the rail, in layout order.
 .subckt pilar__cmp4_1 A0 A1 A2 A3 B0 B1 B2 B3 EQ GT VPWR VGND
@@ -35,19 +35,19 @@ XN1e g1 An1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN1f g1 B1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1e g1 An1 t1 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XP1f t1 B1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-* ---- bit 2 (opposite polarity)
-XN2a ng2 A2 s2a VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2b s2a Bn2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP2a ng2 A2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XP2b ng2 Bn2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XN2c Bn2 B2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2d Bn2 B2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP2c Bn2 B2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XP2d Bn2 B2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XN2e l2 A2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XN2f l2 Bn2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP2e l2 A2 t2 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XP2f t2 Bn2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+* ---- bit 2
+XN2a nl2 An2 s2a VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2b s2a B2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2a nl2 An2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XP2b nl2 B2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XN2c An2 A2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2d An2 A2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2c An2 A2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XP2d An2 A2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XN2e g2 An2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2f g2 B2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2e g2 An2 t2 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XP2f t2 B2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 * ---- bit 3
 XN3a nl3 An3 s3a VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3b s3a B3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -61,31 +61,26 @@ XN3e g3 An3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN3f g3 B3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3e g3 An3 t3 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XP3f t3 B3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-* ---- GT ripple: X1n = AOI21(nl1, g0; g1)
-XNa1a X1n nl1 u1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* ---- GT = G23 + P23 H01 in two levels:
+*   H01n = AOI21(nl1, g0; g1), G23n = AOI21(nl3, g2; g3), GT = OAI21(W23, H01n; G23n)
+XNa1a H01n nl1 u1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNa1b u1 g0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa1c X1n g1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNa1c H01n g1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPa1a m1 nl1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XPa1b m1 g0 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XPa1c X1n g1 m1 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-* X2 = OAI21(l2, X1n; ng2)
-XNo2a m2 l2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNo2b m2 X1n VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNo2c X2 ng2 m2 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPo2a X2 l2 u2 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XPo2b u2 X1n VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XPo2c X2 ng2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-* GTn = AOI21(nl3, X2; g3), GT = !GTn (two fingers)
-XNa3a GTn nl3 u3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa3b u3 X2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNa3c GTn g3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPa1c H01n g1 m1 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XNa3a G23n nl3 u3 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNa3b u3 g2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNa3c G23n g3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPa3a m3 nl3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XPa3b m3 X2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XPa3c GTn g3 m3 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XNgta GT GTn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNgtb GT GTn VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPgta GT GTn VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XPgtb GT GTn VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPa3b m3 g2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPa3c G23n g3 m3 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XNo4a m4 W23 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNo4b m4 H01n VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNo4c GT G23n m4 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPo4a GT W23 u4 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPo4b u4 H01n VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPo4c GT G23n VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 * ---- EQ: W01 = NAND(nl0, nl1), Z01 = NOR(g0, g1)
 XNw01a W01 nl0 v01 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNw01b v01 nl1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -95,14 +90,14 @@ XNz01a Z01 g0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNz01b Z01 g1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPz01a Z01 g0 r01 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XPz01b r01 g1 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-* W23 = NAND(ng2, nl3), Z23 = NOR(l2, g3)
-XNw23a W23 ng2 v23 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* W23 = NAND(nl2, nl3) (also P23n of GT), Z23 = NOR(g2, g3)
+XNw23a W23 nl2 v23 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNw23b v23 nl3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPw23a W23 ng2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPw23a W23 nl2 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XPw23b W23 nl3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XNz23a Z23 l2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNz23a Z23 g2 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNz23b Z23 g3 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPz23a Z23 l2 r23 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPz23a Z23 g2 r23 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XPz23b r23 g3 VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 * K = NAND(Z01, Z23), EQ = NOR3(W01, W23, K)
 XNka K Z01 vk VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

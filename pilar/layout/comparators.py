@@ -5,14 +5,14 @@ netgen, Verilog and LEF all take them; no bus brackets).
 
 Logic (static CMOS, every gate one stage):
   per bit i:  An_i = !A_i,  g_i = A_i & !B_i = NOR(An_i, B_i),  nl_i = !(!A_i & B_i) = NAND(An_i, B_i)
-  (bit 2 the other way round: Bn_2 = !B_2,  ng_2 = NAND(A_2, Bn_2) = !g_2,  l_2 = NOR(A_2, Bn_2))
-  GT = g3 + nl3 (g2 + nl2 (g1 + nl1 g0))   (A_i > B_i wins; "not less" passes the lower bit on:
-  the e_i of the textbook chain can be nl_i because g_i already decided when it is 1)
-    X1n = AOI21(nl1, g0; g1),  X2 = OAI21(l2, X1n; ng2),  GTn = AOI21(nl3, X2; g3),  GT = !GTn
-  EQ = nl0 nl1 ng2 nl3 & !(g0 + g1 + l2 + g3), gathered per bit pair so that only four nets
-  cross the cell:  W01 = NAND(nl0, nl1), Z01 = NOR(g0, g1), W23 = NAND(ng2, nl3),
-  Z23 = NOR(l2, g3), K = NAND(Z01, Z23), EQ = NOR3(W01, W23, K)
-Bit 2 uses the opposite polarity so that the ripple chain alternates AOI / OAI without inverters.
+  GT = g3 + nl3 g2 + nl3 nl2 (g1 + nl1 g0)   (A_i > B_i wins; "not less" passes the lower bits
+  on: the e_i of the textbook form can be nl_i because g_i already decided when it is 1).
+  Two levels, four stages from any input to GT (a ripple chain was six, slower than the kit):
+    H01n = AOI21(nl1, g0; g1),  G23n = AOI21(nl3, g2; g3),  W23 = NAND(nl2, nl3),
+    GT = OAI21(W23, H01n; G23n)
+  EQ = nl0 nl1 nl2 nl3 & !(g0 + g1 + g2 + g3), gathered per bit pair so that few nets cross
+  the cell:  W01 = NAND(nl0, nl1), Z01 = NOR(g0, g1), Z23 = NOR(g2, g3), K = NAND(Z01, Z23),
+  EQ = NOR3(W01, W23, K)
 
 Each gate is a slot program (see pilar.layout.matrix); blocks join on a shared rail contact
 (two-finger inverters have the rails at both ends, so a NAND2 | INV | NOR2 bit is one diffusion);
@@ -76,12 +76,10 @@ def rev(prog):
     return list(reversed(prog))
 
 
-def bit(i, flip=False):
-    """One bit's NAND2 | two-finger INV | NOR2: g/nl from An (or ng/l from Bn when flip)."""
+def bit(i):
+    """One bit's NAND2 | two-finger INV | NOR2: An = !A, nl = NAND(An, B), g = NOR(An, B)."""
     a, b = f"A{i}", f"B{i}"
-    if not flip:
-        return nand2(f"An{i}", b, f"nl{i}") + inv2(a, f"An{i}")[1:-1] + rev(nor2(f"An{i}", b, f"g{i}"))
-    return nand2(a, f"Bn{i}", f"ng{i}") + inv2(b, f"Bn{i}")[1:-1] + rev(nor2(a, f"Bn{i}", f"l{i}"))
+    return nand2(f"An{i}", b, f"nl{i}") + inv2(a, f"An{i}")[1:-1] + rev(nor2(f"An{i}", b, f"g{i}"))
 
 
 def pair(ok, more, w, z):
@@ -91,19 +89,18 @@ def pair(ok, more, w, z):
 
 def cmp4_program():
     """The half-row slot program of pilar__cmp4_1, left to right, and the slot of its tap. The order
-    keeps each gate next to the bits it reads (a single row has six routing levels only); the
-    gates with a free rail end (K, the GT inverter, EQ's NOR3) share one diffusion."""
-    middle = (nand2("Z01", "Z23", "K") + inv2("GTn", "GT")[1:-1]
-              + rev(nor3_r("W01", "W23", "K", "EQ")))
+    keeps each gate next to the bits it reads (a single row has six routing levels only); K and
+    EQ's NOR3 share one diffusion. The tap sits between the two halves."""
+    middle = nand2("Z01", "Z23", "K") + rev(nor3_r("W01", "W23", "K", "EQ"))[1:]
     left = join(bit(0), pair(("nl0", "nl1"), ("g0", "g1"), "W01", "Z01"), bit(1),
-                aoi21("nl1", "g0", "g1", "X1n", "m1"), middle)
-    right = join(bit(2, flip=True), oai21("l2", "X1n", "ng2", "X2", "m2"),
-                 pair(("ng2", "nl3"), ("l2", "g3"), "W23", "Z23"), bit(3),
-                 aoi21("nl3", "X2", "g3", "GTn", "m3"))
+                aoi21("nl1", "g0", "g1", "H01n", "m1"), middle)
+    right = join(oai21("W23", "H01n", "G23n", "GT", "m4"), bit(2),
+                 aoi21("nl3", "g2", "g3", "G23n", "m3"),
+                 pair(("nl2", "nl3"), ("g2", "g3"), "W23", "Z23"), bit(3))
     return spread(left) + TAP_BREAK + spread(right), len(spread(left)) + len(TAP_BREAK) // 2
 
 
-# The cell is about 29 um wide: two abutted copies would put the diffusion in their middle more
+# The cell is about 28.5 um wide: two abutted copies would put the diffusion in their middle more
 # than the latch-up reach (LU.2/LU.3, 15 um) from the taps beside them, so the cell carries its
 # own tap column (the geometry of pilar__tap_1) in a wide diffusion break near its middle:
 # 5 empty slots (1.29 um contact to contact) leave DIFF_S between the tap and both diffusions.
@@ -136,9 +133,9 @@ TAP_X_HALF = (T.TRACK - 2 * T.DIFF_EDGE) / 2        # the 0.19 wide tap strip of
 
 def cmp4(c):
     """pilar__cmp4_1: EQ = (A == B), GT = (A > B), 4-bit unsigned."""
-    # seed 2: a routing order that converges within the default rounds in about 16 s
+    # seed 5: a routing order that converges within the default rounds (about 16 s)
     prog, tap_slot = cmp4_program()
-    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=2)
+    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=5)
     tap_column(c, X0 + tap_slot * SLOT)
     # the tap ties the bodies to the rails: no separate VPB / VNB pins (as pilar__tap_1)
     for name in ("nwell.pin", "nwell.label", "pwell.pin", "pwell.label"):

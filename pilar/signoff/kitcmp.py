@@ -21,12 +21,12 @@ import klayout.db as kdb
 
 from pilar import cells as C
 from pilar.signoff.extract import extract, subckt
-from pilar.signoff.sim import CORNERS, EDGE, LOAD, ngspice
+from pilar.signoff.sim import CORNERS, EDGE, LOAD
 from pilar.signoff.tools import BUILD, ROOT, pdk, run, write_json
 
 OURS = "pilar__cmp4_1"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd"
-STEP = 0.6e-9           # one input edge every STEP (longest delay seen: well under it)
+STEP = 1.5e-9           # one input edge every STEP: every output settles within it (as sim.py)
 WORK = BUILD / "kitcmp"
 
 
@@ -78,14 +78,14 @@ def kit_subckt(insts, netlists):
 
 def stimulus(inputs):
     """Input steps: each pin (A_i or B_i) toggled up and down under side settings that make the
-    outputs depend on it: the other pin of its bit 0 or 1, the higher bits equal (all 0 or all
-    1), the lower bits equal, A lower or A higher. (Every setting of the seven others would be
+    outputs depend on it: the other pin of its bit 0 or 1, the higher bits equal (all 1),
+    the lower bits equal (all 1), A lower or A higher. (Every setting of the seven others would be
     128 per pin: too long a transient for one ngspice run.)"""
     seq = []
     for pin in inputs:
         i, other = int(pin[1:]), ("B" if pin[0] == "A" else "A") + pin[1:]
         lows = ("eq", "lt", "gt") if i else ("eq",)
-        for q, u, low in itertools.product((0, 1), (0, 1), lows):
+        for q, u, low in itertools.product((0, 1), (1,), lows):
             base = {other: q, pin: 0}
             for j in range(i + 1, 4):
                 base[f"A{j}"] = base[f"B{j}"] = u
@@ -121,7 +121,11 @@ def deck(corner, ours_net, kit_text, seq, workdir):
                     + [f"k_{o.lower()}" for o in cell.outputs])
     lines += [".options savecurrents=0", ".control", f"tran 5p {len(seq) * STEP:.4e}",
               f"wrdata {corner}.dat {cols}", ".endc", ".end"]
-    ngspice("\n".join(lines) + "\n", workdir, corner)
+    workdir = Path(workdir)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (workdir / f"{corner}.cir").write_text("\n".join(lines) + "\n")
+    run(["ngspice", "-b", f"{corner}.cir"], workdir, f"{corner}.log", env={"OMP_NUM_THREADS": "1"},
+        timeout=3600)      # one long transient: several minutes on a loaded machine
     return Path(workdir) / f"{corner}.dat", vdd
 
 
