@@ -109,7 +109,7 @@ CELLS = [
     Cell("pilar__dnul_1", "state", 23, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
     # 4-bit magnitude comparator (single height, gate-matrix generator); pins A0..A3, B0..B3
-    Cell("pilar__cmp4_1", "logic", 62, "comparators.cmp4",
+    Cell("pilar__cmp4_1", "logic", 67, "comparators.cmp4",
          ("A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"), ("EQ", "GT"),
          function={"EQ": "A == B", "GT": "A > B (unsigned, A3 and B3 most significant)"},
          power=("VPWR", "VGND")),    # its own tap column ties the bodies (LU at 29 um width)

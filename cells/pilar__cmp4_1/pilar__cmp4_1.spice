@@ -4,7 +4,7 @@
 *   GT = g3 + nl3 g2 + nl3 nl2 (g1 + nl1 g0), two levels:
 *     H01n = AOI21(nl1, g0; g1), G23n = AOI21(nl3, g2; g3), W23 = NAND(nl2, nl3),
 *     GT = OAI21(W23, H01n; G23n)
-*   EQ = NOR3(W01, W23, K): W01 = NAND(nl0, nl1), K = NAND(Z01, Z23),
+*   EQ = NOR3(W01, W23, K), two pmos chains: W01 = NAND(nl0, nl1), K = NAND(Z01, Z23),
 *     Z01 = NOR(g0, g1), Z23 = NOR(g2, g3)
 * A tap column in the cell ties the bodies to VPWR / VGND: no VPB / VNB pins.
 * Series devices are listed from the output towards the rail, in layout order.
@@ -110,4 +110,8 @@ XNeqc EQ K VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPeqa EQ W01 q1 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XPeqb q1 W23 q2 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XPeqc q2 K VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+* the NOR3's second pull-up chain (pmos only), in parallel with the first
+XPeqd EQ W01 q3 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPeqe q3 W23 q4 VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XPeqf q4 K VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 .ends

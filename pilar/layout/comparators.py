@@ -12,7 +12,7 @@ Logic (static CMOS, every gate one stage):
     GT = OAI21(W23, H01n; G23n)
   EQ = nl0 nl1 nl2 nl3 & !(g0 + g1 + g2 + g3), gathered per bit pair so that few nets cross
   the cell:  W01 = NAND(nl0, nl1), Z01 = NOR(g0, g1), Z23 = NOR(g2, g3), K = NAND(Z01, Z23),
-  EQ = NOR3(W01, W23, K)
+  EQ = NOR3(W01, W23, K), its pull-up in two parallel chains
 
 Each gate is a slot program (see pilar.layout.matrix); blocks join on a shared rail contact
 (two-finger inverters have the rails at both ends, so a NAND2 | INV | NOR2 bit is one diffusion);
@@ -62,6 +62,15 @@ def nor3_r(a, b, c, y):
     return [(y, y), (a, a), ("VGND", "."), (b, b), (y, "."), (c, c), R]
 
 
+def p_chain(ins, y):
+    """A pmos-only series chain y-ins[0]-...-ins[-1]-VPWR (no nmos under it): a second finger
+    of a NOR's pull-up, appended after a contact that carries y on the p side."""
+    prog = []
+    for k, a in enumerate(ins):
+        prog += [(None, a), (None, "." if k < len(ins) - 1 else "VPWR")]
+    return prog
+
+
 def aoi21(a, b, c, y, m):
     """Y = !(a b + c); m is the pmos node between the (a || b) pair and c."""
     return [(y, m), (a, a), (".", "VPWR"), (b, b), ("VGND", m), (c, c), (y, y)]
@@ -91,7 +100,10 @@ def cmp4_program():
     """The half-row slot program of pilar__cmp4_1, left to right, and the slot of its tap. The order
     keeps each gate next to the bits it reads (a single row has six routing levels only); K and
     EQ's NOR3 share one diffusion. The tap sits between the two halves."""
-    middle = nand2("Z01", "Z23", "K") + rev(nor3_r("W01", "W23", "K", "EQ"))[1:]
+    # EQ's NOR3 gets a second pmos chain: three pmos in series would rise four times slower
+    # than the nmos fall
+    middle = (nand2("Z01", "Z23", "K") + rev(nor3_r("W01", "W23", "K", "EQ"))[1:]
+              + p_chain(("W01", "W23", "K"), "EQ"))
     left = join(bit(0), pair(("nl0", "nl1"), ("g0", "g1"), "W01", "Z01"), bit(1),
                 aoi21("nl1", "g0", "g1", "H01n", "m1"), middle)
     right = join(oai21("W23", "H01n", "G23n", "GT", "m4"), bit(2),
@@ -100,7 +112,7 @@ def cmp4_program():
     return spread(left) + TAP_BREAK + spread(right), len(spread(left)) + len(TAP_BREAK) // 2
 
 
-# The cell is about 28.5 um wide: two abutted copies would put the diffusion in their middle more
+# The cell is about 31 um wide: two abutted copies would put the diffusion in their middle more
 # than the latch-up reach (LU.2/LU.3, 15 um) from the taps beside them, so the cell carries its
 # own tap column (the geometry of pilar__tap_1) in a wide diffusion break near its middle:
 # 5 empty slots (1.29 um contact to contact) leave DIFF_S between the tap and both diffusions.
@@ -133,9 +145,9 @@ TAP_X_HALF = (T.TRACK - 2 * T.DIFF_EDGE) / 2        # the 0.19 wide tap strip of
 
 def cmp4(c):
     """pilar__cmp4_1: EQ = (A == B), GT = (A > B), 4-bit unsigned."""
-    # seed 5: a routing order that converges within the default rounds (about 16 s)
+    # seed 1 converges within the default rounds (about 25 s)
     prog, tap_slot = cmp4_program()
-    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=5)
+    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=1)
     tap_column(c, X0 + tap_slot * SLOT)
     # the tap ties the bodies to the rails: no separate VPB / VNB pins (as pilar__tap_1)
     for name in ("nwell.pin", "nwell.label", "pwell.pin", "pwell.label"):

@@ -59,12 +59,12 @@ damaged copies with one ISC's P or N input cut (tests/cases/seu_*.json) must be 
 
 ## The comparator (pilar__cmp4_1)
 
-4-bit unsigned magnitude comparator, single height (SITE pilar_row), 62 tracks (28.52 x 2.72 um):
+4-bit unsigned magnitude comparator, single height (SITE pilar_row), 67 tracks (30.82 x 2.72 um):
 inputs A0..A3, B0..B3 (plain names, no bus brackets: Magic, netgen, Verilog and LEF all take
 them), outputs EQ = (A == B) and GT = (A > B). Static CMOS on the gate-matrix generator
 (pilar/layout/comparators.py): per bit an inverter and a NAND2/NOR2 pair (g = A & !B and
 nl = A | !B), GT in two levels (two AOI21 of bit pairs, one OAI21: four stages from any
-input), EQ by per-pair NAND2/NOR2, a NAND2 and a NOR3; 92 devices at nmos 0.42 / pmos 0.69. The cell is wider than
+input), EQ by per-pair NAND2/NOR2, a NAND2 and a NOR3 with two pmos chains; 95 devices at nmos 0.42 / pmos 0.69. The cell is wider than
 the latch-up reach allows between outside taps when two copies abut, so it carries its own tap
 column in the middle and, like pilar__tap_1, has no separate VPB / VNB pins (bodies tied to
 VPWR / VGND). `make kitcmp` maps the same Verilog with yosys + abc onto sky130_fd_sc_hd
