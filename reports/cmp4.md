@@ -26,9 +26,9 @@ fingers.
 Kit mapping (flows/cmp4_kit.tcl, lpflow cells excluded): 6 nand2b_1, 2 a21oi_1, and one each of
 a21bo_1, and4b_1, clkinv_1, nand4_1, nor2_1, nor2b_1, o21a_1.
 
-**Target missed:** 60 um2 (48 tracks). The cell needs 141 matrix slots (0.215 um each): 48 gate
-columns (plus 2 spacer slots of the pmos-only chain) in 10 diffusions, 8 diffusion breaks of
-3 slots, a 5-slot tap break. Intermediate versions: a first try at 41 gate columns (ripple GT,
+**Target missed:** 60 um2 (48 tracks). The cell needs 141 matrix slots (0.215 um each): 49 gate
+columns (46 nmos + pmos, 3 pmos only) and 2 spacer gate slots in 10 diffusions, 8 diffusion
+breaks of 3 slots and a 5-slot tap break. Intermediate versions: a first try at 41 gate columns (ripple GT,
 EQ by NAND4/NOR4 over all bits) did not route in one row (six routing levels; conflicts stalled
 near 100 after 500 rounds); a routable ripple version was 64 tracks (80.08 um2) but slower than
 the kit (740.1 against 629.1 ps at tt); the two-level GT was 62 tracks (77.57 um2) but EQ at tt
