@@ -9,7 +9,7 @@ SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
-.PHONY: gds drc lvs pex sim copycheck seu compare report logic
+.PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp
 .SECONDEXPANSION:
 gds: $(LIB)
 $(LIB): $(SRC)
@@ -56,6 +56,11 @@ logic: $(LOGIC_CELLS:%=$(S)/%/logic.json)
 	$(PY) -m pilar.signoff.logic report
 $(S)/%/logic.json: $(S)/%/pex.spice pilar/signoff/logic.py
 	$(PY) -m pilar.signoff.logic $* $< $@
+
+# pilar__cmp4_1 beside the yosys + abc mapping of its Verilog onto the kit (reports/cmp4.md)
+kitcmp: $(S)/kitcmp.json
+$(S)/kitcmp.json: $(LIB) pilar/signoff/kitcmp.py flows/cmp4_kit.tcl cells/pilar__cmp4_1/pilar__cmp4_1.v
+	$(PY) -m pilar.signoff.kitcmp $@
 
 report:
 	$(PY) -m pilar.signoff.report

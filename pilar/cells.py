@@ -127,6 +127,13 @@ CELLS = [
     Cell("pilar__xor3_1", "logic", 22, "xors.nand_xor3", ("A", "B", "C"), ("X",),
          function={"X": "A^B^C"},
          kit=("sky130_fd_sc_hd__xor3_1",), load=5e-15),
+    # 4-bit magnitude comparator (single height, gate-matrix generator); pins A0..A3, B0..B3
+    Cell("pilar__cmp4_1", "logic", 67, "comparators.cmp4",
+         ("A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"), ("EQ", "GT"),
+         function={"EQ": "!(A3^B3)&!(A2^B2)&!(A1^B1)&!(A0^B0)",     # A == B
+                   "GT": "(A3&!B3) | !(A3^B3)&((A2&!B2) | !(A2^B2)&((A1&!B1)"   # A > B,
+                         " | !(A1^B1)&A0&!B0))"},                                # unsigned
+         power=("VPWR", "VGND")),    # its own tap column ties the bodies (LU at 29 um width)
 ]
 
 BY_NAME = {c.name: c for c in CELLS}

@@ -85,11 +85,26 @@ kit cells it declares (Cell.kit), extracted from the kit GDS at run time: area, 
 energy per transition, leakage (reports/logic.md). tests/test_logic.py asserts every ratio in
 [0.9, 1.1] at tt and each cell no larger than its kit neighbour.
 
+## The comparator (pilar__cmp4_1)
+
+4-bit unsigned magnitude comparator, single height (SITE pilar_row), 67 tracks (30.82 x 2.72 um):
+inputs A0..A3, B0..B3 (plain names, no bus brackets: Magic, netgen, Verilog and LEF all take
+them), outputs EQ = (A == B) and GT = (A > B). Static CMOS on the gate-matrix generator
+(pilar/layout/comparators.py): per bit an inverter and a NAND2/NOR2 pair (g = A & !B and
+nl = A | !B), GT in two levels (two AOI21 of bit pairs, one OAI21: four stages from any
+input), EQ by per-pair NAND2/NOR2, a NAND2 and a NOR3 with two pmos chains; 95 devices at nmos 0.42 / pmos 0.69. The cell is wider than
+the latch-up reach allows between outside taps when two copies abut, so it carries its own tap
+column in the middle and, like pilar__tap_1, has no separate VPB / VNB pins (bodies tied to
+VPWR / VGND). `make kitcmp` maps the same Verilog with yosys + abc onto sky130_fd_sc_hd
+(flows/cmp4_kit.tcl, Liberty from $PDK_ROOT) and simulates both extracted netlists in one
+bench (reports/cmp4.md). A copy with the A and B pin labels exchanged
+(tests/cases/cmp4_swap_ab.json) fails LVS and the extracted simulation (on GT).
+
 ## Cells and checks
 
 Cells: tap_1, fill_1/2/4/8, decap_4, conb_1, inv_1, inv_2, buf_2, nand2_1, nor2_1, the
-double-height test cell dhbuf_1 (a buffer over two rows), the latch family (with dnulk_1)
-and the XOR family above. Every
+double-height test cell dhbuf_1 (a buffer over two rows), the latch family (with dnulk_1),
+the XOR family and cmp4_1 above. Every
 cell, every check:
 
 1. Magic `drc(full)` and the kit's KLayout deck `sky130A_mr.drc` (feol, beol, offgrid on; the test
