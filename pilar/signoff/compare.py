@@ -22,7 +22,7 @@ import klayout.db as kdb
 from pilar.signoff.extract import extract, subckt
 from pilar.signoff.sim import ngspice
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, pdk, write_json
+from pilar.signoff.tools import BUILD, pdk, write_json, models
 
 OURS, KIT = "pilar__dnul_1", "sky130_fd_sc_hd__dlxtp_1"
 CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}
@@ -65,7 +65,7 @@ class Deck:
     def __init__(self, corner, netlists):
         lib, self.vdd, temp = CORNERS[corner]
         self.lines = [f"* {OURS} vs {KIT} at {corner}",
-                      f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+                      models(lib),
                       *(f".include {n}" for n in netlists.values()), f".temp {temp}",
                       f"Vdd vdd 0 {self.vdd}"]
         self.ports = {c: subckt(n, c)[0] for c, n in netlists.items()}

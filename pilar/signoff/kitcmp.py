@@ -22,7 +22,7 @@ import klayout.db as kdb
 from pilar import cells as C
 from pilar.signoff.extract import extract, subckt
 from pilar.signoff.sim import CORNERS, EDGE, LOAD
-from pilar.signoff.tools import BUILD, ROOT, pdk, run, write_json
+from pilar.signoff.tools import BUILD, ROOT, pdk, run, write_json, models
 
 OURS = "pilar__cmp4_1"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd"
@@ -99,7 +99,7 @@ def stimulus(inputs):
 def deck(corner, ours_net, kit_text, seq, workdir):
     lib, vdd, temp = CORNERS[corner]
     cell = C.get(OURS)
-    lines = [f"* {OURS} vs kit netlist at {corner}", f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+    lines = [f"* {OURS} vs kit netlist at {corner}", models(lib),
              f".include {Path(ours_net).resolve()}", f".include kit_cells.spice", kit_text,
              f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     for i in cell.inputs:

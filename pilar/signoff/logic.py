@@ -28,7 +28,7 @@ from pilar.signoff.compare import area, kit_netlist
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, ROOT, pdk, write_json
+from pilar.signoff.tools import BUILD, ROOT, pdk, write_json, models
 
 CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}
 EDGE = 50e-12
@@ -88,7 +88,7 @@ class Deck:
     def __init__(self, corner, netlists):
         lib, self.vdd, temp = CORNERS[corner]
         self.lines = [f"* logic bench at {corner}",
-                      f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+                      models(lib),
                       *(f".include {Path(n).resolve()}" for n in netlists.values()),
                       f".temp {temp}"]
         self.ports = {c: subckt(n, c)[0] for c, n in netlists.items()}

@@ -33,7 +33,7 @@ from pathlib import Path
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, pdk, write_json
+from pilar.signoff.tools import BUILD, pdk, write_json, models
 
 CORNERS = tools.CORNERS
 TAU1, TAU2 = 50e-12, 164e-12
@@ -82,7 +82,7 @@ class Bench:
         self.end = end
         self.hold = hold                            # a long hold instead of T_HOLD_END
         self.lines = [f"* SEU bench {cell} {corner}",
-                      f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+                      models(lib),
                       f".include {self.netlist}", f".temp {temp}", f".param vdd={self.vdd}",
                       "Vdd vdd 0 {vdd}"]
         hold_end = hold or T_HOLD_END

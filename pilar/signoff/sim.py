@@ -22,7 +22,7 @@ from pathlib import Path
 from pilar import cells as C
 from pilar.signoff.extract import subckt
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, pdk, run, write_json
+from pilar.signoff.tools import BUILD, pdk, run, write_json, models
 
 CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}   # corner: (model lib, VDD, temp)
 PERIOD = 1.5e-9         # one input vector (or step)
@@ -102,7 +102,7 @@ def ngspice(deck, workdir, name):
 
 def header(cell, netlist, corner):
     lib, vdd, temp = CORNERS[corner]
-    return [f"* {cell.name} at {corner}", f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+    return [f"* {cell.name} at {corner}", models(lib),
             f".include {Path(netlist).resolve()}", f".temp {temp}", f".param vdd={vdd}"], vdd
 
 

@@ -1,6 +1,7 @@
 """Where the tools and the kit are, and how each is run (one place for every flow)."""
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -41,6 +42,49 @@ def require():
 # Every bench takes its corners from here (sim, compare, logic: tt and ss; seu and char: all three).
 CORNERS = {"tt": ("tt", 1.80, 25), "ss": ("ss", 1.60, 100), "ff": ("ff", 1.95, -40)}
 LIBERTY_NAMES = {"tt": "pilar__tt_025C_1v80", "ss": "pilar__ss_100C_1v60", "ff": "pilar__ff_n40C_1v95"}
+
+
+# The 1.8 V devices our cells and the kit's hd cells are extracted to: the model file the benches
+# include holds only these (ngspice reads the whole combined library in 5-10 s per process, this
+# in under 0.1 s; a deck with another device fails on an unknown subcircuit).
+FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+        "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+
+
+def models(section):
+    """`.include` line of build/models/<section>.spice: the kit's combined `.lib <section>` cut
+    to FETS, written at run time from $PDK_ROOT (parameters, global values and those subckts,
+    unchanged)."""
+    out = BUILD / "models" / f"{section}.spice"
+    if not out.exists():
+        comb = pdk() / "libs.tech/combined"
+        lib = (comb / "sky130.lib.spice").read_text()
+        m = re.search(rf"^\.lib {section}\n(.*?)^\.endl {section}", lib, re.M | re.S)
+        if not m:
+            raise ValueError(f"no section '{section}' in {comb / 'sky130.lib.spice'}")
+        body = m.group(1)
+        params = [l for l in body.splitlines() if l.startswith(".param")]
+        files = re.findall(r"^\.include (continuous/parameters_\S+)", body, re.M)
+        files.append("continuous/models_global.spice")
+        fets, keep = [], False
+        for l in (comb / "continuous/models_fet.spice").read_text().splitlines():
+            h = re.match(r"^\.subckt\s+(\S+)", l, re.I)
+            if h:
+                keep = h.group(1) in FETS
+            if keep:
+                fets.append(l)
+            if l.lower().startswith(".ends"):
+                keep = False
+        found = {re.match(r"^\.subckt\s+(\S+)", l, re.I).group(1) for l in fets if l.lower().startswith(".subckt")}
+        if found != set(FETS):
+            raise ValueError(f"{comb}/continuous/models_fet.spice lacks {sorted(set(FETS) - found)}")
+        text = "\n".join([f"* sky130 '{section}' models cut to {', '.join(FETS)}, from {comb}", *params]
+                         + [(comb / f).read_text() for f in files] + fets) + "\n"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        tmp = out.with_name(f"{out.name}.{os.getpid()}.tmp")
+        tmp.write_text(text)
+        os.replace(tmp, out)            # parallel jobs may write it at once: each whole
+    return f".include {out}"
 
 
 def run(cmd, cwd, log, env=None, timeout=600):

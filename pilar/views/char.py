@@ -27,7 +27,7 @@ from pilar import cells as C
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, pdk, run, write_json
+from pilar.signoff.tools import BUILD, pdk, run, write_json, models
 
 # corner: (model section, VDD, temperature, Liberty name)
 CORNERS = {k: (*v, tools.LIBERTY_NAMES[k]) for k, v in tools.CORNERS.items()}
@@ -40,12 +40,16 @@ SETTLE = 3e-9           # first guess of how long an output takes to settle afte
 SETTLE_MAX = 48e-9
 SETTLED = 0.02          # of VDD: an output this close to its rail at the end of a step
 T_KEEP = 0.3e-9         # an unmeasured step that leaves the outputs as they are
-LEAK_WIN = 0.5e-9       # supply current averaged over the last LEAK_WIN of each step
+LEAK_AT = 0.1e-9        # leakage: the supply current this long before a step's end
 CAP_POINT = (3, 0)      # (slew, load) index of the copy whose input charge gives pin capacitance
 SIG = 4                 # significant digits of every number written
-TSTEP = "10p"           # print step, and so the largest time step ngspice takes: 20p put the
-                        # 20%-80% points of the fastest edges several ps off, 10p about 1 ps
+TSTEP = "10p"           # first time step
+TMAX = "400p"           # largest time step: ngspice's error control (OPTIONS) sets the steps
+OPTIONS = ".option reltol=1e-4 trtol=0.2"  # against fixed 1 ps steps (dnul_1 at tt):
+                        # delays and 20%/80% points within 0.51 ps (mean 0.08) with 859 time
+                        # points, where fixed 10 ps steps took 3782 (within 0.97 ps, mean 0.30)
 CON_TSTEP = "20p"       # constraints read Q 1.5 ns after the event: a pass/fail, not a time
+                        # (fixed steps: the error control of the arcs took twice as long here)
 # constraints of D latches: slews (indices into SLEWS) of the 3 x 3 tables, search range
 CON_SLEWS = (0, 6)       # 2 x 2 tables: the search is the costliest part of a latch
 CON_RANGE = (-0.5e-9, 1.5e-9)
@@ -131,55 +135,90 @@ def latch_model(c, nxt):
 
 
 # ---- arcs and the stimulus timeline -------------------------------------------------------------
+MOVE_COST, KEEP_COST = 10, 1    # path search: a step that moves an output costs a settle time
+
+
+def plan(c, nxt):
+    """The arcs and the single-pin steps that measure them, in one walk: from the start vector,
+    toggle a pin that gives a not yet measured arc (pin, output, output edge) if there is one
+    (one step may give an arc on each output), else take the cheapest path of single-pin steps
+    to a vector and state where one does. Deterministic (pins and outputs in cell-list order).
+    Returns (start vector, [(inputs after the step, (arc indices measured))], arcs), an arc
+    being (pin, output, input edge, output edge, context inputs, prior outputs)."""
+    n = len(c.inputs)
+    start = tuple(c.set_reset[0][p] for p in c.inputs) if c.kind == "state" else (0,) * n
+    state0 = nxt(start, (0,))
+    toggle = lambda v, i: tuple(1 - b if j == i else b for j, b in enumerate(v))
+
+    def gives(v, st):
+        """{pin index: [(output index, edge)]} of the arcs toggling each pin from (v, st) gives."""
+        out = {}
+        for i in range(n):
+            after = nxt(toggle(v, i), st)
+            out[i] = [(oi, after[oi]) for oi in range(len(c.outputs)) if after[oi] != st[oi]]
+        return out
+
+    # every (pin, output, edge) that some vector and state can give
+    import heapq
+    seen, todo, need = {(start, state0)}, [(start, state0)], set()
+    while todo:
+        v, st = todo.pop()
+        for i, flips in gives(v, st).items():
+            need |= {(i, oi, e) for oi, e in flips}
+            nv = toggle(v, i)
+            ns = nxt(nv, st)
+            if (nv, ns) not in seen:
+                seen.add((nv, ns))
+                todo.append((nv, ns))
+    arclist, steps, v, st = [], [], start, state0
+    while need:
+        new = {i: [(oi, e) for oi, e in fl if (i, oi, e) in need] for i, fl in gives(v, st).items()}
+        best = max(range(n), key=lambda i: (len(new[i]), -i))
+        if new[best]:
+            nv = toggle(v, best)
+            ks = []
+            for oi, e in new[best]:
+                need.discard((best, oi, e))
+                ks.append(len(arclist))
+                arclist.append((c.inputs[best], c.outputs[oi], nv[best], e, v, st))
+            st = nxt(nv, st)
+            v = nv
+            steps.append((v, tuple(ks)))
+            continue
+        # cheapest path (moving steps cost a settle time) to a vector that gives a needed arc
+        heap, dist, path = [(0, v, st)], {(v, st): 0}, {(v, st): None}
+        goal = None
+        while heap:
+            d, pv, ps = heapq.heappop(heap)
+            if d > dist[(pv, ps)]:
+                continue
+            if (pv, ps) != (v, st) and any((i, oi, e) in need for i, fl in gives(pv, ps).items() for oi, e in fl):
+                goal = (pv, ps)
+                break
+            for i in range(n):
+                nv = toggle(pv, i)
+                ns = nxt(nv, ps)
+                nd = d + (MOVE_COST if ns != ps else KEEP_COST)
+                if nd < dist.get((nv, ns), 1 << 30):
+                    dist[(nv, ns)] = nd
+                    path[(nv, ns)] = (pv, ps)
+                    heapq.heappush(heap, (nd, nv, ns))
+        if goal is None:
+            raise ValueError(f"{c.name}: arcs {sorted(need)} cannot be reached by single-pin steps")
+        route, node = [], goal
+        while node != (v, st):
+            route.append(node)
+            node = path[node]
+        for pv, ps in reversed(route):
+            steps.append((pv, ()))
+        v, st = goal
+    return start, steps, arclist
+
+
 def arcs(c, nxt):
-    """[(pin, output, input edge, output edge, context, prior)]: for every input, output and
-    output edge, the first context (other inputs, prior state) in which toggling the input
-    gives that output edge. Order fixed by the cell list, so runs are reproducible."""
-    out = []
-    priors = [(0,), (1,)] if c.kind == "state" else [None]
-    for pin in c.inputs:
-        pi = c.inputs.index(pin)
-        for oi, o in enumerate(c.outputs):
-            for oedge in (1, 0):
-                found = None
-                for combo in itertools.product((0, 1), repeat=len(c.inputs)):
-                    for s in priors:
-                        before = nxt(combo, s)
-                        for iedge in (1, 0):
-                            if combo[pi] != 1 - iedge:
-                                continue
-                            after_in = tuple(iedge if j == pi else b for j, b in enumerate(combo))
-                            after = nxt(after_in, before)
-                            if before[oi] == 1 - oedge and after[oi] == oedge:
-                                found = (pin, o, iedge, oedge, combo, before)
-                                break
-                        if found:
-                            break
-                    if found:
-                        break
-                if found:
-                    out.append(found)
-    return out
-
-
-def walk(c, nxt, cur, state, target, want=None):
-    """Single-pin steps from inputs `cur` to `target` ending in state `want` (any if None):
-    first as a latch is driven (clocks turning the cell off, then data pins, then clocks turning
-    it on), else the first other order that works. Returns (steps, state) or None."""
-    diff = [p for p in c.inputs if cur[c.inputs.index(p)] != target[c.inputs.index(p)]]
-    first = ([p for p in diff if p in c.clocks and target[c.inputs.index(p)] == c.clocks[p]]
-             + [p for p in diff if p not in c.clocks]
-             + [p for p in diff if p in c.clocks and target[c.inputs.index(p)] != c.clocks[p]])
-    for order in [first] + list(itertools.permutations(diff)):
-        v, st, steps = list(cur), state, []
-        for p in order:
-            i = c.inputs.index(p)
-            v[i] = target[i]
-            st = nxt(tuple(v), st)
-            steps.append(tuple(v))
-        if want is None or st == want:
-            return steps, st
-    return None
+    """[(pin, output, input edge, output edge, context, prior)]: every input-to-output arc
+    with its output edge, once, in the order the walk of plan() measures them."""
+    return plan(c, nxt)[2]
 
 
 class Time(tuple):
@@ -199,43 +238,24 @@ class Time(tuple):
 
 
 def timeline(c, nxt, arclist):
-    """(initial inputs, [(t, inputs after the step, measured arc index or None, step length)],
-    end time), times as Time. Each arc: reach its context and prior state in single-pin steps
-    (through the set or reset vector if need be), then toggle the pin. A step that moves an
-    output lasts the settle time (plus the ramp if measured); one that keeps them only T_KEEP,
-    so that an output left floating in a hold state has no time to drift."""
-    n = len(c.inputs)
-    cur = tuple(c.set_reset[0][p] for p in c.inputs) if c.kind == "state" else (0,) * n
-    state = nxt(cur, (0,))      # (the set vector's output; combinational cells ignore it)
-    start = cur
-    events, t = [], Time(0.0, 1, 0)
-    for k, (pin, o, iedge, oedge, combo, prior) in enumerate(arclist):
-        route = walk(c, nxt, cur, state, combo, prior)
-        for init in (c.set_reset if (route is None and c.kind == "state") else ()):
-            vec = tuple(init[p] for p in c.inputs)
-            a = walk(c, nxt, cur, state, vec)
-            b = walk(c, nxt, vec, a[1], combo, prior)
-            if b is not None:
-                route = (a[0] + b[0], b[1])
-                break
-        if route is None:
-            raise ValueError(f"{c.name}: no single-pin route to the context of arc {pin}->{o} "
-                             f"({dict(zip(c.inputs, combo))}, {o} = {prior})")
-        seq, end = route
-        st = state
-        for v in seq:
-            new = nxt(v, st)
+    """(initial inputs, [(t, inputs after the step, arc indices measured, step length, outputs
+    that rise)], end time), times as Time. A measured step lasts its ramp plus the settle time; an unmeasured
+    one that moves an output the settle time, one that keeps them only T_KEEP, so that an
+    output left floating in a hold state has no time to drift."""
+    start, steps, planned = plan(c, nxt)
+    if planned != arclist:
+        raise ValueError(f"{c.name}: the arcs are not those of the cell's plan")
+    events, t, st = [], Time(0.0, 1, 0), nxt(start, (0,))
+    for v, ks in steps:
+        new = nxt(v, st)
+        if ks:
+            dt = Time(0.0, 1, 1)
+        else:
             dt = Time(0.0, 1, 0) if new != st else Time(T_KEEP)
-            events.append((t, v, None, dt))
-            t += dt
-            st = new
-        state = end
-        cur = seq[-1] if seq else cur
-        cur = tuple(iedge if j == c.inputs.index(pin) else b for j, b in enumerate(cur))
-        state = nxt(cur, state)
-        dt = Time(0.0, 1, 1)
-        events.append((t, cur, k, dt))
+        rises = tuple(o for o, a, b in zip(c.outputs, st, new) if b > a)
+        events.append((t, v, ks, dt, rises))
         t += dt
+        st = new
     return start, events, t
 
 
@@ -243,7 +263,7 @@ def timeline(c, nxt, arclist):
 def header(c, netlist, corner):
     lib, vdd, temp, _ = CORNERS[corner]
     return [f"* characterization of {c.name} at {corner}",
-            f".lib {pdk() / 'libs.tech/combined/sky130.lib.spice'} {lib}",
+            models(lib),
             f".include {Path(netlist).resolve()}", f".temp {temp}"], vdd
 
 
@@ -283,10 +303,10 @@ def waves_for(c, start, events):
     fast = Time(ramp(SLEWS[0]))
     waves = {p: [(0.0, start[i])] for i, p in enumerate(c.inputs)}
     level = list(start)
-    for t, v, k, _ in events:
+    for t, v, k, _, _ in events:
         for i, p in enumerate(c.inputs):
             if v[i] != level[i]:
-                end = t + (Time(0.0, 0, 1) if k is not None else fast)
+                end = t + (Time(0.0, 0, 1) if k else fast)
                 waves[p] += [(t.expr(), level[i]), (end.expr(), v[i])]
                 level[i] = v[i]
     return waves
@@ -336,9 +356,8 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
         sv, r = settle[si], ramp(slews[si])
         meas = []
         for n in range(len(loads)):
-            for t, v, k, dt in events:
-                if k is None:
-                    continue
+            for t, v, ks, dt, _ in events:
+              for k in ks:
                 pin, o, iedge, oedge, _, _ = arclist[k]
                 e, on = ("RISE" if oedge else "FALL"), nets[n][o]
                 pre, t0, t1 = f"a{k}_{n}", t.at(sv, r), (t + dt).at(sv, r)
@@ -346,22 +365,21 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                     meas.append(f"meas tran {pre}_{key} WHEN v({on})={frac * vdd:.4f} {e}=1 TD={t0:.6e}")
                 meas.append(f"meas tran {pre}_end FIND v({on}) AT={t1:.6e}")
                 meas.append(f"meas tran {pre}_q INTEG i(vdd{n}) FROM={t0:.6e} TO={t1:.6e}")
-                meas.append(f"meas tran {pre}_lk AVG i(vdd{n}) FROM={t1 - LEAK_WIN:.6e} TO={t1:.6e}")
+                meas.append(f"meas tran {pre}_lk FIND i(vdd{n}) AT={t1 - LEAK_AT:.6e}")
                 meas.append(f"meas tran {pre}_qin INTEG i(v{pin.lower()}{n}) FROM={t0:.6e} TO={t1:.6e}")
         saved |= {w for l in meas for w in re_vec(l)}
         pre = [] if si == order[0] else [f"alterparam r={r:.6e}", f"alterparam s={sv:.6e}", "reset"]
-        blocks += pre + [f'echo "SLEW {si}"', f"tran {TSTEP} {tend.at(sv, r) + 1e-10:.6e}", *meas]
+        blocks += pre + [f'echo "SLEW {si}"', f"tran {TSTEP} {tend.at(sv, r) + 1e-10:.6e} 0 {TMAX}", *meas]
     # keep only what is measured: saving every node costs memory and time
-    lines += [".save " + " ".join(sorted(saved)), ".control", *blocks, ".endc", ".end"]
+    lines += [OPTIONS, ".save " + " ".join(sorted(saved)), ".control", *blocks, ".endc", ".end"]
     text = run_blocks("\n".join(lines) + "\n", workdir, name)
     result = {}
     for si in order:
         sv, r, slew = settle[si], ramp(slews[si]), slews[si]
         vals, per, late = text.get(si, {}), {}, None
         for n, load in enumerate(loads):
-            for t, v, k, dt in events:
-                if k is None:
-                    continue
+            for t, v, ks, dt, rises in events:
+              for k in ks:
                 pre, t0, t1 = f"a{k}_{n}", t.at(sv, r), (t + dt).at(sv, r)
                 got = {key: vals.get(f"{pre}_{key}") for key in ("t50", "tlo", "thi", "end", "q", "lk", "qin")}
                 pin, o, iedge, oedge = arclist[k][:4]
@@ -376,8 +394,11 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                     half = True
                 where = (f"{c.name} {corner}: arc {arclist[k][:4]} at slew {slew} ns, load {load} pF, "
                          f"settle {sv * 1e9:g} ns (see {workdir}/{name}.log)")
-                if None in got.values():
-                    late = late or f"{where}: no {[k2 for k2, x in got.items() if x is None]}"
+                missing = [k2 for k2, x in got.items() if x is None]
+                if set(missing) - {"t50", "tlo", "thi"}:
+                    raise RuntimeError(f"{where}: no {missing}")
+                if missing:
+                    late = late or f"{where}: no {missing}"
                     continue
                 if got[second] > t1 or abs(got["end"] - oedge * vdd) > SETTLED * vdd:
                     late = late or f"{where}: not settled at the step's end ({got['end']:.3f} V)"
@@ -385,10 +406,12 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                 t_in = t0 + r / 2
                 leak = -got["lk"]                       # supply current into the cell, A
                 e_sup = (-got["q"] - leak * (t1 - t0)) * vdd  # supply energy above leakage, J
-                e_load = load * 1e-12 * vdd ** 2 if oedge else 0.0
+                # less C_load*VDD^2 for every output that rises in the step; a step that gives
+                # arcs on several outputs shares what is left among them
+                e_load = len(rises) * load * 1e-12 * vdd ** 2
                 per.setdefault(n, {})[k] = {
                     "delay": (got["t50"] - t_in) * 1e9, "transition": abs(got["thi"] - got["tlo"]) * 1e9,
-                    "energy": (e_sup - e_load) * 1e12,  # pJ
+                    "energy": (e_sup - e_load) / len(ks) * 1e12,  # pJ
                     "leak": leak * vdd * 1e9,            # nW, in the state after the step
                     "cin": abs(got["qin"]) / vdd * 1e12,  # pF
                     "state": list(v), "half_swing": half}
