@@ -2,16 +2,16 @@
 capacitance (build/signoff/<cell>/pex.spice), for the Liberty views.
 
 Everything is derived from the cell list and the cell's Verilog model (run in iverilog): the
-next-state table, the timing arcs (each input toggled in the first context, in a fixed order,
-that flips an output), whether the cell is a D latch (then setup, hold and pulse width against
+next-state table, the timing arcs (plan(): every input-to-output arc and edge, met on one
+deterministic walk), whether the cell is a D latch (then setup, hold and pulse width against
 its clock are measured too). No per-cell numbers are typed.
 
-One ngspice process per cell and corner: the 7 loads are 7 copies of the cell in one deck,
-each with its own sources and supply, driven through the same timeline of single-pin steps
-(every measured step is one arc); the deck is run once per slew (alterparam + reset), so the
-models load once. Each step lasts only as long as the outputs take to settle (its ramp plus a
-settle time that starts at SETTLE and is doubled for a slew until every output has settled),
-so that fast cells are not simulated through nanoseconds of nothing. Constraints are found by a bracketed search
+The 7 loads are 7 copies of the cell in one deck, each with its own sources and supply,
+driven through one walk of single-pin steps that measures every arc; one ngspice process per
+slew (the cut model file loads in 0.1 s). Each step lasts only as long as the outputs take to
+settle (its ramp plus a settle time that starts at SETTLE and is doubled for a slew until every
+output has settled), so that fast cells are not simulated through nanoseconds of nothing.
+Constraints are found by a bracketed search
 (SEARCH_RUNS decks, each testing SEARCH_K offsets of every case at once).
 
   python -m pilar.views.char CELL PEX.spice CORNER OUT.json
@@ -313,27 +313,39 @@ def waves_for(c, start, events):
 
 
 def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, settles=None):
-    """Run the timeline on one copy per load, once per slew (alterparam + reset in one ngspice
-    process: the models load once). A slew whose outputs have not settled within a step (a
+    """Run the timeline on one copy per load, once per slew. A slew whose outputs have not settled within a step (a
     threshold crossed after the step's end, or the output not within SETTLED of its rail at it)
     is run again with the settle time doubled. Returns ({(slew i, load j): {arc: ...}},
     [settle time of each slew, s])."""
     settle = list(settles) if settles else [SETTLE] * len(slews)
-    out, pending, attempt = {}, list(range(len(slews))), 0
-    while pending:
-        res = run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist,
-                        f"{name}_{attempt}" if attempt else name, {si: settle[si] for si in pending})
-        again = []
-        for si in pending:
-            if isinstance(res[si], str):
-                settle[si] *= 2
-                if settle[si] > SETTLE_MAX:
-                    raise MissingCrossing(res[si])
-                print(f"{res[si]}: settle {settle[si] * 1e9:g} ns", flush=True)
-                again.append(si)
-            else:
-                out.update({(si, n): v for n, v in res[si].items()})
-        pending, attempt = again, attempt + 1
+    # without given settle times, the first slew alone finds one for all (the slowest output
+    # settles in about the same time at every input slew), then the others run together
+    batches = [[0], list(range(1, len(slews)))] if not settles else [list(range(len(slews)))]
+    out, attempt = {}, 0
+    for pending in batches:
+        while pending:
+            # one ngspice process per slew: the models load in 0.1 s, and a big cell's run
+            # stays far inside the tool time-out
+            res = {}
+            for si in pending:
+                res.update(run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist,
+                                     f"{name}_{attempt}_{si}", {si: settle[si]}))
+            attempt += 1
+            again = []
+            for si in pending:
+                if isinstance(res[si], str):
+                    settle[si] *= 2
+                    if settle[si] > SETTLE_MAX:
+                        raise MissingCrossing(res[si])
+                    print(f"{res[si]}: settle {settle[si] * 1e9:g} ns", flush=True)
+                    again.append(si)
+                else:
+                    out.update({(si, n): v for n, v in res[si].items()})
+            pending = again
+            if not settles and len(slews) > 1 and 0 in again:
+                settle[1:] = [settle[0]] * (len(slews) - 1)
+        if not settles and len(slews) > 1:
+            settle[1:] = [max(settle[0], x) for x in settle[1:]]
     return out, settle
 
 

@@ -182,11 +182,19 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
   - Characterization is our own ngspice runs, not CharLib: CharLib 1.0.0 (the PyPI release)
     drives ngspice through PySpice with one simulation per table point (the 4.5 s model load
     each time: hours for 27 cells x 3 corners), and its sequential support is edge-triggered
-    flip-flops only; it has no latch or C-element model. Ours runs one ngspice process per cell
-    and corner: 7 copies (one per load) in one deck, each with its own supply and sources,
-    re-run per slew with `alterparam`/`reset`, and saving only the measured vectors. Max time
-    step 10 ps (20 ps moved the 20%/80%
-    points of the fastest edges by several ps). Numbers are written to 4 significant digits,
+    flip-flops only; it has no latch or C-element model. Ours drives 7 copies (one per load) in one deck, each with its own supply and
+    sources, re-run per slew with `alterparam`/`reset`, saving only the measured vectors. One
+    walk of single-pin steps measures every arc (pilar/views/char.py, plan()): from each state
+    it toggles a pin that gives an arc not yet measured (one toggle can give an arc on each
+    output: cmp4_1's 32 arcs take 24 measured steps and 1 set-up step, where a walk to a fixed
+    context per arc took 32 and 30), else it takes the cheapest path to one. A step that gives
+    arcs on several outputs shares its internal energy among them. Time steps are set by
+    ngspice's error control (reltol 1e-4, trtol 0.2, at most 400 ps): against fixed 1 ps steps
+    (dnul_1, tt) delays and 20%/80% points agree within 0.51 ps, with 859 time points where
+    fixed 10 ps steps took 3782. The benches include the kit's tt/ss/ff models cut to the
+    1.8 V fets (build/models/, written from $PDK_ROOT at run time by tools.models(): ngspice
+    reads it in 0.07 s instead of 7 s for the whole combined library, same results).
+    Numbers are written to 4 significant digits,
     so regeneration on the same tools gives the same file.
 - **lib/pilar.v**: cells/<cell>/<cell>.v joined (pilar/views/verilog.py), power pins under
   `ifdef USE_POWER_PINS`. The extracted simulation compares against the same files, and a test
