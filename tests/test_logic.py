@@ -15,7 +15,7 @@ BENCH = [c for c in CELLS if c.load]
 # Issue 4 is open on these: each is larger than its kit neighbour (reports/logic.md). Strict
 # xfail: the test still runs and still fails on them, and it turns red the day one of them
 # meets the target, so this list cannot go stale.
-OVER_KIT_AREA = {"pilar__xor2_1", "pilar__xnor2_1", "pilar__xnor2_2", "pilar__xor3_1"}
+OVER_KIT_AREA = {"pilar__xor2_1", "pilar__xnor2_1"}
 AREA_CASES = [pytest.param(c, id=c.name, marks=pytest.mark.xfail(
     strict=True, reason="larger than its kit neighbour: issue 4 open")) if c.name in OVER_KIT_AREA
     else pytest.param(c, id=c.name) for c in BENCH]

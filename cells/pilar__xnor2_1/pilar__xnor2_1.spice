@@ -1,5 +1,6 @@
-* pilar__xnor2_1: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q); Y = !x by a NAND2 with tied inputs and one pmos.
-* nmos 0.42 um, pmos 0.69 um (every stage a NAND2: one pmos up, two nmos down)
+* pilar__xnor2_1: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q); Y = !x.
+* NAND stages: nmos 0.42 um, pmos 0.69 um (one pmos up, two nmos down; XMNka next to the output).
+* Inverter: one nmos 0.42 um and two pmos 0.69 um. XMI1: nmos held off (gate VGND) between x and Y.
 .subckt pilar__xnor2_1 A B Y VPWR VGND VPB VNB
 XMN1a n A 1s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1b 1s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -17,7 +18,8 @@ XMN4a x q 4s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN4b 4s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP4a x q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XMP4b x p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMN5a Y x 5s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN5b 5s x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP5 Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN5 Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP5a Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP5b Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMI1 x VGND Y VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends

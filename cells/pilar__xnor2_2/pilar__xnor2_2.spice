@@ -1,5 +1,6 @@
-* pilar__xnor2_2: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q); Y = !x by two fingers of a tied NAND2, one pmos each.
-* nmos 0.42 um, pmos 0.69 um (every stage a NAND2: one pmos up, two nmos down)
+* pilar__xnor2_2: Four-NAND XOR: n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q); Y = !x by two inverter fingers.
+* NAND stages: nmos 0.42 um, pmos 0.69 um (one pmos up, two nmos down); inverter: per finger one
+* nmos 0.42 um and two pmos 0.69 um.
 .subckt pilar__xnor2_2 A B Y VPWR VGND VPB VNB
 XMN1a n A 1s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1b 1s B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -17,10 +18,10 @@ XMN4a x q 4s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN4b 4s p VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP4a x q VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 XMP4b x p VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMN51a Y x 51s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN51b 51s x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP51 Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
-XMN52a Y x 52s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN52b 52s x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP52 Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMN5a Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5b Y x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP5a Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP5b Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP5c Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
+XMP5d Y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.69 l=0.15
 .ends

@@ -90,15 +90,29 @@ def _check_halves(name, halves):
                             raise MatrixError(f"{name} half {h} slot {i}: gate {g} has no diffusion at slot {j}")
 
 
-def _pad_levels(name, slots):
-    """Pad levels per gate slot: {i: {"low": net, "high": net}}; through gates alternate."""
+def _pad_levels(name, slots, flex=False):
+    """Pad levels per gate slot: {i: {"low": net, "high": net}}; through gates alternate.
+    flex: a gate on one side only (the other side None or '~') alternates like a through gate
+    (its poly runs past the other diffusion's pad level, clear of it), and a through gate of
+    the same net as the through gate two slots left shares its pad through a poly bar
+    ({"bar": level}); otherwise an nmos-only gate takes the low level and a pmos-only one the
+    high level."""
     pads = {}
     for i in range(1, len(slots), 2):
         gn, gp = (g if g not in (None, "~") else None for g in slots[i])
         if gn is None and gp is None:
             continue
-        if gn == gp:
+        if gn == gp or (flex and (gn is None) != (gp is None)):
+            gn = gn or gp
             prev = pads.get(i - 2, {})
+            if flex and gn == gp and i >= 2 and slots[i - 2] == (gn, gn) and len(prev) == 1 \
+                    and "bar" not in prev and list(prev.values()) == [gn]:
+                # the same net as the gate before: a poly bar at that gate's pad level joins
+                # them (no pad of its own); the next gate alternates from the bar's level
+                pads[i] = {"bar": list(prev)[0]}
+                continue
+            if "bar" in prev:
+                prev = {prev["bar"]: None}
             lvl = "high" if "low" in prev else "low"
             pads[i] = {lvl: gn}
         else:
@@ -110,14 +124,14 @@ def _pad_levels(name, slots):
     return pads
 
 
-def spread(slots):
+def spread(slots, flex=False):
     """Insert a spacer ('~' gate, '.' contact) wherever two gate contacts would share a level
     two slots apart; the spacer lengthens the diffusion of the contact before it."""
     out = list(slots)
     i = 1
     while i < len(out):
         try:
-            _pad_levels("", out[:i + 1])
+            _pad_levels("", out[:i + 1], flex)
         except MatrixError:
             c = out[i - 1]
             out[i:i] = [tuple("~" if v is not None else None for v in c),
@@ -205,10 +219,16 @@ def draw_half(r, slots, pads, name, wn=None, wp=None):
         if gn not in (None, "~") and gn == gp:
             r.rect("poly", gx0, bottom, gx1, top)
         else:
-            if gn not in (None, "~"):
-                r.rect("poly", gx0, bottom, gx1, LOW + T.LICON + PAD_EY)
+            if gn not in (None, "~"):           # up to its pad (high for a flex nmos-only gate)
+                r.rect("poly", gx0, bottom, gx1, (HIGH if "high" in p and gp in (None, "~")
+                                                  else LOW) + T.LICON + PAD_EY)
             if gp not in (None, "~"):
-                r.rect("poly", gx0, HIGH - PAD_EY, gx1, top)
+                r.rect("poly", gx0, (LOW if "low" in p and gn in (None, "~") else HIGH) - PAD_EY,
+                       gx1, top)
+        if "bar" in p:              # joined to the gate two slots left at its pad level
+            y = LOW if p["bar"] == "low" else HIGH
+            r.rect("poly", x(i - 2), y - PAD_EY, gx1, y + T.LICON + PAD_EY)
+            continue
         for lvl, net in p.items():
             y = LOW if lvl == "low" else HIGH
             r.rect("poly", x(i) - HALF_LICON - PAD_EX, y - PAD_EY, x(i) + HALF_LICON + PAD_EX,
@@ -576,10 +596,84 @@ def _bridges(boxes, space):
     return out
 
 
-def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None):
+# A rail via for a strap: its met1 pad overlaps the VGND rail and clears the nmos contact
+# level's pads two slots away; its met2 pad clears the same via of a row mirrored about VGND.
+RAIL_VIA_Y = T.M1_S / 2 + VIA_PAD[1] / 2      # 0.2 (met2 spacing = met1 spacing, 0.14)
+TIE_RIGHT = False      # between two equally near VGND contacts, take the right one
+PAD_VIA_Y = LEVELS[0] + PAD_TALL[1] / 2 + T.M1_S + VIA_PAD[1] / 2   # 0.94
+STRAP_Y = T.M1_S / 2 + WIRE / 2                # 0.14: the strap's met2 run, as low as the mirror allows
+
+
+def _tie_low(pins, halves, levels):
+    """Gates tied to VGND (an nmos held off, keeping two nmos diffusion nets apart). Each gate
+    pad gets a strap on met2: down from its pad, across just above the VGND rail, and a via
+    onto the rail at the nearest VGND nmos contact (no contact pin there, none on the gate
+    slots beside it), preferring one with no nmos contact pin two slots away either (their
+    escape vias would come too near the rail via). The straps are fixed metal (router
+    obstacles); the pads become lone pins of their own nets. Returns the straps as
+    [(gate slot, rail slot, pad y, rail via y)]."""
+    ties = []
+    for k, (s, l) in enumerate(pins.pop("VGND", [])):
+        y, half, _ = levels[l]
+        slots = halves[half]
+        free = ([j for j in range(0, len(slots), 2) if slots[j][0] == "VGND"] or
+                [j for j in range(0, len(slots), 2) if slots[j][0] == "."])
+        if not free:
+            raise MatrixError(f"no contact slot for the VGND strap of the gate at slot {s}")
+        pinned = lambda i: any(0 <= i + d < len(slots) and slots[i + d][0] not in
+                               (None, ".", "VGND") for d in (-2, 2))
+        j = min(free, key=lambda i: (pinned(i), abs(i - s), -i if TIE_RIGHT else i))
+        pins[f"VGND~{k}"] = [(s, l)]
+        # the pad's via sits high enough that its met1 clears the contact level's pads beside it
+        y = max(y, PAD_VIA_Y) if half == 0 else min(y, T.DBL_H - PAD_VIA_Y)
+        ties.append((s, j, y, RAIL_VIA_Y if half == 0 else T.DBL_H - RAIL_VIA_Y))
+    return ties
+
+
+def _strap(s, j, y, rail_y):
+    """Metal of one strap: [(layer, box)]."""
+    xs, xj = X0 + s * SLOT, X0 + j * SLOT
+    out = [(ly, _box(x, yy, *VIA_PAD)) for ly in (1, 2) for x, yy in ((xs, y), (xj, rail_y))]
+    low = STRAP_Y if rail_y < T.ROW_H else T.DBL_H - STRAP_Y
+    out.append((2, _span_box(xs, y, xs, low)))
+    out.append((2, _span_box(xs, low, xj, low)))
+    return out
+
+
+def _span_box(xa, ya, xb, yb):
+    h = WIRE / 2
+    return (min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+
+def _tie_boxes(ties):
+    """The straps as router obstacles: {(layer, slot): [(box, net)]}, every box under each
+    slot it spans."""
+    out = {}
+    for k, t in enumerate(ties):
+        for ly, box in _strap(*t):
+            s0 = int((box[0] - X0) / SLOT) - 1
+            s1 = int((box[2] - X0) / SLOT) + 2
+            for sl in range(s0, s1):
+                out.setdefault((ly, sl), []).append((box, f"VGND~{k}"))
+    return out
+
+
+def _draw_ties(c, ties):
+    names = {1: "met1", 2: "met2"}
+    for s, j, y, rail_y in ties:
+        v = T.VIA / 2
+        for x, yy in ((X0 + s * SLOT, y), (X0 + j * SLOT, rail_y)):
+            c.rect("via", x - v, yy - v, x + v, yy + v)
+        for ly, box in _strap(s, j, y, rail_y):
+            c.rect(names[ly], *box)
+
+
+def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
-    layout (a met1 label, no pin), so that extraction keeps their names."""
+    layout (a met1 label, no pin), so that extraction keeps their names. flex: one-sided gates
+    alternate pad levels like through gates (see _pad_levels). A gate net VGND is an nmos held
+    off (see _tie_low)."""
     name = c.name
     if len(halves) != c.rows:
         raise MatrixError(f"{name}: {len(halves)} half-rows for a {c.rows}-row cell")
@@ -595,13 +689,17 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None):
     for h, slots in enumerate(halves):
         if not slots:               # an empty half-row: rails and nwell only
             continue
-        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots), name, wn, wp).items():
+        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots, flex), name,
+                                    wn, wp).items():
             pins.setdefault(net, []).extend((s, index[(h, l)]) for s, l in nodes)
+    ties = _tie_low(pins, halves, levels)
     missing = [p for p in ports if p not in pins]
     if missing:
         raise MatrixError(f"{name}: port(s) {missing} touch no device")
     pads = pin_pads(levels, pins)
     router = Router(nslots, levels, pins, pads)
+    for key, boxes in _tie_boxes(ties).items():
+        router.hard.setdefault(key, []).extend(boxes)
     for attempt in range(TRIES):            # negotiation can stall: restart with another order
         try:
             routes = router.route(seed=seed + attempt)
@@ -610,6 +708,7 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None):
             if attempt == TRIES - 1:
                 raise MatrixError(f"{name}: {e} (seeds {seed}..{seed + attempt})") from None
     draw_routes(c, levels, routes, pins, pads, ports)
+    _draw_ties(c, ties)
     for net in labels:
         s, l = pins[net][0]
         c.text("met1.label", net, X0 + s * SLOT, levels[l][0])

@@ -58,3 +58,67 @@ def nand_xor3(c, wn=None, wp=None):
         return join(join(nand(a, b, n), nand(n, a, p)[::-1]), nand(n, b, q), nand(q, p, y)[::-1])
     matrix_cell(c, [spread(join(xor("A", "B", "P", 1), xor("P", "C", "X", 2)))],
                 ["A", "B", "C", "X"], wn=wn, wp=wp)
+
+
+# ---- compact forms: NAND pairs in one diffusion, kept apart by an nmos held off -----------------
+#
+# A NAND pair shares its rail contact: nmos y1 a1 . b1 VGND b2 . a2 y2, pmos VPWR a1 y1 b1 VPWR
+# b2 y2 a2 VPWR. Its nmos ends on the two outputs, its pmos on VPWR at both ends, so two pairs
+# abut through one column with an nmos gated by VGND (ISO, off: it keeps y2 and y3 apart) and
+# the pmos diffusion passing under it from VPWR to VPWR. Every NAND output has one nmos
+# contact, so the nmos side of a network of k NAND2s needs k/2 - 1 such breaks; a diffusion
+# break would cost two columns, the off nmos one.
+
+ISO = ("VGND", "~")
+GAP = [(None, "x"), (None, "Y"), (None, "x")]     # nmos diffusion break holding two inverter pmos
+
+
+def pair(first, second):
+    """Two NAND2s (a, b, y) sharing the rail contact: the first's output at the left end, the
+    second's at the right; a is the input next to the output in each."""
+    return join(nand(*first), nand(*second)[::-1])
+
+
+def tied_inv(a, y):
+    """A NAND2 with tied inputs as the inverter, from a VPWR contact: nmos y a . a VGND, pmos
+    VPWR a y ~ y (one pmos, like the NAND stages before it)."""
+    return [(y, "VPWR"), (a, a), (".", y), (a, "~"), ("VGND", y)]
+
+
+def compact_xor(c, inverted=False, drive=1):
+    """pilar__xor2_1 (X = A ^ B), pilar__xnor2_1 / _2 (Y = !(A ^ B)) in compact form:
+    n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q) (NAND stages, 0.42 / 0.69 um), and for the
+    XNORs Y = !x by an inverter of one nmos and two pmos per finger (as strong as each other
+    with the template's widths). xor2_1: two NAND pairs and one off nmos, 9 columns.
+    xnor2_1 / xnor2_2: the nmos side needs two trails more than the pmos side; one gap of the
+    nmos diffusion holds two of the inverter's pmos (GAP), and xnor2_1 has one off nmos as
+    well: 12 columns each."""
+    out = "x" if inverted else "X"
+    left, right = pair(("A", "B", "n"), ("n", "A", "p")), pair(("n", "B", "q"), ("q", "p", out))
+    if not inverted:
+        prog = left + [ISO] + right
+    elif drive == 1:
+        # x stage | off nmos | inverter nmos | q stage | two inverter pmos over an nmos
+        # diffusion break | p and n stages
+        prog = (nand("q", "p", "x")[::-1] + [ISO, ("Y", "VPWR"), ("x", "~")] + nand("n", "B", "q")[::-1]
+                + GAP + pair(("n", "A", "p"), ("A", "B", "n")))
+    else:
+        fingers = [RAILS, ("x", "x"), ("Y", "Y"), ("x", "x"), RAILS]
+        prog = (left + GAP + nand("n", "B", "q") + fingers[1:] + nand("q", "p", "x")[::-1][1:])
+    slots = spread(prog, flex=True)
+    matrix_cell(c, [slots], ["A", "B", out if not inverted else "Y"], flex=True)
+
+
+def compact_xor3(c):
+    """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs (P = A ^ B, X = P ^ C) in four NAND
+    pairs kept apart by three off nmos: 19 columns. Each off nmos takes the low pad level (its
+    VGND strap then stays below the high one): in the two middle pairs both NANDs have the same
+    input next to the rail (A, P), whose two gates share one pad through a poly bar, which
+    shifts the alternation by one.
+    P = !(q1.p1), q1 = !(n1.B) | n1 = !(B.A), p1 = !(n1.A) | n2 = !(C.P), p2 = !(n2.P) |
+    q2 = !(n2.C), X = !(q2.p2) (in each NAND the first input is next to the output)."""
+    prog = (pair(("q1", "p1", "P"), ("n1", "B", "q1")) + [ISO]
+            + pair(("B", "A", "n1"), ("n1", "A", "p1")) + [ISO]
+            + pair(("C", "P", "n2"), ("n2", "P", "p2")) + [ISO]
+            + pair(("n2", "C", "q2"), ("q2", "p2", "X")))
+    matrix_cell(c, [spread(prog, flex=True)], ["A", "B", "C", "X"], flex=True)
