@@ -1,19 +1,18 @@
 """The XOR family on the gate-matrix generator, single height (SITE pilar_row).
 
-Every cell is the four-NAND XOR, n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q): each stage is
-a NAND2, one pmos up and two nmos in series down, and the template's widths (nmos 0.42, pmos
-0.69) make that stage rise and fall alike at tt. Every input-to-output arc is a chain of such
-stages, so every arc is balanced by construction (reports/logic.md). The XNORs add a NAND2 with
-tied inputs and one pmos as the inverter (a plain inverter's single nmos is about twice as fast
-as its pmos); the parity cell is two XORs in a row.
+Every cell is built of NAND2 stages, n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q): one pmos
+up and two nmos in series down, which the template's widths (nmos 0.42, pmos 0.69) make rise
+and fall alike at tt. Every input-to-output arc is a chain of such stages, so every arc is
+balanced by construction (reports/logic.md). The XNORs end in an inverter of one nmos and two
+pmos per finger (as strong as each other with the same widths); the parity cell is two XORs.
 
-The complementary 12-transistor XOR (input inverters and a core with two pmos in series on
-every pull-up) was tried first: it is smaller (9 tracks) but the two series pmos cannot be
-balanced within this template (pmos at most 0.69, a standard-cell nmos at least 0.36 um):
-rise/fall up to 1.9 at tt.
+Stages with two pmos in series (NOR, AOI/OAI, the complementary 10- and 12-transistor XORs)
+cannot be balanced in this template: a pmos is at most 0.69 um, the kit's nmos model starts at
+0.42 um, and such a stage rose 1.4 to 2 times slower than it fell.
 
-Slot programs (see pilar.layout.matrix): stages share rail contacts pairwise; other stage
-boundaries are diffusion breaks.
+xor2_2 keeps the first form (nand_xor: stages share rail contacts pairwise, other stage
+boundaries are diffusion breaks); the others use the compact form below (compact_xor,
+compact_xor3). Slot programs: see pilar.layout.matrix.
 """
 from pilar.layout.matrix import join, matrix_cell, spread
 
@@ -51,15 +50,6 @@ def nand_xor(c, inverted=False, drive=1, wn=None, wp=None):
     matrix_cell(c, [spread(prog)], ["A", "B", "Y" if inverted else "X"], wn=wn, wp=wp)
 
 
-def nand_xor3(c, wn=None, wp=None):
-    """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs, P = A ^ B then X = P ^ C."""
-    def xor(a, b, y, k):
-        n, p, q = (f"{v}{k}" for v in "npq")
-        return join(join(nand(a, b, n), nand(n, a, p)[::-1]), nand(n, b, q), nand(q, p, y)[::-1])
-    matrix_cell(c, [spread(join(xor("A", "B", "P", 1), xor("P", "C", "X", 2)))],
-                ["A", "B", "C", "X"], wn=wn, wp=wp)
-
-
 # ---- compact forms: NAND pairs in one diffusion, kept apart by an nmos held off -----------------
 #
 # A NAND pair shares its rail contact: nmos y1 a1 . b1 VGND b2 . a2 y2, pmos VPWR a1 y1 b1 VPWR
@@ -77,12 +67,6 @@ def pair(first, second):
     """Two NAND2s (a, b, y) sharing the rail contact: the first's output at the left end, the
     second's at the right; a is the input next to the output in each."""
     return join(nand(*first), nand(*second)[::-1])
-
-
-def tied_inv(a, y):
-    """A NAND2 with tied inputs as the inverter, from a VPWR contact: nmos y a . a VGND, pmos
-    VPWR a y ~ y (one pmos, like the NAND stages before it)."""
-    return [(y, "VPWR"), (a, a), (".", y), (a, "~"), ("VGND", y)]
 
 
 def compact_xor(c, inverted=False, drive=1):

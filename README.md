@@ -76,8 +76,40 @@ pair, pilar__dnul_1's losses are reported. Damaged copies with one ISC's P or N 
 Single height, on the gate-matrix generator (one half-row). Every cell is the four-NAND XOR
 (n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q)): each stage has one pmos up and two nmos in
 series down, which the template's 0.42 / 0.69 um devices balance at tt, so every arc rises and
-falls alike. The XNORs add a NAND2 with tied inputs and one pmos as the inverter; xor3_1 is two
-XORs in a row; the _2 cells have a two-finger output stage. `make logic` (pilar/signoff/logic.py)
+falls alike. The XNORs end in an inverter of one nmos and two pmos per finger (also balanced
+with the template's widths); xor3_1 is two XORs (P = A ^ B, X = P ^ C); xor2_2 has a two-finger
+output NAND.
+
+Why NAND2s only: in this row (2.72 um, two poly-contact levels between the diffusions) a pmos
+is at most 0.69 um and the kit's nmos model starts at 0.42 um, so a stage with two pmos in
+series (NOR, AOI/OAI, the kit's 10- and 12-transistor XORs) rises about 1.4 to 2 times slower
+than it falls. A pmos-only pull-up with two-nmos stacks (NAND2, or the 1 nmos : 2 pmos
+inverter) is the one balanced stage, and a NAND network's nmos side needs more diffusion
+breaks than its pmos side (every NAND output is an odd end of the nmos diffusion).
+
+Compact layout (pilar/layout/xors.py): two NAND2s share a rail contact (a NAND pair: nmos
+y1 a1 . b1 VGND b2 . a2 y2, pmos VPWR ... VPWR), and neighbouring pairs are kept apart by one
+nmos held off (gate VGND, joined to the VGND rail by a met2 strap) instead of a two-column
+diffusion break; in the XNORs one nmos diffusion gap holds two of the inverter's pmos. For
+this the generator (pilar/layout/matrix.py) has, opt-in (`flex=True`): one-sided gates that
+alternate pad levels like through gates, two neighbouring gates of one net joined by a poly
+bar (one pad), and the VGND straps; the latch cells do not use them and their GDS is
+unchanged.
+
+| cell | tracks | area um2 | kit area | columns |
+|---|---|---|---|---|
+| xor2_1 | 10 | 12.51 | 8.76 | 2 pairs + 1 off nmos |
+| xor2_2 | 13 | 16.27 | 16.27 | four-NAND with breaks (unchanged) |
+| xnor2_1 | 13 | 16.27 | 8.76 | XOR + inverter, 1 off nmos, 1 gap with 2 pmos |
+| xnor2_2 | 13 | 16.27 | 16.27 | XOR + two-finger inverter, 1 gap with 2 pmos |
+| xor3_1 | 19 | 23.77 | 23.77 | 4 pairs + 3 off nmos |
+
+xor2_1 and xnor2_1 stay above their kit neighbours (issue 4, strict xfail in
+tests/test_logic.py): with NAND2 stages the XOR needs 16 devices on 9 columns (10 tracks) and
+the XNOR 19 on 12 (13 tracks) at the least; the kit's 7-track cells use series pmos and rise
+up to 2.6 times slower than they fall (reports/logic.md).
+
+`make logic` (pilar/signoff/logic.py)
 measures every arc (each input with each sensitizing value of the others) on the extracted
 netlist at tt and ss, 50 ps input edges, the cell's declared load (Cell.load: 5 fF for _1, 10 fF
 for _2): delays 50%-50%, transitions 20%-80%, rise/fall ratios, and puts each cell beside the
