@@ -1,19 +1,18 @@
 """The XOR family on the gate-matrix generator, single height (SITE pilar_row).
 
-Every cell is the four-NAND XOR, n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q): each stage is
-a NAND2, one pmos up and two nmos in series down, and the template's widths (nmos 0.42, pmos
-0.69) make that stage rise and fall alike at tt. Every input-to-output arc is a chain of such
-stages, so every arc is balanced by construction (reports/logic.md). The XNORs add a NAND2 with
-tied inputs and one pmos as the inverter (a plain inverter's single nmos is about twice as fast
-as its pmos); the parity cell is two XORs in a row.
+Every cell is built of NAND2 stages, n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q): one pmos
+up and two nmos in series down, which the template's widths (nmos 0.42, pmos 0.69) make rise
+and fall alike at tt. Every input-to-output arc is a chain of such stages, so every arc is
+balanced by construction (reports/logic.md). The XNORs end in an inverter of one nmos and two
+pmos per finger (as strong as each other with the same widths); the parity cell is two XORs.
 
-The complementary 12-transistor XOR (input inverters and a core with two pmos in series on
-every pull-up) was tried first: it is smaller (9 tracks) but the two series pmos cannot be
-balanced within this template (pmos at most 0.69, a standard-cell nmos at least 0.36 um):
-rise/fall up to 1.9 at tt.
+Stages with two pmos in series (NOR, AOI/OAI, the complementary 10- and 12-transistor XORs)
+cannot be balanced in this template: a pmos is at most 0.69 um, the kit's nmos model starts at
+0.42 um, and such a stage rose 1.4 to 2 times slower than it fell.
 
-Slot programs (see pilar.layout.matrix): stages share rail contacts pairwise; other stage
-boundaries are diffusion breaks.
+xor2_2 keeps the first form (nand_xor: stages share rail contacts pairwise, other stage
+boundaries are diffusion breaks); the others use the compact form below (compact_xor,
+compact_xor3). Slot programs: see pilar.layout.matrix.
 """
 from pilar.layout.matrix import join, matrix_cell, spread
 
@@ -51,10 +50,59 @@ def nand_xor(c, inverted=False, drive=1, wn=None, wp=None):
     matrix_cell(c, [spread(prog)], ["A", "B", "Y" if inverted else "X"], wn=wn, wp=wp)
 
 
-def nand_xor3(c, wn=None, wp=None):
-    """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs, P = A ^ B then X = P ^ C."""
-    def xor(a, b, y, k):
-        n, p, q = (f"{v}{k}" for v in "npq")
-        return join(join(nand(a, b, n), nand(n, a, p)[::-1]), nand(n, b, q), nand(q, p, y)[::-1])
-    matrix_cell(c, [spread(join(xor("A", "B", "P", 1), xor("P", "C", "X", 2)))],
-                ["A", "B", "C", "X"], wn=wn, wp=wp)
+# ---- compact forms: NAND pairs in one diffusion, kept apart by an nmos held off -----------------
+#
+# A NAND pair shares its rail contact: nmos y1 a1 . b1 VGND b2 . a2 y2, pmos VPWR a1 y1 b1 VPWR
+# b2 y2 a2 VPWR. Its nmos ends on the two outputs, its pmos on VPWR at both ends, so two pairs
+# abut through one column with an nmos gated by VGND (ISO, off: it keeps y2 and y3 apart) and
+# the pmos diffusion passing under it from VPWR to VPWR. Every NAND output has one nmos
+# contact, so the nmos side of a network of k NAND2s needs k/2 - 1 such breaks; a diffusion
+# break would cost two columns, the off nmos one.
+
+ISO = ("VGND", "~")
+GAP = [(None, "x"), (None, "Y"), (None, "x")]     # nmos diffusion break holding two inverter pmos
+
+
+def pair(first, second):
+    """Two NAND2s (a, b, y) sharing the rail contact: the first's output at the left end, the
+    second's at the right; a is the input next to the output in each."""
+    return join(nand(*first), nand(*second)[::-1])
+
+
+def compact_xor(c, inverted=False, drive=1):
+    """pilar__xor2_1 (X = A ^ B), pilar__xnor2_1 / _2 (Y = !(A ^ B)) in compact form:
+    n = !(A.B), p = !(A.n), q = !(B.n), x = !(p.q) (NAND stages, 0.42 / 0.69 um), and for the
+    XNORs Y = !x by an inverter of one nmos and two pmos per finger (as strong as each other
+    with the template's widths). xor2_1: two NAND pairs and one off nmos, 9 columns.
+    xnor2_1 / xnor2_2: the nmos side needs two trails more than the pmos side; one gap of the
+    nmos diffusion holds two of the inverter's pmos (GAP), and xnor2_1 has one off nmos as
+    well: 12 columns each."""
+    out = "x" if inverted else "X"
+    left, right = pair(("A", "B", "n"), ("n", "A", "p")), pair(("n", "B", "q"), ("q", "p", out))
+    if not inverted:
+        prog = left + [ISO] + right
+    elif drive == 1:
+        # x stage | off nmos | inverter nmos | q stage | two inverter pmos over an nmos
+        # diffusion break | p and n stages
+        prog = (nand("q", "p", "x")[::-1] + [ISO, ("Y", "VPWR"), ("x", "~")] + nand("n", "B", "q")[::-1]
+                + GAP + pair(("n", "A", "p"), ("A", "B", "n")))
+    else:
+        fingers = [RAILS, ("x", "x"), ("Y", "Y"), ("x", "x"), RAILS]
+        prog = (left + GAP + nand("n", "B", "q") + fingers[1:] + nand("q", "p", "x")[::-1][1:])
+    slots = spread(prog, flex=True)
+    matrix_cell(c, [slots], ["A", "B", out if not inverted else "Y"], flex=True)
+
+
+def compact_xor3(c):
+    """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs (P = A ^ B, X = P ^ C) in four NAND
+    pairs kept apart by three off nmos: 19 columns. Each off nmos takes the low pad level (its
+    VGND strap then stays below the high one): in the two middle pairs both NANDs have the same
+    input next to the rail (A, P), whose two gates share one pad through a poly bar, which
+    shifts the alternation by one.
+    P = !(q1.p1), q1 = !(n1.B) | n1 = !(B.A), p1 = !(n1.A) | n2 = !(C.P), p2 = !(n2.P) |
+    q2 = !(n2.C), X = !(q2.p2) (in each NAND the first input is next to the output)."""
+    prog = (pair(("q1", "p1", "P"), ("n1", "B", "q1")) + [ISO]
+            + pair(("B", "A", "n1"), ("n1", "A", "p1")) + [ISO]
+            + pair(("C", "P", "n2"), ("n2", "P", "p2")) + [ISO]
+            + pair(("n2", "C", "q2"), ("q2", "p2", "X")))
+    matrix_cell(c, [spread(prog, flex=True)], ["A", "B", "C", "X"], flex=True)
