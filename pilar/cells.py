@@ -108,7 +108,7 @@ CELLS = [
          rows=2, clocks={"CK": 1, "CKN": 0},
          set_reset=({"A": 0, "B": 0, "C": 0, "CK": 0, "CKN": 1},
                     {"A": 1, "B": 1, "C": 1, "CK": 0, "CKN": 1})),
-    Cell("pilar__dnul_1", "state", 23, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
+    Cell("pilar__dnul_1", "state", 21, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
     Cell("pilar__dnulk_1", "state", 28, "latches.dnulk", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),

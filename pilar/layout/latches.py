@@ -15,11 +15,15 @@ from pilar.layout.matrix import join, matrix_cell, spread
 RAILS = ("VGND", "VPWR")
 
 
-def isc(c, p, n, y, clock=None):
+def isc(c, p, n, y, clock=None, c_at_rails=False):
     """Input-split C-element: pmos C-P in series to VPWR, nmos C-N in series to VGND, output y.
-    clock = (ckn, ck) adds the clocked pair between the output and the stacks."""
+    clock = (ckn, ck) adds the clocked pair between the output and the stacks.
+    c_at_rails: the C device next to the rails instead of next to the output (or the clock
+    pair), so that the rail end is a through gate and two such parts can share the rail contact
+    without a spacer (see dnul_halves)."""
     prog = [(y, y)] + ([clock, (".", ".")] if clock else [])
-    return prog + [(c, c), (".", "."), (n, p), RAILS]
+    stack = [(c, c), (".", "."), (n, p)]
+    return prog + (stack[::-1] if c_at_rails else stack) + [RAILS]
 
 
 def ce(inputs, y, clock=None):
@@ -79,7 +83,7 @@ def dnul_halves():
 
     def loop_isc(i):
         return isc(N[i], N[(i + 4) % 6], N[(i + 2) % 6], N[(i + 1) % 6],
-                   clock=ck if i % 2 else None)
+                   clock=ck if i % 2 else None, c_at_rails=True)
 
     half_a = join(inverter("GATE", "CKN"), rev(loop_isc(5)), tgate("N0", "D", "GATE", "CKN"),
                   tgate("D", "N2", "GATE", "CKN"), loop_isc(1), rev(loop_isc(0)))
