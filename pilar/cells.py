@@ -110,7 +110,7 @@ CELLS = [
                     {"A": 1, "B": 1, "C": 1, "CK": 0, "CKN": 1})),
     Cell("pilar__dnul_1", "state", 21, "latches.dnul", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
-    Cell("pilar__dnulk_1", "state", 28, "latches.dnulk", ("D", "GATE"), ("Q",), rows=2,
+    Cell("pilar__dnulk_1", "state", 26, "latches.dnulk", ("D", "GATE"), ("Q",), rows=2,
          clocks={"GATE": 0}, set_reset=({"D": 1, "GATE": 1}, {"D": 0, "GATE": 1}), seu=True),
     # the XOR family (single height, gate-matrix generator), sized for equal rise and fall
     Cell("pilar__xor2_1", "logic", 11, "xors.nand_xor", ("A", "B"), ("X",), function={"X": "A^B"},

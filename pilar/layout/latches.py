@@ -137,9 +137,10 @@ def dnulk_halves():
     return [spread(join(a, keeper())), b]
 
 
-def dnulk(c):
+def dnulk(c, seed=1):
     """pilar__dnulk_1: pilar__dnul_1 with an output keeper for long storage (the paper's
     DNUL_keeper, section 3.2). After some double upsets one of N1, N3, N5 stays wrong until the
     next write, the output C-element is off and Q would be held only by its capacitance against
     leakage (through TG3 to D among others); the keeper (see keeper()) holds it."""
-    matrix_cell(c, dnulk_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)])
+    matrix_cell(c, dnulk_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)],
+                seed=seed)

@@ -518,7 +518,8 @@ def draw_routes(c, levels, routes, pins, pads, ports):
         for s, box in pads.get(net, []):
             drawn[1].append(box)
         for layer, boxes in drawn.items():
-            for box in boxes + _bridges(boxes, SPACE[layer]):
+            boxes = boxes + _bridges(boxes, SPACE[layer])
+            for box in boxes + _notch_fill(boxes, SPACE[layer]):
                 c.rect(names[layer], *box)
     for net, nodes in pins.items():
         for (s, l), (_, box) in zip(nodes, pads[net]):
@@ -573,6 +574,46 @@ def _bridges(boxes, space):
                 y0, y1 = (a[3], b[1]) if a[3] <= b[1] else (b[3], a[1])
                 if ok((x0, y0, x1, y1)):
                     out.append((x0, y0, x1, y1))
+    return out
+
+
+def _notch_fill(boxes, space):
+    """Metal that closes a net's notches narrower than the spacing rule which _bridges leaves:
+    the corner-to-corner gap between two of its shapes (say a via2 pad on a met2-only track and
+    a via1 pad diagonally next to it) gets the rectangle between the corners, then the net's
+    metal is closed (grown by just under space/2 and shrunk back, square corners), which fills
+    the pockets that rectangle leaves. Returns only what is added: empty for a net with no such
+    violation, so cells without one keep their geometry."""
+    dbu = 0.001
+    region = kdb.Region()
+    for b in boxes:
+        region.insert(kdb.Box(*(round(v / dbu) for v in b)))
+    s = round(space / dbu)
+    if region.notch_check(s).is_empty() and region.isolated_check(s).is_empty():
+        return []                                 # nothing narrower than `space` (Euclidean)
+    drawn = region.dup()
+    corners = 0
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            if not 0 < _gap(a, b) < space - 1e-9:
+                continue
+            if a[1] < b[3] and b[1] < a[3] or a[0] < b[2] and b[0] < a[2]:
+                continue                                  # facing sides: _bridges' case
+            x0, x1 = (a[2], b[0]) if a[2] <= b[0] else (b[2], a[0])
+            y0, y1 = (a[3], b[1]) if a[3] <= b[1] else (b[3], a[1])
+            region.insert(kdb.Box(*(round(v / dbu) for v in (x0, y0, x1, y1))))
+            corners += 1
+    if not corners:
+        return []
+    region.merge()
+    d = round(space / 2 / dbu) - 1            # a gap of exactly `space` is legal: keep it
+    closed = region.sized(d, d, 4).sized(-d, -d, 4)
+    out = []
+    for piece in (closed - drawn).decompose_trapezoids_to_region(1).each():   # 1: horizontal
+        if not piece.is_box():
+            raise MatrixError(f"notch fill is not Manhattan: {piece}")
+        bb = piece.bbox()
+        out.append((bb.left * dbu, bb.bottom * dbu, bb.right * dbu, bb.top * dbu))
     return out
 
 
