@@ -51,7 +51,9 @@ path, and a clocked three-input C-element on N1/N3/N5 driving Q in hold (clocked
 never fights TG3 while transparent). Pins D, GATE, Q like sky130_fd_sc_hd__dlxtp_1; GATE_N is
 made inside. Its parts are cells too: pilar__isc_1, iscc_1, ce2_1, cec_1, tcec_1. Clock devices
 of the clocked parts sit next to the output, so an off part holds its output without sharing
-charge with its stack. All are double height (SITE pilar_dbl), drawn by the gate-matrix
+charge with its stack. In the latch every ISC has its C device next to the rail: the rail end
+of each part is then a through gate, and two parts share a rail contact with no spacer column
+(21 tracks, 52.55 um2). All are double height (SITE pilar_dbl), drawn by the gate-matrix
 generator (pilar/layout/matrix.py): nmos 0.42 / pmos 0.69 um, a split-gate template with two
 poly-contact levels, and a negotiated-congestion maze router on met1 (pins), met2 and met3.
 The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps their names.
@@ -62,7 +64,7 @@ output C-element is off and Q would float. The keeper is QB = !Q and, on each st
 gated by QB in series with three in parallel gated by N1, N3, N5: whenever the output
 C-element is on, the keeper's path to the other rail is open, so minimum devices do not fight
 it (no long-L or stacked weak devices needed), and while it is off the keeper holds Q.
-28 tracks (70.1 um2), the keeper after row 0's devices.
+26 tracks (65.1 um2), the keeper after row 0's devices.
 
 `make seu` strikes the extracted netlist (reports/seu.md) of both latches: single-node critical
 charges of N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss
