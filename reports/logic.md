@@ -64,4 +64,4 @@ Worst delay: the largest rise or fall delay over every arc. Ratio range: the sma
 
 Area target (no larger than the kit neighbour, kit areas from the kit LEF): pilar__xor2_1 13.76 vs xor2_1 8.76 um2 MISSED; pilar__xor2_2 16.27 vs xor2_2 16.27 um2 met; pilar__xnor2_1 18.77 vs xnor2_1 8.76 um2 MISSED; pilar__xnor2_2 22.52 vs xnor2_2 16.27 um2 MISSED; pilar__xor3_1 27.53 vs xor3_1 23.77 um2 MISSED.
 
-Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 38.5, pilar__xor2_2 57.7, pilar__xnor2_1 45.9, pilar__xnor2_2 57.7, pilar__xor3_1 156.2
+Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 122.8, pilar__xor2_2 145.0, pilar__xnor2_1 130.2, pilar__xnor2_2 124.9, pilar__xor3_1 254.0
