@@ -9,7 +9,7 @@ SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
-.PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp
+.PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp mutants
 .SECONDEXPANSION:
 gds: $(LIB)
 $(LIB): $(SRC)
@@ -101,3 +101,20 @@ $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 	$(PY) -m pilar.views.check yosys $@
 .PHONY: .FORCE
 .FORCE:
+
+# Mutation run (pilar/signoff/mutants.py): each damage kind at a place drawn from the run's seed
+# (MUTANT_SEED from the environment, else random; printed), one job per kind, then the table
+# (build/mutants/mutants.json). The seed file is rewritten on every run, so every run draws anew.
+M := build/mutants
+MUTANT_KINDS := $(shell $(PY) -m pilar.signoff.mutants kinds)
+mutants: $(M)/mutants.json
+$(M)/mutants.json: $(MUTANT_KINDS:%=$(M)/%.json) pilar/signoff/mutants.py
+	$(PY) -m pilar.signoff.mutants table $@ $(MUTANT_KINDS:%=$(M)/%.json)
+$(M)/seed: .FORCE
+	$(PY) -m pilar.signoff.mutants seed $(or $(MUTANT_SEED),random) $@
+$(M)/%.json: $(M)/seed $(LIB) pilar/signoff/mutants.py pilar/signoff/damage.py
+	$(PY) -m pilar.signoff.mutants run $* $< $@
+# what the damages compare with: every extracted netlist (Liberty arcs), the LEF, the intact SEU run
+$(M)/liberty.json: $(CELLS:%=$(S)/%/pex.spice)
+$(M)/lef.json: $(V)/pilar.lef
+$(M)/seu.json: $(S)/pilar__dnul_1/seu_tt.json

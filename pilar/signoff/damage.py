@@ -24,13 +24,11 @@ def load(path):
     return json.loads(Path(path).read_text())
 
 
-def damage(lib, case, out):
-    """Write `out`: the library with case["cell"] damaged as the case says."""
-    ly = kdb.Layout()
-    ly.read(str(lib))
+def apply(ly, case):
+    """Damage case["cell"] of the layout `ly` in place; returns how many shapes changed."""
     cell = ly.cell(case["cell"])
     if cell is None:
-        raise LookupError(f"{lib} has no cell {case['cell']}")
+        raise LookupError(f"the layout has no cell {case['cell']}")
     changed = 0
     if "add" in case:
         layer = ly.layer(*LAYERS[case["add"]["layer"]])
@@ -54,7 +52,16 @@ def damage(lib, case, out):
                 if s.is_text() and s.text_string in pairs:
                     s.text_string = pairs[s.text_string]
                     changed += 1
-    if not changed:
+    return changed
+
+
+def damage(lib, case, out):
+    """Write `out`: the library with case["cell"] damaged as the case says."""
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    if ly.cell(case["cell"]) is None:
+        raise LookupError(f"{lib} has no cell {case['cell']}")
+    if not apply(ly, case):
         raise ValueError(f"case {case} changed nothing in {case['cell']}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))

@@ -104,28 +104,40 @@ def bilinear(xs, ys, table, x, y):
             + (1 - fx) * fy * table[i][j + 1] + fx * fy * table[i + 1][j + 1])
 
 
-def interp_one(c, rng, libs):
-    corner = rng.choice(sorted(CH.CORNERS))
-    work = BUILD / "views" / "interp" / c.name
+def between(i, j):
+    """The (slew ns, load pF) point between index points i, i+1 and j, j+1 (geometric means)."""
+    return (round((CH.SLEWS[i] * CH.SLEWS[i + 1]) ** 0.5, 5),
+            round((CH.LOADS[j] * CH.LOADS[j + 1]) ** 0.5, 6))
+
+
+def resimulate(c, corner, arc, i, j, work, settle="char"):
+    """ngspice on the extracted netlist at the point between index points (i, j) of one arc:
+    {"delay": s, "transition": s, ...}. settle="char": the characterization's settle time (the
+    longer of the two neighbouring slews'), so the arc sees the same timeline as in char; None:
+    the characterizer's own doubling search (where `make char` has not run)."""
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     nxt = CH.step_fn(c, CH.behaviour(c, work))
     arclist = CH.arcs(c, nxt)
-    arc = rng.choice(arclist)
-    i, j = rng.randrange(len(CH.SLEWS) - 1), rng.randrange(len(CH.LOADS) - 1)
-    slew = round((CH.SLEWS[i] * CH.SLEWS[i + 1]) ** 0.5, 5)     # between index points
-    load = round((CH.LOADS[j] * CH.LOADS[j + 1]) ** 0.5, 6)
-    pin, o, iedge, oedge = arc[:4]
-    pre = "rise" if oedge else "fall"
-    tables = timing_tables(libs[corner], c.name)
+    slew, load = between(i, j)
     netlist = BUILD / "signoff" / c.name / "pex.spice"
     # the whole timeline, as characterized: a stacked cell's delay depends on the charge its
     # internal nodes were left with, i.e. on the steps before the arc (settle time: the longer
     # of the two neighbouring slews')
-    settle = json.loads((BUILD / "signoff" / c.name / f"char_{corner}.json").read_text())["settle_ns"]
+    if settle == "char":
+        s = json.loads((BUILD / "signoff" / c.name / f"char_{corner}.json").read_text())["settle_ns"]
+        settle = max(s[i], s[i + 1]) * 1e-9
     m, _ = CH.measure_arcs(c, netlist, corner, work, [slew], [load], nxt, arclist,
-                           f"interp_{corner}", [max(settle[i], settle[i + 1]) * 1e-9])
-    got = m[(0, 0)][arclist.index(arc)]
-    res = {"corner": corner, "arc": f"{pin}->{o} in {'rise' if iedge else 'fall'}, out {pre}",
+                           f"interp_{corner}", settle and [settle])
+    return m[(0, 0)][arclist.index(arc)]
+
+
+def compare(got, tables, arc, slew, load):
+    """Simulated delay and transition of an arc against the bilinear interpolation of the
+    Liberty tables {(pin, output, table name): values} at (slew, load)."""
+    pin, o, iedge, oedge = arc[:4]
+    pre = "rise" if oedge else "fall"
+    res = {"arc": f"{pin}->{o} in {'rise' if iedge else 'fall'}, out {pre}",
            "slew_ns": slew, "load_pF": load}
     want = {key: bilinear(CH.SLEWS, CH.LOADS, tables[(pin, o, tname)], slew, load)
             for key, tname in (("delay", f"cell_{pre}"), ("transition", f"{pre}_transition"))}
@@ -139,7 +151,18 @@ def interp_one(c, rng, libs):
                     "error": round(abs(got[key] - want[key]) / scale, 4),
                     "relative_to": "transition (delay near zero)" if near_zero else key}
     res["pass"] = all(res[k]["error"] <= INTERP_TOL for k in ("delay", "transition"))
-    return c.name, res
+    return res
+
+
+def interp_one(c, rng, libs):
+    corner = rng.choice(sorted(CH.CORNERS))
+    work = BUILD / "views" / "interp" / c.name
+    work.mkdir(parents=True, exist_ok=True)
+    arc = rng.choice(CH.arcs(c, CH.step_fn(c, CH.behaviour(c, work))))
+    i, j = rng.randrange(len(CH.SLEWS) - 1), rng.randrange(len(CH.LOADS) - 1)
+    slew, load = between(i, j)
+    got = resimulate(c, corner, arc, i, j, work)
+    return c.name, {"corner": corner, **compare(got, timing_tables(libs[corner], c.name), arc, slew, load)}
 
 
 def interp(seed, out):
