@@ -369,6 +369,22 @@ def cut_candidates(base, cellname):
     return sorted(out, key=lambda t: (t[0], t[1].left, t[1].bottom)), labels
 
 
+CUTS_OF = {"li1": ("licon1", "mcon"), "met1": ("mcon", "via"), "met2": ("via", "via2"),
+           "met3": ("via2",)}
+
+
+def contacts_landed(base, ly, cell, lname):
+    """Does every contact that sat on `lname` still sit on it after the damage? A cut must
+    take wire only: Magic reads a contact as joining both of its layers even where one is
+    missing (its contact images are grown past the cut), so a contact left without its metal
+    still connects in Magic's extraction although the wafer would be open there."""
+    import klayout.db as kdb
+    from pilar.layers import LAYERS
+    reg = lambda l, n: kdb.Region(l.cell(cell).begin_shapes_rec(l.layer(*LAYERS[n])))
+    old, new = reg(base, lname), reg(ly, lname)
+    return all(((reg(base, v) & old) - new).is_empty() for v in CUTS_OF[lname])
+
+
 def draw_cut(rng, base, cells):
     cands = {c: cut_candidates(base, c)[0] for c in cells}
     before = {}
@@ -376,22 +392,31 @@ def draw_cut(rng, base, cells):
     for _ in range(MAX_DRAWS):
         cell = rng.choice(cells)
         lname, b = rng.choice(cands[cell])
-        d = 0.005
-        box = [round(b.left * base.dbu + d, 3), round(b.bottom * base.dbu + d, 3),
-               round(b.right * base.dbu - d, 3), round(b.top * base.dbu - d, 3)]
+        # a thin slice across the shape's middle: every wire shape crossing it goes
+        d, u = 0.005, base.dbu
+        if b.width() >= b.height():
+            cx = round(b.center().x * u, 3)
+            box = [cx - d, round(b.bottom * u + d, 3), cx + d, round(b.top * u - d, 3)]
+        else:
+            cy = round(b.center().y * u, 3)
+            box = [round(b.left * u + d, 3), cy - d, round(b.right * u - d, 3), cy + d]
+        box = [round(v, 3) for v in box]
         case = {"cell": cell, "remove": {"layers": [lname], "box": box}}
         if cell not in before:
             nl = nets(base, cell)
             before[cell] = (summary(nl), {n["name"] for n in nl if n["name"]},
                             sum(1 for n in nl if n["name"]))
         ly, changed = tried(base, case)
+        if not contacts_landed(base, ly, cell, lname):
+            rejected += 1
+            continue
         nl = nets(ly, cell)
         (live, floating), names = summary(nl), {n["name"] for n in nl if n["name"]}
         # a new floating gate and no pin's net touched (an inner node): pin nets keep one piece
         pin_pieces = sum(1 for n in nl if n["name"])
         if (changed and floating > before[cell][0][1] and live > before[cell][0][0]
                 and names == before[cell][1] and pin_pieces == before[cell][2]):
-            return case, (f"{lname} shape at {box} removed: a piece of the node drives only gates "
+            return case, (f"{lname} cut across {box}: a piece of the node drives only gates "
                           f"({changed} shape{'s' if changed > 1 else ''})"), rejected
         rejected += 1
     raise RuntimeError(f"no inner-node cut found in {MAX_DRAWS} draws")

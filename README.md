@@ -122,6 +122,34 @@ cell, every check:
    the kit's sky130_fd_sc_hd GDS read from $PDK_ROOT at run time: no cell within 5% XOR/union,
    no kit cell name in our hierarchy.
 5. Every check rejects a damaged input of tests/cases/ (tests/test_checks_fail.py).
+6. Mutation run (`make mutants`, a stage of `make test`; see below): damages at places drawn at
+   random each run, each caught by the checks meant for it (tests/test_mutants.py).
+
+## The damage table (`make mutants`)
+
+pilar/signoff/mutants.py damages copies under build/mutants/ (never the sources) at a place drawn
+from a seed, which is printed: `MUTANT_SEED=n make mutants` repeats a run, without it every run
+draws anew. Candidates come from the cell list and the layout (KLayout connectivity of the
+cell), never from typed coordinates; a draw that changes nothing the check could see (no new
+violation of the rule in KLayout's own spacing check, no node split, the same function per the
+Verilog model, a LEF rectangle still on its shape) is drawn again from the same stream.
+
+| damage | where it is drawn | caught by (all must) |
+|---|---|---|
+| 1 spacing below rule | a box extends one li1 or met1 shape towards a neighbour in the same cell, gap 0.05 um .. rule - 0.02, touching nothing else | Magic drc(full) (li.3 / met1.2) and the KLayout deck (li.3 / m1.2), cell between taps |
+| 2 only contact removed | a licon1 (diff or poly, not tap) or mcon whose removal splits its node | LVS |
+| 3 inputs swapped | two input pin labels of a logic or state cell whose exchange changes the model's outputs (cmp4_1 left to 6) | LVS and extracted simulation |
+| 3 inner node cut | a wire shape (li1..met3) of an unlabelled node removed so that a piece drives only gates (hardened latches left to 7: their redundancy masks one stuck node) | LVS and extracted simulation |
+| 4 LEF pin moved | a signal pin RECT of build/views/pilar.lef moved 0.1-1 um inside the cell, off its shape | the LEF check (pilar/views/lef.py) |
+| 5 Liberty delay halved | one arc's cell_rise or cell_fall table, in a copy of the corner's Liberty (build/views/, else lib/); the point is drawn among those where even the halved delay is more than a tenth of the transition, so the relative check applies | re-simulation at that point (pilar/views/check.py), which must also pass on the intact table |
+| 6 cmp4 A/B swapped | a random nonempty subset of bit pairs | extracted simulation and LVS |
+| 7 ISC input cut | pilar__dnul_1, ISC 0..5, P or N gate | SEU suite (damaged run at tt) |
+
+Cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) are left out of damage 5 and named
+in the row. Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
+build/mutants/mutants.json and printed as a table, e.g.:
+
+TABLE_EXAMPLE
 
 ## Notes and deviations
 
