@@ -43,6 +43,7 @@ MEANT = {"spacing": ("magic_drc", "klayout_drc"), "contact": ("lvs",), "swap": (
 MAX_DRAWS = 400
 CMP4 = "pilar__cmp4_1"
 SEU_CELL = "pilar__dnul_1"
+SIM_CORNER = "ss"        # the damaged copies' extracted simulation, like the SEU damaged run at one corner
 # spacing damage: li1 li.3 and met1 met1.2/m1.2 (Magic's and the KLayout deck's rule names)
 SPACING = {"li1": {"magic": "(li.3)", "klayout": "li.3"},
            "met1": {"magic": "(met1.2)", "klayout": "m1.2"}}
@@ -127,15 +128,19 @@ def run_lvs(gds, cell, work):
 
 
 def run_sim(gds, cell, work):
+    """The extracted simulation against the Verilog model (every vector), at SIM_CORNER only: a
+    damaged connection is a logic fault, which one corner shows (the comparator's 256 vectors
+    take ngspice about 4x longer at tt than at ss)."""
     from pilar import cells as C
     from pilar.signoff import sim
     from pilar.signoff.extract import extract
+    c = C.get(cell)
     netlist = extract(gds, cell, work / "sim", "pex")
-    r = sim.check(C.get(cell), netlist, work / "sim")
-    bad = {k: len(r[k]["mismatches"]) for k in sim.CORNERS if "mismatches" in r[k]}
-    outs = sorted({m["output"] for k in sim.CORNERS for m in r[k].get("mismatches", [])})
+    vecs = sim.vectors(c)
+    r = sim.sim_logic(c, netlist, SIM_CORNER, work / "sim", vecs, sim.expected(c, vecs, work / "sim", c.model))
+    outs = sorted({m["output"] for m in r["mismatches"]})
     return {"caught": not r["pass"],
-            "detail": f"mismatching vectors {bad} on {', '.join(outs) or '-'}"}
+            "detail": f"{len(r['mismatches'])} of {r['vectors']} vectors wrong at {SIM_CORNER} on {', '.join(outs) or '-'}"}
 
 
 def guarded(fn, *a):
@@ -248,8 +253,7 @@ def draw_spacing(rng, base, cells):
                   and kdb.Region(box).sized(rule - 1).interacting(others).is_empty()
                   and new.isolated_check(rule).count() > reg.isolated_check(rule).count())
         if ok:
-            where = (f"{lname} box {case['add']['box']} on one shape, gap {gap * dbu:.3f} um to the "
-                     f"next (rule {rules[lname]})")
+            where = f"{lname} box {case['add']['box']}, gap {gap * dbu:.3f} < {rules[lname]}"
             return case, where, rejected
         rejected += 1
     raise RuntimeError(f"no spacing damage found in {MAX_DRAWS} draws")
@@ -314,7 +318,7 @@ def draw_contact(rng, base, cells):
             before[cell] = summary(nets(base, cell))
         ly, changed = tried(base, case)
         if changed == 1 and summary(nets(ly, cell))[0] > before[cell][0]:
-            return case, f"{lname} at {box} (its node splits in two)", rejected
+            return case, f"{lname} at {box}", rejected
         rejected += 1
     raise RuntimeError(f"no single contact found in {MAX_DRAWS} draws")
 
@@ -416,8 +420,7 @@ def draw_cut(rng, base, cells):
         pin_pieces = sum(1 for n in nl if n["name"])
         if (changed and floating > before[cell][0][1] and live > before[cell][0][0]
                 and names == before[cell][1] and pin_pieces == before[cell][2]):
-            return case, (f"{lname} cut across {box}: a piece of the node drives only gates "
-                          f"({changed} shape{'s' if changed > 1 else ''})"), rejected
+            return case, f"{lname} cut at {box} ({changed} shape{'s' if changed > 1 else ''})", rejected
         rejected += 1
     raise RuntimeError(f"no inner-node cut found in {MAX_DRAWS} draws")
 
@@ -477,7 +480,7 @@ def run_lef(rng, lib, work):
         raise RuntimeError("the LEF copy is unchanged")
     out = work / "pilar.lef"
     out.write_text(bad)
-    where = f"PIN {pin} {lname} RECT {r} -> {moved}"
+    where = f"{pin} {lname} {r} -> {moved}"
 
     def check():
         res = lef.check(lib, out)[cell]
@@ -589,8 +592,7 @@ def run_liberty(rng, lib, work):
     out = work / path.name
     out.write_text(bad)
     char_json = BUILD / "signoff" / c.name / f"char_{corner}.json"
-    where = (f"{corner} {pin}->{o} {table} halved in a copy of {path.relative_to(path.parents[1])}; "
-             f"re-simulated at slew {slew} ns, load {load} pF (delay not near zero)")
+    where = f"{corner} {pin}->{o} {table} x0.5, at {slew:.4g} ns, {load:.4g} pF"
 
     def check():
         settle = "char" if char_json.exists() else None     # None: its own settle search
@@ -603,7 +605,8 @@ def run_liberty(rng, lib, work):
         ok = (not damaged["pass"] and damaged["delay"]["relative_to"] == "delay"
               and damaged["delay"]["error"] > K.INTERP_TOL and intact["pass"])
         return {"caught": ok, "detail": detail + ("" if intact["pass"] else "; INTACT TABLE FAILS TOO"),
-                "excluded_cells": excluded, "settle": "char" if char_json.exists() else "own search"}
+                "file": str(path), "excluded_cells": excluded,
+                "settle": "char" if char_json.exists() else "own search"}
     return c.name, where, rejected, {"interp": guarded(check)}
 
 
@@ -651,7 +654,7 @@ def run_seu(rng, lib, work):
         rejected += 1
     else:
         raise RuntimeError("no ISC cut found")
-    where = f"ISC{case['isc']} {case['gate']} gate contact at {r['site_um']} (floating gate)"
+    where = f"ISC{case['isc']} {case['gate']} gate mcon at {r['site_um']}"
     detail = (f"by {r['caught_by']}: Q failures {len(r.get('q_failures', []))}, "
               f"node-state differences {len(r.get('state_differences', []))} of 42 pairs")
     return SEU_CELL, where, rejected, {"seu": {"caught": bool(r["flagged"]), "detail": detail}}

@@ -138,18 +138,31 @@ Verilog model, a LEF rectangle still on its shape) is drawn again from the same 
 |---|---|---|
 | 1 spacing below rule | a box extends one li1 or met1 shape towards a neighbour in the same cell, gap 0.05 um .. rule - 0.02, touching nothing else | Magic drc(full) (li.3 / met1.2) and the KLayout deck (li.3 / m1.2), cell between taps |
 | 2 only contact removed | a licon1 (diff or poly, not tap) or mcon whose removal splits its node | LVS |
-| 3 inputs swapped | two input pin labels of a logic or state cell whose exchange changes the model's outputs (cmp4_1 left to 6) | LVS and extracted simulation |
-| 3 inner node cut | a wire shape (li1..met3) of an unlabelled node removed so that a piece drives only gates (hardened latches left to 7: their redundancy masks one stuck node) | LVS and extracted simulation |
+| 3 inputs swapped | two input pin labels of a logic or state cell whose exchange changes the model's outputs (cmp4_1 left to 6) | LVS and extracted simulation (at ss) |
+| 3 inner node cut | a wire shape (li1..met3) of an unlabelled node removed so that a piece drives only gates (hardened latches left to 7: their redundancy masks one stuck node); a cut takes wire only, every contact keeps its metal (Magic joins a contact's two layers even where one is missing) | LVS and extracted simulation (at ss) |
 | 4 LEF pin moved | a signal pin RECT of build/views/pilar.lef moved 0.1-1 um inside the cell, off its shape | the LEF check (pilar/views/lef.py) |
 | 5 Liberty delay halved | one arc's cell_rise or cell_fall table, in a copy of the corner's Liberty (build/views/, else lib/); the point is drawn among those where even the halved delay is more than a tenth of the transition, so the relative check applies | re-simulation at that point (pilar/views/check.py), which must also pass on the intact table |
-| 6 cmp4 A/B swapped | a random nonempty subset of bit pairs | extracted simulation and LVS |
+| 6 cmp4 A/B swapped | a random nonempty subset of bit pairs | extracted simulation (at ss) and LVS |
 | 7 ISC input cut | pilar__dnul_1, ISC 0..5, P or N gate | SEU suite (damaged run at tt) |
 
 Cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) are left out of damage 5 and named
 in the row. Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
-build/mutants/mutants.json and printed as a table, e.g.:
+build/mutants/mutants.json and printed as a table; tests/test_mutants.py asserts every row was
+caught by every check meant for it. The damaged copies are simulated at one corner (ss, every
+vector against the model): a broken connection is a logic fault, and the comparator's 256
+vectors are the run's longest job (with the SEU damaged run). An example:
 
-TABLE_EXAMPLE
+    $ MUTANT_SEED=215894434 make mutants
+    damage                  cell            where                                                                                                                                       caught by
+    ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
+    1 spacing below rule    pilar__tcec_1   met1 box [1.52, 0.815, 1.905, 1.045] on one shape, gap 0.105 um to the next (rule 0.14)                                                     magic_drc: yes, klayout_drc: yes
+    2 only contact removed  pilar__cmp4_1   mcon at [1.475, 1.81, 1.625, 1.96] (its node splits in two)                                                                                 lvs: yes
+    3 inputs swapped        pilar__tcec_1   pin labels A <-> CKN                                                                                                                        lvs: yes, sim: yes
+    3 inner node cut        pilar__xor2_1   met2 cut across [1.41, 1.88, 1.475, 1.89]: a piece of the node drives only gates (3 shapes)                                                 lvs: yes, sim: yes
+    4 LEF pin moved         pilar__iscc_1   PIN Y met1 RECT (0.145, 0.38, 0.375, 0.67) -> (0.815, 0.38, 1.045, 0.67)                                                                    lef_check: yes
+    5 Liberty delay halved  pilar__xnor2_2  tt A->Y cell_fall halved in a copy of lib/pilar__tt_025C_1v80.lib; re-simulated at slew 0.01581 ns, load 0.028284 pF (delay not near zero)  interp: yes
+    6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                                                                                                          lvs: yes, sim: yes
+    7 ISC input cut         pilar__dnul_1   ISC0 N gate contact at [8.215, 0.93] (floating gate)                                                                                        seu: yes
 
 ## Notes and deviations
 
