@@ -356,21 +356,13 @@ def run_swap(rng, lib, work):
 
 
 def cut_candidates(base, cellname):
-    """[(layer, box)] of every drawn wire shape (li1, met1..met3) of a net with no pin label."""
-    import klayout.db as kdb
-    from pilar.layers import LAYERS
+    """[(layer, box)] of every drawn wire shape (li1, met1..met3); draw_cut keeps the cuts
+    that leave a piece of an unlabelled node driving only gates."""
     cell = base.cell(cellname)
-    out = []
-    for lname in ("li1", "met1", "met2", "met3"):
-        for s in cell.shapes(base.layer(*LAYERS[lname])).each():
-            out.append((lname, s.bbox()))
-    labels = kdb.Region()
-    for lname in ("li1", "met1", "met2"):
-        for s in cell.shapes(base.layer(*LAYERS[lname + ".label"])).each():
-            if s.is_text():
-                p = s.text.trans.disp.to_p()
-                labels.insert(kdb.Box(p, p).enlarged(1, 1))
-    return sorted(out, key=lambda t: (t[0], t[1].left, t[1].bottom)), labels
+    from pilar.layers import LAYERS
+    out = [(lname, s.bbox()) for lname in ("li1", "met1", "met2", "met3")
+           for s in cell.shapes(base.layer(*LAYERS[lname])).each()]
+    return sorted(out, key=lambda t: (t[0], t[1].left, t[1].bottom))
 
 
 CUTS_OF = {"li1": ("licon1", "mcon"), "met1": ("mcon", "via"), "met2": ("via", "via2"),
@@ -390,7 +382,7 @@ def contacts_landed(base, ly, cell, lname):
 
 
 def draw_cut(rng, base, cells):
-    cands = {c: cut_candidates(base, c)[0] for c in cells}
+    cands = {c: cut_candidates(base, c) for c in cells}
     before = {}
     rejected = 0
     for _ in range(MAX_DRAWS):
