@@ -14,12 +14,12 @@ RESULT = BUILD / "mutants" / "mutants.json"
 @pytest.fixture(scope="module")
 def run():
     assert RESULT.exists(), f"no {RESULT}: did `make mutants` run?"
-    r = json.loads(RESULT.read_text())
-    print(f"\nmutants: seed {r['seed']} (MUTANT_SEED={r['seed']} repeats it)\n{M.table(r['rows'])}")
-    return r
+    return json.loads(RESULT.read_text())
 
 
-def test_every_kind_ran(run):
+def test_every_kind_ran(run, capsys):
+    with capsys.disabled():         # the table, in the test run's output whatever the verdict
+        print(f"\nmutants: seed {run['seed']} (MUTANT_SEED={run['seed']} repeats it)\n{M.table(run['rows'])}")
     assert not run["missing"], f"no result for {run['missing']}"
     assert [r["kind"] for r in run["rows"]] == list(M.KINDS)
     assert len({r["seed"] for r in run["rows"]}) == 1

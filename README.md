@@ -153,16 +153,17 @@ vector against the model): a broken connection is a logic fault, and the compara
 vectors are the run's longest job (with the SEU damaged run). An example:
 
     $ MUTANT_SEED=215894434 make mutants
-    damage                  cell            where                                                                                                                                       caught by
-    ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------
-    1 spacing below rule    pilar__tcec_1   met1 box [1.52, 0.815, 1.905, 1.045] on one shape, gap 0.105 um to the next (rule 0.14)                                                     magic_drc: yes, klayout_drc: yes
-    2 only contact removed  pilar__cmp4_1   mcon at [1.475, 1.81, 1.625, 1.96] (its node splits in two)                                                                                 lvs: yes
-    3 inputs swapped        pilar__tcec_1   pin labels A <-> CKN                                                                                                                        lvs: yes, sim: yes
-    3 inner node cut        pilar__xor2_1   met2 cut across [1.41, 1.88, 1.475, 1.89]: a piece of the node drives only gates (3 shapes)                                                 lvs: yes, sim: yes
-    4 LEF pin moved         pilar__iscc_1   PIN Y met1 RECT (0.145, 0.38, 0.375, 0.67) -> (0.815, 0.38, 1.045, 0.67)                                                                    lef_check: yes
-    5 Liberty delay halved  pilar__xnor2_2  tt A->Y cell_fall halved in a copy of lib/pilar__tt_025C_1v80.lib; re-simulated at slew 0.01581 ns, load 0.028284 pF (delay not near zero)  interp: yes
-    6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                                                                                                          lvs: yes, sim: yes
-    7 ISC input cut         pilar__dnul_1   ISC0 N gate contact at [8.215, 0.93] (floating gate)                                                                                        seu: yes
+    ...
+    damage                  cell            where                                                            caught by
+    ------------------------------------------------------------------------------------------------------------------
+    1 spacing below rule    pilar__tcec_1   met1 box [1.52, 0.815, 1.905, 1.045], gap 0.105 < 0.14           magic_drc: yes, klayout_drc: yes
+    2 only contact removed  pilar__cmp4_1   mcon at [1.475, 1.81, 1.625, 1.96]                               lvs: yes
+    3 inputs swapped        pilar__tcec_1   pin labels A <-> CKN                                             lvs: yes, sim: yes
+    3 inner node cut        pilar__xor2_1   met2 cut at [1.41, 1.88, 1.475, 1.89] (3 shapes)                 lvs: yes, sim: yes
+    4 LEF pin moved         pilar__iscc_1   Y met1 (0.145, 0.38, 0.375, 0.67) -> (0.815, 0.38, 1.045, 0.67)  lef_check: yes
+    5 Liberty delay halved  pilar__xnor2_2  tt A->Y cell_fall x0.5, at 0.01581 ns, 0.02828 pF                interp: yes
+    6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                               lvs: yes, sim: yes
+    7 ISC input cut         pilar__dnul_1   ISC0 N gate mcon at [8.215, 0.93]                                seu: yes
 
 ## Notes and deviations
 
