@@ -547,8 +547,15 @@ def run_liberty(rng, lib, work):
     parsed = K.parse_liberty(text)
     libg = parsed[2]
     present = {args[0] for name, args, _ in libg["groups"] if name == "cell"}
-    cells = [c for c in C.CELLS if c.kind in ("logic", "state") and c.name in present]
-    excluded = [c.name for c in C.CELLS if c.kind in ("logic", "state") and c.name not in present]
+    char = lambda c: BUILD / "signoff" / c.name / f"char_{corner}.json"
+    # the re-simulation replays the characterization's timeline (its settle time): a cell the
+    # Liberty lacks, or with no characterization result here, is left out and named
+    timed = [c for c in C.CELLS if c.kind in ("logic", "state")]
+    cells = [c for c in timed if c.name in present and char(c).exists()]
+    excluded = {c.name: "not in the Liberty" if c.name not in present else "no char result"
+                for c in timed if c not in cells}
+    if not cells:
+        raise RuntimeError(f"no cell of {path} has a characterization result at {corner}: run make char")
     rejected = 0
     for _ in range(MAX_DRAWS):
         c = rng.choice(cells)
@@ -583,12 +590,10 @@ def run_liberty(rng, lib, work):
         raise RuntimeError("the Liberty copy is unchanged")
     out = work / path.name
     out.write_text(bad)
-    char_json = BUILD / "signoff" / c.name / f"char_{corner}.json"
     where = f"{corner} {pin}->{o} {table} x0.5, at {slew:.4g} ns, {load:.4g} pF"
 
     def check():
-        settle = "char" if char_json.exists() else None     # None: its own settle search
-        got = K.resimulate(c, corner, arc, i, j, work / "sim", settle)
+        got = K.resimulate(c, corner, arc, i, j, work / "sim")
         intact = K.compare(got, tables, arc, slew, load)
         damaged = K.compare(got, bad_tables, arc, slew, load)
         detail = (f"delay error {damaged['delay']['error']:.0%} relative to {damaged['delay']['relative_to']} "
@@ -597,8 +602,7 @@ def run_liberty(rng, lib, work):
         ok = (not damaged["pass"] and damaged["delay"]["relative_to"] == "delay"
               and damaged["delay"]["error"] > K.INTERP_TOL and intact["pass"])
         return {"caught": ok, "detail": detail + ("" if intact["pass"] else "; INTACT TABLE FAILS TOO"),
-                "file": str(path), "excluded_cells": excluded,
-                "settle": "char" if char_json.exists() else "own search"}
+                "file": str(path), "excluded_cells": excluded}
     return c.name, where, rejected, {"interp": guarded(check)}
 
 

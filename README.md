@@ -145,8 +145,11 @@ Verilog model, a LEF rectangle still on its shape) is drawn again from the same 
 | 6 cmp4 A/B swapped | a random nonempty subset of bit pairs | extracted simulation (at ss) and LVS |
 | 7 ISC input cut | pilar__dnul_1, ISC 0..5, P or N gate | SEU suite (damaged run at tt) |
 
-Cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) are left out of damage 5 and named
-in the row. Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
+Damage 5 replays the characterization's timeline (its settle time, from
+build/signoff/<cell>/char_<corner>.json, as the interpolation check does), so it runs after
+`make char`; cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) or without a
+characterization result are left out and named in the row, and the point must also pass on the
+intact table (a stale Liberty shows up there, not as a caught damage). Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
 build/mutants/mutants.json and printed as a table; tests/test_mutants.py asserts every row was
 caught by every check meant for it. The damaged copies are simulated at one corner (ss, every
 vector against the model): a broken connection is a logic fault, and the comparator's 256
