@@ -14,7 +14,8 @@ its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
-`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), and the library views: `make lef`,
+`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), `make mutants`
+(the seeded damage table, build/mutants/), and the library views: `make lef`,
 `make char` (characterization), `make lib`, `make views` (regenerates lib/ and checks it).
 
 ## Layout of the repository
