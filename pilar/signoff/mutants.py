@@ -54,10 +54,6 @@ def _paths():
     return BUILD / "gds" / "pilar.gds", BUILD / "mutants", BUILD / "signoff"
 
 
-def um(v, dbu=0.001):
-    return round(v * dbu, 3)
-
-
 # ---- connectivity of one cell (KLayout) --------------------------------------------------------
 def nets(ly, name):
     """[{"name", "sd", "gate", "tap"}] per net of cell `name`: diff (less the gates), poly,
@@ -130,7 +126,7 @@ def run_lvs(gds, cell, work):
 def run_sim(gds, cell, work):
     """The extracted simulation against the Verilog model (every vector), at SIM_CORNER only: a
     damaged connection is a logic fault, which one corner shows (the comparator's 256 vectors
-    take ngspice about 4x longer at tt than at ss)."""
+    took ngspice 296 s at tt and 66 s at ss in one run here, on a loaded machine)."""
     from pilar import cells as C
     from pilar.signoff import sim
     from pilar.signoff.extract import extract
