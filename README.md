@@ -14,7 +14,8 @@ its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
-`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), and the library views: `make lef`,
+`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), `make mutants`
+(the seeded damage table, build/mutants/), and the library views: `make lef`,
 `make char` (characterization), `make lib`, `make views` (regenerates lib/ and checks it).
 
 ## Layout of the repository
@@ -156,6 +157,51 @@ cell, every check:
    the kit's sky130_fd_sc_hd GDS read from $PDK_ROOT at run time: no cell within 5% XOR/union,
    no kit cell name in our hierarchy.
 5. Every check rejects a damaged input of tests/cases/ (tests/test_checks_fail.py).
+6. Mutation run (`make mutants`, a stage of `make test`; see below): damages at places drawn at
+   random each run, each caught by the checks meant for it (tests/test_mutants.py).
+
+## The damage table (`make mutants`)
+
+pilar/signoff/mutants.py damages copies under build/mutants/ (never the sources) at a place drawn
+from a seed, which is printed: `MUTANT_SEED=n make mutants` repeats a run, without it every run
+draws anew. Candidates come from the cell list and the layout (KLayout connectivity of the
+cell), never from typed coordinates; a draw that changes nothing the check could see (no new
+violation of the rule in KLayout's own spacing check, no node split, the same function per the
+Verilog model, a LEF rectangle still on its shape) is drawn again from the same stream.
+
+| damage | where it is drawn | caught by (all must) |
+|---|---|---|
+| 1 spacing below rule | a box extends one li1 or met1 shape towards a neighbour in the same cell, gap 0.05 um .. rule - 0.02, touching nothing else | Magic drc(full) (li.3 / met1.2) and the KLayout deck (li.3 / m1.2), cell between taps |
+| 2 only contact removed | a licon1 (diff or poly, not tap) or mcon whose removal splits its node | LVS |
+| 3 inputs swapped | two input pin labels of a logic or state cell whose exchange changes the model's outputs (cmp4_1 left to 6) | LVS and extracted simulation (at ss) |
+| 3 inner node cut | a wire shape (li1..met3) of an unlabelled node removed so that a piece drives only gates (hardened latches left to 7: their redundancy masks one stuck node); a cut takes wire only, every contact keeps its metal (Magic joins a contact's two layers even where one is missing) | LVS and extracted simulation (at ss) |
+| 4 LEF pin moved | a signal pin RECT of build/views/pilar.lef moved 0.1-1 um inside the cell, off its shape | the LEF check (pilar/views/lef.py) |
+| 5 Liberty delay halved | one arc's cell_rise or cell_fall table, in a copy of the corner's Liberty (build/views/, else lib/); the point is drawn among those where even the halved delay is more than a tenth of the transition, so the relative check applies | re-simulation at that point (pilar/views/check.py), which must also pass on the intact table |
+| 6 cmp4 A/B swapped | a random nonempty subset of bit pairs | extracted simulation (at ss) and LVS |
+| 7 ISC input cut | pilar__dnul_1, ISC 0..5, P or N gate | SEU suite (damaged run at tt) |
+
+Damage 5 replays the characterization's timeline (its settle time, from
+build/signoff/<cell>/char_<corner>.json, as the interpolation check does), so it runs after
+`make char`; cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) or without a
+characterization result are left out and named in the row, and the point must also pass on the
+intact table (a stale Liberty shows up there, not as a caught damage). Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
+build/mutants/mutants.json and printed as a table; tests/test_mutants.py asserts every row was
+caught by every check meant for it. The damaged copies are simulated at one corner (ss, every
+vector against the model): a broken connection is a logic fault, and the comparator's 256
+vectors are the run's longest job (with the SEU damaged run). An example:
+
+    $ MUTANT_SEED=215894434 make mutants
+    ...
+    damage                  cell            where                                                            caught by
+    ------------------------------------------------------------------------------------------------------------------
+    1 spacing below rule    pilar__tcec_1   met1 box [1.52, 0.815, 1.905, 1.045], gap 0.105 < 0.14           magic_drc: yes, klayout_drc: yes
+    2 only contact removed  pilar__cmp4_1   mcon at [1.475, 1.81, 1.625, 1.96]                               lvs: yes
+    3 inputs swapped        pilar__tcec_1   pin labels A <-> CKN                                             lvs: yes, sim: yes
+    3 inner node cut        pilar__xor2_1   met2 cut at [1.41, 1.88, 1.475, 1.89] (3 shapes)                 lvs: yes, sim: yes
+    4 LEF pin moved         pilar__iscc_1   Y met1 (0.145, 0.38, 0.375, 0.67) -> (0.815, 0.38, 1.045, 0.67)  lef_check: yes
+    5 Liberty delay halved  pilar__xnor2_2  tt A->Y cell_fall x0.5, at 0.01581 ns, 0.02828 pF                interp: yes
+    6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                               lvs: yes, sim: yes
+    7 ISC input cut         pilar__dnul_1   ISC0 N gate mcon at [8.215, 0.93]                                seu: yes
 
 ## Notes and deviations
 
