@@ -8,7 +8,7 @@ LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
 .PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic report test clean \
-	lef char lib views
+	lef char lib views block
 all: library
 
 tools:
@@ -22,7 +22,7 @@ $(VENV)/.installed: requirements.txt
 
 # The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell).
 library: tools venv gds
-gds drc lvs pex sim copycheck seu compare logic report lef char lib: tools venv
+gds drc lvs pex sim copycheck seu compare logic report lef char lib block: tools venv
 	@$(SIGNOFF) $@
 
 # Regenerate lib/ (LEF, Liberty at three corners, Verilog) and check it (build/views/*.json).

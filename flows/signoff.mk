@@ -96,3 +96,8 @@ $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 	$(PY) -m pilar.views.check yosys $@
 .PHONY: .FORCE
 .FORCE:
+
+# The block (flows/block.mk): a routed block that uses every cell, and its sign-off.
+.PHONY: block
+block: $(V)/pilar.lef $(LIB)
+	@$(MAKE) --no-print-directory -f flows/block.mk PY=$(PY) LIB=$(LIB) block

@@ -9,7 +9,8 @@ import time
 
 from pilar.signoff.tools import BUILD, ROOT, require
 
-STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu", "compare", "logic", "report")
+STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu", "compare", "logic", "report",
+          "block")
 
 
 def table(timing):

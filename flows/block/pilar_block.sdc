@@ -1,0 +1,6 @@
+# pilar_block: g is the latch enable, taken as a clock of 10 ns (5 ns transparent).
+create_clock -name g -period 10.0 [get_ports g]
+set_input_delay 2.0 -clock g [delete_from_list [all_inputs] [get_ports g]]
+set_output_delay 2.0 -clock g [all_outputs]
+set_load 0.005 [all_outputs]
+set_driving_cell -lib_cell pilar__buf_2 -pin X [delete_from_list [all_inputs] [get_ports g]]

@@ -1,0 +1,58 @@
+# Plain OpenROAD flow of a PILAR block, part 1: floorplan, taps, power grid, placement, global route
+# (route.tcl goes on from grt.odb in a second process).
+# Env: TECH_LEF, CELL_LEF, LIB (tt Liberty), NETLIST, TOP, SDC, OUT (folder), FLOW (this folder),
+#      DIE, CORE ("x0 y0 x1 y1" um; CORE on the 0.46 x 2.72 grid)
+proc step {name} {
+    global t0
+    set t [clock milliseconds]
+    if {[info exists t0]} { puts "TIME [lindex $::step_now 0] [expr {($t - $t0) / 1000.0}]" }
+    set t0 $t
+    set ::step_now $name
+    puts "==== $name"
+}
+set out $::env(OUT)
+step read
+read_lef $::env(TECH_LEF)
+read_lef $::env(CELL_LEF)
+read_liberty $::env(LIB)
+read_verilog $::env(NETLIST)
+link_design $::env(TOP)
+read_sdc $::env(SDC)
+
+step floorplan
+initialize_floorplan -site pilar_row -additional_sites pilar_dbl \
+    -die_area $::env(DIE) -core_area $::env(CORE)
+# the kit's routing pitches (as its sky130hd platform sets them)
+make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
+make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
+make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
+make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -min_distance_in_tracks
+
+step tapcell
+tapcell -distance 14 -tapcell_master pilar__tap_1
+
+step pdn
+source $::env(FLOW)/pdn.tcl
+pdngen
+
+step place
+set_routing_layers -signal met1-met4
+set_wire_rc -signal -layer met2
+set_wire_rc -clock -layer met3
+global_placement -density 0.6 -pad_left 1 -pad_right 1
+estimate_parasitics -placement
+repair_design
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+global_connect
+
+step groute
+set_global_routing_layer_adjustment met1-met4 0.3
+global_route -allow_congestion -verbose
+write_db $out/grt.odb
+write_guides $out/grt.guide
+step end

@@ -1,0 +1,236 @@
+"""The block flow and its sign-off (`make block`, flows/block.mk): one verb per step, each
+writing its result under build/block/ and its run time into build/block/times.json.
+
+  python -m pilar.signoff.block synth RTL OUT.v     yosys + abc onto the tt Liberty
+  python -m pilar.signoff.block pnr NETLIST          OpenROAD to global route (flows/block/pnr.tcl)
+  python -m pilar.signoff.block route                detailed route, fill, DEF/Verilog (route.tcl)
+  python -m pilar.signoff.block merge LIB.gds        KLayout: DEF + our cells' GDS -> block GDS
+  python -m pilar.signoff.block coverage|rails|drc|lvs|sta|gls|report
+"""
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from pilar import cells as C
+from pilar.signoff.tools import BUILD, FLOWS, LIBERTY_NAMES, ROOT, pdk, run, write_json
+
+B = BUILD / "block"
+BF = FLOWS / "block"
+TOP = os.environ.get("TOP", "pilar_block")
+LIB_DIR = ROOT / "lib"
+TECH_LEF = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+CELL_LEF = BUILD / "views" / "pilar.lef"
+PERIOD = 10.0           # ns, the latch enable g as a clock (flows/block/pilar_block.sdc)
+
+
+def timed(step, seconds, **extra):
+    path = B / "times.json"
+    times = json.loads(path.read_text()) if path.exists() else {}
+    times[step] = {"seconds": round(seconds, 1), **extra}
+    write_json(path, times)
+
+
+def env():
+    return {"TECH_LEF": str(TECH_LEF), "CELL_LEF": str(CELL_LEF.resolve()), "TOP": TOP,
+            "LIB": str(LIB_DIR / f"{LIBERTY_NAMES['tt']}.lib"), "OUT": str(B.resolve()),
+            "FLOW": str(BF), "SDC": str(BF / f"{TOP}.sdc"),
+            "DIE": os.environ.get("DIE", "0 0 70 70"),
+            "CORE": os.environ.get("CORE", "9.66 10.88 59.80 59.84"), "TMPDIR": "/tmp",
+            "RCX_RULES": os.path.join(os.environ.get("FLOW_HOME", ""), "platforms/sky130hd/rcx_patterns.rules")}
+
+
+def openroad(script, log, **extra):
+    run(["openroad", "-exit", "-no_init", "-threads", "2", str(BF / script)], B, log,
+        env={**env(), **extra}, timeout=900)
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^TIME (\S+) ([\d.]+)", (B / log).read_text(), re.M)}
+
+
+# ---- the flow ------------------------------------------------------------------------------
+def synth(rtl, out):
+    t0 = time.time()
+    run(["yosys", "-q", "-l", "synth.log", "-c", str(BF / "synth.tcl")], B, "synth.out",
+        env={**env(), "RTL": str(Path(rtl).resolve()), "OUT": str(Path(out).resolve()),
+             "STAT": str((B / "synth_stat.txt").resolve())})
+    timed("synth", time.time() - t0)
+
+
+def pnr(netlist):
+    t0 = time.time()
+    steps = openroad("pnr.tcl", "pnr.log", NETLIST=str(Path(netlist).resolve()))
+    timed("pnr", time.time() - t0, steps=steps)
+
+
+def route():
+    t0 = time.time()
+    steps = openroad("route.tcl", "route.log")
+    drvs = int(re.search(r"ROUTE_DRVS (\d+)", (B / "route.log").read_text()).group(1))
+    timed("route", time.time() - t0, steps=steps, drvs=drvs)
+    if drvs:    # the flow goes on: DRC and LVS of the merged GDS are the sign-off
+        print(f"detailed route left {drvs} violations (build/block/route_drc.rpt)")
+
+
+def merge(lib):
+    t0 = time.time()
+    out = B / f"{TOP}.gds"
+    run([sys.executable, str(BF / "merge.py"), str((B / f"{TOP}.def").resolve()), str(TECH_LEF),
+         str(CELL_LEF.resolve()), str(Path(lib).resolve()),
+         str(pdk() / "libs.tech/klayout/tech/sky130A.map"), TOP, str(out.resolve())], B, "merge.log")
+    timed("merge", time.time() - t0)
+
+
+# ---- reading the placed DEF -----------------------------------------------------------------
+def read_def(path):
+    """(units, rows [(name, site, x, y, orient)], components [(name, master, x, y, orient)])"""
+    text = Path(path).read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    rows = [(m.group(1), m.group(2), int(m.group(3)), int(m.group(4)), m.group(5)) for m in
+            re.finditer(r"^ROW (\S+) (\S+) (-?\d+) (-?\d+) (\w+)", text, re.M)]
+    comps = text.split("\nCOMPONENTS", 1)[1].split("END COMPONENTS", 1)[0]
+    insts = [(m.group(1), m.group(2), int(m.group(3)), int(m.group(4)), m.group(5)) for m in
+             re.finditer(r"^\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\w+)",
+                         comps, re.M)]
+    return units, rows, insts
+
+
+def coverage():
+    """Every cell of the cell list (pilar/cells.py) is placed in the routed block at least once."""
+    _, _, insts = read_def(B / f"{TOP}.def")
+    count = {}
+    for _, master, *_ in insts:
+        count[master] = count.get(master, 0) + 1
+    missing = [c.name for c in C.CELLS if c.name not in count]
+    foreign = sorted(m for m in count if m not in C.BY_NAME)
+    write_json(B / "coverage.json", {"cells": len(C.CELLS), "instances": len(insts), "count": count,
+                                     "missing": missing, "foreign": foreign,
+                                     "pass": not missing and not foreign})
+
+
+def rails():
+    """Every double-height instance has VGND on both outer rails. A single row of SITE pilar_row
+    has VGND at its bottom edge when placed N (R0) and at its top edge when FS (MX): the instance
+    spanning [y, y + 2 rows] needs an N row at y and an FS row at y + 1 row."""
+    units, rows, insts = read_def(B / f"{TOP}.def")
+    h = round(C.ROW_H * units)
+    orient = {y: o for _, site, _, y, o in rows if site == "pilar_row"}
+    bad, n = [], 0
+    for name, master, x, y, o in insts:
+        cell = C.BY_NAME.get(master)
+        if cell is None or cell.rows != 2:
+            continue
+        n += 1
+        below, above = orient.get(y), orient.get(y + h)
+        if (below, above) != ("N", "FS"):
+            bad.append({"inst": name, "master": master, "y": y / units, "rows": [below, above]})
+    write_json(B / "rails.json", {"double_height": n, "bad": bad, "row_h": C.ROW_H,
+                                  "pass": n > 0 and not bad})
+
+
+# ---- sign-off on the merged GDS --------------------------------------------------------------
+def drc():
+    """Magic drc(full) and the kit's KLayout deck on the whole merged block (pilar.signoff.drc)."""
+    from pilar.signoff import drc as D
+    res = D.check(B / f"{TOP}.gds", TOP, B / "drc")
+    write_json(B / "drc.json", res)
+
+
+def lvs_setup(path):
+    """The kit's netgen setup, then our cells without devices (tap, fill) ignored on both sides."""
+    lines = [f"source {pdk() / 'libs.tech/netgen/sky130A_setup.tcl'}"]
+    for c in C.CELLS:
+        if c.kind in ("tap", "fill"):
+            lines += [f'catch {{ignore class "-circuit1 {c.name}"}}',
+                      f'catch {{ignore class "-circuit2 {c.name}"}}']
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def lvs():
+    """netgen: the Magic-extracted merged GDS against OpenROAD's powered netlist, read with our
+    cells' hand-written schematics."""
+    from pilar.signoff.extract import extract
+    t0 = time.time()
+    work = B / "lvs"
+    work.mkdir(parents=True, exist_ok=True)
+    layout = extract(B / f"{TOP}.gds", TOP, work, "block")
+    cells = work / "cells.spice"
+    cells.write_text("".join(c.schematic.read_text() + "\n" for c in C.CELLS))
+    lvs_setup(work / "setup.tcl")
+    script = work / "lvs.tcl"
+    script.write_text(
+        f"set c1 [readnet spice {layout.resolve()}]\n"
+        f"set c2 [readnet verilog {(B / f'{TOP}.pwr.v').resolve()}]\n"
+        f"readnet spice {cells.resolve()} $c2\n"
+        f'lvs "$c1 {TOP}" "$c2 {TOP}" {(work / "setup.tcl").resolve()} netgen.txt -json\n')
+    run(["netgen", "-batch", "source", str(script)], work, "netgen.log")
+    text = (work / "netgen.txt").read_text(errors="replace")
+    final = re.findall(r"Final result: (.*)", text)
+    match = "Circuits match uniquely." in text.split("Subcircuit summary")[-1] \
+        if "Subcircuit summary" in text else "Circuits match uniquely." in text
+    top_ok = bool(final) and final[-1].strip().startswith("Circuits match uniquely")
+    write_json(B / "lvs.json", {
+        "match": top_ok and match, "property_errors": "Property errors were found" in text,
+        "result": final[-1] if final else "no final result",
+        "pin_mismatch": "failed pin matching" in text or "Mismatch in pin" in text,
+        "pass": top_ok and "Property errors were found" not in text,
+        "seconds": round(time.time() - t0, 1)})
+
+
+def sta():
+    """OpenSTA on the routed netlist with OpenROAD's SPEF, at tt and ss, one clock period."""
+    out = {"period_ns": PERIOD}
+    for corner in ("tt", "ss"):
+        t0 = time.time()
+        log = f"sta_{corner}.log"
+        run(["sta", "-no_init", "-no_splash", "-exit", str(BF / "sta.tcl")], B, log,
+            env={"LIB": str(LIB_DIR / f"{LIBERTY_NAMES[corner]}.lib"),
+                 "NETLIST": str((B / f"{TOP}.v").resolve()), "SPEF": str((B / f"{TOP}.spef").resolve()),
+                 "SDC": str(BF / f"{TOP}.sdc"), "TOP": TOP})
+        text = (B / log).read_text()
+        slack = [float(v) for v in re.findall(r"^worst slack\s+(-?[\d.]+)", text, re.M)]
+        tns = re.search(r"^tns\s+(?:max\s+)?(-?[\d.]+)", text, re.M)
+        warn = [l for l in text.splitlines() if l.startswith(("Warning", "Error"))]
+        out[corner] = {"wns": slack[0] if slack else None, "whs": slack[1] if len(slack) > 1 else None,
+                       "tns": float(tns.group(1)) if tns else None, "warnings": warn,
+                       "seconds": round(time.time() - t0, 1)}
+    out["pass"] = all(out[k]["wns"] is not None and out[k]["wns"] >= 0 and out[k]["whs"] >= 0
+                      and not out[k]["warnings"] for k in ("tt", "ss"))
+    write_json(B / "sta.json", out)
+
+
+def gls():
+    """The testbench (blocks/<top>_tb.v) on the RTL and on the routed netlist, both with
+    lib/pilar.v; traces compared line by line (every output, twice per cycle)."""
+    t0 = time.time()
+    traces = {}
+    for kind, design in (("rtl", ROOT / "blocks" / f"{TOP}.v"), ("gls", B / f"{TOP}.v")):
+        work = B / "gls" / kind
+        run(["iverilog", "-g2012", "-o", "sim.vvp", str(ROOT / "blocks" / f"{TOP}_tb.v"),
+             str(design.resolve()), str(LIB_DIR / "pilar.v")], work, "iverilog.log")
+        run(["vvp", "-n", "sim.vvp"], work, "vvp.log")
+        traces[kind] = (work / "trace.txt").read_text().splitlines()
+    rtl, net = traces["rtl"], traces["gls"]
+    diff = [{"rtl": a, "gls": b} for a, b in zip(rtl, net) if a != b]
+    unknown = sum(1 for l in rtl if re.search(r"=[01]*[xz]", l))
+    write_json(B / "gls.json", {"lines": len(rtl), "cycles": len(rtl) // 2, "mismatches": len(diff),
+                                "first": diff[:5], "rtl_lines_with_x": unknown,
+                                "pass": len(rtl) == len(net) > 0 and not diff,
+                                "seconds": round(time.time() - t0, 1)})
+
+
+def report():
+    raise SystemExit("report: not written yet")
+
+
+def main(argv):
+    verbs = {"synth": synth, "pnr": pnr, "route": route, "merge": merge, "coverage": coverage,
+             "rails": rails, "drc": drc, "lvs": lvs, "sta": sta, "gls": gls, "report": report}
+    if not argv or argv[0] not in verbs:
+        sys.exit(__doc__)
+    verbs[argv[0]](*argv[1:])
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,80 @@
+"""The demonstration block (blocks/pilar_block.v, `make block`): routed in OpenROAD with every
+PILAR cell and signed off on its merged GDS. Results under build/block/; a missing result is a
+failure, never a skip."""
+import json
+
+import pytest
+
+from pilar.cells import CELLS
+from pilar.signoff import block
+from pilar.signoff.drc import KLAYOUT_SECTIONS
+from pilar.signoff.tools import BUILD
+
+B = BUILD / "block"
+
+
+def result(name):
+    path = B / f"{name}.json"
+    assert path.exists(), f"no {path}: did `make block` run?"
+    return json.loads(path.read_text())
+
+
+@pytest.mark.parametrize("cell", [c.name for c in CELLS])
+def test_every_cell_is_used(cell):
+    r = result("coverage")
+    assert cell in r["count"], f"{cell} (pilar/cells.py) is not placed in the block"
+
+
+def test_only_pilar_cells():
+    assert not result("coverage")["foreign"]
+
+
+def test_double_height_rails():
+    r = result("rails")
+    assert r["double_height"] > 0
+    assert not r["bad"], r["bad"]
+
+
+def test_rails_check_rejects_an_odd_row(tmp_path, monkeypatch):
+    """A double-height instance moved up by one row (VPWR on its outer rails) must fail."""
+    src = (B / f"{block.TOP}.def").read_text()
+    units, rows, insts = block.read_def(B / f"{block.TOP}.def")
+    name, master, x, y, o = next(i for i in insts if i[1] == "pilar__dnul_1")
+    h = round(2.72 * units)
+    bad = src.replace(f"- {name} {master} + PLACED ( {x} {y} ) {o}",
+                      f"- {name} {master} + PLACED ( {x} {y + h} ) {o}")
+    assert bad != src, "could not move the instance in the DEF text"
+    (tmp_path / f"{block.TOP}.def").write_text(bad)
+    monkeypatch.setattr(block, "B", tmp_path)
+    block.rails()
+    r = json.loads((tmp_path / "rails.json").read_text())
+    assert not r["pass"] and r["bad"][0]["inst"] == name
+
+
+def test_drc():
+    r = result("drc")
+    assert r["klayout_sections"] == list(KLAYOUT_SECTIONS)
+    assert r["magic"] == 0, r["magic_rules"]
+    assert r["klayout"] == 0, r["klayout_rules"]
+
+
+def test_lvs():
+    r = result("lvs")
+    assert r["match"], r["result"]
+    assert not r["property_errors"], r["result"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sta(corner):
+    r = result("sta")
+    c = r[corner]
+    assert c["wns"] is not None, "no worst slack reported"
+    assert not c["warnings"], c["warnings"]
+    assert c["wns"] >= 0, f"setup WNS {c['wns']} ns at {r['period_ns']} ns"
+    assert c["whs"] >= 0, f"hold WNS {c['whs']} ns"
+
+
+def test_gate_level_simulation():
+    r = result("gls")
+    assert r["lines"] > 0
+    assert r["mismatches"] == 0, r["first"]
