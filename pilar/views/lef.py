@@ -66,9 +66,11 @@ def rects(reg):
 
 def cell_pins(ly, cell, c):
     """pin -> {lef layer: Region} for one cell; raises on a declared pin with no label.
-    A signal pin is the labelled shape and all of its net's metal on met1, met2 and met3 (from
-    the label's layer up): a router may reach it on any of them, and none of it is an
-    obstruction (own-net metal as OBS over a small pad blocks every via onto the pin)."""
+    A signal pin whose net goes on inside the cell to met2 or met3 is all of that net's metal on
+    the highest of them (the lower metal of the net is an obstruction): the router then reaches
+    it from above instead of threading the cell's dense met1/met2 to a pad deep inside (with the
+    labelled met1 pad as the pin, OpenROAD's router left over 100 violations at the latches'
+    D and Q). Otherwise the pin is the labelled shape and its net's met1."""
     pins = {}
     l2n, lay = netlist(ly, cell)
     for name, lname, p in pin_labels(ly, cell):
@@ -86,13 +88,18 @@ def cell_pins(ly, cell, c):
         net = l2n.probe_net(lay[lname], p)
         if net is None:
             continue
+        own = {}
         for rname in ROUTING[ROUTING.index(lname):]:
-            if rname == "li1":
-                continue
-            own = l2n.shapes_of_net(net, lay[rname], True)
-            if not own.is_empty():
+            shapes = l2n.shapes_of_net(net, lay[rname], True)
+            if rname != "li1" and not shapes.is_empty():
+                own[rname] = shapes.merged()
+        top = max(own, key=ROUTING.index, default=lname)
+        if top in UPPER:
+            pins[name] = {top: own[top]}
+        else:
+            for rname, shapes in own.items():
                 pins[name].setdefault(rname, kdb.Region())
-                pins[name][rname] = (pins[name][rname] + own).merged()
+                pins[name][rname] = (pins[name][rname] + shapes).merged()
     missing = [p for p in c.pins if p not in pins]
     extra = [p for p in pins if p not in c.pins]
     if missing or extra:
@@ -101,56 +108,7 @@ def cell_pins(ly, cell, c):
     return pins
 
 
-# Gaps narrower than one wire and its spacing on each side are no routing channel: on the
-# routing layers the obstruction is closed over them (a morphological closing of the
-# obstructions with the power rails), kept one spacing away from every pin. The router then
-# sees solid blocks instead of channels it can enter but not leave cleanly (without this,
-# OpenROAD's router left over 100 spacing violations inside the latch cells).
-CLOSE = {}   # (gap, spacing) um
-
-
-def closed(rest, pins, lname, bnd, dbu):
-    gap, space = CLOSE[lname]
-    half = round(gap / 2 / dbu)
-    power = kdb.Region()
-    signal = kdb.Region()
-    for name, p in pins.items():
-        if lname in p:
-            if name in USE:
-                power += p[lname]
-            else:
-                signal += p[lname]
-    shut = (rest + power).merged().sized(half).sized(-half) & kdb.Region(bnd)
-    shut -= power
-    shut -= signal.sized(round(space / dbu))
-    return (rest + shut).merged()
-
-
-# Where every signal pin also has its own metal on the layer above (the latches: each pin's net
-# goes on to met2 inside the cell), met1 is one obstruction over the whole cell but for the
-# pins (kept one spacing clear): a router reaches those pins from above and never threads the
-# dense met1 of the cell (OpenROAD's router left about 100 spacing violations inside
-# pilar__dnul_1 otherwise). Cells with a met1-only pin keep their real met1 obstructions.
-SOLID = {}
-ABOVE = {"met1": "met2", "met2": "met2"}
-
-
-def reached_above(pins, lname):
-    signal = [p for name, p in pins.items() if name not in USE]
-    return bool(signal) and all(ABOVE[lname] in p for p in signal)
-
-
-def solid(pins, lname, bnd, dbu):
-    keep = kdb.Region()
-    power = kdb.Region()
-    for name, p in pins.items():
-        if lname in p:
-            if name in USE:
-                power += p[lname]
-            else:
-                keep += p[lname]
-    return (kdb.Region(bnd) - keep.sized(round(SOLID[lname] / dbu))
-            - power.sized(round(SOLID[lname] / dbu))).merged()
+UPPER = ("met2", "met3")
 
 
 def fmt(v, dbu):
@@ -183,10 +141,6 @@ def macro(ly, c):
         for p in pins.values():
             if lname in p:
                 rest -= p[lname]
-        if lname in SOLID and reached_above(pins, lname):
-            rest = solid(pins, lname, bnd, dbu)
-        elif lname in CLOSE and not rest.is_empty():
-            rest = closed(rest, pins, lname, bnd, dbu)
         if not rest.is_empty():
             obs.append(f"    LAYER {lname} ;")
             obs += [f"      RECT {' '.join(fmt(v, dbu) for v in r)} ;" for r in rects(rest)]

@@ -108,6 +108,55 @@ cell, every check:
    no kit cell name in our hierarchy.
 5. Every check rejects a damaged input of tests/cases/ (tests/test_checks_fail.py).
 
+## The block (`make block`)
+
+blocks/pilar_block.v is a small register that uses every cell of pilar/cells.py: eight
+pilar__dnulk_1 latches and a pilar__dnul_1 parity latch on the enable g, the C-element family
+(ce2, cec, tcec, isc, iscc) voting on inputs, the double-height pilar__dhbuf_1 and buf_2 as the
+enable buffers, and synthesized logic (parity, a 4-bit adder) on inv/nand2/nor2/xor2 (yosys +
+abc on the tt Liberty). Cells abc does not choose here (inv_2, xor2_2, xnor2_1, xnor2_2, xor3_1)
+are instantiated by hand; conb_1 comes from yosys `hilomap`, tap_1 from `tapcell`, fill_* and
+decap_4 from `filler_placement`. A cell added to pilar/cells.py and not used in the block fails
+tests/test_block.py.
+
+The flow is a plain OpenROAD Tcl flow (flows/block/: synth.tcl, pnr.tcl, pdn.tcl, route.tcl,
+sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results in build/block/:
+
+- floorplan `-site pilar_row -additional_sites pilar_dbl`, 70 x 70 um die, 18 rows; the kit's
+  routing tracks; taps every 14 um; power: met1 followpins on the cells' rails, joined at the row
+  ends to a met4/met5 ring (no via stack over a cell: the latches route inside on met2/met3);
+- placement, `repair_design`, global and detailed route on met1-met4, fill, then DEF, Verilog
+  (plain and with power pins), SPEF (OpenROAD's extractor, the RC rules of the flow's sky130hd
+  platform read from $FLOW_HOME);
+- KLayout merge: the DEF read with the kit's tech LEF and our LEF (the one written from the same
+  GDS, build/views/pilar.lef), every cell taken from build/gds/pilar.gds, layers by the kit's
+  sky130A.map;
+- checks (each build/block/<check>.json): every cell used (coverage), double-height instances
+  with VGND on both outer rails (rails: from the DEF rows), Magic drc(full) and the kit's KLayout
+  deck on the merged GDS (drc), netgen LVS of the Magic extraction against the powered netlist
+  with our cells' schematics, tap and fill ignored (lvs), OpenSTA at tt and ss with the SPEF at a
+  10 ns period (sta), and the bench blocks/pilar_block_tb.v on the RTL and on the routed netlist
+  with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers.
+
+Pointing the tools at lib/ (paths relative to the repository):
+
+    # yosys
+    read_liberty -lib lib/pilar__tt_025C_1v80.lib
+    read_verilog my.v ; synth -top top -flatten ; abc -liberty lib/pilar__tt_025C_1v80.lib
+    hilomap -singleton -hicell pilar__conb_1 HI -locell pilar__conb_1 LO
+    # OpenROAD
+    read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    read_lef lib/pilar.lef ; read_liberty lib/pilar__tt_025C_1v80.lib
+    initialize_floorplan -site pilar_row -additional_sites pilar_dbl -die_area ... -core_area ...
+    tapcell -distance 14 -tapcell_master pilar__tap_1
+    filler_placement {pilar__fill_8 pilar__fill_4 pilar__fill_2 pilar__fill_1}
+    # OpenSTA
+    read_liberty lib/pilar__ss_100C_1v60.lib ; read_verilog routed.v ; link_design top
+    read_sdc top.sdc ; read_spef top.spef ; report_checks
+
+See flows/block/pnr.tcl for tracks and flows/block/pdn.tcl for a power grid that matches the
+rails (VGND at y = 0, VPWR at 2.72 of each R0 row).
+
 ## Notes and deviations
 
 - c4m-flexcell is installed (pinned) but the cells are drawn by our own generator on the same
