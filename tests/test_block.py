@@ -2,6 +2,7 @@
 PILAR cell and signed off on its merged GDS. Results under build/block/; a missing result is a
 failure, never a skip."""
 import json
+import re
 
 import pytest
 
@@ -33,6 +34,7 @@ def test_double_height_rails():
     r = result("rails")
     assert r["double_height"] > 0
     assert not r["bad"], r["bad"]
+    assert r["rails"] > 0 and not r["wrong_rails"], r["wrong_rails"]
 
 
 def test_rails_check_rejects_an_odd_row(tmp_path, monkeypatch):
@@ -41,8 +43,8 @@ def test_rails_check_rejects_an_odd_row(tmp_path, monkeypatch):
     units, rows, insts = block.read_def(B / f"{block.TOP}.def")
     name, master, x, y, o = next(i for i in insts if i[1] == "pilar__dnul_1")
     h = round(2.72 * units)
-    bad = src.replace(f"- {name} {master} + PLACED ( {x} {y} ) {o}",
-                      f"- {name} {master} + PLACED ( {x} {y + h} ) {o}")
+    bad = re.sub(rf"(- {re.escape(name)} {master}\b[^;]*?\( {x} ){y}( \))",
+                 rf"\g<1>{y + h}\g<2>", src, count=1)
     assert bad != src, "could not move the instance in the DEF text"
     (tmp_path / f"{block.TOP}.def").write_text(bad)
     monkeypatch.setattr(block, "B", tmp_path)

@@ -34,10 +34,6 @@ place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -min_distance_in_tr
 step tapcell
 tapcell -distance 14 -tapcell_master pilar__tap_1
 
-step pdn
-source $::env(FLOW)/pdn.tcl
-pdngen
-
 step place
 set_routing_layers -signal met1-met4
 set_wire_rc -signal -layer met2
@@ -48,6 +44,14 @@ repair_design
 detailed_placement
 optimize_mirroring
 check_placement -verbose
+
+step pdn
+# the double-height rows have served placement; the rails follow the single rows only
+foreach row [[ord::get_db_block] getRows] {
+    if {[[$row getSite] getName] eq "pilar_dbl"} { odb::dbRow_destroy $row }
+}
+source $::env(FLOW)/pdn.tcl
+pdngen
 global_connect
 
 step groute

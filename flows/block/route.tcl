@@ -28,7 +28,8 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
 }
 global_connect
-check_placement
+# (no check_placement here: pnr.tcl checked the placement before the double-height rows were
+# removed for the power grid; the rails check of pilar.signoff.block checks those cells)
 
 step write
 write_def $out/$top.def

@@ -110,7 +110,7 @@ def coverage():
 
 
 def rails():
-    """Every double-height instance has VGND on both outer rails. A single row of SITE pilar_row
+    """Every double-height instance has VGND on both outer rails, and so has the grid. A single row of SITE pilar_row
     has VGND at its bottom edge when placed N (R0) and at its top edge when FS (MX): the instance
     spanning [y, y + 2 rows] needs an N row at y and an FS row at y + 1 row."""
     units, rows, insts = read_def(B / f"{TOP}.def")
@@ -125,8 +125,21 @@ def rails():
         below, above = orient.get(y), orient.get(y + h)
         if (below, above) != ("N", "FS"):
             bad.append({"inst": name, "master": master, "y": y / units, "rows": [below, above]})
+    # and the power grid's met1 rails: VGND on even row boundaries, VPWR on odd ones
+    text = (B / f"{TOP}.def").read_text()
+    special = text.split("\nSPECIALNETS", 1)[1].split("END SPECIALNETS", 1)[0]
+    y0 = min(y for _, site, _, y, _ in rows if site == "pilar_row")
+    wrong, seen = [], 0
+    for block in re.split(r"\n\s*- ", special)[1:]:
+        net = block.split()[0]
+        for y in re.findall(r"met1 \d+ \+ SHAPE FOLLOWPIN \( -?\d+ (-?\d+) \)", block):
+            seen += 1
+            k, r = divmod(int(y) - y0, h)
+            if r or (net == "VGND") != (k % 2 == 0):
+                wrong.append({"net": net, "y": int(y) / units})
     write_json(B / "rails.json", {"double_height": n, "bad": bad, "row_h": C.ROW_H,
-                                  "pass": n > 0 and not bad})
+                                  "rails": seen, "wrong_rails": wrong,
+                                  "pass": n > 0 and not bad and seen > 0 and not wrong})
 
 
 # ---- sign-off on the merged GDS --------------------------------------------------------------
