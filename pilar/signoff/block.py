@@ -210,8 +210,10 @@ def sta():
         slack = {k: float(v) for k, v in re.findall(r"^worst slack (max|min)\s+(-?[\d.]+)", text, re.M)}
         tns = re.search(r"^tns\s+(?:max\s+)?(-?[\d.]+)", text, re.M)
         warn = [l for l in text.splitlines() if l.startswith(("Warning", "Error"))]
+        borrow = re.findall(r"^actual time borrow\s+(-?[\d.]+)", text, re.M)
         out[corner] = {"wns": slack.get("max"), "whs": slack.get("min"),
                        "tns": float(tns.group(1)) if tns else None, "warnings": warn,
+                       "borrow": max(map(float, borrow)) if borrow else 0.0,
                        "seconds": round(time.time() - t0, 1)}
     out["pass"] = all(out[k]["wns"] is not None and out[k]["wns"] >= 0 and out[k]["whs"] >= 0
                       and not out[k]["warnings"] for k in ("tt", "ss"))
@@ -299,7 +301,8 @@ def report():
         s = res["sta"]
         for k in ("tt", "ss"):
             L.append(f"| OpenSTA {k}, period {s['period_ns']} ns, OpenROAD SPEF | WNS setup "
-                     f"{s[k]['wns']} ns, hold {s[k]['whs']} ns |")
+                     f"{s[k]['wns']} ns (the worst path borrows {s[k].get('borrow')} ns of the "
+                     f"latches' transparent half), hold {s[k]['whs']} ns |")
     if "gls" in res:
         g = res["gls"]
         L.append(f"| gate-level simulation vs RTL ({g['cycles']} cycles, {g['lines']} samples) | "

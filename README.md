@@ -123,8 +123,12 @@ The flow is a plain OpenROAD Tcl flow (flows/block/: synth.tcl, pnr.tcl, pdn.tcl
 sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results in build/block/:
 
 - floorplan `-site pilar_row -additional_sites pilar_dbl`, 70 x 70 um die, 18 rows; the kit's
-  routing tracks; taps every 14 um; power: met1 followpins on the cells' rails, joined at the row
-  ends to a met4/met5 ring (no via stack over a cell: the latches route inside on met2/met3);
+  routing tracks; taps every 14 um; placement (dbl cells land on even row pairs); then the power
+  grid: met1 followpins on the cells' rails, joined at the row ends to a met4/met5 ring (no via
+  stack over a cell: the latches route inside on met2/met3). pdngen runs after placement with
+  the pilar_dbl rows removed: it takes each followpin's net from the rows' orientation, and the
+  double-height rows (N, FS, N, ...) put VPWR on every 5.44 um boundary, where the single rows
+  have VGND (a VGND-VPWR short that LVS showed);
 - placement, `repair_design`, global and detailed route on met1-met4, fill, then DEF, Verilog
   (plain and with power pins), SPEF (OpenROAD's extractor, the RC rules of the flow's sky130hd
   platform read from $FLOW_HOME);
@@ -136,7 +140,26 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   deck on the merged GDS (drc), netgen LVS of the Magic extraction against the powered netlist
   with our cells' schematics, tap and fill ignored (lvs), OpenSTA at tt and ss with the SPEF at a
   10 ns period (sta), and the bench blocks/pilar_block_tb.v on the RTL and on the routed netlist
-  with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers.
+  with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers. `make block` from
+  scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
+  5 iterations: 20 iterations ended at the same count).
+
+State (see reports/block.md): coverage, rails, STA and the gate-level simulation pass; DRC and
+LVS of the merged GDS do not. OpenROAD's detailed router leaves about 50 violations, nearly all at
+the D pins of pilar__dnul_1/dnulk_1 (and Q of dnul_1): their nets stay on met1/met2 inside the
+cell, boxed in by the cell's own met2 and met3 (the router finds no legal via2 onto D: with
+`-via_in_pin_bottom_layer met2 -via_in_pin_top_layer met3` it reports DRT-0073, no access point,
+for every D), so it leaves spacing errors and shorts there, which Magic and KLayout find on the
+merged GDS and which merge nets in LVS. GATE, and Q of dnulk_1, reach met3 and route cleanly. The
+fix belongs in the latch layout: a met3 landing with free met4 above (or a met2 path to the
+cell edge) for D and Q. KLayout also reports 6 psdm.1/psdm.2 errors at a corner where fill_2,
+a flipped ce2_1 and an inv_1 in the row above meet: an abutment case the per-cell arrays do not
+cover.
+
+The cell LEF change this needed (pilar/views/lef.py): a signal pin whose net goes on to met2 or
+met3 inside the cell is that net's metal on the highest of them, and the lower metal of the net
+is an obstruction. With the labelled met1 pad as the pin (and the net's met2 above it as OBS) the
+router had no way onto the latches' pins and still left over 100 violations after 10 iterations.
 
 Pointing the tools at lib/ (paths relative to the repository):
 

@@ -54,8 +54,8 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | DRC, merged GDS | Magic drc(full) 122, KLayout sky130A_mr.drc 31 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
 | LVS (netgen, Magic extraction vs OpenROAD powered netlist) | Top level cell failed pin matching. |
 | double-height instances with VGND on both outer rails | 15 of 15 |
-| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns, hold 2.1959 ns |
-| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns, hold 2.3075 ns |
+| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.673 ns of the latches' transparent half), hold 2.1959 ns |
+| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.796 ns of the latches' transparent half), hold 2.3075 ns |
 | gate-level simulation vs RTL (256 cycles, 512 samples) | 0 mismatches |
 | detailed-route violations left by OpenROAD | 60 |
 
@@ -63,11 +63,11 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 
 | step | seconds |
 |---|---|
-| synth | 0.2 |
-| pnr | 1.0 |
-| route | 146.7 |
-| merge | 0.2 |
-| drc | 9.4 |
-| lvs | 1.3 |
+| synth | 0.3 |
+| pnr | 0.4 |
+| route | 162.0 |
+| merge | 0.3 |
+| drc | 11.7 |
+| lvs | 1.5 |
 | gls | 0.2 |
 | sta (tt + ss) | 0.2 |
