@@ -1,8 +1,10 @@
 """lib/pilar.lef, generated from the library GDS (nothing typed per cell), and its check.
 
-A pin is the connected shape, on the layer its label sits on, that carries a pin label (a label
-on a pin-purpose shape of that layer); power pins are the met1 rails, VPB the nwell, VNB the
-pwell pin box. Everything else on li1, met1, met2 and met3 is an obstruction. Units: the
+A pin is found by its pin label (a label on a pin-purpose shape): the connected shape on the
+label's layer, with its net's met1; where the net goes on to met2 or met3 inside the cell, the
+pin is the net's metal on the highest of those instead (see cell_pins). Power pins are the met1
+rails, VPB the nwell, VNB the pwell pin box. Everything else on li1, met1, met2 and met3 is an
+obstruction. Units: the
 kit's technology LEF (read from $PDK_ROOT at run time; this file has its own basename).
 
   python -m pilar.views.lef write LIB.gds OUT.lef

@@ -200,9 +200,11 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
 
 - **lib/pilar.lef** (pilar/views/lef.py, from build/gds/pilar.gds): SITEs pilar_row and
   pilar_dbl; per cell CLASS CORE (tap: CORE WELLTAP, fill and decap: CORE SPACER), SIZE from the
-  prBoundary, SYMMETRY X Y, its SITE; each pin is the connected shape on the layer of its pin
-  label (li1 or met1), power pins the met1 rails, VPB the nwell, VNB the pwell pin box; OBS is
-  everything else on li1, met1, met2, met3 (the latch cells' met2/met3 routing included). Use it
+  prBoundary, SYMMETRY X Y, its SITE; a signal pin whose net goes on to met2/met3 inside the
+  cell is that net's metal on the highest of them (the XOR and latch cells), otherwise the
+  labelled shape (li1 or met1) with its net's met1; power pins the met1 rails, VPB the nwell, VNB
+  the pwell pin box; OBS is everything else on li1, met1, met2, met3 (the latch cells' met2/met3
+  routing included). Use it
   with the kit's technology LEF, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`
   (different basename, as OpenROAD requires). Not written: antenna data.
 - **lib/pilar__*.lib** (pilar/views/char.py, liberty.py): NLDM, 7 input slews (0.01-1.5 ns,
