@@ -14,7 +14,7 @@ from pilar.signoff.tools import BUILD, magic
 
 def extract(gds, top, workdir, mode="lvs"):
     if mode not in ("lvs", "pex", "block"):
-        raise ValueError(f"extraction mode is lvs or pex, not {mode}")
+        raise ValueError(f"extraction mode is lvs, pex or block, not {mode}")
     out = Path(workdir) / f"{top}.{mode}.spice"
     magic("magic_extract.tcl", workdir, f"extract_{mode}.log", GDS=Path(gds).resolve(), TOP=top,
           OUT=out.name, MODE=mode)
