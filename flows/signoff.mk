@@ -118,3 +118,8 @@ $(M)/%.json: $(M)/seed $(LIB) pilar/signoff/mutants.py pilar/signoff/damage.py
 $(M)/liberty.json: $(CELLS:%=$(S)/%/pex.spice)
 $(M)/lef.json: $(V)/pilar.lef
 $(M)/seu.json: $(S)/pilar__dnul_1/seu_tt.json
+
+# The block (flows/block.mk): a routed block that uses every cell, and its sign-off.
+.PHONY: block
+block: $(V)/pilar.lef $(LIB)
+	@$(MAKE) --no-print-directory -f flows/block.mk PY=$(PY) LIB=$(LIB) block

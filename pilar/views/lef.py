@@ -1,8 +1,10 @@
 """lib/pilar.lef, generated from the library GDS (nothing typed per cell), and its check.
 
-A pin is the connected shape, on the layer its label sits on, that carries a pin label (a label
-on a pin-purpose shape of that layer); power pins are the met1 rails, VPB the nwell, VNB the
-pwell pin box. Everything else on li1, met1, met2 and met3 is an obstruction. Units: the
+A pin is found by its pin label (a label on a pin-purpose shape): the connected shape on the
+label's layer, with its net's met1; where the net goes on to met2 or met3 inside the cell, the
+pin is the net's metal on the highest of those instead (see cell_pins). Power pins are the met1
+rails, VPB the nwell, VNB the pwell pin box. Everything else on li1, met1, met2 and met3 is an
+obstruction. Units: the
 kit's technology LEF (read from $PDK_ROOT at run time; this file has its own basename).
 
   python -m pilar.views.lef write LIB.gds OUT.lef
@@ -65,8 +67,14 @@ def rects(reg):
 
 
 def cell_pins(ly, cell, c):
-    """pin -> {lef layer: Region} for one cell; raises on a declared pin with no label."""
+    """pin -> {lef layer: Region} for one cell; raises on a declared pin with no label.
+    A signal pin whose net goes on inside the cell to met2 or met3 is all of that net's metal on
+    the highest of them (the lower metal of the net is an obstruction): the router then reaches
+    it from above instead of threading the cell's dense met1/met2 to a pad deep inside (with the
+    labelled met1 pad as the pin, OpenROAD's router left over 100 violations at the latches'
+    D and Q). Otherwise the pin is the labelled shape and its net's met1."""
     pins = {}
+    l2n, lay = netlist(ly, cell)
     for name, lname, p in pin_labels(ly, cell):
         if lname in BODY.values():
             shape = region(ly, cell, "nwell" if lname == "nwell" else "pwell.pin")
@@ -77,12 +85,32 @@ def cell_pins(ly, cell, c):
             raise ValueError(f"{c.name}: pin label {name} on {lname} touches no {lname} shape")
         pins.setdefault(name, {}).setdefault(lname, kdb.Region())
         pins[name][lname] = (pins[name][lname] + piece).merged()
+        if name in USE or lname not in lay:
+            continue
+        net = l2n.probe_net(lay[lname], p)
+        if net is None:
+            continue
+        own = {}
+        for rname in ROUTING[ROUTING.index(lname):]:
+            shapes = l2n.shapes_of_net(net, lay[rname], True)
+            if rname != "li1" and not shapes.is_empty():
+                own[rname] = shapes.merged()
+        top = max(own, key=ROUTING.index, default=lname)
+        if top in UPPER:
+            pins[name] = {top: own[top]}
+        else:
+            for rname, shapes in own.items():
+                pins[name].setdefault(rname, kdb.Region())
+                pins[name][rname] = (pins[name][rname] + shapes).merged()
     missing = [p for p in c.pins if p not in pins]
     extra = [p for p in pins if p not in c.pins]
     if missing or extra:
         raise ValueError(f"{c.name}: GDS pin labels {sorted(pins)} do not match the cell list "
                          f"{list(c.pins)} (missing {missing}, not declared {extra})")
     return pins
+
+
+UPPER = ("met2", "met3")
 
 
 def fmt(v, dbu):

@@ -203,6 +203,78 @@ vectors are the run's longest job (with the SEU damaged run). An example:
     6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                               lvs: yes, sim: yes
     7 ISC input cut         pilar__dnul_1   ISC0 N gate mcon at [8.215, 0.93]                                seu: yes
 
+## The block (`make block`)
+
+blocks/pilar_block.v is a small register that uses every cell of pilar/cells.py: eight
+pilar__dnulk_1 latches and a pilar__dnul_1 parity latch on the enable g, the C-element family
+(ce2, cec, tcec, isc, iscc) voting on inputs, the double-height pilar__dhbuf_1 and buf_2 as the
+enable buffers, and synthesized logic (parity, a 4-bit adder) on inv/nand2/nor2/xor2 (yosys +
+abc on the tt Liberty). Cells abc does not choose here (inv_2, xor2_2, xnor2_1, xnor2_2, xor3_1)
+are instantiated by hand; conb_1 comes from yosys `hilomap`, tap_1 from `tapcell`, fill_* and
+decap_4 from `filler_placement`. A cell added to pilar/cells.py and not used in the block fails
+tests/test_block.py.
+
+The flow is a plain OpenROAD Tcl flow (flows/block/: synth.tcl, pnr.tcl, pdn.tcl, route.tcl,
+sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results in build/block/:
+
+- floorplan `-site pilar_row -additional_sites pilar_dbl`, 70 x 70 um die, 18 rows; the kit's
+  routing tracks; taps every 14 um; placement (dbl cells land on even row pairs); then the power
+  grid: met1 followpins on the cells' rails, joined at the row ends to a met4/met5 ring (no via
+  stack over a cell: the latches route inside on met2/met3). pdngen runs after placement with
+  the pilar_dbl rows removed: it takes each followpin's net from the rows' orientation, and the
+  double-height rows (N, FS, N, ...) put VPWR on every 5.44 um boundary, where the single rows
+  have VGND (a VGND-VPWR short that LVS showed);
+- placement, `repair_design`, global and detailed route on met1-met4, fill, then DEF, Verilog
+  (plain and with power pins), SPEF (OpenROAD's extractor, the RC rules of the flow's sky130hd
+  platform read from $FLOW_HOME);
+- KLayout merge: the DEF read with the kit's tech LEF and our LEF (the one written from the same
+  GDS, build/views/pilar.lef), every cell taken from build/gds/pilar.gds, layers by the kit's
+  sky130A.map;
+- checks (each build/block/<check>.json): every cell used (coverage), double-height instances
+  with VGND on both outer rails (rails: from the DEF rows), Magic drc(full) and the kit's KLayout
+  deck on the merged GDS (drc), netgen LVS of the Magic extraction against the powered netlist
+  with our cells' schematics, tap and fill ignored (lvs), OpenSTA at tt and ss with the SPEF at a
+  10 ns period (sta), and the bench blocks/pilar_block_tb.v on the RTL and on the routed netlist
+  with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers. `make block` from
+  scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
+  5 iterations: 20 iterations ended at the same count).
+
+State (see reports/block.md): coverage, rails, STA and the gate-level simulation pass; DRC and
+LVS of the merged GDS do not. OpenROAD's detailed router leaves about 50 violations, nearly all at
+the D pins of pilar__dnul_1/dnulk_1 (and Q of dnul_1): their nets stay on met1/met2 inside the
+cell, boxed in by the cell's own met2 and met3 (the router finds no legal via2 onto D: with
+`-via_in_pin_bottom_layer met2 -via_in_pin_top_layer met3` it reports DRT-0073, no access point,
+for every D), so it leaves spacing errors and shorts there, which Magic and KLayout find on the
+merged GDS and which merge nets in LVS. GATE, and Q of dnulk_1, reach met3 and route cleanly. The
+fix belongs in the latch layout: a met3 landing with free met4 above (or a met2 path to the
+cell edge) for D and Q. KLayout also reports 6 psdm.1/psdm.2 errors at a corner where fill_2,
+a flipped ce2_1 and an inv_1 in the row above meet: an abutment case the per-cell arrays do not
+cover.
+
+The cell LEF change this needed (pilar/views/lef.py): a signal pin whose net goes on to met2 or
+met3 inside the cell is that net's metal on the highest of them, and the lower metal of the net
+is an obstruction. With the labelled met1 pad as the pin (and the net's met2 above it as OBS) the
+router had no way onto the latches' pins and still left over 100 violations after 10 iterations.
+
+Pointing the tools at lib/ (paths relative to the repository):
+
+    # yosys
+    read_liberty -lib lib/pilar__tt_025C_1v80.lib
+    read_verilog my.v ; synth -top top -flatten ; abc -liberty lib/pilar__tt_025C_1v80.lib
+    hilomap -singleton -hicell pilar__conb_1 HI -locell pilar__conb_1 LO
+    # OpenROAD
+    read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    read_lef lib/pilar.lef ; read_liberty lib/pilar__tt_025C_1v80.lib
+    initialize_floorplan -site pilar_row -additional_sites pilar_dbl -die_area ... -core_area ...
+    tapcell -distance 14 -tapcell_master pilar__tap_1
+    filler_placement {pilar__fill_8 pilar__fill_4 pilar__fill_2 pilar__fill_1}
+    # OpenSTA
+    read_liberty lib/pilar__ss_100C_1v60.lib ; read_verilog routed.v ; link_design top
+    read_sdc top.sdc ; read_spef top.spef ; report_checks
+
+See flows/block/pnr.tcl for tracks and flows/block/pdn.tcl for a power grid that matches the
+rails (VGND at y = 0, VPWR at 2.72 of each R0 row).
+
 ## Notes and deviations
 
 - c4m-flexcell is installed (pinned) but the cells are drawn by our own generator on the same
@@ -223,9 +295,11 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
 
 - **lib/pilar.lef** (pilar/views/lef.py, from build/gds/pilar.gds): SITEs pilar_row and
   pilar_dbl; per cell CLASS CORE (tap: CORE WELLTAP, fill and decap: CORE SPACER), SIZE from the
-  prBoundary, SYMMETRY X Y, its SITE; each pin is the connected shape on the layer of its pin
-  label (li1 or met1), power pins the met1 rails, VPB the nwell, VNB the pwell pin box; OBS is
-  everything else on li1, met1, met2, met3 (the latch cells' met2/met3 routing included). Use it
+  prBoundary, SYMMETRY X Y, its SITE; a signal pin whose net goes on to met2/met3 inside the
+  cell is that net's metal on the highest of them (the XOR and latch cells), otherwise the
+  labelled shape (li1 or met1) with its net's met1; power pins the met1 rails, VPB the nwell, VNB
+  the pwell pin box; OBS is everything else on li1, met1, met2, met3 (the latch cells' met2/met3
+  routing included). Use it
   with the kit's technology LEF, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`
   (different basename, as OpenROAD requires). Not written: antenna data.
 - **lib/pilar__*.lib** (pilar/views/char.py, liberty.py): NLDM, 7 input slews (0.01-1.5 ns,
