@@ -45,7 +45,7 @@ LIBERTY_NAMES = {"tt": "pilar__tt_025C_1v80", "ss": "pilar__ss_100C_1v60", "ff":
 
 
 # The 1.8 V devices our cells and the kit's hd cells are extracted to: the model file the benches
-# include holds only these (ngspice reads the whole combined library in 5-10 s per process, this
+# include holds only these (and the corner's special_ fets) (ngspice reads the whole combined library in 5-10 s per process, this
 # in under 0.1 s; a deck with another device fails on an unknown subcircuit).
 FETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
         "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
@@ -78,8 +78,16 @@ def models(section):
         found = {re.match(r"^\.subckt\s+(\S+)", l, re.I).group(1) for l in fets if l.lower().startswith(".subckt")}
         if found != set(FETS):
             raise ValueError(f"{comb}/continuous/models_fet.spice lacks {sorted(set(FETS) - found)}")
-        text = "\n".join([f"* sky130 '{section}' models cut to {', '.join(FETS)}, from {comb}", *params]
-                         + [(comb / f).read_text() for f in files] + fets) + "\n"
+        # the special_nfet_01v8 / special_pfet_01v8_hvt models of the corner file (the kit's
+        # latch cells, dlxtp among them, are extracted with them), included where they lie
+        corner = comb / "corners" / f"{section}.spice"
+        special = [f'.include "{(corner.parent / f).resolve()}"' for f in
+                   re.findall(r'^\.include "([^"]*special_[^"]*)"', corner.read_text(), re.M)]
+        if not special:
+            raise ValueError(f"{corner} names no special_ fet models")
+        text = "\n".join([f"* sky130 '{section}' models cut to {', '.join(FETS)} and the special fets, "
+                          f"from {comb}", *params] + [(comb / f).read_text() for f in files] + fets
+                         + special) + "\n"
         out.parent.mkdir(parents=True, exist_ok=True)
         tmp = out.with_name(f"{out.name}.{os.getpid()}.tmp")
         tmp.write_text(text)
