@@ -9,30 +9,30 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | | |
 |---|---|
 | die / core (um) | 0 0 70 70 / 9.66 10.88 59.80 59.84 |
-| instances (all) | 309 |
-| cells (logic and state) | 61 |
+| instances (all) | 307 |
+| cells (logic and state) | 55 |
 | tap cells | 30 |
-| fill and decap cells | 218 |
-| cell area (um2) | 1104.8 (taps 37.5) |
+| fill and decap cells | 222 |
+| cell area (um2) | 1026.0 (taps 37.5) |
 | core area (um2) | 2454.9 |
-| utilization (cells and taps / core) | 46.5% |
+| utilization (cells and taps / core) | 43.3% |
 
 ## Cells used
 
 | cell | instances |
 |---|---|
 | pilar__tap_1 | 30 |
-| pilar__fill_1 | 37 |
-| pilar__fill_2 | 48 |
-| pilar__fill_4 | 19 |
-| pilar__fill_8 | 96 |
-| pilar__decap_4 | 18 |
+| pilar__fill_1 | 36 |
+| pilar__fill_2 | 42 |
+| pilar__fill_4 | 20 |
+| pilar__fill_8 | 104 |
+| pilar__decap_4 | 20 |
 | pilar__conb_1 | 2 |
-| pilar__inv_1 | 5 |
+| pilar__inv_1 | 4 |
 | pilar__inv_2 | 1 |
 | pilar__buf_2 | 1 |
-| pilar__nand2_1 | 7 |
-| pilar__nor2_1 | 9 |
+| pilar__nand2_1 | 10 |
+| pilar__nor2_1 | 4 |
 | pilar__dhbuf_1 | 1 |
 | pilar__isc_1 | 1 |
 | pilar__iscc_1 | 1 |
@@ -41,23 +41,24 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | pilar__tcec_1 | 1 |
 | pilar__dnul_1 | 1 |
 | pilar__dnulk_1 | 8 |
-| pilar__xor2_1 | 17 |
+| pilar__xor2_1 | 9 |
 | pilar__xor2_2 | 1 |
-| pilar__xnor2_1 | 1 |
+| pilar__xnor2_1 | 2 |
 | pilar__xnor2_2 | 1 |
-| pilar__xor3_1 | 1 |
+| pilar__xor3_1 | 5 |
+| pilar__cmp4_1 | MISSING |
 
 ## Sign-off
 
 | check | result |
 |---|---|
-| DRC, merged GDS | Magic drc(full) 122, KLayout sky130A_mr.drc 31 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
+| DRC, merged GDS | Magic drc(full) 467, KLayout sky130A_mr.drc 81 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
 | LVS (netgen, Magic extraction vs OpenROAD powered netlist) | Top level cell failed pin matching. |
 | double-height instances with VGND on both outer rails | 15 of 15 |
-| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.673 ns of the latches' transparent half), hold 2.1959 ns |
-| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.796 ns of the latches' transparent half), hold 2.3075 ns |
+| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.459 ns of the latches' transparent half), hold 2.1847 ns |
+| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.379 ns of the latches' transparent half), hold 2.2898 ns |
 | gate-level simulation vs RTL (256 cycles, 512 samples) | 0 mismatches |
-| detailed-route violations left by OpenROAD | 60 |
+| detailed-route violations left by OpenROAD | 180 |
 
 ## Run times (s)
 
@@ -65,9 +66,9 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 |---|---|
 | synth | 0.3 |
 | pnr | 0.4 |
-| route | 162.0 |
-| merge | 0.3 |
-| drc | 11.7 |
-| lvs | 1.5 |
-| gls | 0.2 |
+| route | 163.0 |
+| merge | 0.2 |
+| drc | 9.1 |
+| lvs | 1.4 |
+| gls | 0.1 |
 | sta (tt + ss) | 0.2 |
