@@ -8,7 +8,7 @@ LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
 .PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report test clean \
-	lef char lib views
+	lef char lib views macro macro-gds
 all: library
 
 tools:
@@ -20,9 +20,11 @@ $(VENV)/.installed: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell).
-library: tools venv gds
-gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib: tools venv
+# The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell), and the register
+# macro's tiled placement (build/macro/); `make macro` runs the macro's checks (reports/macro.md).
+library: tools venv gds macro-gds
+macro macro-gds: gds
+gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib macro macro-gds: tools venv
 	@$(SIGNOFF) $@
 
 # Regenerate lib/ (LEF, Liberty at three corners, Verilog) and check it (build/views/*.json).

@@ -9,7 +9,7 @@ import time
 
 from pilar.signoff.tools import BUILD, ROOT, require
 
-STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu", "compare", "logic", "kitcmp", "report")
+STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu", "compare", "logic", "kitcmp", "macro", "report")
 
 
 def table(timing):

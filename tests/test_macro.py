@@ -1,0 +1,70 @@
+"""The register macro pilar_regs4x8 (make macro, reports/macro.md): tiled placement DRC, the
+structure against the behavioural model, the extracted-cell simulation at tt and ss."""
+import json
+
+import pytest
+
+from pilar.macro import netlist as N
+from pilar.signoff.tools import BUILD
+
+M = BUILD / "macro"
+
+
+def load(name):
+    path = M / name
+    assert path.exists(), f"no {path}: did `make macro` run?"
+    return json.loads(path.read_text())
+
+
+def test_tiled_drc_clean():
+    r = load("drc.json")
+    assert r["magic"] == 0, r["magic_rules"]
+    assert r["klayout"] == 0, r["klayout_rules"]
+    assert len(r["klayout_sections"]) == 3, r["klayout_sections"]
+    assert not r["rail_faults"]
+
+
+def test_structure_matches_model():
+    r = load("logic.json")
+    assert r["match"] and r["mismatched_steps"] == 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sim_matches_model(corner):
+    r = load(f"sim_{corner}.json")
+    assert r["match"], r["mismatches"][:5]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_injection_flags_only_its_word(corner):
+    r = load(f"sim_{corner}.json")["injection"]
+    assert r["perr_model"] == ["0", "0", "1", "0"]
+    hi = [v > 0.9 for v in r["perr_sim"]]
+    lo = [v < 0.1 for v in r["perr_sim"]]
+    assert hi == [False, False, True, False] and lo == [True, True, False, True], r["perr_sim"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_compare_cases_covered(corner):
+    r = load(f"sim_{corner}.json")
+    cases = {(c["EQ"], c["GT"]) for c in r["compare_cases"]}
+    assert {("1", "0"), ("0", "1"), ("0", "0")} <= cases      # equal, greater, smaller
+    names = " ".join(c["name"] for c in r["compare_cases"])
+    assert "lowest bit" in names and "highest bit" in names
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_parity_tree_skew_measured(corner):
+    r = load(f"sim_{corner}.json")
+    for w in range(N.WORDS):
+        s = r["skew"][f"PERR{w}"]
+        assert s["measured"] == N.BITS + 1, s
+        assert 0 < s["earliest_ps"] <= s["latest_ps"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_every_output_has_rise_and_fall(corner):
+    r = load(f"sim_{corner}.json")
+    for o in N.OUTPUTS:
+        d = r["outputs"][o]
+        assert d["we_rise_ps"] and d["we_fall_ps"], (o, d)
