@@ -102,7 +102,8 @@ $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 .PHONY: .FORCE
 .FORCE:
 
-# The register macro pilar_regs4x8 (pilar/macro/, reports/macro.md): tiled placement and its DRC,
+# The register macro pilar_regs4x8 (pilar/macro/, reports/macro.md): tiled placement, its DRC and
+# LVS (cells and power only: no signal routing yet),
 # the structure against the behavioural model, the extracted-cell simulation at tt and ss, and a
 # Liberty derived from it. `macro-gds` is the part that `make` (the library) builds.
 M := build/macro
@@ -112,7 +113,7 @@ MACRO_SRC := $(wildcard pilar/macro/*.py)
 MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v
 .PHONY: macro macro-gds
 macro-gds: $(M)/$(MACRO_TOP)_tiled.gds $(M)/$(MACRO_TOP).struct.v
-macro: macro-gds $(M)/drc.json $(M)/logic.json $(M)/sim_tt.json $(M)/sim_ss.json \
+macro: macro-gds $(M)/drc.json $(M)/lvs.json $(M)/logic.json $(M)/sim_tt.json $(M)/sim_ss.json \
        $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib
 	$(PY) -m pilar.macro.report
 $(M)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_SRC)
@@ -121,6 +122,8 @@ $(M)/$(MACRO_TOP).struct.v: $(MACRO_SRC)
 	$(PY) -m pilar.macro.netlist verilog $@
 $(M)/drc.json: $(M)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py
 	$(PY) -m pilar.macro.layout drc $< $@
+$(M)/lvs.json: $(M)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl
+	$(PY) -m pilar.macro.lvs $< $@
 $(M)/logic.json: $(MACRO_SRC) $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
 $(M)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MACRO_SRC) $(MACRO_MODEL)

@@ -24,6 +24,12 @@ def test_tiled_drc_clean():
     assert not r["rail_faults"]
 
 
+def test_tiling_lvs_match():
+    """Cells and power only: every signal pin is its own net on both sides (not routed)."""
+    r = load("lvs.json")
+    assert r["match"] and not r["property_errors"], r["result"]
+
+
 def test_structure_matches_model():
     r = load("logic.json")
     assert r["match"] and r["mismatched_steps"] == 0

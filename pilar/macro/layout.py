@@ -31,8 +31,44 @@ def build(lib, out):
                mirror_y=orient in ("MY", "R180"))
     top.shapes(ly.layer(235, 4)).insert(kdb.Box(0, 0, round(cols * TRACK / ly.dbu),
                                                 round(rows * ROW_H / ly.dbu)))
+    power(top, cols * TRACK, rows)
     write_atomic(ly, out, top)
     return cols * TRACK, rows * ROW_H
+
+
+# Power: in each power column (pilar__fill_8 at both ends of every row: only the met1 rails)
+# a met4 strap per net, joined to every rail of its net by a via stack (via, met2 pad, via2,
+# met3 pad, via3). Rail k (at y = k * ROW_H) is VGND for even k, VPWR for odd k (row pairs
+# R0, then single rows R0 / MX alternating). Straps are the macro's power pins (met4 labels).
+STRAP_W = 1.0
+RAIL_OUT = 0.24          # the rails reach half their width past the macro edge; so do the straps
+STRAPS = {"VGND": 1.0, "VPWR": 2.68}           # strap centre from the column's outer edge (um)
+STACK = (("via", 0.15), ("met2", 0.37), ("via2", 0.20), ("met3", 0.50), ("via3", 0.20))
+LY = {"via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+      "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5)}
+
+
+def power(top, width, rows):
+    ly = top.layout()
+    u = lambda v: round(v / ly.dbu)
+    height = rows * ROW_H
+    col = P.width(P.POWER_COL) * TRACK
+    for side in (0, 1):
+        for net, off in STRAPS.items():
+            xc = off if side == 0 else width - off
+            strap = kdb.Box(u(xc - STRAP_W / 2), u(-RAIL_OUT), u(xc + STRAP_W / 2), u(height + RAIL_OUT))
+            assert strap.left >= 0 and strap.right <= u(width) and (side == 1 or strap.right < u(col))
+            top.shapes(ly.layer(*LY["met4"])).insert(strap)
+            top.shapes(ly.layer(*LY["met4.pin"])).insert(strap)
+            top.shapes(ly.layer(*LY["met4.label"])).insert(kdb.Text(net, kdb.Trans(u(xc), u(height / 2))))
+            for k in range(rows + 1):
+                if ("VGND" if k % 2 == 0 else "VPWR") != net:
+                    continue
+                yc = k * ROW_H
+                for lname, size in STACK:
+                    h = size / 2
+                    top.shapes(ly.layer(*LY[lname])).insert(
+                        kdb.Box(u(xc - h), u(yc - h), u(xc + h), u(yc + h)))
 
 
 def rails(pl):

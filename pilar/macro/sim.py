@@ -30,7 +30,7 @@ from pilar.signoff import tools
 from pilar.signoff.extract import subckt
 from pilar.signoff.tools import BUILD, ROOT, models, run, write_json
 
-PERIOD = 5e-9
+PERIOD = 4e-9
 WE_AT, WE_LEN = 0.5e-9, 1.5e-9
 EDGE = 50e-12
 LOAD = 5e-15            # on every macro output
@@ -131,7 +131,7 @@ def deck(seq, corner, out):
     vecs = list(N.OUTPUTS) + PROBES
     L += [".options savecurrents=0", ".control", "set wr_singlescale", "set wr_vecnames",
           f"save {' '.join(v.lower() for v in vecs)}",
-          f"tran 10p {len(seq) * PERIOD:.4e} 0 50p",
+          f"tran 10p {len(seq) * PERIOD:.4e} 0 100p",
           f"wrdata {out} {' '.join(v.lower() for v in vecs)}", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", vecs, vdd
 
@@ -273,7 +273,7 @@ def main(corner, out):
     (work / "macro.cir").write_text(text)
     t1 = time.time()
     run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"},
-        timeout=1800)
+        timeout=5400)
     t_sim = time.time() - t1
     raw = np.loadtxt(work / "wave.txt", skiprows=1)
     names = (work / "wave.txt").read_text().split("\n", 1)[0].split()
