@@ -109,26 +109,29 @@ $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 M := build/macro
 MACRO_TOP := pilar_regs4x8
 MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nand2_1 pilar__nor2_1
-MACRO_SRC := $(wildcard pilar/macro/*.py)
+MP := pilar/macro
+MACRO_STRUCT := $(MP)/netlist.py $(MP)/place.py
 MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v
 .PHONY: macro macro-gds
 macro-gds: $(M)/$(MACRO_TOP)_tiled.gds $(M)/$(MACRO_TOP).struct.v
 macro: macro-gds $(M)/drc.json $(M)/lvs.json $(M)/logic.json $(M)/sim_tt.json $(M)/sim_ss.json \
-       $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib
+       $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib $(M)/sta.json
 	$(PY) -m pilar.macro.report
-$(M)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_SRC)
+$(M)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_STRUCT) $(MP)/layout.py
 	$(PY) -m pilar.macro.layout gds $(LIB) $@
-$(M)/$(MACRO_TOP).struct.v: $(MACRO_SRC)
+$(M)/$(MACRO_TOP).struct.v: $(MP)/netlist.py
 	$(PY) -m pilar.macro.netlist verilog $@
-$(M)/drc.json: $(M)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py
+$(M)/drc.json: $(M)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py $(MP)/layout.py
 	$(PY) -m pilar.macro.layout drc $< $@
-$(M)/lvs.json: $(M)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl
+$(M)/lvs.json: $(M)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl $(MP)/lvs.py
 	$(PY) -m pilar.macro.lvs $< $@
-$(M)/logic.json: $(MACRO_SRC) $(MACRO_MODEL) lib/pilar.v
+$(M)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
-$(M)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MACRO_SRC) $(MACRO_MODEL)
+$(M)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
 	$(PY) -m pilar.macro.sim $* $@
-$(M)/$(MACRO_TOP)__tt_025C_1v80.lib: $(M)/sim_tt.json
+$(M)/$(MACRO_TOP)__tt_025C_1v80.lib: $(M)/sim_tt.json $(MP)/views.py
 	$(PY) -m pilar.macro.views liberty tt $< $@
-$(M)/$(MACRO_TOP)__ss_100C_1v60.lib: $(M)/sim_ss.json
+$(M)/$(MACRO_TOP)__ss_100C_1v60.lib: $(M)/sim_ss.json $(MP)/views.py
 	$(PY) -m pilar.macro.views liberty ss $< $@
+$(M)/sta.json: $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib
+	$(PY) -m pilar.macro.views check $@ $(filter %.lib,$^)

@@ -74,3 +74,8 @@ def test_every_output_has_rise_and_fall(corner):
     for o in N.OUTPUTS:
         d = r["outputs"][o]
         assert d["we_rise_ps"] and d["we_fall_ps"], (o, d)
+
+
+def test_liberty_reads_clean():
+    r = load("sta.json")
+    assert r["pass"], r["libs"]

@@ -1,6 +1,7 @@
 """Views of the macro derived from its simulation (pilar/macro/sim.py), not characterized:
 
   python -m pilar.macro.views liberty CORNER SIM.json OUT.lib
+  python -m pilar.macro.views check OUT.json LIB...   OpenSTA reads each one without warning
 
 Liberty: one cell pilar_regs4x8, area from the tiled placement; input pin capacitance is the sum
 of the library's (lib/*.lib) capacitances of the cell pins each input drives; every output's
@@ -84,8 +85,27 @@ def liberty(corner, sim, out):
     Path(out).write_text("\n".join(L) + "\n")
 
 
+def check(out, *libs):
+    """OpenSTA reads each macro Liberty; any warning or error line is recorded."""
+    from pilar.signoff.tools import BUILD, run, write_json
+    work = BUILD / "macro" / "sta"
+    work.mkdir(parents=True, exist_ok=True)
+    res = {}
+    for lib in libs:
+        tcl = work / f"{Path(lib).stem}.tcl"
+        tcl.write_text(f"read_liberty {Path(lib).resolve()}\n"
+                       f"puts \"CELLS [llength [get_lib_cells */{N.TOP}]]\"\nexit\n")
+        run(["sta", "-no_init", "-exit", tcl.name], work, f"{Path(lib).stem}.log")
+        log = (work / f"{Path(lib).stem}.log").read_text()
+        res[Path(lib).name] = {"warnings": [l for l in log.splitlines() if re.search(r"warning|error", l, re.I)],
+                               "cell_found": "CELLS 1" in log}
+    write_json(out, {"libs": res, "pass": all(r["cell_found"] and not r["warnings"] for r in res.values())})
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["liberty"] and len(sys.argv) == 5:
         liberty(*sys.argv[2:])
+    elif sys.argv[1:2] == ["check"] and len(sys.argv) >= 4:
+        check(*sys.argv[2:])
     else:
         sys.exit(__doc__)
