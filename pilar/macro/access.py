@@ -198,3 +198,34 @@ def wrapper(ly, cell_name, spots):
         for cname, csize in cuts_of(start):
             w.shapes(ly.layer(*L[cname])).insert(box(x, y, csize / 2))
     return w
+
+
+def survey(lib, out):
+    """Which pins of the cells the macro uses get a stack (each pin alone, RADIUS around its
+    label): build/macro/access.json, quoted in reports/macro.md."""
+    import json
+    import time
+    from pilar.macro import netlist as N
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    res = {}
+    for cell in sorted({c for _, c, _ in N.instances()}):
+        c = C.get(cell)
+        for p in c.inputs + c.outputs:
+            t0 = time.time()
+            try:
+                start, x, y, _ = access(ly, cell, [p])[p]
+                res[f"{cell}.{p}"] = {"found": True, "start": start, "at": [x, y]}
+            except RuntimeError:
+                res[f"{cell}.{p}"] = {"found": False}
+            res[f"{cell}.{p}"]["seconds"] = round(time.time() - t0, 1)
+    with open(out, "w") as f:
+        json.dump({"radius_um": RADIUS, "pins": res}, f, indent=1)
+
+
+if __name__ == "__main__":
+    import sys
+    if sys.argv[1:2] == ["survey"] and len(sys.argv) == 4:
+        survey(*sys.argv[2:])
+    else:
+        sys.exit("python -m pilar.macro.access survey LIB.gds OUT.json")

@@ -19,6 +19,16 @@ def fmt(v):
     return "-" if v is None else f"{v:g}"
 
 
+def access_lines():
+    a = load("access.json")
+    if not a:
+        return []
+    ok = [k for k, v in a["pins"].items() if v["found"]]
+    bad = [k for k, v in a["pins"].items() if not v["found"]]
+    return [f"  Survey (`python -m pilar.macro.access survey`, each pin alone, {a['radius_um']} um around "
+            f"its label): stack found for {len(ok)} pins, none for {len(bad)}: {', '.join(bad)}."]
+
+
 def main():
     pl, (cols, rows) = P.placement()
     counts = {}
@@ -87,8 +97,9 @@ def main():
           "placement. It finds stacks on inv_1, nand2_1 and nor2_1, but not on most pins of the "
           "gate-matrix cells (dnul_1 D and Q, xor3_1 A, cmp4_1 A0-A3, B1, GT): their pins are covered "
           "by the cells' own met2 landing pads and met3 wiring at 0.28 um pitch, and no legal "
-          "via2/met3 pad fits within 6 um of the pin on the pin's net. Those cells need pin "
+          "via2/met3 pad fits near the pin on the pin's net (dnul_1 GATE only at 6 um). Those cells need pin "
           "access on met3/met4 from their generator (or an escape route), which is not done.",
+          ] + access_lines() + [
           "- Hence: no macro GDS with signal wiring, no LVS of the signal nets, no macro LEF, no extraction of the "
           "macro's wires; the delays above have no inter-cell wire load.",
           "- Liberty (build/macro/*.lib) is derived from this simulation: scalar worst delays and "
