@@ -8,7 +8,7 @@ LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
 .PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report test clean \
-	lef char lib views macro macro-gds
+	lef char lib views macro macro-gds macro-full
 all: library
 
 tools:
@@ -21,10 +21,11 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # The library: every cell's GDS in build/gds/pilar.gds (each cell a top cell), and the register
-# macro's tiled placement (build/macro/); `make macro` runs the macro's checks (reports/macro.md).
+# macro's tiled placement (build/macro/); `make macro` runs the macro's checks,
+# `make macro-full` adds the parity-tree skew steps and the Liberty (reports/macro.md).
 library: tools venv gds macro-gds
-macro macro-gds: gds
-gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib macro macro-gds: tools venv
+macro macro-gds macro-full: gds
+gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib macro macro-gds macro-full: tools venv
 	@$(SIGNOFF) $@
 
 # Regenerate lib/ (LEF, Liberty at three corners, Verilog) and check it (build/views/*.json).

@@ -112,9 +112,13 @@ MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nan
 MP := pilar/macro
 MACRO_STRUCT := $(MP)/netlist.py $(MP)/place.py
 MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v
-.PHONY: macro macro-gds
+.PHONY: macro macro-gds macro-full
 macro-gds: $(M)/$(MACRO_TOP)_tiled.gds $(M)/$(MACRO_TOP).struct.v
-macro: macro-gds $(M)/drc.json $(M)/lvs.json $(M)/logic.json $(M)/sim_tt.json $(M)/sim_ss.json \
+# `make test` (stage macro): everything but the parity-tree skew steps (16 steps per corner)
+macro: macro-gds $(M)/drc.json $(M)/lvs.json $(M)/logic.json $(M)/quick_tt.json $(M)/quick_ss.json
+	$(PY) -m pilar.macro.report
+# the whole sequence (52 steps per corner, with the skew steps) and the Liberty derived from it
+macro-full: macro $(M)/sim_tt.json $(M)/sim_ss.json \
        $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib $(M)/sta.json
 	$(PY) -m pilar.macro.report
 $(M)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_STRUCT) $(MP)/layout.py
@@ -129,6 +133,8 @@ $(M)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
 $(M)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
 	$(PY) -m pilar.macro.sim $* $@
+$(M)/quick_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
+	$(PY) -m pilar.macro.sim quick_$* $@
 $(M)/$(MACRO_TOP)__tt_025C_1v80.lib: $(M)/sim_tt.json $(MP)/views.py
 	$(PY) -m pilar.macro.views liberty tt $< $@
 $(M)/$(MACRO_TOP)__ss_100C_1v60.lib: $(M)/sim_ss.json $(MP)/views.py

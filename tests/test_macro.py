@@ -16,6 +16,15 @@ def load(name):
     return json.loads(path.read_text())
 
 
+def full(name):
+    """Results of `make macro-full` (the 52-step sequence, about 20 CPU minutes per corner):
+    not part of `make test`; their tests skip when they were not made."""
+    path = M / name
+    if not path.exists():
+        pytest.skip(f"no {path}: `make macro-full` was not run")
+    return json.loads(path.read_text())
+
+
 def test_tiled_drc_clean():
     r = load("drc.json")
     assert r["magic"] == 0, r["magic_rules"]
@@ -37,13 +46,13 @@ def test_structure_matches_model():
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_sim_matches_model(corner):
-    r = load(f"sim_{corner}.json")
+    r = load(f"quick_{corner}.json")
     assert r["match"], r["mismatches"][:5]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_injection_flags_only_its_word(corner):
-    r = load(f"sim_{corner}.json")["injection"]
+    r = load(f"quick_{corner}.json")["injection"]
     assert r["perr_model"] == ["0", "0", "1", "0"]
     hi = [v > 0.9 for v in r["perr_sim"]]
     lo = [v < 0.1 for v in r["perr_sim"]]
@@ -52,7 +61,7 @@ def test_injection_flags_only_its_word(corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_compare_cases_covered(corner):
-    r = load(f"sim_{corner}.json")
+    r = load(f"quick_{corner}.json")
     cases = {(c["EQ"], c["GT"]) for c in r["compare_cases"]}
     assert {("1", "0"), ("0", "1"), ("0", "0")} <= cases      # equal, greater, smaller
     names = " ".join(c["name"] for c in r["compare_cases"])
@@ -61,7 +70,8 @@ def test_compare_cases_covered(corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_parity_tree_skew_measured(corner):
-    r = load(f"sim_{corner}.json")
+    r = full(f"sim_{corner}.json")
+    assert r["match"], r["mismatches"][:5]
     for w in range(N.WORDS):
         s = r["skew"][f"PERR{w}"]
         assert s["measured"] == N.BITS + 1, s
@@ -70,12 +80,12 @@ def test_parity_tree_skew_measured(corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_every_output_has_rise_and_fall(corner):
-    r = load(f"sim_{corner}.json")
+    r = full(f"sim_{corner}.json")
     for o in N.OUTPUTS:
         d = r["outputs"][o]
         assert d["we_rise_ps"] and d["we_fall_ps"], (o, d)
 
 
 def test_liberty_reads_clean():
-    r = load("sta.json")
+    r = full("sta.json")
     assert r["pass"], r["libs"]

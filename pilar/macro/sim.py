@@ -14,7 +14,8 @@ from WE_AT for WE_LEN, outputs are sampled at the step's end and compared with t
      parity bit): PERR<w> toggles once per write, and the delay from that bit's Q to PERR<w>
      is measured.
 
-  python -m pilar.macro.sim CORNER OUT.json
+  python -m pilar.macro.sim CORNER OUT.json        the whole sequence (make macro-full)
+  python -m pilar.macro.sim quick_CORNER OUT.json  without the skew steps (make macro, make test)
   python -m pilar.macro.sim logic OUT.json     structure (library Verilog) against the model
 """
 import json
@@ -40,8 +41,9 @@ MODEL = ROOT / "macros" / N.TOP / f"{N.TOP}.v"
 CELLS = sorted({c for _, c, _ in N.instances()})
 
 
-def sequence():
-    """[(name, address, data, pinj, skew)] steps; skew = (word, bit) for the tree steps."""
+def sequence(skew=True):
+    """[(name, address, data, pinj, skew)] steps; skew = (word, bit) for the tree steps
+    (left out with skew=False: the quick bench of `make test`)."""
     s = []
     init = {0: 0x5A, 1: 0x5A, 2: 0xC3, 3: 0x3C}
     for w, d in init.items():
@@ -56,7 +58,7 @@ def sequence():
     s.append(("inject on w2", 2, 0xC3, 1, None))
     s.append(("rewrite w2", 2, 0xC3, 0, None))
     data = {0: 0x00, 1: 0xFF, 2: 0xC3, 3: 0x3C}
-    for w in range(N.WORDS):
+    for w in range(N.WORDS if skew else 0):
         d, pinj = data[w], 0
         for b in range(N.BITS + 1):
             if b < N.BITS:
@@ -262,11 +264,11 @@ def logic(out):
                      "libraries": [str(p.relative_to(ROOT)) for p in libs]})
 
 
-def main(corner, out):
+def main(corner, out, quick=False):
     t0 = time.time()
-    work = W / corner
+    work = W / (f"quick_{corner}" if quick else corner)
     work.mkdir(parents=True, exist_ok=True)
-    seq = sequence()
+    seq = sequence(skew=not quick)
     want = expected(seq, work)
     text, vecs, vdd = deck(seq, corner, "wave.txt")
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -289,7 +291,7 @@ def main(corner, out):
                                      for w in range(N.WORDS)]}
     res["compare_cases"] = [{"step": i, "name": s[0], "EQ": want[i]["EQ"], "GT": want[i]["GT"]}
                             for i, s in enumerate(seq) if s[1] in (0, 1) and s[4] is None]
-    res.update(corner=corner, vdd=vdd, match=not res["mismatches"], ngspice_seconds=round(t_sim, 1),
+    res.update(quick=quick, corner=corner, vdd=vdd, match=not res["mismatches"], ngspice_seconds=round(t_sim, 1),
                seconds=round(time.time() - t0, 1), wiring="ideal (cells extracted with parasitics)")
     write_json(out, res)
 
@@ -299,5 +301,7 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     if sys.argv[1] == "logic":
         logic(sys.argv[2])
+    elif sys.argv[1].startswith("quick_"):
+        main(sys.argv[1][len("quick_"):], sys.argv[2], quick=True)
     else:
         main(*sys.argv[1:])
