@@ -108,6 +108,12 @@ def pwl(levels, vdd, start_at=0.0):
 PROBES = ([f"G{w}" for w in range(N.WORDS)] + [f"QP{w}" for w in range(N.WORDS)] + ["PD", "WE"])
 
 
+def nn(net):
+    """Deck node name of a macro net: prefixed, since ngspice's control language reads names
+    such as eq and gt as comparison operators (wrdata of v(eq) is a syntax error)."""
+    return "VGND" if net == "VGND" else "VPWR" if net == "VPWR" else f"n_{net.lower()}"
+
+
 def deck(seq, corner, out):
     lib, vdd, temp = tools.CORNERS[corner]
     L = [f"* {N.TOP} at {corner}: extracted cells, ideal wiring", models(lib)]
@@ -116,7 +122,7 @@ def deck(seq, corner, out):
     ports = {c: subckt(BUILD / "signoff" / c / "pex.spice", c)[0] for c in CELLS}
     for name, cell, pins in N.instances():
         conn = {**pins, **N.power_pins(cell)}
-        L.append(f"X{name} {' '.join(conn[p] for p in ports[cell])} {cell}")
+        L.append(f"X{name} {' '.join(nn(conn[p]) for p in ports[cell])} {cell}")
     steps = [inputs_at(s) for s in seq]
     for p in N.INPUTS:
         if p == "WE":
@@ -125,16 +131,16 @@ def deck(seq, corner, out):
                 t = k * PERIOD + WE_AT
                 pts += [f"{t:.4e} 0", f"{t + EDGE:.4e} {vdd}",
                         f"{t + WE_LEN:.4e} {vdd}", f"{t + WE_LEN + EDGE:.4e} 0"]
-            L.append(f"V{p} {p} 0 PWL({' '.join(pts)})")
+            L.append(f"V{p} {nn(p)} 0 PWL({' '.join(pts)})")
         else:
-            L.append(f"V{p} {p} 0 {pwl([s[p] for s in steps], vdd)}")
+            L.append(f"V{p} {nn(p)} 0 {pwl([s[p] for s in steps], vdd)}")
     for o in N.OUTPUTS:
-        L.append(f"Cl_{o} {o} 0 {LOAD}")
+        L.append(f"Cl_{o} {nn(o)} 0 {LOAD}")
     vecs = list(N.OUTPUTS) + PROBES
     L += [".options savecurrents=0", ".control", "set wr_singlescale", "set wr_vecnames",
-          f"save {' '.join(v.lower() for v in vecs)}",
+          f"save {' '.join(f'v({nn(v)})' for v in vecs)}",
           f"tran 10p {len(seq) * PERIOD:.4e} 0 100p",
-          f"wrdata {out} {' '.join(v.lower() for v in vecs)}", "quit", ".endc", ".end"]
+          f"wrdata {out} {' '.join(f'v({nn(v)})' for v in vecs)}", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", vecs, vdd
 
 
@@ -281,7 +287,10 @@ def main(corner, out, quick=False):
     names = (work / "wave.txt").read_text().split("\n", 1)[0].split()
     wave = {"time": raw[:, 0]}
     for i, n in enumerate(names[1:], 1):
-        wave[n.upper()] = raw[:, i]
+        wave[re.sub(r"^v\(n_(.*)\)$", r"\1", n).upper()] = raw[:, i]
+    missing = [v for v in N.OUTPUTS if v not in wave]
+    if missing:
+        raise RuntimeError(f"ngspice wrote no data for {missing[:5]}")
     res = analyse(seq, want, wave, vdd)
     # injection check: PERR per word after the injected write
     k = [s[0] for s in seq].index("inject on w2")
