@@ -179,11 +179,13 @@ def analyse(seq, want, wave, vdd):
         for o in N.OUTPUTS:
             v = sample(o, k)
             got = "1" if v > HIGH * vdd else "0" if v < LOW * vdd else "x"
+            if want[k][o] == "x":        # a word not yet written: any level
+                continue
             if got != want[k][o]:
                 res["mismatches"].append({"step": k, "name": st[0], "output": o,
                                           "want": want[k][o], "got": round(float(v), 3)})
             prev = want[k - 1][o] if k else None
-            if prev is not None and prev != want[k][o]:
+            if prev in ("0", "1") and want[k][o] in ("0", "1") and prev != want[k][o]:
                 rising = want[k][o] == "1"
                 tc = cross(t, wave[o], vdd / 2, t0, t0 + PERIOD, rising=rising)
                 if tc is None:
@@ -270,7 +272,7 @@ def logic(out):
                      "libraries": [str(p.relative_to(ROOT)) for p in libs]})
 
 
-def main(corner, out, quick=False):
+def main(corner, out, quick=False, rerun=True):
     t0 = time.time()
     work = W / (f"quick_{corner}" if quick else corner)
     work.mkdir(parents=True, exist_ok=True)
@@ -280,9 +282,13 @@ def main(corner, out, quick=False):
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (work / "macro.cir").write_text(text)
     t1 = time.time()
-    run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"},
-        timeout=5400)
-    t_sim = time.time() - t1
+    if rerun or not (work / "wave.txt").exists():
+        run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"},
+            timeout=5400)
+        t_sim = time.time() - t1
+    else:                               # `analyse`: the waveforms of the last run, measured again
+        prev = json.loads(Path(out).read_text()) if Path(out).exists() else {}
+        t_sim = prev.get("ngspice_seconds", -1.0)
     raw = np.loadtxt(work / "wave.txt", skiprows=1)
     names = (work / "wave.txt").read_text().split("\n", 1)[0].split()
     wave = {"time": raw[:, 0]}
@@ -306,10 +312,14 @@ def main(corner, out, quick=False):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
     if sys.argv[1] == "logic":
         logic(sys.argv[2])
+    elif sys.argv[1] == "analyse":       # python -m pilar.macro.sim analyse [quick_]CORNER OUT.json
+        c = sys.argv[2]
+        main(c[len("quick_"):] if c.startswith("quick_") else c, sys.argv[3],
+             quick=c.startswith("quick_"), rerun=False)
     elif sys.argv[1].startswith("quick_"):
         main(sys.argv[1][len("quick_"):], sys.argv[2], quick=True)
     else:
