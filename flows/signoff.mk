@@ -108,7 +108,7 @@ $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 # Liberty derived from it. `macro-gds` is the part that `make` (the library) builds.
 M := build/macro
 MACRO_TOP := pilar_regs4x8
-MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nand2_1 pilar__nor2_1
+MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nand2_1 pilar__nor2_1 pilar__buf_2
 MP := pilar/macro
 MACRO_STRUCT := $(MP)/netlist.py $(MP)/place.py
 MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v

@@ -1,7 +1,7 @@
 """Structure of the macro pilar_regs4x8: every instance once, as (name, cell, {pin: net}).
 
 Write: one-hot decode of the word address A1 A0 with the strobe WE (G<w> = WE & A == w, the
-latches' GATE). The parity written with a word is PD = D0 ^ ... ^ D7 ^ PINJ (one shared tree of
+latches' GATE, driven by two buf_2 per word: G<w>A to bits 0-4, G<w>B to bits 5-7 and parity). The parity written with a word is PD = D0 ^ ... ^ D7 ^ PINJ (one shared tree of
 pilar__xor3_1 on D; PINJ = 1 writes the inverted parity bit).
 Read: every word's Q is an output (Q<w>_<b>, no read mux). PERR<w> = Q<w>_0 ^ ... ^ Q<w>_7 ^ QP<w>
 (a tree of four pilar__xor3_1 per word): 0 while the stored word and its parity agree.
@@ -37,17 +37,22 @@ def instances():
         a1 = "A1" if w & 2 else "A1N"
         a0 = "A0" if w & 1 else "A0N"
         add(f"sel{w}", "pilar__nand2_1", A=a1, B=a0, Y=f"SN{w}")
-        add(f"en{w}", "pilar__nor2_1", A=f"SN{w}", B="WEN", Y=f"G{w}")
+        add(f"en{w}", "pilar__nor2_1", A=f"SN{w}", B="WEN", Y=f"GX{w}")
+        # nine GATE pins are 134 fF (lib tt): nor2_1 alone reached 1.0 V in a 1.5 ns strobe;
+        # two buf_2 per word drive five and four latches
+        add(f"gba{w}", "pilar__buf_2", A=f"GX{w}", X=f"G{w}A")
+        add(f"gbb{w}", "pilar__buf_2", A=f"GX{w}", X=f"G{w}B")
     # write parity
     add("wp0", XOR3, A="D0", B="D1", C="D2", X="WP0")
     add("wp1", XOR3, A="D3", B="D4", C="D5", X="WP1")
     add("wp2", XOR3, A="D6", B="D7", C="PINJ", X="WP2")
-    add("wp3", XOR3, A="WP0", B="WP1", C="WP2", X="PD")
+    add("wp3", XOR3, A="WP0", B="WP1", C="WP2", X="PDX")
+    add("pdbuf", "pilar__buf_2", A="PDX", X="PD")       # four parity latches' D: 166 fF
     # storage
     for w in range(WORDS):
         for b in range(BITS):
-            add(f"l{w}_{b}", LATCH, D=f"D{b}", GATE=f"G{w}", Q=f"Q{w}_{b}")
-        add(f"l{w}_p", LATCH, D="PD", GATE=f"G{w}", Q=f"QP{w}")
+            add(f"l{w}_{b}", LATCH, D=f"D{b}", GATE=f"G{w}{'A' if b < 5 else 'B'}", Q=f"Q{w}_{b}")
+        add(f"l{w}_p", LATCH, D="PD", GATE=f"G{w}B", Q=f"QP{w}")
     # parity check per word
     for w in range(WORDS):
         q = [f"Q{w}_{b}" for b in range(BITS)] + [f"QP{w}"]

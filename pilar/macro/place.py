@@ -34,8 +34,8 @@ def groups():
     rows = [
         tapped([f"rp0_{k}" for k in range(4)] + [f"rp1_{k}" for k in range(4)]),
         tapped([f"rp2_{k}" for k in range(4)] + [f"rp3_{k}" for k in range(4)]),
-        tapped([f"wp{k}" for k in range(4)]) + ["inv_a0", "inv_a1", "inv_we"]
-        + [f"{p}{w}" for w in range(N.WORDS) for p in ("sel", "en")] + ["TAP"],
+        tapped([f"wp{k}" for k in range(4)]) + ["pdbuf", "inv_a0", "inv_a1", "inv_we"]
+        + [f"{p}{w}" for w in range(N.WORDS) for p in ("sel", "en", "gba", "gbb")] + ["TAP"],
         ["TAP", "cmpl", "cmph", "TAP", "gt_inv", "gt_and", "gt_or", "eq_and", "eq_inv", "TAP"],
     ]
     return insts, pairs, rows

@@ -105,7 +105,7 @@ def pwl(levels, vdd, start_at=0.0):
     return f"PWL({' '.join(pts)})"
 
 
-PROBES = ([f"G{w}" for w in range(N.WORDS)] + [f"QP{w}" for w in range(N.WORDS)] + ["PD", "WE"])
+PROBES = ([f"G{w}{h}" for w in range(N.WORDS) for h in "AB"] + [f"QP{w}" for w in range(N.WORDS)] + ["PD", "WE"])
 
 
 def nn(net):
@@ -197,7 +197,8 @@ def analyse(seq, want, wave, vdd):
                     delays[o][kind + "_tr"].append(tr)
                 if o.startswith("Q"):
                     w = st[1]
-                    tg = cross(t, wave[f"G{w}"], vdd / 2, t0, t0 + PERIOD, rising=True)
+                    tg = cross(t, wave[f"G{w}{'A' if int(o.split('_')[1]) < 5 else 'B'}"], vdd / 2,
+                               t0, t0 + PERIOD, rising=True)
                     gate_q.append(tc - tg)
                     we_q.append(tc - t_we)
         # compare: from the last changing bit of words 0 / 1 to EQ / GT
@@ -226,8 +227,9 @@ def analyse(seq, want, wave, vdd):
                              "delay_ratio": round(r / f, 3) if r and f else None,
                              "rise_tr_ps": rt, "fall_tr_ps": ft,
                              "transition_ratio": round(rt / ft, 3) if rt and ft else None}
-    res["gate_to_q_ps"] = {"min": round(min(gate_q) * 1e12, 1), "max": round(max(gate_q) * 1e12, 1)}
-    res["we_to_q_ps"] = {"min": round(min(we_q) * 1e12, 1), "max": round(max(we_q) * 1e12, 1)}
+    span = lambda xs: {"min": round(min(xs) * 1e12, 1), "max": round(max(xs) * 1e12, 1)} if xs else None
+    res["gate_to_q_ps"] = span(gate_q)
+    res["we_to_q_ps"] = span(we_q)
     res["q_to_compare_ps"] = {o: round(max(d for oo, d in q_cmp if oo == o) * 1e12, 1)
                               for o in ("EQ", "GT") if any(oo == o for oo, _ in q_cmp)}
     for w, rows in skew.items():
