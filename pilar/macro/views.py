@@ -6,7 +6,8 @@
 Liberty: one cell pilar_regs4x8, area from the tiled placement; input pin capacitance is the sum
 of the library's (lib/*.lib) capacitances of the cell pins each input drives; every output's
 arc is from WE (the write strobe, rising edge) with scalar values: the worst delay and
-transition seen in the simulated sequence at that corner, 5 fF load, 50 ps input edges. No
+transition seen in the simulated sequence at that corner, 5 fF load, 50 ps input edges (a Q
+pin not seen both ways takes the worst of all Q pins). No
 tables over slew and load, no setup/hold of D against WE, no power: see reports/macro.md.
 """
 import json
@@ -68,8 +69,16 @@ def liberty(corner, sim, out):
         L += [f'    pin ("{p}") {{', "      direction : input;",
               f"      capacitance : {cin[p]:.6f};{note}", '      related_power_pin : "VPWR";',
               '      related_ground_pin : "VGND";', "    }"]
+    # A Q pin whose bit did not move both ways in the sequence (words 2 and 3 change each bit
+    # once in the skew steps) takes the worst value of all Q pins: they are the same latch output
+    # with the same load under ideal wiring.
+    qs = [v for k, v in res["outputs"].items() if k.startswith("Q")]
+    worst_q = {k: max(v[k] for v in qs if v.get(k) is not None)
+               for k in ("we_rise_ps", "we_fall_ps", "rise_tr_ps", "fall_tr_ps")}
     for o in N.OUTPUTS:
-        d = res["outputs"][o]
+        d = dict(res["outputs"][o])
+        if o.startswith("Q"):
+            d = {k: (d.get(k) if d.get(k) is not None else worst_q[k]) for k in worst_q}
         L += [f'    pin ("{o}") {{', "      direction : output;", '      related_power_pin : "VPWR";',
               '      related_ground_pin : "VGND";', "      timing () {", '        related_pin : "WE";',
               "        timing_type : rising_edge;"]
