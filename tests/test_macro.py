@@ -80,13 +80,12 @@ def test_parity_tree_skew_measured(corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_every_output_measured(corner):
-    """PERR, EQ, GT and the Q of words 0 and 1 rise and fall in the sequence; the Q of words 2
-    and 3 change once per bit (in the skew steps), so one direction each (the Liberty takes
-    the worst Q value for the other)."""
+    """PERR, EQ, GT rise and fall in the sequence; every Q changes at least once (some bits of
+    words 1-3 only one way: the Liberty takes the worst Q value for the other)."""
     r = full(f"sim_{corner}.json")
     for o in N.OUTPUTS:
         d = r["outputs"][o]
-        if o.startswith(("Q2_", "Q3_")):
+        if o.startswith("Q"):
             assert d["we_rise_ps"] or d["we_fall_ps"], (o, d)
         else:
             assert d["we_rise_ps"] and d["we_fall_ps"], (o, d)

@@ -83,8 +83,7 @@ def main():
         for o, d in s["outputs"].items():
             L.append(f"| {o} | {fmt(d['we_rise_ps'])} | {fmt(d['we_fall_ps'])} | {fmt(d['delay_ratio'])} | "
                      f"{fmt(d['rise_tr_ps'])} | {fmt(d['fall_tr_ps'])} | {fmt(d['transition_ratio'])} |")
-        L += ["", "(- : that edge does not occur in the sequence; words 2 and 3 change each bit once, in "
-              "the skew steps.)", "",
+        L += ["", "(- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)", "",
               "Parity tree skew (delay from the one changed stored bit's Q to PERR<w>; the four "
               "trees are the same circuit with ideal wiring, the spread between words comes from "
               "the edge direction and the other inputs' values in each step):", "",

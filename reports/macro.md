@@ -70,7 +70,7 @@ The structural netlist on the library's Verilog models against the behavioural m
 | EQ | 1484.5 | 1351.3 | 1.099 | 120.3 | 118.6 | 1.014 |
 | GT | 1365.4 | 1357.6 | 1.006 | 120.6 | 119.5 | 1.009 |
 
-(- : that edge does not occur in the sequence; words 2 and 3 change each bit once, in the skew steps.)
+(- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
 Parity tree skew (delay from the one changed stored bit's Q to PERR<w>; the four trees are the same circuit with ideal wiring, the spread between words comes from the edge direction and the other inputs' values in each step):
 
@@ -145,7 +145,7 @@ Compare cases (model values, every one matched by the simulation when it says ma
 | EQ | 2190.2 | 2046.8 | 1.07 | 125.1 | 112.5 | 1.112 |
 | GT | 2047.7 | 2002 | 1.023 | 127.4 | 126.3 | 1.009 |
 
-(- : that edge does not occur in the sequence; words 2 and 3 change each bit once, in the skew steps.)
+(- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
 Parity tree skew (delay from the one changed stored bit's Q to PERR<w>; the four trees are the same circuit with ideal wiring, the spread between words comes from the edge direction and the other inputs' values in each step):
 
