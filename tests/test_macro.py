@@ -64,8 +64,11 @@ def test_compare_cases_covered(corner):
     r = load(f"quick_{corner}.json")
     cases = {(c["EQ"], c["GT"]) for c in r["compare_cases"]}
     assert {("1", "0"), ("0", "1"), ("0", "0")} <= cases      # equal, greater, smaller
-    names = " ".join(c["name"] for c in r["compare_cases"])
-    assert "lowest bit" in names and "highest bit" in names
+    got = {c["name"]: (c["EQ"], c["GT"]) for c in r["compare_cases"]}
+    for rel in ("<", ">"):
+        for bit in ("lowest", "highest"):
+            name = f"w0 {rel} w1 by the {bit} bit"
+            assert got.get(name) == ("0", "1" if rel == ">" else "0"), (name, got.get(name))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -48,10 +48,10 @@ def sequence(skew=True):
     init = {0: 0x5A, 1: 0x5A, 2: 0xC3, 3: 0x3C}
     for w, d in init.items():
         s.append((f"write w{w}", w, d, 0, None))
-    for name, w, d in (("w1 = w0 + 1 (lowest bit)", 1, 0x5B),
+    for name, w, d in (("w0 < w1 by the lowest bit", 1, 0x5B),
                        ("w0 > w1 by the lowest bit", 0, 0x5C), ("w1 = w0", 1, 0x5C),
                        ("w0 > w1 by the highest bit", 0, 0xDC),
-                       ("w1 > w0 by the highest bit", 1, 0xDC), ("w0 = w1 = 0xDC", 0, 0xDC),
+                       ("w1 = w0 = 0xDC", 1, 0xDC), ("w0 < w1 by the highest bit", 0, 0x5C),
                        ("w0 < w1 in several bits", 0, 0x13), ("w0 > w1 in several bits", 0, 0xF0),
                        ("w1 = 0xFF, w0 < w1", 1, 0xFF), ("w0 = 0x00", 0, 0x00)):
         s.append((name, w, d, 0, None))
