@@ -23,7 +23,7 @@ The structural netlist on the library's Verilog models against the behavioural m
 
 ## Extracted-cell simulation at tt (1.8 V)
 
-52 steps of 4 ns (the whole sequence: `make macro-full`) against the behavioural model: match; ngspice 898.0 s.
+52 steps of 4 ns (the whole sequence: `make macro-full`) against the behavioural model: match; ngspice 855.9 s.
 
 - write: GATE (G<w>) -> Q 151.2-363.3 ps, WE -> Q 553.7-808.5 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
 - compare, last changing Q bit of word 0/1 -> EQ 721 ps, -> GT 635 ps
@@ -31,20 +31,20 @@ The structural netlist on the library's Verilog models against the behavioural m
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 782.6 | 636.7 | 1.229 | 266.1 | 201.7 | 1.319 |
-| Q0_1 | 788.4 | 645.1 | 1.222 | 284.6 | 211.6 | 1.345 |
+| Q0_0 | 782.6 | 636.5 | 1.23 | 266.1 | 201.8 | 1.319 |
+| Q0_1 | 788.4 | 644.9 | 1.223 | 284.6 | 211.7 | 1.344 |
 | Q0_2 | 793.1 | 641.1 | 1.237 | 282.7 | 204.7 | 1.381 |
 | Q0_3 | 769.2 | 633.1 | 1.215 | 261 | 196.7 | 1.327 |
 | Q0_4 | 784.2 | 633.7 | 1.237 | 278.8 | 197.7 | 1.41 |
-| Q0_5 | 711.1 | 610 | 1.166 | 282.8 | 187.7 | 1.507 |
-| Q0_6 | 706.1 | 600.3 | 1.176 | 272.8 | 182.8 | 1.492 |
-| Q0_7 | 715.6 | 607.6 | 1.178 | 286.5 | 189.3 | 1.513 |
+| Q0_5 | 710.7 | 610 | 1.165 | 282.8 | 187.7 | 1.507 |
+| Q0_6 | 706.1 | 600.3 | 1.176 | 274 | 182.8 | 1.499 |
+| Q0_7 | 715.6 | 607.6 | 1.178 | 287.5 | 189.3 | 1.519 |
 | Q1_0 | 777.5 | 650.4 | 1.195 | 267.5 | 200.9 | 1.332 |
 | Q1_1 | 776 | 655.1 | 1.185 | 274.5 | 210 | 1.307 |
 | Q1_2 | 808.5 | 645.2 | 1.253 | 282.6 | 207.3 | 1.363 |
 | Q1_3 | - | 633.2 | - | - | 199.2 | - |
 | Q1_4 | - | 634.7 | - | - | 204.2 | - |
-| Q1_5 | 730.9 | 595.5 | 1.227 | 282.8 | 179.7 | 1.574 |
+| Q1_5 | 731 | 595.5 | 1.228 | 282.8 | 179.7 | 1.574 |
 | Q1_6 | - | 591 | - | - | 175.6 | - |
 | Q1_7 | 711.5 | 586.6 | 1.213 | 285.3 | 181.9 | 1.568 |
 | Q2_0 | - | 594.8 | - | - | 160.2 | - |
@@ -67,7 +67,7 @@ The structural netlist on the library's Verilog models against the behavioural m
 | PERR1 | 1633.2 | 1554.1 | 1.051 | 128.9 | 129.7 | 0.994 |
 | PERR2 | 1669.9 | 1565.7 | 1.067 | 129.3 | 124.6 | 1.038 |
 | PERR3 | 1636.5 | 1755.3 | 0.932 | 127.4 | 123.2 | 1.034 |
-| EQ | 1484.5 | 1351.3 | 1.099 | 120.3 | 118.6 | 1.014 |
+| EQ | 1484.5 | 1351.3 | 1.099 | 120.3 | 118.9 | 1.012 |
 | GT | 1365.4 | 1357.6 | 1.006 | 120.6 | 119.5 | 1.009 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
@@ -85,12 +85,12 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 - write w0: EQ x, GT x
 - write w1: EQ 1, GT 0
-- w1 = w0 + 1 (lowest bit): EQ 0, GT 0
+- w0 < w1 by the lowest bit: EQ 0, GT 0
 - w0 > w1 by the lowest bit: EQ 0, GT 1
 - w1 = w0: EQ 1, GT 0
 - w0 > w1 by the highest bit: EQ 0, GT 1
-- w1 > w0 by the highest bit: EQ 1, GT 0
-- w0 = w1 = 0xDC: EQ 1, GT 0
+- w1 = w0 = 0xDC: EQ 1, GT 0
+- w0 < w1 by the highest bit: EQ 0, GT 0
 - w0 < w1 in several bits: EQ 0, GT 0
 - w0 > w1 in several bits: EQ 0, GT 1
 - w1 = 0xFF, w0 < w1: EQ 0, GT 0
@@ -98,21 +98,21 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 ## Extracted-cell simulation at ss (1.6 V)
 
-52 steps of 4 ns (the whole sequence: `make macro-full`) against the behavioural model: match; ngspice 868.4 s.
+52 steps of 4 ns (the whole sequence: `make macro-full`) against the behavioural model: match; ngspice 823.0 s.
 
 - write: GATE (G<w>) -> Q 262.4-567.8 ps, WE -> Q 810.5-1165.9 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 1131 ps, -> GT 953.2 ps
+- compare, last changing Q bit of word 0/1 -> EQ 1131 ps, -> GT 953.1 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 1137.6 | 929.1 | 1.224 | 362.2 | 288.6 | 1.255 |
-| Q0_1 | 1145.1 | 941.1 | 1.217 | 387.9 | 305.9 | 1.268 |
+| Q0_0 | 1137.6 | 927.7 | 1.226 | 362.2 | 288.5 | 1.255 |
+| Q0_1 | 1145 | 939.7 | 1.218 | 387.9 | 305.9 | 1.268 |
 | Q0_2 | 1142.8 | 935.4 | 1.222 | 382.7 | 294.1 | 1.301 |
-| Q0_3 | 1119.6 | 923 | 1.213 | 363.1 | 281.2 | 1.291 |
+| Q0_3 | 1119.6 | 922.9 | 1.213 | 363.1 | 281.2 | 1.291 |
 | Q0_4 | 1133.8 | 918.6 | 1.234 | 381.7 | 291.8 | 1.308 |
-| Q0_5 | 1040 | 885.2 | 1.175 | 378.1 | 283.7 | 1.333 |
-| Q0_6 | 1034.6 | 870.3 | 1.189 | 362.1 | 274.4 | 1.32 |
+| Q0_5 | 1038.3 | 885.2 | 1.173 | 378 | 283.7 | 1.332 |
+| Q0_6 | 1034.6 | 870.3 | 1.189 | 364 | 274.4 | 1.327 |
 | Q0_7 | 1044.9 | 881.7 | 1.185 | 383.3 | 286.7 | 1.337 |
 | Q1_0 | 1123.5 | 939.6 | 1.196 | 370.8 | 290.2 | 1.278 |
 | Q1_1 | 1119.4 | 946.5 | 1.183 | 382 | 304.1 | 1.256 |
@@ -160,12 +160,12 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 - write w0: EQ x, GT x
 - write w1: EQ 1, GT 0
-- w1 = w0 + 1 (lowest bit): EQ 0, GT 0
+- w0 < w1 by the lowest bit: EQ 0, GT 0
 - w0 > w1 by the lowest bit: EQ 0, GT 1
 - w1 = w0: EQ 1, GT 0
 - w0 > w1 by the highest bit: EQ 0, GT 1
-- w1 > w0 by the highest bit: EQ 1, GT 0
-- w0 = w1 = 0xDC: EQ 1, GT 0
+- w1 = w0 = 0xDC: EQ 1, GT 0
+- w0 < w1 by the highest bit: EQ 0, GT 0
 - w0 < w1 in several bits: EQ 0, GT 0
 - w0 > w1 in several bits: EQ 0, GT 1
 - w1 = 0xFF, w0 < w1: EQ 0, GT 0
