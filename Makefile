@@ -7,8 +7,8 @@ JOBS   ?= $(shell nproc)
 LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
-.PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report test clean \
-	lef char lib views macro macro-gds macro-full
+.PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report mutants test clean \
+	lef char lib views block macro macro-gds macro-full
 all: library
 
 tools:
@@ -25,7 +25,7 @@ $(VENV)/.installed: requirements.txt
 # `make macro-full` adds the parity-tree skew steps and the Liberty (reports/macro.md).
 library: tools venv gds macro-gds
 macro macro-gds macro-full: gds
-gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib macro macro-gds macro-full: tools venv
+gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib mutants block macro macro-gds macro-full: tools venv
 	@$(SIGNOFF) $@
 
 # Regenerate lib/ (LEF, Liberty at three corners, Verilog) and check it (build/views/*.json).

@@ -9,7 +9,7 @@ SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
-.PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp
+.PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp mutants
 .SECONDEXPANSION:
 gds: $(LIB)
 $(LIB): $(SRC)
@@ -102,42 +102,64 @@ $(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
 .PHONY: .FORCE
 .FORCE:
 
+# Mutation run (pilar/signoff/mutants.py): each damage kind at a place drawn from the run's seed
+# (MUTANT_SEED from the environment, else random; printed), one job per kind, then the table
+# (build/mutants/mutants.json). The seed file is rewritten on every run, so every run draws anew.
+M := build/mutants
+MUTANT_KINDS := $(shell $(PY) -m pilar.signoff.mutants kinds)
+mutants: $(M)/mutants.json
+$(M)/mutants.json: $(MUTANT_KINDS:%=$(M)/%.json) pilar/signoff/mutants.py
+	$(PY) -m pilar.signoff.mutants table $@ $(MUTANT_KINDS:%=$(M)/%.json)
+$(M)/seed: .FORCE
+	$(PY) -m pilar.signoff.mutants seed $(or $(MUTANT_SEED),random) $@
+$(M)/%.json: $(M)/seed $(LIB) pilar/signoff/mutants.py pilar/signoff/damage.py
+	$(PY) -m pilar.signoff.mutants run $* $< $@
+# what the damages compare with: every extracted netlist (Liberty arcs), the LEF, the intact SEU run
+$(M)/liberty.json: $(CELLS:%=$(S)/%/pex.spice)
+$(M)/lef.json: $(V)/pilar.lef
+$(M)/seu.json: $(S)/pilar__dnul_1/seu_tt.json
+
+# The block (flows/block.mk): a routed block that uses every cell, and its sign-off.
+.PHONY: block
+block: $(V)/pilar.lef $(LIB)
+	@$(MAKE) --no-print-directory -f flows/block.mk PY=$(PY) LIB=$(LIB) block
+
 # The register macro pilar_regs4x8 (pilar/macro/, reports/macro.md): tiled placement, its DRC and
 # LVS (cells and power only: no signal routing yet),
 # the structure against the behavioural model, the extracted-cell simulation at tt and ss, and a
 # Liberty derived from it. `macro-gds` is the part that `make` (the library) builds.
-M := build/macro
+MB := build/macro
 MACRO_TOP := pilar_regs4x8
 MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nand2_1 pilar__nor2_1 pilar__buf_2
 MP := pilar/macro
 MACRO_STRUCT := $(MP)/netlist.py $(MP)/place.py
 MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v
 .PHONY: macro macro-gds macro-full
-macro-gds: $(M)/$(MACRO_TOP)_tiled.gds $(M)/$(MACRO_TOP).struct.v
+macro-gds: $(MB)/$(MACRO_TOP)_tiled.gds $(MB)/$(MACRO_TOP).struct.v
 # `make test` (stage macro): everything but the parity-tree skew steps (16 steps per corner)
-macro: macro-gds $(M)/drc.json $(M)/lvs.json $(M)/logic.json $(M)/quick_tt.json $(M)/quick_ss.json
+macro: macro-gds $(MB)/drc.json $(MB)/lvs.json $(MB)/logic.json $(MB)/quick_tt.json $(MB)/quick_ss.json
 	$(PY) -m pilar.macro.report
 # the whole sequence (52 steps per corner, with the skew steps) and the Liberty derived from it
-macro-full: macro $(M)/sim_tt.json $(M)/sim_ss.json \
-       $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib $(M)/sta.json
+macro-full: macro $(MB)/sim_tt.json $(MB)/sim_ss.json \
+       $(MB)/$(MACRO_TOP)__tt_025C_1v80.lib $(MB)/$(MACRO_TOP)__ss_100C_1v60.lib $(MB)/sta.json
 	$(PY) -m pilar.macro.report
-$(M)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_STRUCT) $(MP)/layout.py
+$(MB)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_STRUCT) $(MP)/layout.py
 	$(PY) -m pilar.macro.layout gds $(LIB) $@
-$(M)/$(MACRO_TOP).struct.v: $(MP)/netlist.py
+$(MB)/$(MACRO_TOP).struct.v: $(MP)/netlist.py
 	$(PY) -m pilar.macro.netlist verilog $@
-$(M)/drc.json: $(M)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py $(MP)/layout.py
+$(MB)/drc.json: $(MB)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py $(MP)/layout.py
 	$(PY) -m pilar.macro.layout drc $< $@
-$(M)/lvs.json: $(M)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl $(MP)/lvs.py
+$(MB)/lvs.json: $(MB)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl $(MP)/lvs.py
 	$(PY) -m pilar.macro.lvs $< $@
-$(M)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
+$(MB)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
-$(M)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
+$(MB)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
 	$(PY) -m pilar.macro.sim $* $@
-$(M)/quick_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
+$(MB)/quick_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
 	$(PY) -m pilar.macro.sim quick_$* $@
-$(M)/$(MACRO_TOP)__tt_025C_1v80.lib: $(M)/sim_tt.json $(MP)/views.py
+$(MB)/$(MACRO_TOP)__tt_025C_1v80.lib: $(MB)/sim_tt.json $(MP)/views.py
 	$(PY) -m pilar.macro.views liberty tt $< $@
-$(M)/$(MACRO_TOP)__ss_100C_1v60.lib: $(M)/sim_ss.json $(MP)/views.py
+$(MB)/$(MACRO_TOP)__ss_100C_1v60.lib: $(MB)/sim_ss.json $(MP)/views.py
 	$(PY) -m pilar.macro.views liberty ss $< $@
-$(M)/sta.json: $(M)/$(MACRO_TOP)__tt_025C_1v80.lib $(M)/$(MACRO_TOP)__ss_100C_1v60.lib
+$(MB)/sta.json: $(MB)/$(MACRO_TOP)__tt_025C_1v80.lib $(MB)/$(MACRO_TOP)__ss_100C_1v60.lib
 	$(PY) -m pilar.macro.views check $@ $(filter %.lib,$^)

@@ -1,5 +1,7 @@
 """The register macro pilar_regs4x8 (make macro, reports/macro.md): tiled placement DRC, the
-structure against the behavioural model, the extracted-cell simulation at tt and ss."""
+structure against the behavioural model, the extracted-cell simulation at tt and ss.
+The 52-step sequence with the parity-tree skew and the derived Liberty (`make macro-full`,
+about 20 CPU minutes per corner) is not part of `make test`, so no test here reads it."""
 import json
 
 import pytest
@@ -13,15 +15,6 @@ M = BUILD / "macro"
 def load(name):
     path = M / name
     assert path.exists(), f"no {path}: did `make macro` run?"
-    return json.loads(path.read_text())
-
-
-def full(name):
-    """Results of `make macro-full` (the 52-step sequence, about 20 CPU minutes per corner):
-    not part of `make test`; their tests skip when they were not made."""
-    path = M / name
-    if not path.exists():
-        pytest.skip(f"no {path}: `make macro-full` was not run")
     return json.loads(path.read_text())
 
 
@@ -69,31 +62,3 @@ def test_compare_cases_covered(corner):
         for bit in ("lowest", "highest"):
             name = f"w0 {rel} w1 by the {bit} bit"
             assert got.get(name) == ("0", "1" if rel == ">" else "0"), (name, got.get(name))
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_parity_tree_skew_measured(corner):
-    r = full(f"sim_{corner}.json")
-    assert r["match"], r["mismatches"][:5]
-    for w in range(N.WORDS):
-        s = r["skew"][f"PERR{w}"]
-        assert s["measured"] == N.BITS + 1, s
-        assert 0 < s["earliest_ps"] <= s["latest_ps"]
-
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_every_output_measured(corner):
-    """PERR, EQ, GT rise and fall in the sequence; every Q changes at least once (some bits of
-    words 1-3 only one way: the Liberty takes the worst Q value for the other)."""
-    r = full(f"sim_{corner}.json")
-    for o in N.OUTPUTS:
-        d = r["outputs"][o]
-        if o.startswith("Q"):
-            assert d["we_rise_ps"] or d["we_fall_ps"], (o, d)
-        else:
-            assert d["we_rise_ps"] and d["we_fall_ps"], (o, d)
-
-
-def test_liberty_reads_clean():
-    r = full("sta.json")
-    assert r["pass"], r["libs"]

@@ -14,7 +14,8 @@ its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
-`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), and the library views: `make lef`,
+`make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), `make mutants`
+(the seeded damage table, build/mutants/), and the library views: `make lef`,
 `make char` (characterization), `make lib`, `make views` (regenerates lib/ and checks it).
 
 ## Layout of the repository
@@ -53,7 +54,9 @@ path, and a clocked three-input C-element on N1/N3/N5 driving Q in hold (clocked
 never fights TG3 while transparent). Pins D, GATE, Q like sky130_fd_sc_hd__dlxtp_1; GATE_N is
 made inside. Its parts are cells too: pilar__isc_1, iscc_1, ce2_1, cec_1, tcec_1. Clock devices
 of the clocked parts sit next to the output, so an off part holds its output without sharing
-charge with its stack. All are double height (SITE pilar_dbl), drawn by the gate-matrix
+charge with its stack. In the latch every ISC has its C device next to the rail: the rail end
+of each part is then a through gate, and two parts share a rail contact with no spacer column
+(21 tracks, 52.55 um2). All are double height (SITE pilar_dbl), drawn by the gate-matrix
 generator (pilar/layout/matrix.py): nmos 0.42 / pmos 0.69 um, a split-gate template with two
 poly-contact levels, and a negotiated-congestion maze router on met1 (pins), met2 and met3.
 The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps their names.
@@ -64,7 +67,7 @@ output C-element is off and Q would float. The keeper is QB = !Q and, on each st
 gated by QB in series with three in parallel gated by N1, N3, N5: whenever the output
 C-element is on, the keeper's path to the other rail is open, so minimum devices do not fight
 it (no long-L or stacked weak devices needed), and while it is off the keeper holds Q.
-28 tracks (70.1 um2), the keeper after row 0's devices.
+26 tracks (65.1 um2), the keeper after row 0's devices.
 
 `make seu` strikes the extracted netlist (reports/seu.md) of both latches: single-node critical
 charges of N0..N5 and Q at both stored values, then every pair at 3x the largest one, at tt, ss
@@ -78,8 +81,40 @@ pair, pilar__dnul_1's losses are reported. Damaged copies with one ISC's P or N 
 Single height, on the gate-matrix generator (one half-row). Every cell is the four-NAND XOR
 (n = !(A.B), p = !(A.n), q = !(B.n), X = !(p.q)): each stage has one pmos up and two nmos in
 series down, which the template's 0.42 / 0.69 um devices balance at tt, so every arc rises and
-falls alike. The XNORs add a NAND2 with tied inputs and one pmos as the inverter; xor3_1 is two
-XORs in a row; the _2 cells have a two-finger output stage. `make logic` (pilar/signoff/logic.py)
+falls alike. The XNORs end in an inverter of one nmos and two pmos per finger (also balanced
+with the template's widths); xor3_1 is two XORs (P = A ^ B, X = P ^ C); xor2_2 has a two-finger
+output NAND.
+
+Why NAND2s only: in this row (2.72 um, two poly-contact levels between the diffusions) a pmos
+is at most 0.69 um and the kit's nmos model starts at 0.42 um, so a stage with two pmos in
+series (NOR, AOI/OAI, the kit's 10- and 12-transistor XORs) rises about 1.4 to 2 times slower
+than it falls. A pmos-only pull-up with two-nmos stacks (NAND2, or the 1 nmos : 2 pmos
+inverter) is the one balanced stage, and a NAND network's nmos side needs more diffusion
+breaks than its pmos side (every NAND output is an odd end of the nmos diffusion).
+
+Compact layout (pilar/layout/xors.py): two NAND2s share a rail contact (a NAND pair: nmos
+y1 a1 . b1 VGND b2 . a2 y2, pmos VPWR ... VPWR), and neighbouring pairs are kept apart by one
+nmos held off (gate VGND, joined to the VGND rail by a met2 strap) instead of a two-column
+diffusion break; in the XNORs one nmos diffusion gap holds two of the inverter's pmos. For
+this the generator (pilar/layout/matrix.py) has, opt-in (`flex=True`): one-sided gates that
+alternate pad levels like through gates, two neighbouring gates of one net joined by a poly
+bar (one pad), and the VGND straps; the latch cells do not use them and their GDS is
+unchanged.
+
+| cell | tracks | area um2 | kit area | columns |
+|---|---|---|---|---|
+| xor2_1 | 10 | 12.51 | 8.76 | 2 pairs + 1 off nmos |
+| xor2_2 | 13 | 16.27 | 16.27 | four-NAND with breaks (unchanged) |
+| xnor2_1 | 13 | 16.27 | 8.76 | XOR + inverter, 1 off nmos, 1 gap with 2 pmos |
+| xnor2_2 | 13 | 16.27 | 16.27 | XOR + two-finger inverter, 1 gap with 2 pmos |
+| xor3_1 | 19 | 23.77 | 23.77 | 4 pairs + 3 off nmos |
+
+xor2_1 and xnor2_1 stay above their kit neighbours (issue 4, strict xfail in
+tests/test_logic.py): with NAND2 stages the XOR needs 16 devices on 9 columns (10 tracks) and
+the XNOR 19 on 12 (13 tracks) at the least; the kit's 7-track cells use series pmos and rise
+up to 2.6 times slower than they fall (reports/logic.md).
+
+`make logic` (pilar/signoff/logic.py)
 measures every arc (each input with each sensitizing value of the others) on the extracted
 netlist at tt and ss, 50 ps input edges, the cell's declared load (Cell.load: 5 fF for _1, 10 fF
 for _2): delays 50%-50%, transitions 20%-80%, rise/fall ratios, and puts each cell beside the
@@ -162,6 +197,123 @@ cell, every check:
    the kit's sky130_fd_sc_hd GDS read from $PDK_ROOT at run time: no cell within 5% XOR/union,
    no kit cell name in our hierarchy.
 5. Every check rejects a damaged input of tests/cases/ (tests/test_checks_fail.py).
+6. Mutation run (`make mutants`, a stage of `make test`; see below): damages at places drawn at
+   random each run, each caught by the checks meant for it (tests/test_mutants.py).
+
+## The damage table (`make mutants`)
+
+pilar/signoff/mutants.py damages copies under build/mutants/ (never the sources) at a place drawn
+from a seed, which is printed: `MUTANT_SEED=n make mutants` repeats a run, without it every run
+draws anew. Candidates come from the cell list and the layout (KLayout connectivity of the
+cell), never from typed coordinates; a draw that changes nothing the check could see (no new
+violation of the rule in KLayout's own spacing check, no node split, the same function per the
+Verilog model, a LEF rectangle still on its shape) is drawn again from the same stream.
+
+| damage | where it is drawn | caught by (all must) |
+|---|---|---|
+| 1 spacing below rule | a box extends one li1 or met1 shape towards a neighbour in the same cell, gap 0.05 um .. rule - 0.02, touching nothing else | Magic drc(full) (li.3 / met1.2) and the KLayout deck (li.3 / m1.2), cell between taps |
+| 2 only contact removed | a licon1 (diff or poly, not tap) or mcon whose removal splits its node | LVS |
+| 3 inputs swapped | two input pin labels of a logic or state cell whose exchange changes the model's outputs (cmp4_1 left to 6) | LVS and extracted simulation (at ss) |
+| 3 inner node cut | a wire shape (li1..met3) of an unlabelled node removed so that a piece drives only gates (hardened latches left to 7: their redundancy masks one stuck node); a cut takes wire only, every contact keeps its metal (Magic joins a contact's two layers even where one is missing) | LVS and extracted simulation (at ss) |
+| 4 LEF pin moved | a signal pin RECT of build/views/pilar.lef moved 0.1-1 um inside the cell, off its shape | the LEF check (pilar/views/lef.py) |
+| 5 Liberty delay halved | one arc's cell_rise or cell_fall table, in a copy of the corner's Liberty (build/views/, else lib/); the point is drawn among those where even the halved delay is more than a tenth of the transition, so the relative check applies | re-simulation at that point (pilar/views/check.py), which must also pass on the intact table |
+| 6 cmp4 A/B swapped | a random nonempty subset of bit pairs | extracted simulation (at ss) and LVS |
+| 7 ISC input cut | pilar__dnul_1, ISC 0..5, P or N gate | SEU suite (damaged run at tt) |
+
+Damage 5 replays the characterization's timeline (its settle time, from
+build/signoff/<cell>/char_<corner>.json, as the interpolation check does), so it runs after
+`make char`; cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) or without a
+characterization result are left out and named in the row, and the point must also pass on the
+intact table (a stale Liberty shows up there, not as a caught damage). Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
+build/mutants/mutants.json and printed as a table; tests/test_mutants.py asserts every row was
+caught by every check meant for it. The damaged copies are simulated at one corner (ss, every
+vector against the model): a broken connection is a logic fault, and the comparator's 256
+vectors are the run's longest job (with the SEU damaged run). An example:
+
+    $ MUTANT_SEED=215894434 make mutants
+    ...
+    damage                  cell            where                                                            caught by
+    ------------------------------------------------------------------------------------------------------------------
+    1 spacing below rule    pilar__tcec_1   met1 box [1.52, 0.815, 1.905, 1.045], gap 0.105 < 0.14           magic_drc: yes, klayout_drc: yes
+    2 only contact removed  pilar__cmp4_1   mcon at [1.475, 1.81, 1.625, 1.96]                               lvs: yes
+    3 inputs swapped        pilar__tcec_1   pin labels A <-> CKN                                             lvs: yes, sim: yes
+    3 inner node cut        pilar__xor2_1   met2 cut at [1.41, 1.88, 1.475, 1.89] (3 shapes)                 lvs: yes, sim: yes
+    4 LEF pin moved         pilar__iscc_1   Y met1 (0.145, 0.38, 0.375, 0.67) -> (0.815, 0.38, 1.045, 0.67)  lef_check: yes
+    5 Liberty delay halved  pilar__xnor2_2  tt A->Y cell_fall x0.5, at 0.01581 ns, 0.02828 pF                interp: yes
+    6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                               lvs: yes, sim: yes
+    7 ISC input cut         pilar__dnul_1   ISC0 N gate mcon at [8.215, 0.93]                                seu: yes
+
+## The block (`make block`)
+
+blocks/pilar_block.v is a small register that uses every cell of pilar/cells.py: eight
+pilar__dnulk_1 latches and a pilar__dnul_1 parity latch on the enable g, the C-element family
+(ce2, cec, tcec, isc, iscc) voting on inputs, the double-height pilar__dhbuf_1 and buf_2 as the
+enable buffers, and synthesized logic (parity, a 4-bit adder) on inv/nand2/nor2/xor2 (yosys +
+abc on the tt Liberty). Cells abc does not choose here (inv_2, xor2_2, xnor2_1, xnor2_2, xor3_1)
+are instantiated by hand; conb_1 comes from yosys `hilomap`, tap_1 from `tapcell`, fill_* and
+decap_4 from `filler_placement`. A cell added to pilar/cells.py and not used in the block fails
+tests/test_block.py.
+
+The flow is a plain OpenROAD Tcl flow (flows/block/: synth.tcl, pnr.tcl, pdn.tcl, route.tcl,
+sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results in build/block/:
+
+- floorplan `-site pilar_row -additional_sites pilar_dbl`, 70 x 70 um die, 18 rows; the kit's
+  routing tracks; taps every 14 um; placement (dbl cells land on even row pairs); then the power
+  grid: met1 followpins on the cells' rails, joined at the row ends to a met4/met5 ring (no via
+  stack over a cell: the latches route inside on met2/met3). pdngen runs after placement with
+  the pilar_dbl rows removed: it takes each followpin's net from the rows' orientation, and the
+  double-height rows (N, FS, N, ...) put VPWR on every 5.44 um boundary, where the single rows
+  have VGND (a VGND-VPWR short that LVS showed);
+- placement, `repair_design`, global and detailed route on met1-met4, fill, then DEF, Verilog
+  (plain and with power pins), SPEF (OpenROAD's extractor, the RC rules of the flow's sky130hd
+  platform read from $FLOW_HOME);
+- KLayout merge: the DEF read with the kit's tech LEF and our LEF (the one written from the same
+  GDS, build/views/pilar.lef), every cell taken from build/gds/pilar.gds, layers by the kit's
+  sky130A.map;
+- checks (each build/block/<check>.json): every cell used (coverage), double-height instances
+  with VGND on both outer rails (rails: from the DEF rows), Magic drc(full) and the kit's KLayout
+  deck on the merged GDS (drc), netgen LVS of the Magic extraction against the powered netlist
+  with our cells' schematics, tap and fill ignored (lvs), OpenSTA at tt and ss with the SPEF at a
+  10 ns period (sta), and the bench blocks/pilar_block_tb.v on the RTL and on the routed netlist
+  with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers. `make block` from
+  scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
+  5 iterations: 20 iterations ended at the same count).
+
+State (see reports/block.md): coverage, rails, STA and the gate-level simulation pass; DRC and
+LVS of the merged GDS do not. OpenROAD's detailed router leaves about 50 violations, nearly all at
+the D pins of pilar__dnul_1/dnulk_1 (and Q of dnul_1): their nets stay on met1/met2 inside the
+cell, boxed in by the cell's own met2 and met3 (the router finds no legal via2 onto D: with
+`-via_in_pin_bottom_layer met2 -via_in_pin_top_layer met3` it reports DRT-0073, no access point,
+for every D), so it leaves spacing errors and shorts there, which Magic and KLayout find on the
+merged GDS and which merge nets in LVS. GATE, and Q of dnulk_1, reach met3 and route cleanly. The
+fix belongs in the latch layout: a met3 landing with free met4 above (or a met2 path to the
+cell edge) for D and Q. KLayout also reports 6 psdm.1/psdm.2 errors at a corner where fill_2,
+a flipped ce2_1 and an inv_1 in the row above meet: an abutment case the per-cell arrays do not
+cover.
+
+The cell LEF change this needed (pilar/views/lef.py): a signal pin whose net goes on to met2 or
+met3 inside the cell is that net's metal on the highest of them, and the lower metal of the net
+is an obstruction. With the labelled met1 pad as the pin (and the net's met2 above it as OBS) the
+router had no way onto the latches' pins and still left over 100 violations after 10 iterations.
+
+Pointing the tools at lib/ (paths relative to the repository):
+
+    # yosys
+    read_liberty -lib lib/pilar__tt_025C_1v80.lib
+    read_verilog my.v ; synth -top top -flatten ; abc -liberty lib/pilar__tt_025C_1v80.lib
+    hilomap -singleton -hicell pilar__conb_1 HI -locell pilar__conb_1 LO
+    # OpenROAD
+    read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+    read_lef lib/pilar.lef ; read_liberty lib/pilar__tt_025C_1v80.lib
+    initialize_floorplan -site pilar_row -additional_sites pilar_dbl -die_area ... -core_area ...
+    tapcell -distance 14 -tapcell_master pilar__tap_1
+    filler_placement {pilar__fill_8 pilar__fill_4 pilar__fill_2 pilar__fill_1}
+    # OpenSTA
+    read_liberty lib/pilar__ss_100C_1v60.lib ; read_verilog routed.v ; link_design top
+    read_sdc top.sdc ; read_spef top.spef ; report_checks
+
+See flows/block/pnr.tcl for tracks and flows/block/pdn.tcl for a power grid that matches the
+rails (VGND at y = 0, VPWR at 2.72 of each R0 row).
 
 ## Notes and deviations
 
@@ -183,9 +335,11 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
 
 - **lib/pilar.lef** (pilar/views/lef.py, from build/gds/pilar.gds): SITEs pilar_row and
   pilar_dbl; per cell CLASS CORE (tap: CORE WELLTAP, fill and decap: CORE SPACER), SIZE from the
-  prBoundary, SYMMETRY X Y, its SITE; each pin is the connected shape on the layer of its pin
-  label (li1 or met1), power pins the met1 rails, VPB the nwell, VNB the pwell pin box; OBS is
-  everything else on li1, met1, met2, met3 (the latch cells' met2/met3 routing included). Use it
+  prBoundary, SYMMETRY X Y, its SITE; a signal pin whose net goes on to met2/met3 inside the
+  cell is that net's metal on the highest of them (the XOR and latch cells), otherwise the
+  labelled shape (li1 or met1) with its net's met1; power pins the met1 rails, VPB the nwell, VNB
+  the pwell pin box; OBS is everything else on li1, met1, met2, met3 (the latch cells' met2/met3
+  routing included). Use it
   with the kit's technology LEF, `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`
   (different basename, as OpenROAD requires). Not written: antenna data.
 - **lib/pilar__*.lib** (pilar/views/char.py, liberty.py): NLDM, 7 input slews (0.01-1.5 ns,
@@ -222,11 +376,19 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
   - Characterization is our own ngspice runs, not CharLib: CharLib 1.0.0 (the PyPI release)
     drives ngspice through PySpice with one simulation per table point (the 4.5 s model load
     each time: hours for 27 cells x 3 corners), and its sequential support is edge-triggered
-    flip-flops only; it has no latch or C-element model. Ours runs one ngspice process per cell
-    and corner: 7 copies (one per load) in one deck, each with its own supply and sources,
-    re-run per slew with `alterparam`/`reset`, and saving only the measured vectors. Max time
-    step 10 ps (20 ps moved the 20%/80%
-    points of the fastest edges by several ps). Numbers are written to 4 significant digits,
+    flip-flops only; it has no latch or C-element model. Ours drives 7 copies (one per load) in one deck, each with its own supply and
+    sources, re-run per slew with `alterparam`/`reset`, saving only the measured vectors. One
+    walk of single-pin steps measures every arc (pilar/views/char.py, plan()): from each state
+    it toggles a pin that gives an arc not yet measured (one toggle can give an arc on each
+    output: cmp4_1's 32 arcs take 24 measured steps and 1 set-up step, where a walk to a fixed
+    context per arc took 32 and 30), else it takes the cheapest path to one. A step that gives
+    arcs on several outputs shares its internal energy among them. Time steps are set by
+    ngspice's error control (reltol 1e-4, trtol 0.2, at most 400 ps): against fixed 1 ps steps
+    (dnul_1, tt) delays and 20%/80% points agree within 0.51 ps, with 859 time points where
+    fixed 10 ps steps took 3782. The benches include the kit's tt/ss/ff models cut to the
+    1.8 V fets (build/models/, written from $PDK_ROOT at run time by tools.models(): ngspice
+    reads it in 0.07 s instead of 7 s for the whole combined library, same results).
+    Numbers are written to 4 significant digits,
     so regeneration on the same tools gives the same file.
 - **lib/pilar.v**: cells/<cell>/<cell>.v joined (pilar/views/verilog.py), power pins under
   `ifdef USE_POWER_PINS`. The extracted simulation compares against the same files, and a test
