@@ -123,3 +123,43 @@ $(M)/seu.json: $(S)/pilar__dnul_1/seu_tt.json
 .PHONY: block
 block: $(V)/pilar.lef $(LIB)
 	@$(MAKE) --no-print-directory -f flows/block.mk PY=$(PY) LIB=$(LIB) block
+
+# The register macro pilar_regs4x8 (pilar/macro/, reports/macro.md): tiled placement, its DRC and
+# LVS (cells and power only: no signal routing yet),
+# the structure against the behavioural model, the extracted-cell simulation at tt and ss, and a
+# Liberty derived from it. `macro-gds` is the part that `make` (the library) builds.
+MB := build/macro
+MACRO_TOP := pilar_regs4x8
+MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nand2_1 pilar__nor2_1 pilar__buf_2
+MP := pilar/macro
+MACRO_STRUCT := $(MP)/netlist.py $(MP)/place.py
+MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v
+.PHONY: macro macro-gds macro-full
+macro-gds: $(MB)/$(MACRO_TOP)_tiled.gds $(MB)/$(MACRO_TOP).struct.v
+# `make test` (stage macro): everything but the parity-tree skew steps (16 steps per corner)
+macro: macro-gds $(MB)/drc.json $(MB)/lvs.json $(MB)/logic.json $(MB)/quick_tt.json $(MB)/quick_ss.json
+	$(PY) -m pilar.macro.report
+# the whole sequence (52 steps per corner, with the skew steps) and the Liberty derived from it
+macro-full: macro $(MB)/sim_tt.json $(MB)/sim_ss.json \
+       $(MB)/$(MACRO_TOP)__tt_025C_1v80.lib $(MB)/$(MACRO_TOP)__ss_100C_1v60.lib $(MB)/sta.json
+	$(PY) -m pilar.macro.report
+$(MB)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_STRUCT) $(MP)/layout.py
+	$(PY) -m pilar.macro.layout gds $(LIB) $@
+$(MB)/$(MACRO_TOP).struct.v: $(MP)/netlist.py
+	$(PY) -m pilar.macro.netlist verilog $@
+$(MB)/drc.json: $(MB)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py $(MP)/layout.py
+	$(PY) -m pilar.macro.layout drc $< $@
+$(MB)/lvs.json: $(MB)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl $(MP)/lvs.py
+	$(PY) -m pilar.macro.lvs $< $@
+$(MB)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
+	$(PY) -m pilar.macro.sim logic $@
+$(MB)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
+	$(PY) -m pilar.macro.sim $* $@
+$(MB)/quick_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)
+	$(PY) -m pilar.macro.sim quick_$* $@
+$(MB)/$(MACRO_TOP)__tt_025C_1v80.lib: $(MB)/sim_tt.json $(MP)/views.py
+	$(PY) -m pilar.macro.views liberty tt $< $@
+$(MB)/$(MACRO_TOP)__ss_100C_1v60.lib: $(MB)/sim_ss.json $(MP)/views.py
+	$(PY) -m pilar.macro.views liberty ss $< $@
+$(MB)/sta.json: $(MB)/$(MACRO_TOP)__tt_025C_1v80.lib $(MB)/$(MACRO_TOP)__ss_100C_1v60.lib
+	$(PY) -m pilar.macro.views check $@ $(filter %.lib,$^)

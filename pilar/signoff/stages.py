@@ -10,8 +10,8 @@ import time
 
 from pilar.signoff.tools import BUILD, ROOT, require
 
-STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu", "mutants", "compare", "logic", "kitcmp", "report",
-          "block")
+STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu", "mutants", "compare", "logic",
+          "kitcmp", "macro", "report", "block")
 
 
 def table(timing):
