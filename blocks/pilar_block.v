@@ -24,8 +24,7 @@ module pilar_block (
     output wire       x01,        // q[0] ^ q[1] (xor2_2)
     output wire       xn23,       // !(q[2] ^ q[3]) (xnor2_2)
     output wire       ok,         // !perr (xnor2_1)
-    output wire [1:0] id,         // constant 2'b01
-    output wire       eq, gt      // q[3:0] == / > q[7:4] (cmp4_1)
+    output wire [1:0] id          // constant 2'b01
 );
     // ---- the register (hand instances) ----
     wire gl, d3, qp;
@@ -59,8 +58,4 @@ module pilar_block (
     pilar__inv_2   o0 (.A(qp), .Y(qp_n));
     pilar__xor2_2  o1 (.A(q[0]), .B(q[1]), .X(x01));
     pilar__xnor2_2 o2 (.A(q[2]), .B(q[3]), .Y(xn23));
-
-    // ---- nibble compare (hand instance) ----
-    pilar__cmp4_1 cmp (.A0(q[0]), .A1(q[1]), .A2(q[2]), .A3(q[3]),
-                       .B0(q[4]), .B1(q[5]), .B2(q[6]), .B3(q[7]), .EQ(eq), .GT(gt));
 endmodule

@@ -14,15 +14,13 @@ module pilar_block_tb;
     wire perr, qp_n, x01, xn23, ok;
     wire [4:0] sum, vote;
     wire [1:0] id;
-    wire eq, gt;
     pilar_block dut (.g(g), .d(d), .a(a), .q(q), .perr(perr), .sum(sum), .vote(vote),
-                     .qp_n(qp_n), .x01(x01), .xn23(xn23), .ok(ok), .id(id),
-                     .eq(eq), .gt(gt));
+                     .qp_n(qp_n), .x01(x01), .xn23(xn23), .ok(ok), .id(id));
     reg [31:0] lfsr = 32'h1ACE_B00C;
     integer i, k, f;
     task show(input integer n, input integer phase);
-        $fdisplay(f, "%0d %0d g=%b d=%b a=%b q=%b perr=%b sum=%b vote=%b qp_n=%b x01=%b xn23=%b ok=%b id=%b eq=%b gt=%b",
-                  n, phase, g, d, a, q, perr, sum, vote, qp_n, x01, xn23, ok, id, eq, gt);
+        $fdisplay(f, "%0d %0d g=%b d=%b a=%b q=%b perr=%b sum=%b vote=%b qp_n=%b x01=%b xn23=%b ok=%b id=%b",
+                  n, phase, g, d, a, q, perr, sum, vote, qp_n, x01, xn23, ok, id);
     endtask
     initial begin
         f = $fopen("trace.txt", "w");
