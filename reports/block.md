@@ -66,9 +66,9 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 |---|---|
 | synth | 0.3 |
 | pnr | 0.4 |
-| route | 163.0 |
-| merge | 0.2 |
-| drc | 9.1 |
-| lvs | 1.4 |
+| route | 173.8 |
+| merge | 0.3 |
+| drc | 9.8 |
+| lvs | 1.5 |
 | gls | 0.1 |
 | sta (tt + ss) | 0.2 |
