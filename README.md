@@ -430,14 +430,17 @@ LIB_FILES=lib/pilar__tt_025C_1v80.lib, PLACE_SITE=pilar_row, ADDITIONAL_SITES=pi
 TAP_CELL_NAME=pilar__tap_1, FILL_CELLS=pilar__fill_1 ... pilar__fill_8,
 TIEHI_CELL_AND_PORT="pilar__conb_1 HI", TIELO_CELL_AND_PORT="pilar__conb_1 LO".
 
-Measured on this machine (8 cores shared with other jobs, load average about 9): `make char`
-for 19 cells x 3 corners at -j2 took 23.4 min wall (2826 s summed over the 57 runs: tt 1025 s,
-ss 1074 s, ff 728 s; pilar__dnul_1 alone 361 / 581 / 199 s, of which the setup/hold search is
-7 decks); writing the three Liberty files, the LEF and the view checks take under a minute.
-That is about twice the 12-minute aim: the latch's 49-point table over a 36 ns timeline and its
-constraint search dominate.
+Measured on this machine (8 cores shared with other jobs, load average 7 to 15): the `lib`
+stage (characterization of 25 cells x 3 corners at -j7, then the three Liberty files) took
+23.0 min wall and 7143 CPU s; the per-run times sum to 7133 s (tt 3156, ss 2341, ff 1636),
+of which pilar__cmp4_1 takes 1062 / 829 / 657 s (32 arcs, 665 devices per deck, GT needs a
+6-12 ns settle at 80 fF) and pilar__dnul_1 492 / 345 / 258 s (a third of it the setup/hold
+search). The settle times and error-controlled steps took pilar__xor2_1 at tt from over
+150 CPU s (the fixed 10 ps run was cut off by the 600 s tool time-out under load) to 60 CPU s.
 
 pilar__dnul_1 against the kit's sky130_fd_sc_hd__dlxtp_1 at tt, both from their Liberty files
-(bilinear at 0.06 ns slew, 5 fF): D->Q rise / fall 53.3 / 44.5 ps (kit 340.3 / 239.1 ps),
-GATE->Q rise / fall 163.7 / 66.3 ps (kit 323.2 / 281.3 ps); in line with the one-bench
-comparison of reports/dnul.md (46.2 / 34.9 and 153.3 / 55.3 ps at 50 ps edges).
+(bilinear at 0.06 ns slew, 5 fF): D->Q rise / fall 53.7 / 44.6 ps (kit 340.3 / 239.1 ps),
+GATE->Q rise / fall 160.5 / 64.9 ps (kit 323.2 / 281.3 ps); in line with the one-bench
+comparison of reports/dnul.md (46.5 / 34.8 and 150.0 / 53.7 ps at 50 ps edges).
+pilar__xor2_1 A->X rise / fall 160.5 / 159.2 ps, B->X 148.1 / 155.2 ps (kit xor2_1 177.6 / 74.1
+and 159.0 / 70.5 ps).
