@@ -2,14 +2,7 @@
 # (route.tcl goes on from grt.odb in a second process).
 # Env: TECH_LEF, CELL_LEF, LIB (tt Liberty), NETLIST, TOP, SDC, OUT (folder), FLOW (this folder),
 #      DIE, CORE ("x0 y0 x1 y1" um; CORE on the 0.46 x 2.72 grid)
-proc step {name} {
-    global t0
-    set t [clock milliseconds]
-    if {[info exists t0]} { puts "TIME [lindex $::step_now 0] [expr {($t - $t0) / 1000.0}]" }
-    set t0 $t
-    set ::step_now $name
-    puts "==== $name"
-}
+source $::env(FLOW)/step.tcl
 set out $::env(OUT)
 step read
 read_lef $::env(TECH_LEF)

@@ -1,13 +1,6 @@
 # Plain OpenROAD flow of a PILAR block, part 2: detailed route, fill, the views.
 # Env: OUT (folder with grt.odb, grt.guide), TOP, RCX_RULES
-proc step {name} {
-    global t0
-    set t [clock milliseconds]
-    if {[info exists t0]} { puts "TIME [lindex $::step_now 0] [expr {($t - $t0) / 1000.0}]" }
-    set t0 $t
-    set ::step_now $name
-    puts "==== $name"
-}
+source $::env(FLOW)/step.tcl
 set out $::env(OUT)
 set top $::env(TOP)
 step droute

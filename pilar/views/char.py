@@ -342,8 +342,6 @@ def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, 
                 else:
                     out.update({(si, n): v for n, v in res[si].items()})
             pending = again
-            if not settles and len(slews) > 1 and 0 in again:
-                settle[1:] = [settle[0]] * (len(slews) - 1)
         if not settles and len(slews) > 1:
             settle[1:] = [max(settle[0], x) for x in settle[1:]]
     return out, settle
