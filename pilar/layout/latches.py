@@ -117,7 +117,8 @@ def dnul(c):
     TG3 on every D edge; clocked, it drives Q only in hold. GATE_N is made here by an
     inverter; GATE itself is the clock of the nmos TG devices and the pmos clocked devices.
     """
-    matrix_cell(c, dnul_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)])
+    matrix_cell(c, dnul_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)],
+                m3_pins=True)
 
 
 def keeper():
@@ -143,4 +144,4 @@ def dnulk(c, seed=1):
     next write, the output C-element is off and Q would be held only by its capacitance against
     leakage (through TG3 to D among others); the keeper (see keeper()) holds it."""
     matrix_cell(c, dnulk_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)],
-                seed=seed)
+                seed=seed, m3_pins=True)

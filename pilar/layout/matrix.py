@@ -285,6 +285,7 @@ class Router:
         self.nslots, self.levels = nslots, levels
         self.nlev = len(levels)
         self.pins = pins                                   # net -> [(slot, level)]
+        self.land = set()          # nets that must also reach met3 (a landing for a block router)
         m1 = [i for i, (_, half, k) in enumerate(levels) if k is not None]
         self.m1_next = {i: [j for j in m1 if levels[j][1] == levels[i][1]
                             and abs(levels[j][2] - levels[i][2]) == 1] for i in m1}
@@ -444,6 +445,12 @@ class Router:
                 return None
             steps += [(a, b) if a <= b else (b, a) for a, b in zip(path, path[1:])]
             tree.update(path)
+        if net in self.land and not any(n[0] == 3 for n in tree):
+            own_cuts = {self._cut(a, b) for a, b in steps if a[0] != b[0]}
+            path = self._astar(tree, None, net, block, hist, pres, own_cuts)
+            if path is None:
+                return None
+            steps += [(a, b) if a <= b else (b, a) for a, b in zip(path, path[1:])]
         return list(dict.fromkeys(steps))
 
     @staticmethod
@@ -461,13 +468,18 @@ class Router:
         return out
 
     def _astar(self, tree, target, net, block, hist, pres, own_cuts=frozenset()):
-        h = lambda n: abs(n[1] - target[1]) + abs(n[2] - target[2])
+        """A* from the tree to target, or (target None) to the nearest met3 node."""
+        if target is None:
+            h, done = (lambda n: 0), (lambda n: n[0] == 3)
+        else:
+            h, done = (lambda n: abs(n[1] - target[1]) + abs(n[2] - target[2])), \
+                (lambda n: n == target)
         frontier = [(h(n), 0.0, n) for n in tree]
         heapq.heapify(frontier)
         came, cost = {n: None for n in tree}, {n: 0.0 for n in tree}
         while frontier:
             _, g, node = heapq.heappop(frontier)
-            if node == target:
+            if done(node):
                 path = [node]
                 while came[path[-1]] is not None:
                     path.append(came[path[-1]])
@@ -513,8 +525,10 @@ def pin_pads(levels, pins):
 
 
 def draw_routes(c, levels, routes, pins, pads, ports):
-    """Wires, vias, mcons and pads; met1 pin shapes for the ports; same-net gaps closed."""
+    """Wires, vias, mcons and pads; met1 pin shapes for the ports; same-net gaps closed.
+    Returns the metal drawn per net: {net: {layer: [box]}}."""
     names = {1: "met1", 2: "met2", 3: "met3"}
+    metal = {}
     xy = lambda n: (X0 + n[1] * SLOT, levels[n[2]][0])
     for net in pins:
         edges = routes.get(net, [])
@@ -541,6 +555,7 @@ def draw_routes(c, levels, routes, pins, pads, ports):
             boxes = boxes + _bridges(boxes, SPACE[layer])
             for box in boxes + _notch_fill(boxes, SPACE[layer]):
                 c.rect(names[layer], *box)
+                metal.setdefault(net, {}).setdefault(layer, []).append(box)
     for net, nodes in pins.items():
         for (s, l), (_, box) in zip(nodes, pads[net]):
             x, y = X0 + s * SLOT, levels[l][0]
@@ -550,6 +565,7 @@ def draw_routes(c, levels, routes, pins, pads, ports):
                 c.rect("met1.pin", *box)
                 c.text("met1.label", net, x, y)
                 c.pins[net] = "met1"
+    return metal
 
 
 def _min_area(boxes, area):
@@ -710,12 +726,14 @@ def _notch_fill(boxes, space):
     return out
 
 
-def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False):
+def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False,
+                m3_pins=False):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
     layout (a met1 label, no pin), so that extraction keeps their names. flex: one-sided gates
     alternate pad levels like through gates (see _pad_levels). A gate net VGND is an nmos held
-    off (see _tie_low)."""
+    off (see _tie_low). m3_pins: every port net that has met2 and no met3 gets a met3 landing
+    pad (see _draw_m3_landings), drawn after everything else."""
     name = c.name
     if len(halves) != c.rows:
         raise MatrixError(f"{name}: {len(halves)} half-rows for a {c.rows}-row cell")
@@ -729,7 +747,11 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
     levels = level_table(c.rows)
     index = {(half, k): i for i, (_, half, k) in enumerate(levels) if k is not None}
     for h, slots in enumerate(halves):
-        if not slots:               # an empty half-row: rails and nwell only
+        if not slots:               # an empty half-row: rails, nwell and the row's implants
+            # (nsdm/psdm as in every row: without them the cell's psdm would end at the middle
+            # VPWR edge and touch a neighbouring row's psdm only at a corner, psdm.1/psdm.2)
+            c.row(h).rect("nsdm", 0, 0, c.width, SPLIT_Y)
+            c.row(h).rect("psdm", 0, SPLIT_Y, c.width, T.ROW_H)
             continue
         for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots, flex), name,
                                     wn, wp).items():
@@ -749,9 +771,228 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
         except MatrixError as e:
             if attempt == TRIES - 1:
                 raise MatrixError(f"{name}: {e} (seeds {seed}..{seed + attempt})") from None
-    draw_routes(c, levels, routes, pins, pads, ports)
+    if m3_pins:
+        # a port net with no met3 gets an additive landing (see _draw_m3_landings) where the
+        # cell has room for one; where a net has none, the cell is routed again with that net
+        # taken to met3 by the router itself (Router.land)
+        failed = _trial_draw(c, levels, routes, pins, pads, ports, ties)
+        if failed:
+            router.land = set(failed)
+            for attempt in range(TRIES):
+                try:
+                    routes = router.route(seed=seed + attempt)
+                    break
+                except MatrixError as e:
+                    if attempt == TRIES - 1:
+                        raise MatrixError(f"{name}: {e} (seeds {seed}..{seed + attempt}, "
+                                          "ports landing on met3)") from None
+    metal = draw_routes(c, levels, routes, pins, pads, ports)
     _draw_ties(c, ties)
+    if m3_pins:
+        _draw_m3_landings(c, metal, ports)
     for net in labels:
         s, l = pins[net][0]
         c.text("met1.label", net, X0 + s * SLOT, levels[l][0])
     return routes
+
+
+# ---- met3 landing pads for the ports (opt-in: matrix_cell(..., m3_pins=True)) ---------------
+# A port net that stays on met1/met2 inside a cell whose own met2/met3 routing boxes it in has
+# no access point for a block router (OpenROAD: DRT-0073 at the latches' D and Q). A landing is
+# additive: a via2 on the net's met2 and a met3 pad over it, placed where it clears every other
+# met3 of the cell by M3_S (and the cell edges by M3_S / 2, so neighbours' pads clear too) and
+# the via's met2 pad clears the other nets' met2; nothing drawn before moves. The LEF writer
+# then makes that met3 the pin (the net's metal on its highest layer), with met4 free above.
+LAND_STEP = 0.05             # pad growth step and via2 search step (um)
+LAND_MAX = (1.40, 0.70)      # largest pad (w, h): past the met4 pitch (0.92) plus a via3 pad
+M3_TRACK = (0.34, 0.68)      # the kit's met3 tracks (offset, pitch); rows are 4 pitches high
+VIA3_M3 = 0.32               # met3 pad of a via3 (0.2 cut, 0.06 met3 enclosure)
+
+
+def _region(boxes):
+    r = kdb.Region()
+    for b in boxes:
+        r.insert(kdb.Box(*(round(v / 0.001) for v in b)))
+    return r.merged()
+
+
+def _boxes(region):
+    return [(b.left * 0.001, b.bottom * 0.001, b.right * 0.001, b.top * 0.001)
+            for b in (p.bbox() for p in region.decompose_trapezoids_to_region(1).each())]
+
+
+def _snap(v):
+    return round(v / T.GRID) * T.GRID
+
+
+def _grow(b, ok):
+    """Grow a met3 pad while ok(): sideways first (met3 runs horizontally), then up and down."""
+    b = list(b)
+    for k, sign in ((0, -1), (2, 1), (1, -1), (3, 1)):
+        while True:
+            t = list(b)
+            t[k] = _snap(t[k] + sign * LAND_STEP)
+            if t[2] - t[0] > LAND_MAX[0] + 1e-9 or t[3] - t[1] > LAND_MAX[1] + 1e-9 or not ok(t):
+                break
+            b = t
+    return tuple(b)
+
+
+def _m3_landing(c, own, other, m3):
+    """One net's landing: {layer: [box]} of new metal (1..3) and [(cut layer, x, y)], or None.
+    own[k] / other[k]: the net's / the other nets' boxes on met k. The landing is a via2 and a
+    met3 pad at a point reached from the net's met1 or met2 by new met1/met2 wires and via1s (a
+    shortest path with few bends and vias on a LAND_STEP grid, clear of the other nets' metal)."""
+    w, h = c.width, c.height
+    ok3 = lambda b: (b[0] >= M3_S / 2 - 1e-9 and b[2] <= w - M3_S / 2 + 1e-9 and
+                     b[1] >= M3_S / 2 - 1e-9 and b[3] <= h - M3_S / 2 + 1e-9 and
+                     all(_gap(b, o) >= M3_S - 1e-9 for o in m3))
+    sp = round(SPACE[2] / 0.001)
+    own_reg = {k: _region(own.get(k, [])) for k in (1, 2)}
+    base_viol = {k: own_reg[k].space_check(sp).count() for k in (1, 2)}
+
+    def clear(k, boxes):
+        return all(_gap(b, o) >= SPACE[k] - 1e-9 for b in boxes for o in other[k])
+
+    def fits(k, boxes):
+        return clear(k, boxes) and \
+            (own_reg[k] + _region(boxes)).merged().space_check(sp).count() <= base_viol[k]
+
+    snapbox = lambda x, y, bw, bh: tuple(_snap(v) for v in _box(x, y, bw, bh))
+    margin = SPACE[2] / 2 + WIRE / 2
+    nx, ny = int((w - 2 * margin) / LAND_STEP), int((h - 2 * margin) / LAND_STEP)
+    pt = lambda i, j: (_snap(margin + i * LAND_STEP), _snap(margin + j * LAND_STEP))
+    inside = lambda b, x, y: b[0] - 1e-9 <= x <= b[2] + 1e-9 and b[1] - 1e-9 <= y <= b[3] + 1e-9
+    memo = {}
+
+    def free(k, i, j):                    # a met k wire end here clears the other nets' met k
+        if (k, i, j) not in memo:
+            x, y = pt(i, j)
+            memo[(k, i, j)] = clear(k, [_box(x, y, WIRE, WIRE)])
+        return memo[(k, i, j)]
+
+    def via1(i, j):                       # a via1 here: its pad, or None
+        if ("v", i, j) not in memo:
+            x, y = pt(i, j)
+            memo[("v", i, j)] = next((pad for pad in (snapbox(x, y, *vp) for vp in
+                                      (VIA_PAD, VIA_PAD[::-1]))
+                                      if clear(1, [pad]) and clear(2, [pad])), None)
+        return memo[("v", i, j)]
+
+    # Dijkstra over (layer, i, j, direction) from the net's met1 and met2, with a cost per
+    # bend and per via1; every met2 point reached is a landing candidate
+    BEND, VIA1 = 4, 6
+    dist, came, heap = {}, {}, []
+    for i in range(nx + 1):
+        for j in range(ny + 1):
+            x, y = pt(i, j)
+            for k in (1, 2):
+                if any(inside(b, x, y) for b in own.get(k, [])) and free(k, i, j):
+                    dist[(k, i, j, -1)] = 0
+                    heapq.heappush(heap, (0, k, i, j, -1))
+    order = []
+    while heap and len(order) < 12000:
+        d, k, i, j, dr = heapq.heappop(heap)
+        key = (k, i, j, dr)
+        if dist.get(key, 1e18) < d:
+            continue
+        order.append((d, key))
+        nxt = []
+        for nd, (di, dj) in enumerate(((1, 0), (-1, 0), (0, 1), (0, -1))):
+            a, b = i + di, j + dj
+            if 0 <= a <= nx and 0 <= b <= ny and free(k, a, b):
+                nxt.append((d + 1 + (BEND if dr >= 0 and dr != nd else 0), (k, a, b, nd)))
+        if via1(i, j) is not None:
+            nxt.append((d + VIA1, (3 - k, i, j, -1)))
+        for cost, k2 in nxt:
+            if cost < dist.get(k2, 1e18):
+                dist[k2], came[k2] = cost, key
+                heapq.heappush(heap, (cost,) + k2)
+    tracks = [M3_TRACK[0] + k * M3_TRACK[1] for k in range(int(h / M3_TRACK[1]) + 1)]
+    best, tried = None, 0
+    for d, key in order:
+        if key[0] != 2:
+            continue
+        x, y = pt(key[1], key[2])
+        p3 = _box(x, y, VIA2_M3_PAD, VIA2_M3_PAD)
+        if not ok3(p3):
+            continue
+        path = [key]
+        while path[-1] in came:
+            path.append(came[path[-1]])
+        new = {1: [], 2: []}
+        cuts = []
+        for u, v in zip(path, path[1:]):
+            (xu, yu), (xv, yv) = pt(u[1], u[2]), pt(v[1], v[2])
+            if u[0] != v[0]:
+                pad = via1(u[1], u[2])
+                new[1].append(pad)
+                new[2].append(pad)
+                cuts.append(("via", xu, yu))
+            else:
+                new[u[0]].append((min(xu, xv) - WIRE / 2, min(yu, yv) - WIRE / 2,
+                                  max(xu, xv) + WIRE / 2, max(yu, yv) + WIRE / 2))
+        if new[1] and not fits(1, new[1]):
+            continue
+        for pad in (VIA2_M2_PAD, VIA2_M2_PAD[::-1]):
+            cand = new[2] + [snapbox(x, y, *pad)]
+            if fits(2, cand):
+                break
+        else:
+            continue
+        b = _grow(p3, ok3)
+        area = (b[2] - b[0]) * (b[3] - b[1])
+        on_track = any(b[1] <= yt - VIA3_M3 / 2 + 1e-9 and b[3] >= yt + VIA3_M3 / 2 - 1e-9
+                       for yt in tracks)
+        score = (area >= M3_AREA, on_track, b[2] - b[0] >= 0.92 + VIA3_M3, -d, round(area, 4))
+        if best is None or score > best[0]:
+            best = (score, {1: new[1], 2: cand, 3: [b]}, cuts + [("via2", x, y)])
+        tried += 1
+        if tried >= 60:
+            break
+    return best
+
+
+def _trial_draw(c, levels, routes, pins, pads, ports, ties):
+    """Draw the cell's routes and landings on a scratch copy: the port nets with no room for
+    a landing."""
+    from pilar.layout.canvas import Canvas
+    ly = kdb.Layout()
+    ly.dbu = c.layout.dbu
+    t = Canvas(ly, c.name, c.width, c.rows)
+    draw_frame(t)
+    metal = draw_routes(t, levels, routes, pins, pads, ports)
+    _draw_ties(t, ties)
+    return _draw_m3_landings(t, metal, ports, strict=False)
+
+
+def _draw_m3_landings(c, metal, ports, strict=True):
+    """A met3 landing (see above) for every port net with no met3 of its own. Returns the
+    nets with no room for one (strict: raises instead)."""
+    failed = []
+    merged = {k: kdb.Region(c.cell.shapes(c._li(f"met{k}"))).merged() for k in (1, 2)}
+    m3 = _boxes(kdb.Region(c.cell.shapes(c._li("met3"))).merged())
+    for net in ports:
+        mine = metal.get(net, {})
+        if mine.get(3):
+            continue
+        own = {k: _boxes(_region(mine.get(k, []))) for k in (1, 2)}
+        other = {k: _boxes(merged[k].not_interacting(_region(mine.get(k, [])))) if mine.get(k)
+                 else _boxes(merged[k]) for k in (1, 2)}
+        got = _m3_landing(c, own, other, m3)
+        if got is None or not got[0][0]:
+            if strict:
+                raise MatrixError(f"{c.name}: no room for a met3 landing of port {net}")
+            failed.append(net)
+            continue
+        _, new, cuts = got
+        for cut, x, y in cuts:
+            v = (T.VIA if cut == "via" else VIA2) / 2
+            c.rect(cut, x - v, y - v, x + v, y + v)
+        for k, boxes in new.items():
+            for b in boxes:
+                c.rect(f"met{k}", *b)
+            if k in merged:
+                merged[k] = (merged[k] + _region(boxes)).merged()
+        m3 += new[3]
+    return failed

@@ -1,6 +1,6 @@
 """The cells a placed row needs besides logic: well tap, fill and decap (one family)."""
 from pilar import tech as T
-from pilar.layout.canvas import draw_frame
+from pilar.layout.canvas import draw_frame, draw_implants
 from pilar.layout.devices import HALF_LICON, contact, diffusion, licon_stack
 
 TAP_X = (T.DIFF_EDGE, T.TRACK - T.DIFF_EDGE)      # 0.19 wide tap strip (ntap area, nsd.10b)
@@ -30,9 +30,14 @@ def tap(c):
 
 
 def fill(c):
-    """pilar__fill_N: met1 rails and nwell only, to close gaps in a row. Nothing in it uses li1,
-    so it has no li1 rail or mcons (met1 carries the supply across)."""
+    """pilar__fill_N: met1 rails, nwell and the row's nsdm/psdm, to close gaps in a row. Nothing
+    in it uses li1, so it has no li1 rail or mcons (met1 carries the supply across). The
+    implants carry the neighbours' nsdm/psdm across the gap: without them two cells that meet
+    only at a corner across a row edge (a fill and a tap, say, on the other diagonal) leave
+    nsdm or psdm touching at a point (nsdm.1/.2, psdm.1/.2 in a placed block)."""
     draw_frame(c, li_rails=False)
+    for i in range(c.rows):
+        draw_implants(c.row(i), 0, c.width, npc=False)
 
 
 # A gate wider than it is long has end caps that are poly strips in their own right: Magic

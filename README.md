@@ -59,6 +59,17 @@ generator (pilar/layout/matrix.py): nmos 0.42 / pmos 0.69 um, a split-gate templ
 poly-contact levels, and a negotiated-congestion maze router on met1 (pins), met2 and met3.
 The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps their names.
 
+Pin access (issue 6): the latch cells' own met2/met3 routing boxes their ports in, so
+pilar__dnul_1 and pilar__dnulk_1 are drawn with `matrix_cell(..., m3_pins=True)`: every port net
+ends on met3 with nothing above it, and the LEF pin is that met3 (see Library views). A port net
+with no met3 of its own gets an additive landing: a met3 pad (grown up to 1.4 x 0.7 um, clear
+of every other met3 by 0.3 and of the cell edges by 0.15) over a via2, reached from the net's
+met1/met2 by new met1/met2 wires and via1s where the net's own metal has no room for it; nothing
+drawn before moves. dnulk_1's D has such a landing (its layout is otherwise unchanged). dnul_1's
+Q has no room for one (met1 only, under other nets' met2 and met3), so dnul_1 is routed again
+with Q taken to met3 by the cell router (`Router.land`), and D then gets a landing: same devices,
+same slot programs, new wiring; its SEU results (reports/seu.md) predate this and want a re-run.
+
 pilar__dnulk_1 is the same latch with an output keeper for long storage (the paper's
 DNUL_keeper): after some double upsets one of N1/N3/N5 stays wrong until the next write, the
 output C-element is off and Q would float. The keeper is QB = !Q and, on each stack, a device
@@ -285,8 +296,8 @@ rails (VGND at y = 0, VPWR at 2.72 of each R0 row).
 - PDKMaster does not model npc, and its licon-in-diffusion enclosure (0.12) is stricter than the
   kit's licon.5c (0.06): those values are named in pilar/tech.py with their rule numbers.
 - pmos devices are sky130_fd_pr__pfet_01v8 (no hvtp), nmos sky130_fd_pr__nfet_01v8.
-- The latch-family cells use met2 and met3 inside the cell (the router needs two free layers
-  above the pin layer); their LEF will carry those as obstructions.
+- The latch-family cells use met2 and met3 inside the cell; their LEF carries those as
+  obstructions, and pilar__dnul_1 / dnulk_1 expose each port as met3 with met4 free above.
 
 ## Library views (lib/)
 
