@@ -53,10 +53,11 @@ def test_rails_check_rejects_an_odd_row(tmp_path, monkeypatch):
     assert not r["pass"] and r["bad"][0]["inst"] == name
 
 
-# Known failure while issue 6 is open: the router cannot reach the D pins of the latches (and Q
-# of dnul_1) inside their own met2/met3, and leaves spacing errors and shorts there. Strict
-# xfail: the checks still run and must still fail; they turn red the day they pass.
-ROUTER_OPEN = pytest.mark.xfail(strict=True, reason="latch pins unreachable by the router: issue 6 open")
+# Known failure while issue 6 is open: the latches' ports now land on met3 and route cleanly,
+# but the router still cannot reach two XOR-family pins that stay on met1 inside their own
+# met2/met3 (A of pilar__xor3_1, a pin of pilar__xnor2_1) and leaves spacing errors and shorts
+# there. Strict xfail: the checks still run and must still fail; they turn red the day they pass.
+ROUTER_OPEN = pytest.mark.xfail(strict=True, reason="XOR pins unreachable by the router: issue 6 open")
 
 
 @ROUTER_OPEN

@@ -250,17 +250,17 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
   5 iterations: 20 iterations ended at the same count).
 
-State (see reports/block.md): coverage, rails, STA and the gate-level simulation pass; DRC and
-LVS of the merged GDS do not. OpenROAD's detailed router leaves about 50 violations, nearly all at
-the D pins of pilar__dnul_1/dnulk_1 (and Q of dnul_1): their nets stay on met1/met2 inside the
-cell, boxed in by the cell's own met2 and met3 (the router finds no legal via2 onto D: with
-`-via_in_pin_bottom_layer met2 -via_in_pin_top_layer met3` it reports DRT-0073, no access point,
-for every D), so it leaves spacing errors and shorts there, which Magic and KLayout find on the
-merged GDS and which merge nets in LVS. GATE, and Q of dnulk_1, reach met3 and route cleanly. The
-fix belongs in the latch layout: a met3 landing with free met4 above (or a met2 path to the
-cell edge) for D and Q. KLayout also reports 6 psdm.1/psdm.2 errors at a corner where fill_2,
-a flipped ce2_1 and an inv_1 in the row above meet: an abutment case the per-cell arrays do not
-cover.
+State (see reports/block.md): coverage (but for pilar__cmp4_1, not in the block yet), rails, STA
+and the gate-level simulation pass; DRC and LVS of the merged GDS do not. With the latch ports
+on met3 (see "The hardened latch": pin access) the latches route cleanly; OpenROAD's detailed
+router now leaves 11 violations (was 60), all at two XOR-family pins whose nets stay on met1
+under the cells' own met2/met3: A of pilar__xor3_1 (a lone met1 pad under B's met3) and a pin of
+pilar__xnor2_1 (net pq). Magic finds 50 errors there (met1/met2/via spacing), KLayout 6 (m1.2,
+m2.2), and the shorts merge nets in LVS. An additive met3 landing has no room at those pins,
+and the XOR cells do not route with every port taken to met3 (150 rounds, 8 seeds): that is
+the next step (issue 6). The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
+showed) where two cells met only at a corner across a row edge are gone: fill cells and the
+empty half-row of the single-stage double-height parts now carry the row's nsdm/psdm.
 
 The cell LEF change this needed (pilar/views/lef.py): a signal pin whose net goes on to met2 or
 met3 inside the cell is that net's metal on the highest of them, and the lower metal of the net

@@ -9,24 +9,24 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | | |
 |---|---|
 | die / core (um) | 0 0 70 70 / 9.66 10.88 59.80 59.84 |
-| instances (all) | 309 |
+| instances (all) | 327 |
 | cells (logic and state) | 61 |
 | tap cells | 30 |
-| fill and decap cells | 218 |
-| cell area (um2) | 1104.8 (taps 37.5) |
+| fill and decap cells | 236 |
+| cell area (um2) | 1026.0 (taps 37.5) |
 | core area (um2) | 2454.9 |
-| utilization (cells and taps / core) | 46.5% |
+| utilization (cells and taps / core) | 43.3% |
 
 ## Cells used
 
 | cell | instances |
 |---|---|
 | pilar__tap_1 | 30 |
-| pilar__fill_1 | 37 |
+| pilar__fill_1 | 48 |
 | pilar__fill_2 | 48 |
 | pilar__fill_4 | 19 |
-| pilar__fill_8 | 96 |
-| pilar__decap_4 | 18 |
+| pilar__fill_8 | 102 |
+| pilar__decap_4 | 19 |
 | pilar__conb_1 | 2 |
 | pilar__inv_1 | 5 |
 | pilar__inv_2 | 1 |
@@ -46,18 +46,19 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | pilar__xnor2_1 | 1 |
 | pilar__xnor2_2 | 1 |
 | pilar__xor3_1 | 1 |
+| pilar__cmp4_1 | MISSING |
 
 ## Sign-off
 
 | check | result |
 |---|---|
-| DRC, merged GDS | Magic drc(full) 122, KLayout sky130A_mr.drc 31 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
+| DRC, merged GDS | Magic drc(full) 50, KLayout sky130A_mr.drc 6 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
 | LVS (netgen, Magic extraction vs OpenROAD powered netlist) | Top level cell failed pin matching. |
 | double-height instances with VGND on both outer rails | 15 of 15 |
-| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.673 ns of the latches' transparent half), hold 2.1959 ns |
-| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.796 ns of the latches' transparent half), hold 2.3075 ns |
+| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.674 ns of the latches' transparent half), hold 2.2015 ns |
+| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.797 ns of the latches' transparent half), hold 2.3408 ns |
 | gate-level simulation vs RTL (256 cycles, 512 samples) | 0 mismatches |
-| detailed-route violations left by OpenROAD | 60 |
+| detailed-route violations left by OpenROAD | 11 |
 
 ## Run times (s)
 
@@ -65,9 +66,9 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 |---|---|
 | synth | 0.3 |
 | pnr | 0.4 |
-| route | 162.0 |
-| merge | 0.3 |
-| drc | 11.7 |
-| lvs | 1.5 |
-| gls | 0.2 |
+| route | 210.4 |
+| merge | 0.2 |
+| drc | 8.9 |
+| lvs | 1.3 |
+| gls | 0.1 |
 | sta (tt + ss) | 0.2 |
