@@ -61,6 +61,17 @@ generator (pilar/layout/matrix.py): nmos 0.42 / pmos 0.69 um, a split-gate templ
 poly-contact levels, and a negotiated-congestion maze router on met1 (pins), met2 and met3.
 The loop nodes are labelled N0..N5 in the layout, so the extracted netlist keeps their names.
 
+Pin access (issue 6): the latch cells' own met2/met3 routing boxes their ports in, so
+pilar__dnul_1 and pilar__dnulk_1 are drawn with `matrix_cell(..., m3_pins=True)`: every port net
+ends on met3 with nothing above it, and the LEF pin is that met3 (see Library views). A port net
+with no met3 of its own gets an additive landing: a met3 pad (grown up to 1.4 x 0.7 um, clear
+of every other met3 by 0.3 and of the cell edges by 0.15) over a via2, reached from the net's
+met1/met2 by new met1/met2 wires and via1s where the net's own metal has no room for it; nothing
+drawn before moves. dnulk_1's D has such a landing (its layout is otherwise unchanged). dnul_1's
+Q has no room for one (met1 only, under other nets' met2 and met3), so dnul_1 is routed again
+with Q taken to met3 by the cell router (`Router.land`), and D then gets a landing: same devices,
+same slot programs, new wiring; its SEU results (reports/seu.md) predate this and want a re-run.
+
 pilar__dnulk_1 is the same latch with an output keeper for long storage (the paper's
 DNUL_keeper): after some double upsets one of N1/N3/N5 stays wrong until the next write, the
 output C-element is off and Q would float. The keeper is QB = !Q and, on each stack, a device
@@ -279,17 +290,17 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
   5 iterations: 20 iterations ended at the same count).
 
-State (see reports/block.md): coverage, rails, STA and the gate-level simulation pass; DRC and
-LVS of the merged GDS do not. OpenROAD's detailed router leaves about 50 violations, nearly all at
-the D pins of pilar__dnul_1/dnulk_1 (and Q of dnul_1): their nets stay on met1/met2 inside the
-cell, boxed in by the cell's own met2 and met3 (the router finds no legal via2 onto D: with
-`-via_in_pin_bottom_layer met2 -via_in_pin_top_layer met3` it reports DRT-0073, no access point,
-for every D), so it leaves spacing errors and shorts there, which Magic and KLayout find on the
-merged GDS and which merge nets in LVS. GATE, and Q of dnulk_1, reach met3 and route cleanly. The
-fix belongs in the latch layout: a met3 landing with free met4 above (or a met2 path to the
-cell edge) for D and Q. KLayout also reports 6 psdm.1/psdm.2 errors at a corner where fill_2,
-a flipped ce2_1 and an inv_1 in the row above meet: an abutment case the per-cell arrays do not
-cover.
+State (see reports/block.md): coverage (but for pilar__cmp4_1, not in the block yet), rails, STA
+and the gate-level simulation pass; DRC and LVS of the merged GDS do not. With the latch ports
+on met3 (see "The hardened latch": pin access) the latches route cleanly; OpenROAD's detailed
+router now leaves 11 violations (was 60), all at two XOR-family pins whose nets stay on met1
+under the cells' own met2/met3: A of pilar__xor3_1 (a lone met1 pad under B's met3) and a pin of
+pilar__xnor2_1 (net pq). Magic finds 50 errors there (met1/met2/via spacing), KLayout 6 (m1.2,
+m2.2), and the shorts merge nets in LVS. An additive met3 landing has no room at those pins,
+and the XOR cells do not route with every port taken to met3 (150 rounds, 8 seeds): that is
+the next step (issue 6). The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
+showed) where two cells met only at a corner across a row edge are gone: fill cells and the
+empty half-row of the single-stage double-height parts now carry the row's nsdm/psdm.
 
 The cell LEF change this needed (pilar/views/lef.py): a signal pin whose net goes on to met2 or
 met3 inside the cell is that net's metal on the highest of them, and the lower metal of the net
@@ -325,8 +336,8 @@ rails (VGND at y = 0, VPWR at 2.72 of each R0 row).
 - PDKMaster does not model npc, and its licon-in-diffusion enclosure (0.12) is stricter than the
   kit's licon.5c (0.06): those values are named in pilar/tech.py with their rule numbers.
 - pmos devices are sky130_fd_pr__pfet_01v8 (no hvtp), nmos sky130_fd_pr__nfet_01v8.
-- The latch-family cells use met2 and met3 inside the cell (the router needs two free layers
-  above the pin layer); their LEF will carry those as obstructions.
+- The latch-family cells use met2 and met3 inside the cell; their LEF carries those as
+  obstructions, and pilar__dnul_1 / dnulk_1 expose each port as met3 with met4 free above.
 
 ## Library views (lib/)
 
