@@ -4,7 +4,7 @@
 CELLS := $(shell $(PY) -m pilar.cells)
 SEU_CELLS := $(shell $(PY) -m pilar.cells seu)
 LOGIC_CELLS := $(shell $(PY) -m pilar.cells logic)
-SEU_CORNERS := tt ss ff
+SEU_CORNERS := ss tt ff     # ss first: the 1 ms hold run waits for it
 SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
 SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
@@ -73,7 +73,9 @@ VIEW_LIBS := $(foreach k,$(VIEW_CORNERS),$(V)/$(word 2,$(subst :, ,$(k))).lib)
 .PHONY: lef char lib views
 lef:   $(V)/pilar.lef $(V)/lef_check.json
 char:  $(foreach k,$(VIEW_CORNERS),$(CELLS:%=$(S)/%/char_$(word 1,$(subst :, ,$(k))).json))
-lib:   $(VIEW_LIBS)
+# the longest characterizations first, so that no core idles at the end of the stage
+CHAR_FIRST := pilar__cmp4_1 pilar__dnulk_1 pilar__dnul_1
+lib:   $(foreach k,$(VIEW_CORNERS),$(CHAR_FIRST:%=$(S)/%/char_$(word 1,$(subst :, ,$(k))).json)) $(VIEW_LIBS)
 views: lef lib $(V)/pilar.v $(V)/interp.json $(V)/sta.json $(V)/openroad.json $(V)/yosys.json
 
 $(V)/pilar.lef: $(LIB) pilar/views/lef.py

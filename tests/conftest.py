@@ -24,4 +24,4 @@ def pytest_terminal_summary(terminalreporter):
     if path.exists():
         t = json.loads(path.read_text())
         terminalreporter.write_sep("=", f"sign-off stage timing ({t['jobs']} cores)")
-        terminalreporter.write_line(table(t["stages"]))
+        terminalreporter.write_line(table(t["stages"], t.get("wall")))

@@ -50,3 +50,14 @@ def test_copycheck(cell):
     r = result(cell, "copy")
     assert not r["kit_names_found"], r["kit_names_found"]
     assert r["closest_ratio"] > 0.05, f"{cell} is within 5% of {r['closest']}"
+
+
+def test_extraction_is_reproducible(tmp_path):
+    """One layout, extracted twice, gives the same netlist: Magic's capacitor order changes from
+    run to run, and ngspice's round-off (so the Liberty bits) follows element order."""
+    from pilar.signoff.extract import extract
+    lib = BUILD / "gds" / "pilar.gds"
+    a = extract(lib, "pilar__xor2_1", tmp_path / "a", "pex").read_text()
+    b = extract(lib, "pilar__xor2_1", tmp_path / "b", "pex").read_text()
+    assert a.count("\nC") > 20, "no parasitic capacitors extracted"
+    assert a == b

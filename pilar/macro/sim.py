@@ -281,11 +281,11 @@ def main(corner, out, quick=False, rerun=True):
     seq = sequence(skew=not quick)
     want = expected(seq, work)
     text, vecs, vdd = deck(seq, corner, "wave.txt")
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    tools.spiceinit(work)
     (work / "macro.cir").write_text(text)
     t1 = time.time()
     if rerun or not (work / "wave.txt").exists():
-        run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env={"OMP_NUM_THREADS": "1"},
+        run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env=tools.NGSPICE_ENV,
             timeout=5400)
         t_sim = time.time() - t1
     else:                               # `analyse`: the waveforms of the last run, measured again

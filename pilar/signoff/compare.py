@@ -15,6 +15,7 @@ with 50 ps edges.
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
@@ -118,7 +119,9 @@ def measure(corner, netlists, workdir):
         for v in (0, 1):
             q, dn, gn, sup = d.latch(cell, step(0, v, []), step(0, 1, [(0.5e-9, 0)]), own_supply=True)
             d.meas.append(f".meas tran {tag}_leak{v} FIND i({sup}) AT=8e-9")
-    d.lines += d.meas + [".tran 10p 9e-9", ".end"]
+    # Gear integration: the trapezoidal rule's supply current rings on long steps, which
+    # corrupts a current read at one instant (the leakage)
+    d.lines += d.meas + [".option method=gear", ".tran 10p 9e-9", ".end"]
     vals = ngspice("\n".join(d.lines) + "\n", workdir, f"compare_{corner}")
     for cell in (OURS, KIT):
         tag = "o" if cell == OURS else "k"
@@ -156,8 +159,10 @@ def main(out, lib="build/gds/pilar.gds"):
     work.mkdir(parents=True, exist_ok=True)
     netlists = {OURS: extract(lib, OURS, work / "ours", "pex"), KIT: kit_netlist(work / "kit")}
     res = {"area_um2": {OURS: area(OURS), KIT: area(KIT)}, "paper_dnul": PAPER}
-    for corner in CORNERS:
-        res[corner] = measure(corner, netlists, work)
+    # one ngspice process per corner, side by side (each is a few minutes of one core)
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        runs = {corner: pool.submit(measure, corner, netlists, work) for corner in CORNERS}
+    res.update({corner: r.result() for corner, r in runs.items()})
     res["seconds"] = round(time.time() - t0, 1)
     write_json(out, res)
 

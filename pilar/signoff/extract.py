@@ -19,7 +19,24 @@ def extract(gds, top, workdir, mode="lvs"):
     magic("magic_extract.tcl", workdir, f"extract_{mode}.log", GDS=Path(gds).resolve(), TOP=top,
           OUT=out.name, MODE=mode)
     subckt(out, top)        # fails clearly if Magic did not find the cell
+    out.write_text(canonical_caps(out.read_text()))
     return out
+
+
+CAP = re.compile(r"^C\d+ (\S+) (\S+) (\S+)$")
+
+
+def canonical_caps(text):
+    """Magic writes the parasitic capacitors in an order (and numbering) that changes from run to
+    run; ngspice's round-off follows the element order, so the same layout gave Liberty tables
+    differing in the 4th digit. Sort them (each by its node pair, then value) and renumber, so
+    one layout always gives the same netlist."""
+    lines = text.split("\n")
+    idx = [i for i, l in enumerate(lines) if CAP.match(l)]
+    caps = sorted((tuple(sorted(m.group(1, 2))), m.group(3)) for m in (CAP.match(lines[i]) for i in idx))
+    for n, (i, ((a, b), v)) in enumerate(zip(idx, caps)):
+        lines[i] = f"C{n} {a} {b} {v}"
+    return "\n".join(lines)
 
 
 def subckt(path, name):

@@ -15,6 +15,7 @@ import itertools
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
@@ -22,7 +23,8 @@ import klayout.db as kdb
 from pilar import cells as C
 from pilar.signoff.extract import extract, subckt
 from pilar.signoff.sim import CORNERS, EDGE, LOAD
-from pilar.signoff.tools import BUILD, ROOT, pdk, run, write_json, models
+from pilar.signoff import tools
+from pilar.signoff.tools import BUILD, NGSPICE_ENV, ROOT, pdk, run, write_json, models
 
 OURS = "pilar__cmp4_1"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd"
@@ -122,9 +124,9 @@ def deck(corner, ours_net, kit_text, seq, workdir):
     lines += [".options savecurrents=0", ".control", f"tran 5p {len(seq) * STEP:.4e}",
               f"wrdata {corner}.dat {cols}", ".endc", ".end"]
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    tools.spiceinit(workdir)
     (workdir / f"{corner}.cir").write_text("\n".join(lines) + "\n")
-    run(["ngspice", "-b", f"{corner}.cir"], workdir, f"{corner}.log", env={"OMP_NUM_THREADS": "1"},
+    run(["ngspice", "-b", f"{corner}.cir"], workdir, f"{corner}.log", env=NGSPICE_ENV,
         timeout=3600)      # one long transient: several minutes on a loaded machine
     return Path(workdir) / f"{corner}.dat", vdd
 
@@ -223,8 +225,12 @@ def main(out, corners=("tt", "ss")):
     seq = stimulus(C.get(OURS).inputs)
     result = {"kit_map": stats, "ours_area_um2": C.get(OURS).area, "ours_tracks": C.get(OURS).tracks,
               "load_F": LOAD, "edge_s": EDGE, "samples": len(seq) - 1}
-    for corner in corners:
-        dat, vdd = deck(corner, ours, kit_subckt(insts, nets), seq, WORK)
+    kit = kit_subckt(insts, nets)
+    # one ngspice process per corner, side by side (each is one long transient)
+    with ThreadPoolExecutor(len(corners)) as pool:
+        runs = {corner: pool.submit(deck, corner, ours, kit, seq, WORK) for corner in corners}
+    for corner, r in runs.items():
+        dat, vdd = r.result()
         result[corner] = summary(arcs(dat, vdd, seq))
     result["seconds"] = round(time.time() - t0, 1)
     write_json(out, result)

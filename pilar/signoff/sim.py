@@ -87,10 +87,9 @@ def instance(cell, netlist, nets):
 def ngspice(deck, workdir, name):
     """Run a deck; return its `name = value` measurements and echoed `key value` pairs."""
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    tools.spiceinit(workdir)
     (workdir / f"{name}.cir").write_text(deck)
-    # one thread per run: make -j already fills the cores, threads would only contend
-    run(["ngspice", "-b", f"{name}.cir"], workdir, f"{name}.log", env={"OMP_NUM_THREADS": "1"})
+    run(["ngspice", "-b", f"{name}.cir"], workdir, f"{name}.log", env=tools.NGSPICE_ENV)
     text = (workdir / f"{name}.log").read_text(errors="replace")
     vals = {}
     for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -93,6 +94,22 @@ def models(section):
         tmp.write_text(text)
         os.replace(tmp, out)            # parallel jobs may write it at once: each whole
     return f".include {out}"
+
+
+# ngspice's bits depend on which libm variant (AVX, FMA, AVX2, AVX-512) glibc picks for the host
+# CPU: a CI host and this one differed in the 4th digit of Liberty tables. Pinning the baseline
+# x86-64 variants makes every host compute the same numbers, so `make views` reproduces lib/.
+# One thread per run: make -j already fills the cores.
+NGSPICE_ENV = {"OMP_NUM_THREADS": "1",
+               "GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4,-AVX512F,-AVX512DQ,-AVX512VL"}
+
+
+def spiceinit(workdir):
+    """ngspice's start-up file in workdir (kit models in HSPICE syntax), written atomically: runs
+    that share a folder may start while another writes it."""
+    tmp = Path(workdir) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    os.replace(tmp, Path(workdir) / ".spiceinit")
 
 
 def run(cmd, cwd, log, env=None, timeout=600):

@@ -34,20 +34,27 @@ CORNERS = {k: (*v, tools.LIBERTY_NAMES[k]) for k, v in tools.CORNERS.items()}
 SLEWS = (0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5)              # ns, 20%-80% of VDD
 LOADS = (0.0005, 0.0015, 0.004, 0.009, 0.02, 0.04, 0.08)       # pF
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds; delays are 50% to 50%
-SETTLE = 3e-9           # first guess of how long an output takes to settle after its input's
+SETTLE = 12e-9          # first guess of how long an output takes to settle after its input's
                         # edge (at the largest load); doubled, per slew, until every output
-                        # has crossed both thresholds and is within SETTLED of its rail
+                        # has crossed both thresholds and is within SETTLED of its rail.
+                        # Quiet time costs little (the steps grow to TMAX; cmp4_1: 59 s at 6 ns
+                        # against 57 s at 3 ns) and a retry costs a whole run, so start long.
 SETTLE_MAX = 48e-9
 SETTLED = 0.02          # of VDD: an output this close to its rail at the end of a step
 T_KEEP = 0.3e-9         # an unmeasured step that leaves the outputs as they are
-LEAK_AT = 0.1e-9        # leakage: the supply current this long before a step's end
+LEAK_WINDOW = 4e-9      # leakage: the mean supply current over the last 4 ns of a step (the
+                        # charge drawn over it / 4 ns), in the smallest-load copy, settled by then
 CAP_POINT = (3, 0)      # (slew, load) index of the copy whose input charge gives pin capacitance
 SIG = 4                 # significant digits of every number written
 TSTEP = "10p"           # first time step
 TMAX = "400p"           # largest time step: ngspice's error control (OPTIONS) sets the steps
-OPTIONS = ".option reltol=1e-4 trtol=0.2"  # against fixed 1 ps steps (dnul_1 at tt):
-                        # delays and 20%/80% points within 0.51 ps (mean 0.08) with 859 time
-                        # points, where fixed 10 ps steps took 3782 (within 0.97 ps, mean 0.30)
+OPTIONS = ".option reltol=1e-4 trtol=0.5 method=gear"
+                        # against fixed 1 ps steps (xor2_1 at tt, slew 0.01 ns, every load):
+                        # 20/50/80% crossings within 1.29 ps (mean 0.21), supply charge per
+                        # step within 0.43 fC, leakage within 0.04 nA. The trapezoidal rule
+                        # (trtol 0.2) was as fast and within 1.41 ps, but its supply current
+                        # rings on long steps: 2 fC per step and leakage read as -230 nA
+                        # against -3 nA, which gave negative leakage and energy in the Liberty.
 CON_TSTEP = "20p"       # constraints read Q 1.5 ns after the event: a pass/fail, not a time
                         # (fixed steps: the error control of the arcs took twice as long here)
 # constraints of D latches: slews (indices into SLEWS) of the 3 x 3 tables, search range
@@ -357,6 +364,8 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
         raise ValueError(f"{c.name}: extracted port(s) {unknown} are not cell pins")
     start, events, tend = timeline(c, nxt, arclist)
     order = sorted(settle)
+    if min(settle.values()) < 2 * LEAK_WINDOW:
+        raise ValueError(f"settle times {settle} leave no quiet {LEAK_WINDOW * 1e9:g} ns for leakage")
     s0, r0 = settle[order[0]], ramp(slews[order[0]])
     lines.append(f".param r={r0:.6e} s={s0:.6e}")
     nets = [copy(lines, ports, c, n, vdd, waves_for(c, start, events), load)
@@ -375,7 +384,7 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                     meas.append(f"meas tran {pre}_{key} WHEN v({on})={frac * vdd:.4f} {e}=1 TD={t0:.6e}")
                 meas.append(f"meas tran {pre}_end FIND v({on}) AT={t1:.6e}")
                 meas.append(f"meas tran {pre}_q INTEG i(vdd{n}) FROM={t0:.6e} TO={t1:.6e}")
-                meas.append(f"meas tran {pre}_lk FIND i(vdd{n}) AT={t1 - LEAK_AT:.6e}")
+                meas.append(f"meas tran {pre}_lk INTEG i(vdd{n}) FROM={t1 - LEAK_WINDOW:.6e} TO={t1:.6e}")
                 meas.append(f"meas tran {pre}_qin INTEG i(v{pin.lower()}{n}) FROM={t0:.6e} TO={t1:.6e}")
         saved |= {w for l in meas for w in re_vec(l)}
         pre = [] if si == order[0] else [f"alterparam r={r:.6e}", f"alterparam s={sv:.6e}", "reset"]
@@ -414,7 +423,10 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                     late = late or f"{where}: not settled at the step's end ({got['end']:.3f} V)"
                     continue
                 t_in = t0 + r / 2
-                leak = -got["lk"]                       # supply current into the cell, A
+                # supply current into the cell in the state after the step, A: from the
+                # smallest load's copy, whose output has long settled (a big load's tail
+                # current is switching energy, not leakage)
+                leak = -vals[f"a{k}_0_lk"] / LEAK_WINDOW
                 e_sup = (-got["q"] - leak * (t1 - t0)) * vdd  # supply energy above leakage, J
                 # less C_load*VDD^2 for every output that rises in the step; a step that gives
                 # arcs on several outputs shares what is left among them
