@@ -8,7 +8,7 @@ with 50 ps edges.
   setup        the least D-before-GATE-falls (D rising and falling, SETUP_STEP apart) for which
                Q holds the new value afterwards; the larger of the two
   energy       supply energy of one write (four writes of alternating data, averaged)
-  leakage      supply current in hold, mean of Q = 0 and Q = 1
+  leakage      DC supply current, transparent (GATE = 1), mean of D = 0 and D = 1
 
   python -m pilar.signoff.compare OUT.json
 """
@@ -115,14 +115,22 @@ def measure(corner, netlists, workdir):
         data = step(0, 0, [(0.5e-9 + 2e-9 * c, (c + 1) % 2) for c in range(4)])
         q, dn, gn, sup = d.latch(cell, data, gate, own_supply=True)
         d.meas.append(f".meas tran {tag}_energy INTEG par('-i({sup})*{d.vdd}') FROM=0.4e-9 TO=8.4e-9")
-        # leakage in hold, Q = 0 and Q = 1
-        for v in (0, 1):
-            q, dn, gn, sup = d.latch(cell, step(0, v, []), step(0, 1, [(0.5e-9, 0)]), own_supply=True)
-            d.meas.append(f".meas tran {tag}_leak{v} FIND i({sup}) AT=8e-9")
-    # Gear integration: the trapezoidal rule's supply current rings on long steps, which
-    # corrupts a current read at one instant (the leakage)
-    d.lines += d.meas + [".option method=gear", ".tran 10p 9e-9", ".end"]
+    d.lines += d.meas + [".tran 10p 9e-9", ".end"]
     vals = ngspice("\n".join(d.lines) + "\n", workdir, f"compare_{corner}")
+    # leakage: DC operating points, transparent (GATE = 1) with D = 0 and D = 1, where the state
+    # is forced and the point unique (a transient's supply current still creeps after 1 us)
+    dc = Deck(corner, netlists)
+    for cell in (OURS, KIT):
+        tag = "o" if cell == OURS else "k"
+        for v in (0, 1):
+            q, _, _, sup = dc.latch(cell, [(0.0, v)], [(0.0, 1)], own_supply=True)
+            dc.meas += [f'echo "RESULT {tag}_leak{v} $&i({sup})"', f'echo "RESULT {tag}_q{v} $&v({q})"']
+    dc.lines += [".control", "op", *dc.meas, ".endc", ".end"]
+    vals.update(ngspice("\n".join(dc.lines) + "\n", workdir, f"compare_leak_{corner}"))
+    for tag in ("o", "k"):
+        for v in (0, 1):
+            if (vals[f"{tag}_q{v}"] > half) != bool(v):
+                raise RuntimeError(f"{corner}: DC point with D = {v} leaves Q at {vals[tag + '_q' + str(v)]:.3f} V")
     for cell in (OURS, KIT):
         tag = "o" if cell == OURS else "k"
         setups = []

@@ -50,6 +50,10 @@ def run_group(stages, jobs):
 
 
 def main():
+    if sys.argv[1:] == ["table"]:           # print the last run's table (build/timing.json)
+        t = json.loads((BUILD / "timing.json").read_text())
+        print(f"sign-off stages on {t['jobs']} cores\n" + table(t["stages"], t.get("wall")))
+        return
     require()
     jobs = int(os.environ.get("JOBS") or len(os.sched_getaffinity(0)))    # as nproc counts
     timing, t0 = {}, time.time()

@@ -34,16 +34,14 @@ CORNERS = {k: (*v, tools.LIBERTY_NAMES[k]) for k, v in tools.CORNERS.items()}
 SLEWS = (0.01, 0.025, 0.06, 0.14, 0.32, 0.7, 1.5)              # ns, 20%-80% of VDD
 LOADS = (0.0005, 0.0015, 0.004, 0.009, 0.02, 0.04, 0.08)       # pF
 SLEW_LO, SLEW_HI = 0.2, 0.8          # slew thresholds; delays are 50% to 50%
-SETTLE = 12e-9          # first guess of how long an output takes to settle after its input's
-                        # edge (at the largest load); doubled, per slew, until every output
-                        # has crossed both thresholds and is within SETTLED of its rail.
-                        # Quiet time costs little (the steps grow to TMAX; cmp4_1: 59 s at 6 ns
-                        # against 57 s at 3 ns) and a retry costs a whole run, so start long.
+SETTLE = 3e-9           # first guess of how long an output takes to settle after its input's
+                        # edge (at the largest load); doubled until every output has crossed
+                        # both thresholds and is within SETTLED of its rail (a probe: see
+                        # measure_arcs). Quiet time is not free under Gear steps: cmp4_1 ran
+                        # 142 s at 12 ns against 120 s at 6 ns.
 SETTLE_MAX = 48e-9
 SETTLED = 0.02          # of VDD: an output this close to its rail at the end of a step
 T_KEEP = 0.3e-9         # an unmeasured step that leaves the outputs as they are
-LEAK_WINDOW = 4e-9      # leakage: the mean supply current over the last 4 ns of a step (the
-                        # charge drawn over it / 4 ns), in the smallest-load copy, settled by then
 CAP_POINT = (3, 0)      # (slew, load) index of the copy whose input charge gives pin capacitance
 SIG = 4                 # significant digits of every number written
 TSTEP = "10p"           # first time step
@@ -324,33 +322,40 @@ def measure_arcs(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, 
     threshold crossed after the step's end, or the output not within SETTLED of its rail at it)
     is run again with the settle time doubled. Returns ({(slew i, load j): {arc: ...}},
     [settle time of each slew, s])."""
-    settle = list(settles) if settles else [SETTLE] * len(slews)
-    # without given settle times, the first slew alone finds one for all (the slowest output
-    # settles in about the same time at every input slew), then the others run together
-    batches = [[0], list(range(1, len(slews)))] if not settles else [list(range(len(slews)))]
-    out, attempt = {}, 0
-    for pending in batches:
-        while pending:
-            # one ngspice process per slew: the models load in 0.1 s, and a big cell's run
-            # stays far inside the tool time-out
-            res = {}
-            for si in pending:
-                res.update(run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist,
-                                     f"{name}_{attempt}_{si}", {si: settle[si]}))
-            attempt += 1
-            again = []
-            for si in pending:
-                if isinstance(res[si], str):
-                    settle[si] *= 2
-                    if settle[si] > SETTLE_MAX:
-                        raise MissingCrossing(res[si])
-                    print(f"{res[si]}: settle {settle[si] * 1e9:g} ns", flush=True)
-                    again.append(si)
-                else:
-                    out.update({(si, n): v for n, v in res[si].items()})
-            pending = again
-        if not settles and len(slews) > 1:
-            settle[1:] = [max(settle[0], x) for x in settle[1:]]
+    if settles:
+        settle = list(settles)
+    else:
+        # a probe finds the settle time: the first slew on the largest load alone (the slowest
+        # output settles in about the same time at every input slew), a seventh of a full run
+        # per try, where a failed full run would cost a whole one
+        s0 = SETTLE
+        while isinstance(why := run_slews(c, netlist, corner, workdir, slews[:1], loads[-1:], nxt, arclist,
+                                          f"{name}_probe_{s0 * 1e9:g}", {0: s0})[0], str):
+            s0 *= 2
+            if s0 > SETTLE_MAX:
+                raise MissingCrossing(why)
+            print(f"{why}: settle {s0 * 1e9:g} ns", flush=True)
+        settle = [s0] * len(slews)
+    out, attempt, pending = {}, 0, list(range(len(slews)))
+    while pending:
+        # one ngspice process per slew: the models load in 0.1 s, and a big cell's run
+        # stays far inside the tool time-out
+        res = {}
+        for si in pending:
+            res.update(run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist,
+                                 f"{name}_{attempt}_{si}", {si: settle[si]}))
+        attempt += 1
+        again = []
+        for si in pending:
+            if isinstance(res[si], str):
+                settle[si] *= 2
+                if settle[si] > SETTLE_MAX:
+                    raise MissingCrossing(res[si])
+                print(f"{res[si]}: settle {settle[si] * 1e9:g} ns", flush=True)
+                again.append(si)
+            else:
+                out.update({(si, n): v for n, v in res[si].items()})
+        pending = again
     return out, settle
 
 
@@ -364,8 +369,6 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
         raise ValueError(f"{c.name}: extracted port(s) {unknown} are not cell pins")
     start, events, tend = timeline(c, nxt, arclist)
     order = sorted(settle)
-    if min(settle.values()) < 2 * LEAK_WINDOW:
-        raise ValueError(f"settle times {settle} leave no quiet {LEAK_WINDOW * 1e9:g} ns for leakage")
     s0, r0 = settle[order[0]], ramp(slews[order[0]])
     lines.append(f".param r={r0:.6e} s={s0:.6e}")
     nets = [copy(lines, ports, c, n, vdd, waves_for(c, start, events), load)
@@ -384,7 +387,6 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                     meas.append(f"meas tran {pre}_{key} WHEN v({on})={frac * vdd:.4f} {e}=1 TD={t0:.6e}")
                 meas.append(f"meas tran {pre}_end FIND v({on}) AT={t1:.6e}")
                 meas.append(f"meas tran {pre}_q INTEG i(vdd{n}) FROM={t0:.6e} TO={t1:.6e}")
-                meas.append(f"meas tran {pre}_lk INTEG i(vdd{n}) FROM={t1 - LEAK_WINDOW:.6e} TO={t1:.6e}")
                 meas.append(f"meas tran {pre}_qin INTEG i(v{pin.lower()}{n}) FROM={t0:.6e} TO={t1:.6e}")
         saved |= {w for l in meas for w in re_vec(l)}
         pre = [] if si == order[0] else [f"alterparam r={r:.6e}", f"alterparam s={sv:.6e}", "reset"]
@@ -400,7 +402,7 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
             for t, v, ks, dt, rises in events:
               for k in ks:
                 pre, t0, t1 = f"a{k}_{n}", t.at(sv, r), (t + dt).at(sv, r)
-                got = {key: vals.get(f"{pre}_{key}") for key in ("t50", "tlo", "thi", "end", "q", "lk", "qin")}
+                got = {key: vals.get(f"{pre}_{key}") for key in ("t50", "tlo", "thi", "end", "q", "qin")}
                 pin, o, iedge, oedge = arclist[k][:4]
                 # An output that starts past its first slew threshold (charge shared onto a
                 # floating output in a hold state: isc_1, iscc_1) has no such crossing: its
@@ -423,18 +425,13 @@ def run_slews(c, netlist, corner, workdir, slews, loads, nxt, arclist, name, set
                     late = late or f"{where}: not settled at the step's end ({got['end']:.3f} V)"
                     continue
                 t_in = t0 + r / 2
-                # supply current into the cell in the state after the step, A: from the
-                # smallest load's copy, whose output has long settled (a big load's tail
-                # current is switching energy, not leakage)
-                leak = -vals[f"a{k}_0_lk"] / LEAK_WINDOW
-                e_sup = (-got["q"] - leak * (t1 - t0)) * vdd  # supply energy above leakage, J
-                # less C_load*VDD^2 for every output that rises in the step; a step that gives
-                # arcs on several outputs shares what is left among them
-                e_load = len(rises) * load * 1e-12 * vdd ** 2
+                # the supply energy of the step, less C_load*VDD^2 for every output that
+                # rises in it; leakage (DC, leakage_states()) is taken off later; a step that
+                # gives arcs on several outputs shares what is left among them
                 per.setdefault(n, {})[k] = {
                     "delay": (got["t50"] - t_in) * 1e9, "transition": abs(got["thi"] - got["tlo"]) * 1e9,
-                    "energy": (e_sup - e_load) / len(ks) * 1e12,  # pJ
-                    "leak": leak * vdd * 1e9,            # nW, in the state after the step
+                    "e_sup": -got["q"] * vdd, "t_step": t1 - t0,
+                    "e_load": len(rises) * load * 1e-12 * vdd ** 2, "share": len(ks),
                     "cin": abs(got["qin"]) / vdd * 1e12,  # pF
                     "state": list(v), "half_swing": half}
         result[si] = late or per
@@ -457,6 +454,39 @@ def run_blocks(deck, workdir, name):
         m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", l)
         if m and cur is not None:
             cur[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def leakage_states(c, netlist, corner, workdir, nxt, arclist):
+    """{input vector: [leakage, W]} of every state the walk measures an arc into: a DC operating
+    point of a copy held there. Every such state is forced by its inputs (the arc's output
+    moved), so the operating point is unique; each copy's outputs are checked against the model
+    all the same. A transient is no substitute: its current at one instant, or its mean over
+    the last 4 ns of a 12 ns step, read xor2_1 3-10x above DC, and even after 1 us of hold
+    dnul_1 read 2-3x above (slow nodes still creep)."""
+    lines, vdd = header(c, netlist, corner)
+    ports, _ = subckt(netlist, c.name)
+    start, events, _ = timeline(c, nxt, arclist)
+    states, st = set(), nxt(start, (0,))
+    for t, v, ks, dt, rises in events:
+        st = nxt(v, st)
+        if ks:
+            states.add((tuple(v), tuple(st)))
+    states = sorted(states)
+    echo = []
+    for i, (v, st) in enumerate(states):
+        nets = copy(lines, ports, c, f"L{i}", vdd, {p: [(0.0, v[n])] for n, p in enumerate(c.inputs)}, LOADS[0])
+        echo.append(f'echo "RESULT lk{i} $&i(vddL{i})"')
+        echo += [f'echo "RESULT out{i}_{j} $&v({nets[o]})"' for j, o in enumerate(c.outputs)]
+    lines += [".control", "op", *echo, ".endc", ".end"]
+    vals = ngspice("\n".join(lines) + "\n", workdir, f"leak_{corner}")
+    out = {}
+    for i, (v, st) in enumerate(states):
+        got = [vals.get(f"out{i}_{j}") for j in range(len(c.outputs))]
+        if None in got or [int(x > vdd / 2) for x in got] != list(st):
+            raise RuntimeError(f"{c.name} {corner}: DC state at inputs {v} gives outputs {got}, "
+                               f"the model {st} ({workdir}/leak_{corner}.log)")
+        out.setdefault(v, []).append(-vals[f"lk{i}"] * vdd)
     return out
 
 
@@ -572,18 +602,21 @@ def characterize(c, netlist, corner):
         res["arcs"].append({"pin": pin, "output": o, "in_edge": iedge, "out_edge": oedge,
                             "context": dict(zip(c.inputs, combo)),
                             "prior": None if prior is None else prior[0],
-                            "delay": grid("delay"), "transition": grid("transition"),
-                            "energy": grid("energy")})
+                            "delay": grid("delay"), "transition": grid("transition")})
     res["half_swing_points"] = sum(x["half_swing"] for p in m.values() for x in p.values())
     cap = m[CAP_POINT]
     res["pin_cap"] = {p: sig(max(cap[k]["cin"] for k, a in enumerate(arclist) if a[0] == p))
                       for p in c.inputs if any(a[0] == p for a in arclist)}
-    leaks = {}
-    for k in cap:
-        leaks.setdefault(tuple(cap[k]["state"]), []).append(cap[k]["leak"])
-    res["leakage_states"] = [{"when": dict(zip(c.inputs, s)), "value": sig(sum(v) / len(v))}
-                             for s, v in sorted(leaks.items())]
-    res["leakage"] = sig(sum(x["value"] for x in res["leakage_states"]) / len(leaks))
+    leaks = leakage_states(c, netlist, corner, work, nxt, arclist)
+    leak = {v: sum(x) / len(x) for v, x in leaks.items()}
+    res["leakage_states"] = [{"when": dict(zip(c.inputs, v)), "value": sig(w * 1e9)}  # nW
+                             for v, w in sorted(leak.items())]
+    res["leakage"] = sig(sum(leak.values()) / len(leak) * 1e9)
+    # internal energy of each point: supply energy above the leakage of the state the step
+    # leads to, less the load's charge, shared among the step's arcs
+    for k, a in enumerate(res["arcs"]):
+        a["energy"] = [[sig((p["e_sup"] - leak[tuple(p["state"])] * p["t_step"] - p["e_load"]) / p["share"] * 1e12)
+                        for p in (m[(si, li)][k] for li in range(len(LOADS)))] for si in range(len(SLEWS))]
     if c.kind == "state" and res["model"][0] == "dlatch":
         res["constraints"] = {k2: sig(v) for k2, v in
                               constraints(c, netlist, corner, work, res["model"]).items()}

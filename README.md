@@ -376,11 +376,13 @@ and log by host CPU, a CI host's run differed from ours in the 4th digit of some
     loop holds it), and charge sharing lifts it to about 0.38 V at tt before the arc: where the
     output starts past the first slew threshold, the transition is taken as twice the time from
     50% to the second threshold (counted as half_swing_points in the result: 5 of 196 for isc_1
-    at tt). Each step lasts its input ramp plus a settle time, 12 ns at first (quiet time is
-    nearly free under error-controlled steps, a retry costs a whole run); a slew whose
-    outputs are not all within 2% of their rail at a step's end (or cross a threshold after it)
-    is run again with the settle time doubled (tcec_1 at ss: 24 ns, its four-high pmos stack
-    into 80 fF), recorded per slew as settle_ns. Measuring a crossing only inside its own step is
+    at tt). Each step lasts its input ramp plus a settle time, found by a probe: the first slew on the
+    largest load alone (a seventh of a full run), from 3 ns, doubled until every output is
+    within 2% of its rail at each step's end and crosses no threshold after it (tcec_1 at ss:
+    24 ns, its four-high pmos stack into 80 fF); a full run that still fails doubles again. Quiet
+    time is not free under Gear steps (cmp4_1: 142 s at 12 ns, 120 s at 6 ns), hence the
+    probe. The settle time is recorded per slew as settle_ns. Measuring a crossing only inside
+    its own step is
     what keeps a late crossing out of the table (an earlier fixed 8 ns step let tcec_1's
     A->Y rise at 80 fF read 15.5 ns instead of 3.9).
   - Internal power of pilar__dnul_1's D->Q and GATE->Q rising arcs is negative (about
@@ -398,13 +400,28 @@ and log by host CPU, a CI host's run differed from ours in the 4th digit of some
     output: cmp4_1's 32 arcs take 24 measured steps and 1 set-up step, where a walk to a fixed
     context per arc took 32 and 30), else it takes the cheapest path to one. A step that gives
     arcs on several outputs shares its internal energy among them. Time steps are set by
-    ngspice's error control (reltol 1e-4, trtol 0.2, at most 400 ps): against fixed 1 ps steps
-    (dnul_1, tt) delays and 20%/80% points agree within 0.51 ps, with 859 time points where
-    fixed 10 ps steps took 3782. The benches include the kit's tt/ss/ff models cut to the
+    ngspice's error control with Gear integration (reltol 1e-4, trtol 0.5, at most 400 ps):
+    against fixed 1 ps steps (xor2_1, tt, 0.01 ns slew, every load) the 20/50/80% crossings
+    agree within 1.29 ps (mean 0.21), the supply charge of a step within 0.43 fC and the
+    leakage within 0.04 nA. The trapezoidal rule was as fast and as close in time, but its
+    supply current rings on long steps: 2 fC per step and a leakage read as -230 nA against
+    -3 nA, which had put negative leakage and energy into the Liberty. Leakage is not read
+    from the arc runs at all (a transient's current at one instant, or even its mean over
+    the last 4 ns of a 12 ns step, read xor2_1 3-10x above its DC value, and dnul_1 still
+    2-3x above after a 1 us hold: slow nodes creep). It is a DC operating point per state the
+    walk measures an arc into, each copy held at its input vector: such a state is forced by
+    its inputs (the arc's output moved), so the point is unique, and each copy's outputs are
+    checked against the model anyway (xor2_1 at tt: 0.52 nW; dnul_1: 0.32 / 0.28 nW with D = 0 / 1,
+    as hand-run `op`s give). The step energy is the
+    supply energy less that state's leakage over the step, less C_load*VDD^2 per rising
+    output; at 80 fF the remainder is within the 0.4 fC charge error of the step (ce2_1's
+    B->Y rise reads -1.1 fJ out of 259 fJ drawn). The benches include the kit's tt/ss/ff models cut to the
     1.8 V fets (build/models/, written from $PDK_ROOT at run time by tools.models(): ngspice
     reads it in 0.07 s instead of 7 s for the whole combined library, same results).
-    Numbers are written to 4 significant digits,
-    so regeneration on the same tools gives the same file.
+    Numbers are written to 4 significant digits, and regeneration on another machine gives
+    the same file: ngspice's maths is pinned (above) and Magic's parasitic capacitors, which it
+    writes in a different order each run, are sorted (pilar/signoff/extract.py; a test extracts
+    a cell twice and compares).
 - **lib/pilar.v**: cells/<cell>/<cell>.v joined (pilar/views/verilog.py), power pins under
   `ifdef USE_POWER_PINS`. The extracted simulation compares against the same files, and a test
   checks that lib/pilar.v contains each of them unchanged.
