@@ -28,28 +28,48 @@ def table(timing, wall=None):
     return "\n".join(rows)
 
 
+def make_stage(stage, jobs=None):
+    """One stage's make; `jobs` None: under a parent make's job server (a group). Writes
+    build/timing/<stage>.json: wall seconds, CPU seconds (the make's own rusage, which includes
+    every process it waited for), ok."""
+    t0 = time.time()
+    cmd = ["make", "--no-print-directory", "-k", "-f", "flows/signoff.mk",
+           f"PY={sys.executable}", "LIB=build/gds/pilar.gds", stage] + ([f"-j{jobs}"] if jobs else [])
+    p = subprocess.Popen(cmd, cwd=ROOT)
+    _, status, ru = os.wait4(p.pid, 0)
+    res = {"seconds": round(time.time() - t0, 1), "cpu": round(ru.ru_utime + ru.ru_stime, 1),
+           "ok": os.waitstatus_to_exitcode(status) == 0}
+    (BUILD / "timing").mkdir(parents=True, exist_ok=True)
+    (BUILD / "timing" / f"{stage}.json").write_text(json.dumps(res))
+    return res
+
+
 def run_group(stages, jobs):
-    """Start each stage's make at once; {stage: {seconds, cpu, ok}} (CPU from each make's own
-    rusage, which includes every process it waited for)."""
-    t0, procs, out = time.time(), {}, {}
-    for stage in stages:
-        p = subprocess.Popen(["make", "--no-print-directory", "-k", "-f", "flows/signoff.mk",
-                              f"-j{jobs}", f"PY={sys.executable}", "LIB=build/gds/pilar.gds", stage],
-                             cwd=ROOT)
-        procs[p.pid] = stage
-    while procs:
-        pid, status, ru = os.wait4(-1, 0)
-        stage = procs.pop(pid, None)
-        if stage is None:
-            continue
-        out[stage] = {"seconds": round(time.time() - t0, 1), "cpu": round(ru.ru_utime + ru.ru_stime, 1),
-                      "ok": os.waitstatus_to_exitcode(status) == 0}
-        if len(stages) > 1:
-            out[stage]["group"] = [s for s in stages if s != stage]
-    return {s: out[s] for s in stages}
+    """{stage: {seconds, cpu, ok}}. A group's stages are the goals of one make whose job server
+    (jobs slots) their own makes share, so they overlap without running more than `jobs`
+    processes at once (each stage's make on its own: up to jobs x stages, which timed out
+    ngspice runs)."""
+    if len(stages) == 1:
+        return {stages[0]: make_stage(stages[0], jobs)}
+    for s in stages:
+        (BUILD / "timing" / f"{s}.json").unlink(missing_ok=True)
+    rules = [".PHONY: all " + " ".join(stages), "all: " + " ".join(stages)]
+    rules += [f"{s}:\n\t+@{sys.executable} -m pilar.signoff.stages one {s}" for s in stages]
+    BUILD.mkdir(exist_ok=True)
+    mk = BUILD / "stage_group.mk"
+    mk.write_text("\n".join(rules) + "\n")
+    subprocess.run(["make", "--no-print-directory", "-k", f"-j{jobs}", "-f", str(mk)], cwd=ROOT)
+    out = {}
+    for s in stages:
+        f = BUILD / "timing" / f"{s}.json"
+        out[s] = json.loads(f.read_text()) if f.exists() else {"seconds": 0.0, "cpu": 0.0, "ok": False}
+        out[s]["group"] = [x for x in stages if x != s]
+    return out
 
 
 def main():
+    if sys.argv[1:2] == ["one"]:             # a stage of a group (run_group)
+        sys.exit(0 if make_stage(sys.argv[2])["ok"] else 1)
     if sys.argv[1:] == ["table"]:           # print the last run's table (build/timing.json)
         t = json.loads((BUILD / "timing.json").read_text())
         print(f"sign-off stages on {t['jobs']} cores\n" + table(t["stages"], t.get("wall")))

@@ -64,4 +64,4 @@ Worst delay: the largest rise or fall delay over every arc. Ratio range: the sma
 
 Area target (no larger than the kit neighbour, kit areas from the kit LEF): pilar__xor2_1 12.51 vs xor2_1 8.76 um2 MISSED; pilar__xor2_2 16.27 vs xor2_2 16.27 um2 met; pilar__xnor2_1 16.27 vs xnor2_1 8.76 um2 MISSED; pilar__xnor2_2 16.27 vs xnor2_2 16.27 um2 met; pilar__xor3_1 23.77 vs xor3_1 23.77 um2 met.
 
-Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 22.7, pilar__xor2_2 28.1, pilar__xnor2_1 22.7, pilar__xnor2_2 29.3, pilar__xor3_1 159.1
+Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 231.8, pilar__xor2_2 269.4, pilar__xnor2_1 233.1, pilar__xnor2_2 273.4, pilar__xor3_1 682.0

@@ -15,7 +15,7 @@ Magic drc(full): 0, KLayout sky130A_mr.drc: 0 (sections: FEOL section, BEOL sect
 
 ## LVS of the tiling (cells and power only)
 
-Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (24.9 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
+Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (183.7 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
 
 ## Structure against the model (iverilog)
 
@@ -23,30 +23,30 @@ The structural netlist on the library's Verilog models against the behavioural m
 
 ## Extracted-cell simulation at tt (1.8 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 286.2 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 797.1 s.
 
-- write: GATE (G<w>) -> Q 169.6-355.4 ps, WE -> Q 558.5-794.1 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 729.8 ps, -> GT 584.4 ps
+- write: GATE (G<w>) -> Q 174.0-345.4 ps, WE -> Q 566.8-791.0 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
+- compare, last changing Q bit of word 0/1 -> EQ 730.5 ps, -> GT 584.7 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 770.6 | 630.3 | 1.223 | 259.2 | 190.7 | 1.359 |
-| Q0_1 | 777.4 | 641.5 | 1.212 | 279 | 210 | 1.329 |
-| Q0_2 | 778.7 | 630.4 | 1.235 | 273.1 | 200.1 | 1.365 |
-| Q0_3 | - | 622.1 | - | - | 186.7 | - |
-| Q0_4 | - | 622.2 | - | - | 187.3 | - |
-| Q0_5 | 698.5 | 605 | 1.155 | 276.5 | 189.6 | 1.458 |
-| Q0_6 | 689.7 | 592.9 | 1.163 | 257 | 185.6 | 1.385 |
-| Q0_7 | 696.2 | 603.5 | 1.154 | 278.2 | 192.5 | 1.445 |
-| Q1_0 | 761.5 | 637.4 | 1.195 | 265.2 | 191.7 | 1.383 |
-| Q1_1 | 761.1 | 647.4 | 1.176 | 273.8 | 208.3 | 1.314 |
-| Q1_2 | 794.1 | - | - | 271.8 | - | - |
+| Q0_0 | 767.7 | 639.3 | 1.201 | 255.8 | 197.5 | 1.295 |
+| Q0_1 | 774.5 | 650.8 | 1.19 | 275.6 | 213.7 | 1.29 |
+| Q0_2 | 777 | 639.5 | 1.215 | 270.9 | 204.6 | 1.324 |
+| Q0_3 | - | 631 | - | - | 193.4 | - |
+| Q0_4 | - | 631.6 | - | - | 195.9 | - |
+| Q0_5 | 696.5 | 612.6 | 1.137 | 273.2 | 189.8 | 1.439 |
+| Q0_6 | 688.1 | 600.4 | 1.146 | 252.6 | 182.1 | 1.387 |
+| Q0_7 | 694.4 | 610.9 | 1.137 | 275.1 | 191.9 | 1.434 |
+| Q1_0 | 761.3 | 646.5 | 1.178 | 262.7 | 198 | 1.327 |
+| Q1_1 | 761.4 | 656.6 | 1.16 | 272 | 212 | 1.283 |
+| Q1_2 | 791 | - | - | 267.8 | - | - |
 | Q1_3 | - | - | - | - | - | - |
 | Q1_4 | - | - | - | - | - | - |
-| Q1_5 | 713.1 | - | - | 275.7 | - | - |
+| Q1_5 | 711.3 | - | - | 272.2 | - | - |
 | Q1_6 | - | - | - | - | - | - |
-| Q1_7 | 696.6 | - | - | 275.3 | - | - |
+| Q1_7 | 695.3 | - | - | 272.6 | - | - |
 | Q2_0 | - | - | - | - | - | - |
 | Q2_1 | - | - | - | - | - | - |
 | Q2_2 | - | - | - | - | - | - |
@@ -65,10 +65,10 @@ The structural netlist on the library's Verilog models against the behavioural m
 | Q3_7 | - | - | - | - | - | - |
 | PERR0 | - | - | - | - | - | - |
 | PERR1 | - | - | - | - | - | - |
-| PERR2 | 1093.1 | 930.5 | 1.175 | 125.1 | 122 | 1.025 |
+| PERR2 | 1091.2 | 934.3 | 1.168 | 125 | 121.2 | 1.031 |
 | PERR3 | - | - | - | - | - | - |
-| EQ | 1468.7 | 1346.4 | 1.091 | 102.6 | 116.7 | 0.879 |
-| GT | 1362.2 | 1328.8 | 1.025 | 117 | 120.5 | 0.971 |
+| EQ | 1465.2 | 1345.8 | 1.089 | 102.6 | 119.1 | 0.861 |
+| GT | 1361.7 | 1325 | 1.028 | 116.6 | 119.9 | 0.972 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
@@ -98,30 +98,30 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 ## Extracted-cell simulation at ss (1.6 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 276.9 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 787.2 s.
 
-- write: GATE (G<w>) -> Q 290.1-556.4 ps, WE -> Q 826.2-1146.7 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 1122.5 ps, -> GT 915.7 ps
+- write: GATE (G<w>) -> Q 296.5-540.5 ps, WE -> Q 838.0-1138.8 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
+- compare, last changing Q bit of word 0/1 -> EQ 1120.9 ps, -> GT 912.9 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 1119.2 | 912.9 | 1.226 | 355.6 | 277.3 | 1.282 |
-| Q0_1 | 1127.8 | 929.7 | 1.213 | 375 | 306.5 | 1.223 |
-| Q0_2 | 1122.9 | 919.6 | 1.221 | 377.9 | 289.5 | 1.305 |
-| Q0_3 | - | 906.3 | - | - | 268.8 | - |
-| Q0_4 | - | 902.1 | - | - | 281.4 | - |
-| Q0_5 | 1016.1 | 878.4 | 1.157 | 376.7 | 287.7 | 1.309 |
-| Q0_6 | 1004.5 | 859.8 | 1.168 | 355.7 | 273 | 1.303 |
-| Q0_7 | 1013.1 | 875.7 | 1.157 | 376.6 | 292 | 1.29 |
-| Q1_0 | 1099.6 | 920.3 | 1.195 | 363.5 | 280.2 | 1.297 |
-| Q1_1 | 1097.9 | 935.4 | 1.174 | 376.8 | 304.1 | 1.239 |
-| Q1_2 | 1146.7 | - | - | 369.4 | - | - |
+| Q0_0 | 1112.7 | 926.6 | 1.201 | 345.9 | 284.8 | 1.215 |
+| Q0_1 | 1121.4 | 943.2 | 1.189 | 367.7 | 310.1 | 1.186 |
+| Q0_2 | 1117.3 | 933.4 | 1.197 | 370.3 | 294.4 | 1.258 |
+| Q0_3 | - | 920.2 | - | - | 276.1 | - |
+| Q0_4 | - | 915.9 | - | - | 290.9 | - |
+| Q0_5 | 1011 | 889 | 1.137 | 367.9 | 287.5 | 1.28 |
+| Q0_6 | 999.7 | 870.5 | 1.148 | 345.6 | 272.6 | 1.268 |
+| Q0_7 | 1008.2 | 886.3 | 1.138 | 368.4 | 291.4 | 1.264 |
+| Q1_0 | 1095.8 | 934.3 | 1.173 | 354.3 | 286.2 | 1.238 |
+| Q1_1 | 1094.7 | 949.3 | 1.153 | 369 | 307.2 | 1.201 |
+| Q1_2 | 1138.8 | - | - | 362.8 | - | - |
 | Q1_3 | - | - | - | - | - | - |
 | Q1_4 | - | - | - | - | - | - |
-| Q1_5 | 1024 | - | - | 370.9 | - | - |
+| Q1_5 | 1019.4 | - | - | 361.2 | - | - |
 | Q1_6 | - | - | - | - | - | - |
-| Q1_7 | 1013.2 | - | - | 380 | - | - |
+| Q1_7 | 1008.7 | - | - | 371.7 | - | - |
 | Q2_0 | - | - | - | - | - | - |
 | Q2_1 | - | - | - | - | - | - |
 | Q2_2 | - | - | - | - | - | - |
@@ -140,10 +140,10 @@ Compare cases (model values, every one matched by the simulation when it says ma
 | Q3_7 | - | - | - | - | - | - |
 | PERR0 | - | - | - | - | - | - |
 | PERR1 | - | - | - | - | - | - |
-| PERR2 | 1606.6 | 1406 | 1.143 | 128.2 | 151.6 | 0.846 |
+| PERR2 | 1603 | 1419.9 | 1.129 | 127.3 | 148.3 | 0.858 |
 | PERR3 | - | - | - | - | - | - |
-| EQ | 2175.3 | 2032.8 | 1.07 | 124.9 | 105.6 | 1.183 |
-| GT | 2023 | 1994.1 | 1.014 | 126.1 | 123.5 | 1.021 |
+| EQ | 2171.9 | 2027.8 | 1.071 | 124.6 | 99.6 | 1.251 |
+| GT | 2017.5 | 1992.8 | 1.012 | 124.9 | 122 | 1.024 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
