@@ -27,6 +27,8 @@ $(S)/%/drc.json: $(LIB) flows/magic_drc.tcl pilar/signoff/drc.py
 	$(PY) -m pilar.signoff.drc $(LIB) $* $@
 $(S)/%/lvs.json: $(LIB) cells/$$*/$$*.spice flows/magic_extract.tcl pilar/signoff/lvs.py
 	$(PY) -m pilar.signoff.lvs $(LIB) $* $@
+# re-extracted whenever the library GDS is newer, but rewritten only if the netlist changed, so
+# that what reads it (sim, seu, char) reruns only for cells whose layout changed
 $(S)/%/pex.spice: $(LIB) flows/magic_extract.tcl
 	$(PY) -m pilar.signoff.extract pex $(LIB) $* $@
 $(S)/%/sim.json: $(S)/%/pex.spice cells/$$*/$$*.v pilar/signoff/sim.py

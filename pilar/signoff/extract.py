@@ -53,8 +53,13 @@ def main(mode, lib, cell, out):
     from pilar import cells as C
     C.get(cell)
     netlist = extract(lib, cell, BUILD / mode / cell, mode)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(out).with_name(Path(out).name + ".tmp")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # an unchanged netlist keeps its file (and time stamp): a layout change in one cell then
+    # re-characterizes that cell only, not every cell of the library GDS
+    if out.exists() and out.read_bytes() == netlist.read_bytes():
+        return
+    tmp = out.with_name(out.name + ".tmp")
     shutil.copyfile(netlist, tmp)
     tmp.replace(out)
 
