@@ -12,6 +12,12 @@ Needs on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys, 
 `$PDK_ROOT/sky130A`. `make` stops at once with a list of whatever is missing. The Makefile makes
 its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
+`make test` (pilar/signoff/stages.py) runs the stages in order, each a `make -j$(nproc)` over
+every cell, with the longest characterizations started first; the stages that are one or a
+few long processes (mutants, compare, logic, kitcmp, macro, block) run together as goals of one
+make, sharing its job server, so no core idles and no more than nproc jobs run. .ci/run prints
+the stage table again as its last lines.
+
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
 `make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), `make mutants`
@@ -462,17 +468,17 @@ LIB_FILES=lib/pilar__tt_025C_1v80.lib, PLACE_SITE=pilar_row, ADDITIONAL_SITES=pi
 TAP_CELL_NAME=pilar__tap_1, FILL_CELLS=pilar__fill_1 ... pilar__fill_8,
 TIEHI_CELL_AND_PORT="pilar__conb_1 HI", TIELO_CELL_AND_PORT="pilar__conb_1 LO".
 
-Measured on this machine (8 cores shared with other jobs, load average 7 to 15): the `lib`
-stage (characterization of 25 cells x 3 corners at -j7, then the three Liberty files) took
-23.0 min wall and 7143 CPU s; the per-run times sum to 7133 s (tt 3156, ss 2341, ff 1636),
-of which pilar__cmp4_1 takes 1062 / 829 / 657 s (32 arcs, 665 devices per deck, GT needs a
-6-12 ns settle at 80 fF) and pilar__dnul_1 492 / 345 / 258 s (a third of it the setup/hold
-search). The settle times and error-controlled steps took pilar__xor2_1 at tt from over
-150 CPU s (the fixed 10 ps run was cut off by the 600 s tool time-out under load) to 60 CPU s.
+Measured on this machine (8 cores shared with other jobs, load average 10 to 20): the `lib`
+stage (characterization of 26 cells x 3 corners at -j6, then the three Liberty files) took
+23.7 min wall and 7228 CPU s; the per-run times sum to 7730 s, of which pilar__cmp4_1 takes
+1313 / 1324 / 1097 s at tt / ss / ff (32 arcs, 665 devices per deck; one 163 ns run of one
+slew: 4157 accepted time points, 17858 Newton iterations, two thirds of it device
+evaluation) and pilar__dnul_1 323 / 332 / 374 s (most of it the setup/hold search).
 
 pilar__dnul_1 against the kit's sky130_fd_sc_hd__dlxtp_1 at tt, both from their Liberty files
-(bilinear at 0.06 ns slew, 5 fF): D->Q rise / fall 53.7 / 44.6 ps (kit 340.3 / 239.1 ps),
-GATE->Q rise / fall 160.5 / 64.9 ps (kit 323.2 / 281.3 ps); in line with the one-bench
-comparison of reports/dnul.md (46.5 / 34.8 and 150.0 / 53.7 ps at 50 ps edges).
-pilar__xor2_1 A->X rise / fall 160.5 / 159.2 ps, B->X 148.1 / 155.2 ps (kit xor2_1 177.6 / 74.1
-and 159.0 / 70.5 ps).
+(bilinear at 0.06 ns slew, 5 fF): D->Q rise / fall 54.4 / 44.9 ps (kit 340.3 / 239.1 ps),
+GATE->Q rise / fall 152.9 / 65.8 ps (kit 323.2 / 281.3 ps); in line with the one-bench
+comparison of reports/dnul.md (47.6 / 35.0 and 142.4 / 54.7 ps at 50 ps edges). Leakage
+(DC, transparent): 0.30 nW; reports/dnul.md has 166 pA against the kit latch's 20 pA.
+pilar__xor2_1 A->X rise / fall 160.8 / 158.9 ps, B->X 148.4 / 155.0 ps (kit xor2_1 177.6 / 74.1
+and 159.0 / 70.5 ps); leakage 0.52 nW.
