@@ -399,7 +399,9 @@ class Router:
     def route(self, rounds=150, seed=1):
         rng = random.Random(seed)
         self._shape_cache, self._pin_cache, self._near_cache = {}, {}, {}
-        nets = sorted((n for n, p in self.pins.items() if len(p) > 1), key=self._span)
+        # a single-pin net is routed only when it must land on met3 (self.land)
+        nets = sorted((n for n, p in self.pins.items() if len(p) > 1 or n in self.land),
+                      key=self._span)
         hist, block, routes = {}, {}, {}
         self.trace = []
         pres = 0.5
@@ -774,18 +776,31 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
     if m3_pins:
         # a port net with no met3 gets an additive landing (see _draw_m3_landings) where the
         # cell has room for one; where a net has none, the cell is routed again with that net
-        # taken to met3 by the router itself (Router.land)
+        # taken to met3 by the router itself (Router.land). Rerouting moves other nets: each
+        # seed's routes are tried again, and a net that lost its room on every seed joins the
+        # landing set
         failed = _trial_draw(c, levels, routes, pins, pads, ports, ties)
-        if failed:
-            router.land = set(failed)
+        while failed:
+            if set(failed) <= router.land:
+                raise MatrixError(f"{name}: no room for a met3 landing of port(s) {failed}, "
+                                  f"landing {sorted(router.land)} on met3")
+            router.land |= set(failed)
+            lost, err = None, None
             for attempt in range(TRIES):
                 try:
                     routes = router.route(seed=seed + attempt)
-                    break
                 except MatrixError as e:
-                    if attempt == TRIES - 1:
-                        raise MatrixError(f"{name}: {e} (seeds {seed}..{seed + attempt}, "
-                                          "ports landing on met3)") from None
+                    err = e
+                    continue
+                failed = _trial_draw(c, levels, routes, pins, pads, ports, ties)
+                if not failed:
+                    break
+                lost = failed if lost is None or len(failed) < len(lost) else lost
+            else:
+                if lost is None:
+                    raise MatrixError(f"{name}: {err} (seeds {seed}..{seed + TRIES - 1}, ports "
+                                      f"{sorted(router.land)} landing on met3)") from None
+                failed = lost
     metal = draw_routes(c, levels, routes, pins, pads, ports)
     _draw_ties(c, ties)
     if m3_pins:

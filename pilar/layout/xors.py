@@ -47,7 +47,8 @@ def nand_xor(c, inverted=False, drive=1, wn=None, wp=None):
         # q next to the output in both: with p there the two-finger stage rose 10% slow
         last = nand_x2("q", "p", "X") if drive == 2 else nand("q", "p", "X")[::-1]
         prog = join(pair, nand("n", "B", "q"), last)
-    matrix_cell(c, [spread(prog)], ["A", "B", "Y" if inverted else "X"], wn=wn, wp=wp)
+    matrix_cell(c, [spread(prog)], ["A", "B", "Y" if inverted else "X"], wn=wn, wp=wp,
+                m3_pins=True)
 
 
 # ---- compact forms: NAND pairs in one diffusion, kept apart by an nmos held off -----------------
@@ -61,6 +62,7 @@ def nand_xor(c, inverted=False, drive=1, wn=None, wp=None):
 
 ISO = ("VGND", "~")
 GAP = [(None, "x"), (None, "Y"), (None, "x")]     # nmos diffusion break holding two inverter pmos
+BREAK = [(None, None)] * 3                        # a diffusion break (one column more than ISO)
 
 
 def pair(first, second):
@@ -95,14 +97,17 @@ def compact_xor(c, inverted=False, drive=1):
 
 def compact_xor3(c):
     """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs (P = A ^ B, X = P ^ C) in four NAND
-    pairs kept apart by three off nmos: 19 columns. Each off nmos takes the low pad level (its
+    pairs kept apart by two off nmos and, right of A's pair, a diffusion break: 20 columns. The
+    break (one column more than an off nmos) is room for A's met3 landing: A's two gates share
+    one pad in the middle of the cell, which with an off nmos there is boxed in by B's and C's
+    met2/met3 (a block router had no legal way onto it). Each off nmos takes the low pad level (its
     VGND strap then stays below the high one): in the two middle pairs both NANDs have the same
     input next to the rail (A, P), whose two gates share one pad through a poly bar, which
     shifts the alternation by one.
     P = !(q1.p1), q1 = !(n1.B) | n1 = !(B.A), p1 = !(n1.A) | n2 = !(C.P), p2 = !(n2.P) |
     q2 = !(n2.C), X = !(q2.p2) (in each NAND the first input is next to the output)."""
     prog = (pair(("q1", "p1", "P"), ("n1", "B", "q1")) + [ISO]
-            + pair(("B", "A", "n1"), ("n1", "A", "p1")) + [ISO]
+            + pair(("B", "A", "n1"), ("n1", "A", "p1")) + BREAK
             + pair(("C", "P", "n2"), ("n2", "P", "p2")) + [ISO]
             + pair(("n2", "C", "q2"), ("q2", "p2", "X")))
-    matrix_cell(c, [spread(prog, flex=True)], ["A", "B", "C", "X"], flex=True)
+    matrix_cell(c, [spread(prog, flex=True)], ["A", "B", "C", "X"], flex=True, m3_pins=True)
