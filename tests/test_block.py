@@ -20,12 +20,13 @@ def result(name):
     return json.loads(path.read_text())
 
 
-# pilar__cmp4_1 is 30.8 um wide with its own tap column; the block's tap columns (tapcell
-# -distance 14) leave no gap that wide, and detailed placement fails with it in the block.
-# Strict xfail while issue 6 is open: the block must learn to place a self-tapped wide cell.
+# pilar__cmp4_1 is 30.8 um wide with its own tap column, wider than the gap between the block's
+# tap columns (tapcell -distance 14): pnr.tcl can place it fixed and remove the taps under it,
+# but its A0-A3 and B1 pins sit inside its own met2/met3 and the router leaves violations there
+# (its met3 landings, m3_pins, are not DRC-clean yet). Strict xfail while issue 6 is open.
 NOT_PLACED = {"pilar__cmp4_1"}
 CELL_CASES = [pytest.param(c.name, id=c.name, marks=pytest.mark.xfail(
-    strict=True, reason="wider than the gap between the block's tap columns: issue 6 open"))
+    strict=True, reason="pins not reachable by the block router: issue 6 open"))
     if c.name in NOT_PLACED else c.name for c in CELLS]
 
 
@@ -62,11 +63,17 @@ def test_rails_check_rejects_an_odd_row(tmp_path, monkeypatch):
     assert not r["pass"] and r["bad"][0]["inst"] == name
 
 
-# Known failure while issue 6 is open: the latches' ports now land on met3 and route cleanly,
-# but the router still cannot reach two XOR-family pins that stay on met1 inside their own
-# met2/met3 (A of pilar__xor3_1, a pin of pilar__xnor2_1) and leaves spacing errors and shorts
-# there. Strict xfail: the checks still run and must still fail; they turn red the day they pass.
-ROUTER_OPEN = pytest.mark.xfail(strict=True, reason="XOR pins unreachable by the router: issue 6 open")
+# Known failure while issue 6 is open: with xor3_1's A on met3 the XOR-family pins route, but
+# the router still leaves met1 spacing violations at A of pilar__xnor2_1 (a via on the pin's
+# 0.23 um met1 bar comes within 0.06 um of the cell's met1 below it). Strict xfail: the checks
+# still run and must still fail; they turn red the day they pass.
+ROUTER_OPEN = pytest.mark.xfail(strict=True, reason="xnor2_1 pin A not cleanly reachable: issue 6 open")
+
+
+@ROUTER_OPEN
+def test_detailed_route_clean():
+    r = result("times")["route"]
+    assert r["drvs"] == 0, f"detailed route left {r['drvs']} violations (build/block/route_drc.rpt)"
 
 
 @ROUTER_OPEN

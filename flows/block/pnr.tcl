@@ -26,6 +26,32 @@ place_pins -hor_layers met3 -ver_layers met2 -min_distance 2 -min_distance_in_tr
 
 step tapcell
 tapcell -distance 14 -tapcell_master pilar__tap_1
+# A self-tapped cell (its own tap column, pilar__cmp4_1: 30.8 um) is wider than any gap between
+# the tap columns: it is placed first, fixed at the left end of the second row (FS), and the
+# tap cells under it are removed. Its tap column serves its own diffusion; the rest of that row
+# keeps the checkerboard's taps of the rows above and below (Magic's LU rules check the merged
+# GDS).
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set row_h [expr {round(2.72 * [$block getDbUnitsPerMicron])}]
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "pilar__cmp4_1"} { continue }
+    set x [$core xMin]
+    set y [expr {[$core yMin] + $row_h}]
+    $inst setOrient MX
+    $inst setLocation $x $y
+    $inst setPlacementStatus FIRM
+    set bb [$inst getBBox]
+    foreach tap [$block getInsts] {
+        if {[[$tap getMaster] getName] ne "pilar__tap_1"} { continue }
+        set tb [$tap getBBox]
+        if {[$tb xMin] < [$bb xMax] && [$tb xMax] > [$bb xMin] &&
+            [$tb yMin] < [$bb yMax] && [$tb yMax] > [$bb yMin]} {
+            puts "tap [$tap getName] under [$inst getName]: removed"
+            odb::dbInst_destroy $tap
+        }
+    }
+}
 
 step place
 set_routing_layers -signal met1-met4
@@ -34,6 +60,9 @@ set_wire_rc -clock -layer met3
 global_placement -density 0.6 -pad_left 1 -pad_right 1
 estimate_parasitics -placement
 repair_design
+# one site of room beside every cell: the router reaches pins that sit near a cell edge
+# (pilar__xnor2_1 A, pilar__inv_1 A) without crossing a neighbour's met1
+set_placement_padding -global -left 1 -right 1
 detailed_placement
 optimize_mirroring
 check_placement -verbose
