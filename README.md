@@ -290,15 +290,16 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
   5 iterations: 20 iterations ended at the same count).
 
-State (see reports/block.md): coverage (but for pilar__cmp4_1, not in the block yet), rails, STA
-and the gate-level simulation pass; DRC and LVS of the merged GDS do not. With the latch ports
-on met3 (see "The hardened latch": pin access) the latches route cleanly; OpenROAD's detailed
-router now leaves 11 violations (was 60), all at two XOR-family pins whose nets stay on met1
-under the cells' own met2/met3: A of pilar__xor3_1 (a lone met1 pad under B's met3) and a pin of
-pilar__xnor2_1 (net pq). Magic finds 50 errors there (met1/met2/via spacing), KLayout 6 (m1.2,
-m2.2), and the shorts merge nets in LVS. An additive met3 landing has no room at those pins,
-and the XOR cells do not route with every port taken to met3 (150 rounds, 8 seeds): that is
-the next step (issue 6). The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
+State (see reports/block.md): coverage (but for pilar__cmp4_1, not in the block yet), rails, STA,
+the gate-level simulation and LVS pass; DRC of the merged GDS does not. pilar__xor3_1 now has a
+diffusion break right of A's NAND pair (20 columns instead of 19) and its ports, like
+pilar__xor2_2's, land on met3 (`m3_pins`); the XOR pins then route, and OpenROAD's detailed
+router leaves 5 violations, all met1 spacing at A of pilar__xnor2_1 (Magic 33 met1.2, KLayout 5
+m1.2; no short, so LVS matches). `m3_pins` on xor2_1/xnor2_1/xnor2_2 and cmp4_1 (400 routing
+rounds) gives landings that are not yet DRC-clean (met1.1/met2.1 slivers, met3.2): that is the
+next step (issue 6). pnr.tcl places a pilar__cmp4_1 fixed at the left end of the second row and
+removes the tap cells under it (its own tap column serves it; Magic's LU rules were clean with it
+in the block), but its A0-A3/B1 pins are not reachable yet, so it is not instantiated. The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
 showed) where two cells met only at a corner across a row edge are gone: fill cells and the
 empty half-row of the single-stage double-height parts now carry the row's nsdm/psdm.
 
