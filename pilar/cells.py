@@ -124,7 +124,7 @@ CELLS = [
     Cell("pilar__xnor2_2", "logic", 13, "xors.compact_xor", ("A", "B"), ("Y",),
          function={"Y": "!(A^B)"}, params={"inverted": True, "drive": 2},
          kit=("sky130_fd_sc_hd__xnor2_2",), load=10e-15),
-    Cell("pilar__xor3_1", "logic", 20, "xors.compact_xor3", ("A", "B", "C"), ("X",),
+    Cell("pilar__xor3_1", "logic", 19, "xors.compact_xor3", ("A", "B", "C"), ("X",),
          function={"X": "A^B^C"},
          kit=("sky130_fd_sc_hd__xor3_1",), load=5e-15),
     # 4-bit magnitude comparator (single height, gate-matrix generator); pins A0..A3, B0..B3

@@ -863,15 +863,19 @@ def _m3_landing(c, own, other, m3):
                      b[1] >= M3_S / 2 - 1e-9 and b[3] <= h - M3_S / 2 + 1e-9 and
                      all(_gap(b, o) >= M3_S - 1e-9 for o in m3))
     sp = round(SPACE[2] / 0.001)
+    wd = {1: round(T.M1_W / 0.001), 2: round(T.M2_W / 0.001)}
     own_reg = {k: _region(own.get(k, [])) for k in (1, 2)}
-    base_viol = {k: own_reg[k].space_check(sp).count() for k in (1, 2)}
+    # a new wire must not make a notch or a narrow neck with the net's own metal (a wire's end
+    # inside a pad, beside its corner, left a 0.135 um met1.1 width at the inner corner)
+    viol = lambda k, r: r.space_check(sp).count() + r.width_check(wd[k]).count()
+    base_viol = {k: viol(k, own_reg[k]) for k in (1, 2)}
 
     def clear(k, boxes):
         return all(_gap(b, o) >= SPACE[k] - 1e-9 for b in boxes for o in other[k])
 
     def fits(k, boxes):
         return clear(k, boxes) and \
-            (own_reg[k] + _region(boxes)).merged().space_check(sp).count() <= base_viol[k]
+            viol(k, (own_reg[k] + _region(boxes)).merged()) <= base_viol[k]
 
     snapbox = lambda x, y, bw, bh: tuple(_snap(v) for v in _box(x, y, bw, bh))
     margin = SPACE[2] / 2 + WIRE / 2

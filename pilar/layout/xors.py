@@ -62,7 +62,6 @@ def nand_xor(c, inverted=False, drive=1, wn=None, wp=None):
 
 ISO = ("VGND", "~")
 GAP = [(None, "x"), (None, "Y"), (None, "x")]     # nmos diffusion break holding two inverter pmos
-BREAK = [(None, None)] * 3                        # a diffusion break (one column more than ISO)
 
 
 def pair(first, second):
@@ -97,17 +96,16 @@ def compact_xor(c, inverted=False, drive=1):
 
 def compact_xor3(c):
     """pilar__xor3_1: X = A ^ B ^ C as two four-NAND XORs (P = A ^ B, X = P ^ C) in four NAND
-    pairs kept apart by two off nmos and, right of A's pair, a diffusion break: 20 columns. The
-    break (one column more than an off nmos) is room for A's met3 landing: A's two gates share
-    one pad in the middle of the cell, which with an off nmos there is boxed in by B's and C's
-    met2/met3 (a block router had no legal way onto it). Each off nmos takes the low pad level (its
-    VGND strap then stays below the high one): in the two middle pairs both NANDs have the same
-    input next to the rail (A, P), whose two gates share one pad through a poly bar, which
-    shifts the alternation by one.
-    P = !(q1.p1), q1 = !(n1.B) | n1 = !(B.A), p1 = !(n1.A) | n2 = !(C.P), p2 = !(n2.P) |
+    pairs kept apart by three off nmos: 19 columns. A's pair is at the left end of the cell: A's
+    two gates share one pad (a poly bar), which in the middle of the cell was boxed in by B's and
+    C's met2/met3 (a block router had no legal way onto it); at the end, with m3_pins, every port
+    gets its met3 landing. Each off nmos takes the low pad level (its VGND strap then stays below
+    the high one): in the first and third pairs both NANDs have the same input next to the rail
+    (A, P), whose two gates share one pad through a poly bar, which shifts the alternation by one.
+    n1 = !(B.A), p1 = !(n1.A) | q1 = !(n1.B), P = !(q1.p1) | n2 = !(C.P), p2 = !(n2.P) |
     q2 = !(n2.C), X = !(q2.p2) (in each NAND the first input is next to the output)."""
-    prog = (pair(("q1", "p1", "P"), ("n1", "B", "q1")) + [ISO]
-            + pair(("B", "A", "n1"), ("n1", "A", "p1")) + BREAK
+    prog = (pair(("B", "A", "n1"), ("n1", "A", "p1")) + [ISO]
+            + pair(("n1", "B", "q1"), ("q1", "p1", "P")) + [ISO]
             + pair(("C", "P", "n2"), ("n2", "P", "p2")) + [ISO]
             + pair(("n2", "C", "q2"), ("q2", "p2", "X")))
     matrix_cell(c, [spread(prog, flex=True)], ["A", "B", "C", "X"], flex=True, m3_pins=True)
