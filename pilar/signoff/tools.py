@@ -99,16 +99,21 @@ def models(section):
 # ngspice's bits depend on which libm variant (AVX, FMA, AVX2, AVX-512) glibc picks for the host
 # CPU: a CI host and this one differed in the 4th digit of Liberty tables. Pinning the baseline
 # x86-64 variants makes every host compute the same numbers, so `make views` reproduces lib/.
-# One thread per run: make -j already fills the cores.
+# One thread per run (make -j already fills the cores): OMP_NUM_THREADS alone does not do it,
+# ngspice sets its own OpenMP thread count from its `num_threads` variable (see spiceinit).
 NGSPICE_ENV = {"OMP_NUM_THREADS": "1",
                "GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4,-AVX512F,-AVX512DQ,-AVX512VL"}
 
 
 def spiceinit(workdir):
-    """ngspice's start-up file in workdir (kit models in HSPICE syntax), written atomically: runs
-    that share a folder may start while another writes it."""
+    """ngspice's start-up file in workdir (kit models in HSPICE syntax, one device-evaluation
+    thread), written atomically: runs that share a folder may start while another writes it.
+    num_threads=1: with ngspice's default of two OpenMP threads a run took 1.4-1.5x the CPU time
+    of a single-threaded one (cmp4_1's 256-vector ss bench: 87 s against 58 s; xor3_1's
+    characterization deck 5.3 s against 3.8 s; the same numbers to the last digit), and under
+    make -j the extra threads only contend with the other jobs."""
     tmp = Path(workdir) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
-    tmp.write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    tmp.write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     os.replace(tmp, Path(workdir) / ".spiceinit")
 
 

@@ -15,7 +15,7 @@ Magic drc(full): 0, KLayout sky130A_mr.drc: 0 (sections: FEOL section, BEOL sect
 
 ## LVS of the tiling (cells and power only)
 
-Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (183.7 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
+Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (101.8 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
 
 ## Structure against the model (iverilog)
 
@@ -23,30 +23,30 @@ The structural netlist on the library's Verilog models against the behavioural m
 
 ## Extracted-cell simulation at tt (1.8 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 797.1 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 623.4 s.
 
-- write: GATE (G<w>) -> Q 174.0-345.4 ps, WE -> Q 566.8-791.0 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 730.5 ps, -> GT 584.7 ps
+- write: GATE (G<w>) -> Q 179.0-348.2 ps, WE -> Q 571.6-793.8 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
+- compare, last changing Q bit of word 0/1 -> EQ 730 ps, -> GT 584.8 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 767.7 | 639.3 | 1.201 | 255.8 | 197.5 | 1.295 |
-| Q0_1 | 774.5 | 650.8 | 1.19 | 275.6 | 213.7 | 1.29 |
-| Q0_2 | 777 | 639.5 | 1.215 | 270.9 | 204.6 | 1.324 |
-| Q0_3 | - | 631 | - | - | 193.4 | - |
-| Q0_4 | - | 631.6 | - | - | 195.9 | - |
-| Q0_5 | 696.5 | 612.6 | 1.137 | 273.2 | 189.8 | 1.439 |
-| Q0_6 | 688.1 | 600.4 | 1.146 | 252.6 | 182.1 | 1.387 |
-| Q0_7 | 694.4 | 610.9 | 1.137 | 275.1 | 191.9 | 1.434 |
-| Q1_0 | 761.3 | 646.5 | 1.178 | 262.7 | 198 | 1.327 |
-| Q1_1 | 761.4 | 656.6 | 1.16 | 272 | 212 | 1.283 |
-| Q1_2 | 791 | - | - | 267.8 | - | - |
+| Q0_0 | 770.6 | 644.3 | 1.196 | 260.9 | 205 | 1.273 |
+| Q0_1 | 774.6 | 650.5 | 1.191 | 275.8 | 212.5 | 1.298 |
+| Q0_2 | 778.7 | 642.2 | 1.213 | 273.5 | 206.8 | 1.323 |
+| Q0_3 | - | 636.6 | - | - | 200.7 | - |
+| Q0_4 | - | 632.8 | - | - | 197.9 | - |
+| Q0_5 | 698.4 | 615.3 | 1.135 | 278.6 | 192.1 | 1.45 |
+| Q0_6 | 691.2 | 605.1 | 1.142 | 262.9 | 186.3 | 1.411 |
+| Q0_7 | 694.6 | 610.8 | 1.137 | 275.1 | 190.9 | 1.441 |
+| Q1_0 | 765.2 | 651.3 | 1.175 | 269.5 | 205.1 | 1.314 |
+| Q1_1 | 761.6 | 656.5 | 1.16 | 271.6 | 210.9 | 1.288 |
+| Q1_2 | 793.8 | - | - | 272.6 | - | - |
 | Q1_3 | - | - | - | - | - | - |
 | Q1_4 | - | - | - | - | - | - |
-| Q1_5 | 711.3 | - | - | 272.2 | - | - |
+| Q1_5 | 713.8 | - | - | 275.2 | - | - |
 | Q1_6 | - | - | - | - | - | - |
-| Q1_7 | 695.3 | - | - | 272.6 | - | - |
+| Q1_7 | 696.1 | - | - | 271.8 | - | - |
 | Q2_0 | - | - | - | - | - | - |
 | Q2_1 | - | - | - | - | - | - |
 | Q2_2 | - | - | - | - | - | - |
@@ -65,10 +65,10 @@ The structural netlist on the library's Verilog models against the behavioural m
 | Q3_7 | - | - | - | - | - | - |
 | PERR0 | - | - | - | - | - | - |
 | PERR1 | - | - | - | - | - | - |
-| PERR2 | 1091.2 | 934.3 | 1.168 | 125 | 121.2 | 1.031 |
+| PERR2 | 1112.7 | 944.2 | 1.178 | 127.3 | 120.1 | 1.06 |
 | PERR3 | - | - | - | - | - | - |
-| EQ | 1465.2 | 1345.8 | 1.089 | 102.6 | 119.1 | 0.861 |
-| GT | 1361.7 | 1325 | 1.028 | 116.6 | 119.9 | 0.972 |
+| EQ | 1470.8 | 1346.2 | 1.093 | 102.7 | 118.7 | 0.865 |
+| GT | 1362.3 | 1329.9 | 1.024 | 116.8 | 120.5 | 0.969 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
@@ -98,30 +98,30 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 ## Extracted-cell simulation at ss (1.6 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 787.2 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 526.2 s.
 
-- write: GATE (G<w>) -> Q 296.5-540.5 ps, WE -> Q 838.0-1138.8 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 1120.9 ps, -> GT 912.9 ps
+- write: GATE (G<w>) -> Q 303.5-544.8 ps, WE -> Q 844.8-1143.2 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
+- compare, last changing Q bit of word 0/1 -> EQ 1121.7 ps, -> GT 914.5 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 1112.7 | 926.6 | 1.201 | 345.9 | 284.8 | 1.215 |
-| Q0_1 | 1121.4 | 943.2 | 1.189 | 367.7 | 310.1 | 1.186 |
-| Q0_2 | 1117.3 | 933.4 | 1.197 | 370.3 | 294.4 | 1.258 |
-| Q0_3 | - | 920.2 | - | - | 276.1 | - |
-| Q0_4 | - | 915.9 | - | - | 290.9 | - |
-| Q0_5 | 1011 | 889 | 1.137 | 367.9 | 287.5 | 1.28 |
-| Q0_6 | 999.7 | 870.5 | 1.148 | 345.6 | 272.6 | 1.268 |
-| Q0_7 | 1008.2 | 886.3 | 1.138 | 368.4 | 291.4 | 1.264 |
-| Q1_0 | 1095.8 | 934.3 | 1.173 | 354.3 | 286.2 | 1.238 |
-| Q1_1 | 1094.7 | 949.3 | 1.153 | 369 | 307.2 | 1.201 |
-| Q1_2 | 1138.8 | - | - | 362.8 | - | - |
+| Q0_0 | 1116.7 | 933.9 | 1.196 | 354.5 | 296.1 | 1.197 |
+| Q0_1 | 1121.2 | 943.2 | 1.189 | 368.6 | 307.8 | 1.198 |
+| Q0_2 | 1119 | 937.4 | 1.194 | 374.1 | 298 | 1.255 |
+| Q0_3 | - | 928.5 | - | - | 287.4 | - |
+| Q0_4 | - | 917.7 | - | - | 293.3 | - |
+| Q0_5 | 1012.9 | 893.2 | 1.134 | 373.7 | 291.6 | 1.282 |
+| Q0_6 | 1003.2 | 877.7 | 1.143 | 355.2 | 280.3 | 1.267 |
+| Q0_7 | 1007.7 | 886.2 | 1.137 | 369.2 | 289.4 | 1.276 |
+| Q1_0 | 1101 | 941.4 | 1.17 | 366.1 | 296.3 | 1.236 |
+| Q1_1 | 1094.8 | 949.3 | 1.153 | 369.6 | 305.1 | 1.211 |
+| Q1_2 | 1143.2 | - | - | 367.7 | - | - |
 | Q1_3 | - | - | - | - | - | - |
 | Q1_4 | - | - | - | - | - | - |
-| Q1_5 | 1019.4 | - | - | 361.2 | - | - |
+| Q1_5 | 1022 | - | - | 365.1 | - | - |
 | Q1_6 | - | - | - | - | - | - |
-| Q1_7 | 1008.7 | - | - | 371.7 | - | - |
+| Q1_7 | 1009.9 | - | - | 372 | - | - |
 | Q2_0 | - | - | - | - | - | - |
 | Q2_1 | - | - | - | - | - | - |
 | Q2_2 | - | - | - | - | - | - |
@@ -140,10 +140,10 @@ Compare cases (model values, every one matched by the simulation when it says ma
 | Q3_7 | - | - | - | - | - | - |
 | PERR0 | - | - | - | - | - | - |
 | PERR1 | - | - | - | - | - | - |
-| PERR2 | 1603 | 1419.9 | 1.129 | 127.3 | 148.3 | 0.858 |
+| PERR2 | 1621.1 | 1445.5 | 1.121 | 136.8 | 159.8 | 0.856 |
 | PERR3 | - | - | - | - | - | - |
-| EQ | 2171.9 | 2027.8 | 1.071 | 124.6 | 99.6 | 1.251 |
-| GT | 2017.5 | 1992.8 | 1.012 | 124.9 | 122 | 1.024 |
+| EQ | 2175 | 2029 | 1.072 | 124.7 | 100.4 | 1.242 |
+| GT | 2020.6 | 1994 | 1.013 | 125.7 | 122.5 | 1.026 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
