@@ -20,6 +20,7 @@ anywhere on the same grid; met1 cannot cross a rail, met2 can. mcons sit on li1 
 pads; vias where a route changes layer. Grid occupancy keeps every spacing rule (see Router).
 """
 import heapq
+import math
 
 import klayout.db as kdb
 import random
@@ -532,6 +533,16 @@ def draw_routes(c, levels, routes, pins, pads, ports):
     names = {1: "met1", 2: "met2", 3: "met3"}
     metal = {}
     xy = lambda n: (X0 + n[1] * SLOT, levels[n[2]][0])
+    # every net's met3 as routed, before any min-area growth: a net's growth must clear it
+    raw3 = {net: [] for net in pins}
+    for net in pins:
+        for a, b in routes.get(net, []):
+            (xa, ya), (xb, yb) = xy(a), xy(b)
+            if a[0] == b[0] == 3:
+                h = M3_W / 2
+                raw3[net].append((min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h))
+            elif {a[0], b[0]} == {2, 3}:
+                raw3[net].append(_box(xa, ya, VIA2_M3_PAD, VIA2_M3_PAD))
     for net in pins:
         edges = routes.get(net, [])
         drawn = {1: [], 2: [], 3: []}
@@ -550,7 +561,9 @@ def draw_routes(c, levels, routes, pins, pads, ports):
                 c.rect("via2", xa - v, ya - v, xa + v, ya + v)
                 drawn[2].append(_box(xa, ya, *VIA2_M2_PAD))
                 drawn[3].append(_box(xa, ya, q, q))
-        drawn[3] = _min_area(drawn[3], M3_AREA)
+        others = [b for n, d in metal.items() if n != net for b in d.get(3, [])] + \
+            [b for n, bs in raw3.items() if n != net and n not in metal for b in bs]
+        drawn[3] = _min_area(drawn[3], M3_AREA, others, (c.width, c.height))
         for s, box in pads.get(net, []):
             drawn[1].append(box)
         for layer, boxes in drawn.items():
@@ -570,25 +583,47 @@ def draw_routes(c, levels, routes, pins, pads, ports):
     return metal
 
 
-def _min_area(boxes, area):
-    """Grow every connected piece of metal smaller than `area` along its longer side."""
+def _min_area(boxes, area, others=(), size=None):
+    """Grow every connected piece of metal smaller than `area` along its longer side. Where
+    that growth would come nearer than M3_S to `others` (the other nets' met3), the piece
+    grows the other way, or both ways (a square), or from one end, whichever first clears
+    `others` and keeps M3_S / 2 from the edges of a cell of `size` (w, h); pieces whose usual
+    growth is clear keep it, so cells that never hit such a case keep their geometry."""
     dbu = 0.001
     region = kdb.Region()
     for b in boxes:
         region.insert(kdb.Box(*(round(v / dbu) for v in b)))
     out = list(boxes)
+    clear = lambda g: all(_gap(g, o) >= M3_S - 1e-9 for o in others)
+    inside = lambda g: size is None or (g[0] >= M3_S / 2 - 1e-9 and g[1] >= M3_S / 2 - 1e-9 and
+                                        g[2] <= size[0] - M3_S / 2 + 1e-9 and
+                                        g[3] <= size[1] - M3_S / 2 + 1e-9)
     for poly in region.merged().each():
         a = poly.area() * dbu * dbu
         if a >= area:
             continue
         bb = poly.bbox()
         x0, y0, x1, y1 = bb.left * dbu, bb.bottom * dbu, bb.right * dbu, bb.top * dbu
-        if x1 - x0 >= y1 - y0:
-            grow = (area - a) / (y1 - y0) / 2 + 0.005
-            out.append((x0 - grow, y0, x1 + grow, y1))
-        else:
-            grow = (area - a) / (x1 - x0) / 2 + 0.005
-            out.append((x0, y0 - grow, x1, y1 + grow))
+        gx = (area - a) / (y1 - y0) / 2 + 0.005             # each side, growing along x
+        gy = (area - a) / (x1 - x0) / 2 + 0.005             # each side, growing along y
+        along_x = (x0 - gx, y0, x1 + gx, y1)
+        along_y = (x0, y0 - gy, x1, y1 + gy)
+        usual = along_x if x1 - x0 >= y1 - y0 else along_y
+        if clear(usual):
+            out.append(usual)
+            continue
+        # a square: grow every side by s, (w + 2s)(h + 2s) >= w h + (area - a)
+        w, h = x1 - x0, y1 - y0
+        s = ((w + h) ** 2 / 4 + (area - a)) ** 0.5 - (w + h) / 2 + 0.005
+        cands = [along_y if usual is along_x else along_x, (x0 - s, y0 - s, x1 + s, y1 + s),
+                 (x0 - 2 * gx, y0, x1, y1), (x0, y0, x1 + 2 * gx, y1),
+                 (x0, y0 - 2 * gy, x1, y1), (x0, y0, x1, y1 + 2 * gy)]
+        g5 = lambda v, up: (math.ceil if up else math.floor)(round(v / T.GRID, 6)) * T.GRID
+        cands = [(g5(g[0], 0), g5(g[1], 0), g5(g[2], 1), g5(g[3], 1)) for g in cands]
+        pick = next((g for g in cands if clear(g) and inside(g)), None)
+        if pick is None:
+            raise MatrixError(f"no room to grow met3 at {x0:.3f},{y0:.3f} to {area} um2")
+        out.append(pick)
     return out
 
 
@@ -729,7 +764,7 @@ def _notch_fill(boxes, space):
 
 
 def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False,
-                m3_pins=False):
+                m3_pins=False, land_rounds=150):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
     layout (a met1 label, no pin), so that extraction keeps their names. flex: one-sided gates
@@ -788,7 +823,7 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
             lost, err = None, None
             for attempt in range(TRIES):
                 try:
-                    routes = router.route(seed=seed + attempt)
+                    routes = router.route(rounds=land_rounds, seed=seed + attempt)
                 except MatrixError as e:
                     err = e
                     continue

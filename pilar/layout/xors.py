@@ -91,7 +91,7 @@ def compact_xor(c, inverted=False, drive=1):
         fingers = [RAILS, ("x", "x"), ("Y", "Y"), ("x", "x"), RAILS]
         prog = (left + GAP + nand("n", "B", "q") + fingers[1:] + nand("q", "p", "x")[::-1][1:])
     slots = spread(prog, flex=True)
-    matrix_cell(c, [slots], ["A", "B", out if not inverted else "Y"], flex=True)
+    matrix_cell(c, [slots], ["A", "B", out if not inverted else "Y"], flex=True, m3_pins=True)
 
 
 def compact_xor3(c):
