@@ -63,21 +63,11 @@ def test_rails_check_rejects_an_odd_row(tmp_path, monkeypatch):
     assert not r["pass"] and r["bad"][0]["inst"] == name
 
 
-# Known failure while issue 6 is open: with xor3_1's A on met3 the XOR-family pins route, but
-# the router still leaves met1 spacing violations at A of pilar__xnor2_1 (a via on the pin's
-# 0.23 um met1 bar comes within 0.06 um of the cell's met1 below it: spacing, no short, so LVS
-# matches). Strict xfail: the checks
-# still run and must still fail; they turn red the day they pass.
-ROUTER_OPEN = pytest.mark.xfail(strict=True, reason="xnor2_1 pin A not cleanly reachable: issue 6 open")
-
-
-@ROUTER_OPEN
 def test_detailed_route_clean():
     r = result("times")["route"]
     assert r["drvs"] == 0, f"detailed route left {r['drvs']} violations (build/block/route_drc.rpt)"
 
 
-@ROUTER_OPEN
 def test_drc():
     r = result("drc")
     assert r["klayout_sections"] == list(KLAYOUT_SECTIONS)

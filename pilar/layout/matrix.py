@@ -91,13 +91,13 @@ def _check_halves(name, halves):
                             raise MatrixError(f"{name} half {h} slot {i}: gate {g} has no diffusion at slot {j}")
 
 
-def _pad_levels(name, slots, flex=False):
+def _pad_levels(name, slots, flex=False, bars=()):
     """Pad levels per gate slot: {i: {"low": net, "high": net}}; through gates alternate.
     flex: a gate on one side only (the other side None or '~') alternates like a through gate
     (its poly runs past the other diffusion's pad level, clear of it), and a through gate of
     the same net as the through gate two slots left shares its pad through a poly bar
     ({"bar": level}); otherwise an nmos-only gate takes the low level and a pmos-only one the
-    high level."""
+    high level. bars: nets whose neighbouring through gates share a pad so even without flex."""
     pads = {}
     for i in range(1, len(slots), 2):
         gn, gp = (g if g not in (None, "~") else None for g in slots[i])
@@ -106,7 +106,8 @@ def _pad_levels(name, slots, flex=False):
         if gn == gp or (flex and (gn is None) != (gp is None)):
             gn = gn or gp
             prev = pads.get(i - 2, {})
-            if flex and gn == gp and i >= 2 and slots[i - 2] == (gn, gn) and len(prev) == 1 \
+            if (flex or gn in bars) and gn == gp and i >= 2 and slots[i - 2] == (gn, gn) \
+                    and len(prev) == 1 \
                     and "bar" not in prev and list(prev.values()) == [gn]:
                 # the same net as the gate before: a poly bar at that gate's pad level joins
                 # them (no pad of its own); the next gate alternates from the bar's level
@@ -125,14 +126,14 @@ def _pad_levels(name, slots, flex=False):
     return pads
 
 
-def spread(slots, flex=False):
+def spread(slots, flex=False, bars=()):
     """Insert a spacer ('~' gate, '.' contact) wherever two gate contacts would share a level
     two slots apart; the spacer lengthens the diffusion of the contact before it."""
     out = list(slots)
     i = 1
     while i < len(out):
         try:
-            _pad_levels("", out[:i + 1], flex)
+            _pad_levels("", out[:i + 1], flex, bars)
         except MatrixError:
             c = out[i - 1]
             out[i:i] = [tuple("~" if v is not None else None for v in c),
@@ -764,7 +765,7 @@ def _notch_fill(boxes, space):
 
 
 def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False,
-                m3_pins=False, land_rounds=150):
+                m3_pins=False, land_rounds=150, bars=()):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
     layout (a met1 label, no pin), so that extraction keeps their names. flex: one-sided gates
@@ -790,7 +791,7 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
             c.row(h).rect("nsdm", 0, 0, c.width, SPLIT_Y)
             c.row(h).rect("psdm", 0, SPLIT_Y, c.width, T.ROW_H)
             continue
-        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots, flex), name,
+        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots, flex, bars), name,
                                     wn, wp).items():
             pins.setdefault(net, []).extend((s, index[(h, l)]) for s, l in nodes)
     ties = _tie_low(pins, halves, levels)

@@ -297,15 +297,15 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   5 iterations: 20 iterations ended at the same count).
 
 State (see reports/block.md): coverage (but for pilar__cmp4_1, not in the block yet), rails, STA,
-the gate-level simulation and LVS pass; DRC of the merged GDS does not. pilar__xor3_1 now has a
-diffusion break right of A's NAND pair (20 columns instead of 19) and its ports, like
-pilar__xor2_2's, land on met3 (`m3_pins`); the XOR pins then route, and OpenROAD's detailed
-router leaves 5 violations, all met1 spacing at A of pilar__xnor2_1 (Magic 33 met1.2, KLayout 5
-m1.2; no short, so LVS matches). `m3_pins` on xor2_1/xnor2_1/xnor2_2 and cmp4_1 (400 routing
-rounds) gives landings that are not yet DRC-clean (met1.1/met2.1 slivers, met3.2): that is the
-next step (issue 6). pnr.tcl places a pilar__cmp4_1 fixed at the left end of the second row and
-removes the tap cells under it (its own tap column serves it; Magic's LU rules were clean with it
-in the block), but its A0-A3/B1 pins are not reachable yet, so it is not instantiated. The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
+the gate-level simulation, LVS and DRC of the merged GDS pass: OpenROAD's detailed router leaves
+0 violations, Magic drc(full) 0, KLayout 0. Every XOR-family port lands on met3 (`m3_pins`:
+xor2_1, xor2_2, xnor2_1, xnor2_2, xor3_1); the 5 met1 spacing violations at A of
+pilar__xnor2_1 (a via on its 0.23 um met1 bar) went with xnor2_1's met3 pins. A landing's lone
+via2 pad grows to met3 min area away from other nets' met3 (the usual growth along x came
+0.11 um from a neighbour in xor2_1 and xnor2_2: met3.2). pnr.tcl places a pilar__cmp4_1 fixed at
+the left end of the second row and removes the tap cells under it (its own tap column serves
+it; Magic's LU rules were clean with it in the block), but its A0-A3 pins have no met3 landing
+yet (see issue 6), so it is not instantiated. The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
 showed) where two cells met only at a corner across a row edge are gone: fill cells and the
 empty half-row of the single-stage double-height parts now carry the row's nsdm/psdm.
 

@@ -9,24 +9,24 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | | |
 |---|---|
 | die / core (um) | 0 0 70 70 / 9.66 10.88 59.80 59.84 |
-| instances (all) | 332 |
+| instances (all) | 331 |
 | cells (logic and state) | 55 |
 | tap cells | 30 |
-| fill and decap cells | 247 |
-| cell area (um2) | 1032.2 (taps 37.5) |
+| fill and decap cells | 246 |
+| cell area (um2) | 1026.0 (taps 37.5) |
 | core area (um2) | 2454.9 |
-| utilization (cells and taps / core) | 43.6% |
+| utilization (cells and taps / core) | 43.3% |
 
 ## Cells used
 
 | cell | instances |
 |---|---|
 | pilar__tap_1 | 30 |
-| pilar__fill_1 | 31 |
-| pilar__fill_2 | 92 |
-| pilar__fill_4 | 13 |
+| pilar__fill_1 | 30 |
+| pilar__fill_2 | 89 |
+| pilar__fill_4 | 14 |
 | pilar__fill_8 | 99 |
-| pilar__decap_4 | 12 |
+| pilar__decap_4 | 14 |
 | pilar__conb_1 | 2 |
 | pilar__inv_1 | 4 |
 | pilar__inv_2 | 1 |
@@ -52,23 +52,23 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 
 | check | result |
 |---|---|
-| DRC, merged GDS | Magic drc(full) 33, KLayout sky130A_mr.drc 5 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
+| DRC, merged GDS | Magic drc(full) 0, KLayout sky130A_mr.drc 0 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
 | LVS (netgen, Magic extraction vs OpenROAD powered netlist) | Circuits match uniquely. |
 | double-height instances with VGND on both outer rails | 15 of 15 |
-| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.431 ns of the latches' transparent half), hold 2.2115 ns |
-| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.32 ns of the latches' transparent half), hold 2.3343 ns |
+| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.44 ns of the latches' transparent half), hold 2.2308 ns |
+| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.326 ns of the latches' transparent half), hold 2.3636 ns |
 | gate-level simulation vs RTL (256 cycles, 512 samples) | 0 mismatches |
-| detailed-route violations left by OpenROAD | 5 |
+| detailed-route violations left by OpenROAD | 0 |
 
 ## Run times (s)
 
 | step | seconds |
 |---|---|
-| synth | 0.3 |
-| pnr | 0.4 |
-| route | 59.6 |
+| synth | 0.4 |
+| pnr | 0.6 |
+| route | 58.2 |
 | merge | 0.3 |
-| drc | 8.9 |
-| lvs | 1.5 |
-| gls | 0.1 |
+| drc | 9.5 |
+| lvs | 1.3 |
+| gls | 0.2 |
 | sta (tt + ss) | 0.2 |
