@@ -10,6 +10,8 @@
 // - by hand as well, the cells abc does not pick on its own here: the outputs' strong drivers
 //   (inv_2, xor2_2, xnor2_2), ok (xnor2_1), the first parity stage (xor3_1) and the latches' gate
 //   buffer (buf_2; no clock tree is built for 9 latches).
+// - cmp: the 4-bit comparator pilar__cmp4_1 compares the stored nibbles, eq = (q[3:0] == q[7:4])
+//   and gt = (q[3:0] > q[7:4]) (hand-instantiated; placed fixed at the left of row 2 by pnr.tcl).
 // - id[1:0] is a constant (tie cell pilar__conb_1, mapped by yosys hilomap).
 // Every hand instance leaves out the power pins: OpenROAD connects them (global_connect).
 module pilar_block (
@@ -24,6 +26,8 @@ module pilar_block (
     output wire       x01,        // q[0] ^ q[1] (xor2_2)
     output wire       xn23,       // !(q[2] ^ q[3]) (xnor2_2)
     output wire       ok,         // !perr (xnor2_1)
+    output wire       eq,         // q[3:0] == q[7:4] (cmp4_1)
+    output wire       gt,         // q[3:0] >  q[7:4] (cmp4_1)
     output wire [1:0] id          // constant 2'b01
 );
     // ---- the register (hand instances) ----
@@ -58,4 +62,8 @@ module pilar_block (
     pilar__inv_2   o0 (.A(qp), .Y(qp_n));
     pilar__xor2_2  o1 (.A(q[0]), .B(q[1]), .X(x01));
     pilar__xnor2_2 o2 (.A(q[2]), .B(q[3]), .Y(xn23));
+
+    // ---- the stored nibbles compared (hand instance) ----
+    pilar__cmp4_1 cmp (.A0(q[0]), .A1(q[1]), .A2(q[2]), .A3(q[3]),
+                       .B0(q[4]), .B1(q[5]), .B2(q[6]), .B3(q[7]), .EQ(eq), .GT(gt));
 endmodule

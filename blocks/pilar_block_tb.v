@@ -11,16 +11,16 @@ module pilar_block_tb;
     reg [7:0] d = 0;
     reg [2:0] a = 0;
     wire [7:0] q;
-    wire perr, qp_n, x01, xn23, ok;
+    wire perr, qp_n, x01, xn23, ok, eq, gt;
     wire [4:0] sum, vote;
     wire [1:0] id;
     pilar_block dut (.g(g), .d(d), .a(a), .q(q), .perr(perr), .sum(sum), .vote(vote),
-                     .qp_n(qp_n), .x01(x01), .xn23(xn23), .ok(ok), .id(id));
+                     .qp_n(qp_n), .x01(x01), .xn23(xn23), .ok(ok), .eq(eq), .gt(gt), .id(id));
     reg [31:0] lfsr = 32'h1ACE_B00C;
     integer i, k, f;
     task show(input integer n, input integer phase);
-        $fdisplay(f, "%0d %0d g=%b d=%b a=%b q=%b perr=%b sum=%b vote=%b qp_n=%b x01=%b xn23=%b ok=%b id=%b",
-                  n, phase, g, d, a, q, perr, sum, vote, qp_n, x01, xn23, ok, id);
+        $fdisplay(f, "%0d %0d g=%b d=%b a=%b q=%b perr=%b sum=%b vote=%b qp_n=%b x01=%b xn23=%b ok=%b eq=%b gt=%b id=%b",
+                  n, phase, g, d, a, q, perr, sum, vote, qp_n, x01, xn23, ok, eq, gt, id);
     endtask
     initial begin
         f = $fopen("trace.txt", "w");

@@ -20,14 +20,9 @@ def result(name):
     return json.loads(path.read_text())
 
 
-# pilar__cmp4_1 is 30.8 um wide with its own tap column, wider than the gap between the block's
-# tap columns (tapcell -distance 14): pnr.tcl can place it fixed and remove the taps under it,
-# but its A0-A3 and B1 pins sit inside its own met2/met3 and the router leaves violations there
-# (its met3 landings, m3_pins, are not DRC-clean yet). Strict xfail while issue 6 is open.
-NOT_PLACED = {"pilar__cmp4_1"}
-CELL_CASES = [pytest.param(c.name, id=c.name, marks=pytest.mark.xfail(
-    strict=True, reason="pins not reachable by the block router: issue 6 open"))
-    if c.name in NOT_PLACED else c.name for c in CELLS]
+# Every cell of pilar/cells.py, pilar__cmp4_1 included (30.8 um wide with its own tap column:
+# pnr.tcl places it fixed at the left of the second row and removes the tap cells under it).
+CELL_CASES = [c.name for c in CELLS]
 
 
 @pytest.mark.parametrize("cell", CELL_CASES)

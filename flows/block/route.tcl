@@ -7,7 +7,7 @@ step droute
 read_db $out/grt.odb
 set_routing_layers -signal met1-met4
 read_guides $out/grt.guide
-detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter 5
+detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter 20
 puts "ROUTE_DRVS [detailed_route_num_drvs]"
 
 step fill

@@ -145,9 +145,12 @@ TAP_X_HALF = (T.TRACK - 2 * T.DIFF_EDGE) / 2        # the 0.19 wide tap strip of
 
 def cmp4(c):
     """pilar__cmp4_1: EQ = (A == B), GT = (A > B), 4-bit unsigned."""
-    # seed 1 converges within the default rounds (about 25 s)
+    # seed 1 converges within the default rounds (about 25 s). Every port lands on met3 for a
+    # block router (m3_pins): A0-A3 find no room for an added landing in that routing, so the
+    # cell is routed again with them taken to met3 by the router, which needs more than the
+    # default 150 negotiation rounds here (400: about 9 minutes)
     prog, tap_slot = cmp4_program()
-    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=1)
+    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=1, m3_pins=True, land_rounds=400)
     tap_column(c, X0 + tap_slot * SLOT)
     # the tap ties the bodies to the rails: no separate VPB / VNB pins (as pilar__tap_1)
     for name in ("nwell.pin", "nwell.label", "pwell.pin", "pwell.label"):

@@ -91,13 +91,13 @@ def _check_halves(name, halves):
                             raise MatrixError(f"{name} half {h} slot {i}: gate {g} has no diffusion at slot {j}")
 
 
-def _pad_levels(name, slots, flex=False, bars=()):
+def _pad_levels(name, slots, flex=False):
     """Pad levels per gate slot: {i: {"low": net, "high": net}}; through gates alternate.
     flex: a gate on one side only (the other side None or '~') alternates like a through gate
     (its poly runs past the other diffusion's pad level, clear of it), and a through gate of
     the same net as the through gate two slots left shares its pad through a poly bar
     ({"bar": level}); otherwise an nmos-only gate takes the low level and a pmos-only one the
-    high level. bars: nets whose neighbouring through gates share a pad so even without flex."""
+    high level."""
     pads = {}
     for i in range(1, len(slots), 2):
         gn, gp = (g if g not in (None, "~") else None for g in slots[i])
@@ -106,8 +106,7 @@ def _pad_levels(name, slots, flex=False, bars=()):
         if gn == gp or (flex and (gn is None) != (gp is None)):
             gn = gn or gp
             prev = pads.get(i - 2, {})
-            if (flex or gn in bars) and gn == gp and i >= 2 and slots[i - 2] == (gn, gn) \
-                    and len(prev) == 1 \
+            if flex and gn == gp and i >= 2 and slots[i - 2] == (gn, gn) and len(prev) == 1 \
                     and "bar" not in prev and list(prev.values()) == [gn]:
                 # the same net as the gate before: a poly bar at that gate's pad level joins
                 # them (no pad of its own); the next gate alternates from the bar's level
@@ -126,14 +125,14 @@ def _pad_levels(name, slots, flex=False, bars=()):
     return pads
 
 
-def spread(slots, flex=False, bars=()):
+def spread(slots, flex=False):
     """Insert a spacer ('~' gate, '.' contact) wherever two gate contacts would share a level
     two slots apart; the spacer lengthens the diffusion of the contact before it."""
     out = list(slots)
     i = 1
     while i < len(out):
         try:
-            _pad_levels("", out[:i + 1], flex, bars)
+            _pad_levels("", out[:i + 1], flex)
         except MatrixError:
             c = out[i - 1]
             out[i:i] = [tuple("~" if v is not None else None for v in c),
@@ -765,13 +764,14 @@ def _notch_fill(boxes, space):
 
 
 def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False,
-                m3_pins=False, land_rounds=150, bars=()):
+                m3_pins=False, land_rounds=150):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
     layout (a met1 label, no pin), so that extraction keeps their names. flex: one-sided gates
     alternate pad levels like through gates (see _pad_levels). A gate net VGND is an nmos held
     off (see _tie_low). m3_pins: every port net that has met2 and no met3 gets a met3 landing
-    pad (see _draw_m3_landings), drawn after everything else."""
+    pad (see _draw_m3_landings), drawn after everything else; a port with no room for one is
+    taken to met3 by the router itself in a reroute of land_rounds negotiation rounds."""
     name = c.name
     if len(halves) != c.rows:
         raise MatrixError(f"{name}: {len(halves)} half-rows for a {c.rows}-row cell")
@@ -791,7 +791,7 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
             c.row(h).rect("nsdm", 0, 0, c.width, SPLIT_Y)
             c.row(h).rect("psdm", 0, SPLIT_Y, c.width, T.ROW_H)
             continue
-        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots, flex, bars), name,
+        for net, nodes in draw_half(c.row(h), slots, _pad_levels(name, slots, flex), name,
                                     wn, wp).items():
             pins.setdefault(net, []).extend((s, index[(h, l)]) for s, l in nodes)
     ties = _tie_low(pins, halves, levels)

@@ -266,8 +266,9 @@ blocks/pilar_block.v is a small register that uses every cell of pilar/cells.py:
 pilar__dnulk_1 latches and a pilar__dnul_1 parity latch on the enable g, the C-element family
 (ce2, cec, tcec, isc, iscc) voting on inputs, the double-height pilar__dhbuf_1 and buf_2 as the
 enable buffers, and synthesized logic (parity, a 4-bit adder) on inv/nand2/nor2/xor2 (yosys +
-abc on the tt Liberty). Cells abc does not choose here (inv_2, xor2_2, xnor2_1, xnor2_2, xor3_1)
-are instantiated by hand; conb_1 comes from yosys `hilomap`, tap_1 from `tapcell`, fill_* and
+abc on the tt Liberty). Cells abc does not choose here (inv_2, xor2_2, xnor2_1, xnor2_2, xor3_1,
+and pilar__cmp4_1, which compares the stored nibbles: eq = (q[3:0] == q[7:4]), gt = (q[3:0] >
+q[7:4])) are instantiated by hand; conb_1 comes from yosys `hilomap`, tap_1 from `tapcell`, fill_* and
 decap_4 from `filler_placement`. A cell added to pilar/cells.py and not used in the block fails
 tests/test_block.py.
 
@@ -293,19 +294,25 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   with our cells' schematics, tap and fill ignored (lvs), OpenSTA at tt and ss with the SPEF at a
   10 ns period (sta), and the bench blocks/pilar_block_tb.v on the RTL and on the routed netlist
   with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers. `make block` from
-  scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`), 162 s of it detailed routing (capped at
-  5 iterations: 20 iterations ended at the same count).
+  scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`) before pilar__cmp4_1 was in the block,
+  162 s of it detailed routing. Detailed routing is capped at 20 iterations: with cmp4_1 placed,
+  5 iterations left 12 met3 spacing violations (between signal wires and latch pins, none at
+  cmp4_1) and the 6th reached 0 (170 to 200 s of detailed routing on this loaded machine).
 
-State (see reports/block.md): coverage (but for pilar__cmp4_1, not in the block yet), rails, STA,
-the gate-level simulation, LVS and DRC of the merged GDS pass: OpenROAD's detailed router leaves
-0 violations, Magic drc(full) 0, KLayout 0. Every XOR-family port lands on met3 (`m3_pins`:
-xor2_1, xor2_2, xnor2_1, xnor2_2, xor3_1); the 5 met1 spacing violations at A of
-pilar__xnor2_1 (a via on its 0.23 um met1 bar) went with xnor2_1's met3 pins. A landing's lone
-via2 pad grows to met3 min area away from other nets' met3 (the usual growth along x came
-0.11 um from a neighbour in xor2_1 and xnor2_2: met3.2). pnr.tcl places a pilar__cmp4_1 fixed at
+State (see reports/block.md): every check passes: coverage (every cell of pilar/cells.py,
+pilar__cmp4_1 included), rails, STA, the gate-level simulation, LVS, and DRC of the merged GDS
+(OpenROAD's detailed router leaves 0 violations, Magic drc(full) 0, KLayout 0). Pin access
+(issue 6): every port of the XOR family (xor2_1, xor2_2, xnor2_1, xnor2_2, xor3_1) and of
+pilar__cmp4_1 lands on met3 (`m3_pins`), so the LEF pins are met3 with nothing above; the 5 met1
+spacing violations at A of pilar__xnor2_1 (a via on its 0.23 um met1 bar) went with its met3
+pins. A landing's lone via2 pad grows to met3 min area away from other nets' met3 (the usual
+growth along x came 0.11 um from a neighbour in xor2_1 and xnor2_2: met3.2). cmp4_1's A0-A3
+(inverter gates under other nets' met2/met3) have no room for an added landing, so cmp4_1 is
+routed again with them taken to met3 by the cell router, which converges only with 400
+negotiation rounds (`land_rounds`; the cell takes about 9 minutes of `make gds`); same devices,
+same slot programs, same width (67 tracks), new wiring. pnr.tcl places pilar__cmp4_1 fixed at
 the left end of the second row and removes the tap cells under it (its own tap column serves
-it; Magic's LU rules were clean with it in the block), but its A0-A3 pins have no met3 landing
-yet (see issue 6), so it is not instantiated. The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
+it; Magic's LU rules are clean with it in the block). The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
 showed) where two cells met only at a corner across a row edge are gone: fill cells and the
 empty half-row of the single-stage double-height parts now carry the row's nsdm/psdm.
 
