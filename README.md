@@ -116,7 +116,8 @@ diffusion break; in the XNORs one nmos diffusion gap holds two of the inverter's
 this the generator (pilar/layout/matrix.py) has, opt-in (`flex=True`): one-sided gates that
 alternate pad levels like through gates, two neighbouring gates of one net joined by a poly
 bar (one pad), and the VGND straps; the latch cells do not use them and their GDS is
-unchanged.
+unchanged. Every XOR-family port lands on met3 (`m3_pins`, as in the latches), so the LEF pins
+are met3 with nothing above, which a block router reaches (issue 6; see The block).
 
 | cell | tracks | area um2 | kit area | columns |
 |---|---|---|---|---|
