@@ -361,6 +361,11 @@ is typed per cell. `make test` regenerates them under build/views/ and fails if 
 That equality holds across machines because every ngspice run is pinned to glibc's baseline
 x86-64 maths (GLIBC_TUNABLES in pilar/signoff/tools.py): left to pick AVX2/FMA variants of exp
 and log by host CPU, a CI host's run differed from ours in the 4th digit of some tables.
+Every ngspice run is also single-threaded (`set num_threads=1` in the .spiceinit that
+tools.spiceinit writes): ngspice ignores OMP_NUM_THREADS and evaluated devices on two OpenMP
+threads, which gave the same numbers to the last digit but cost 1.4-1.5x the CPU time (more
+under make -j, where the threads contend with the other jobs: a damaged pilar__cmp4_1 bench hit
+the 600 s tool time-out at a load average of 19 and runs in 58 s single-threaded).
 
 - **lib/pilar.lef** (pilar/views/lef.py, from build/gds/pilar.gds): SITEs pilar_row and
   pilar_dbl; per cell CLASS CORE (tap: CORE WELLTAP, fill and decap: CORE SPACER), SIZE from the
