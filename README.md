@@ -351,8 +351,10 @@ rails (VGND at y = 0, VPWR at 2.72 of each R0 row).
 - PDKMaster does not model npc, and its licon-in-diffusion enclosure (0.12) is stricter than the
   kit's licon.5c (0.06): those values are named in pilar/tech.py with their rule numbers.
 - pmos devices are sky130_fd_pr__pfet_01v8 (no hvtp), nmos sky130_fd_pr__nfet_01v8.
-- The latch-family cells use met2 and met3 inside the cell; their LEF carries those as
-  obstructions, and pilar__dnul_1 / dnulk_1 expose each port as met3 with met4 free above.
+- The gate-matrix cells (latch family, XORs, cmp4_1) use met2 and met3 inside the cell; their
+  LEF carries those as obstructions. pilar__dnul_1 / dnulk_1, every XOR cell and pilar__cmp4_1
+  expose each port as met3 with met4 free above (`m3_pins`), which is what lets the block
+  router reach them.
 
 ## Library views (lib/)
 
