@@ -15,7 +15,7 @@ Magic drc(full): 0, KLayout sky130A_mr.drc: 0 (sections: FEOL section, BEOL sect
 
 ## LVS of the tiling (cells and power only)
 
-Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (101.8 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
+Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (33.5 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
 
 ## Structure against the model (iverilog)
 
@@ -23,30 +23,30 @@ The structural netlist on the library's Verilog models against the behavioural m
 
 ## Extracted-cell simulation at tt (1.8 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 623.4 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 315.2 s.
 
-- write: GATE (G<w>) -> Q 179.0-348.2 ps, WE -> Q 571.6-793.8 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 730 ps, -> GT 584.8 ps
+- write: GATE (G<w>) -> Q 181.3-348.0 ps, WE -> Q 573.9-793.5 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
+- compare, last changing Q bit of word 0/1 -> EQ 712 ps, -> GT 604.9 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 770.6 | 644.3 | 1.196 | 260.9 | 205 | 1.273 |
-| Q0_1 | 774.6 | 650.5 | 1.191 | 275.8 | 212.5 | 1.298 |
-| Q0_2 | 778.7 | 642.2 | 1.213 | 273.5 | 206.8 | 1.323 |
-| Q0_3 | - | 636.6 | - | - | 200.7 | - |
-| Q0_4 | - | 632.8 | - | - | 197.9 | - |
-| Q0_5 | 698.4 | 615.3 | 1.135 | 278.6 | 192.1 | 1.45 |
-| Q0_6 | 691.2 | 605.1 | 1.142 | 262.9 | 186.3 | 1.411 |
-| Q0_7 | 694.6 | 610.8 | 1.137 | 275.1 | 190.9 | 1.441 |
-| Q1_0 | 765.2 | 651.3 | 1.175 | 269.5 | 205.1 | 1.314 |
-| Q1_1 | 761.6 | 656.5 | 1.16 | 271.6 | 210.9 | 1.288 |
-| Q1_2 | 793.8 | - | - | 272.6 | - | - |
+| Q0_0 | 772.7 | 647 | 1.194 | 267.9 | 208.8 | 1.283 |
+| Q0_1 | 776.5 | 653.6 | 1.188 | 281.1 | 215.3 | 1.306 |
+| Q0_2 | 780.2 | 644.7 | 1.21 | 277.3 | 208.8 | 1.328 |
+| Q0_3 | - | 640 | - | - | 204.3 | - |
+| Q0_4 | - | 635.4 | - | - | 202.8 | - |
+| Q0_5 | 700.3 | 618.2 | 1.133 | 283 | 196.3 | 1.442 |
+| Q0_6 | 692.8 | 607.6 | 1.14 | 265.8 | 187.7 | 1.416 |
+| Q0_7 | 696.7 | 614.2 | 1.134 | 280.3 | 193.3 | 1.45 |
+| Q1_0 | 767.1 | 654.3 | 1.172 | 271.8 | 207.9 | 1.307 |
+| Q1_1 | 768.5 | 667.2 | 1.152 | 279.4 | 219.8 | 1.271 |
+| Q1_2 | 793.5 | - | - | 271.1 | - | - |
 | Q1_3 | - | - | - | - | - | - |
 | Q1_4 | - | - | - | - | - | - |
-| Q1_5 | 713.8 | - | - | 275.2 | - | - |
+| Q1_5 | 721.6 | - | - | 291.9 | - | - |
 | Q1_6 | - | - | - | - | - | - |
-| Q1_7 | 696.1 | - | - | 271.8 | - | - |
+| Q1_7 | 698.8 | - | - | 279 | - | - |
 | Q2_0 | - | - | - | - | - | - |
 | Q2_1 | - | - | - | - | - | - |
 | Q2_2 | - | - | - | - | - | - |
@@ -67,8 +67,8 @@ The structural netlist on the library's Verilog models against the behavioural m
 | PERR1 | - | - | - | - | - | - |
 | PERR2 | 1112.7 | 944.2 | 1.178 | 127.3 | 120.1 | 1.06 |
 | PERR3 | - | - | - | - | - | - |
-| EQ | 1470.8 | 1346.2 | 1.093 | 102.7 | 118.7 | 0.865 |
-| GT | 1362.3 | 1329.9 | 1.024 | 116.8 | 120.5 | 0.969 |
+| EQ | 1443 | 1336.8 | 1.079 | 101.4 | 106.4 | 0.953 |
+| GT | 1362 | 1326.8 | 1.027 | 116.7 | 120.2 | 0.971 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
@@ -98,30 +98,30 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 ## Extracted-cell simulation at ss (1.6 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 526.2 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 301.7 s.
 
-- write: GATE (G<w>) -> Q 303.5-544.8 ps, WE -> Q 844.8-1143.2 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
-- compare, last changing Q bit of word 0/1 -> EQ 1121.7 ps, -> GT 914.5 ps
+- write: GATE (G<w>) -> Q 307.0-544.6 ps, WE -> Q 848.3-1143.0 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
+- compare, last changing Q bit of word 0/1 -> EQ 1096.9 ps, -> GT 951.8 ps
 - error injection (w2 written with PINJ = 1): PERR0..3 model ['0', '0', '1', '0'], simulated (fraction of VDD) [0.0, 0.0, 1.0, 0.0]
 
 | output | WE->rise ps | WE->fall ps | delay rise/fall | tr rise ps | tr fall ps | tr rise/fall |
 |---|---|---|---|---|---|---|
-| Q0_0 | 1116.7 | 933.9 | 1.196 | 354.5 | 296.1 | 1.197 |
-| Q0_1 | 1121.2 | 943.2 | 1.189 | 368.6 | 307.8 | 1.198 |
-| Q0_2 | 1119 | 937.4 | 1.194 | 374.1 | 298 | 1.255 |
-| Q0_3 | - | 928.5 | - | - | 287.4 | - |
-| Q0_4 | - | 917.7 | - | - | 293.3 | - |
-| Q0_5 | 1012.9 | 893.2 | 1.134 | 373.7 | 291.6 | 1.282 |
-| Q0_6 | 1003.2 | 877.7 | 1.143 | 355.2 | 280.3 | 1.267 |
-| Q0_7 | 1007.7 | 886.2 | 1.137 | 369.2 | 289.4 | 1.276 |
-| Q1_0 | 1101 | 941.4 | 1.17 | 366.1 | 296.3 | 1.236 |
-| Q1_1 | 1094.8 | 949.3 | 1.153 | 369.6 | 305.1 | 1.211 |
-| Q1_2 | 1143.2 | - | - | 367.7 | - | - |
+| Q0_0 | 1119 | 937.8 | 1.193 | 361.5 | 302.1 | 1.197 |
+| Q0_1 | 1123.9 | 948 | 1.186 | 373.3 | 312.3 | 1.195 |
+| Q0_2 | 1121.3 | 941.2 | 1.191 | 377.6 | 301.3 | 1.253 |
+| Q0_3 | - | 933.6 | - | - | 293.1 | - |
+| Q0_4 | - | 921.5 | - | - | 300.3 | - |
+| Q0_5 | 1015.5 | 897.6 | 1.131 | 378.8 | 297.7 | 1.272 |
+| Q0_6 | 1005.5 | 881.5 | 1.141 | 358.7 | 283.3 | 1.266 |
+| Q0_7 | 1010.7 | 891.2 | 1.134 | 375.2 | 294 | 1.276 |
+| Q1_0 | 1103.9 | 946.1 | 1.167 | 370.7 | 300 | 1.236 |
+| Q1_1 | 1104.9 | 965.8 | 1.144 | 385.8 | 318.6 | 1.211 |
+| Q1_2 | 1143 | - | - | 366.7 | - | - |
 | Q1_3 | - | - | - | - | - | - |
 | Q1_4 | - | - | - | - | - | - |
-| Q1_5 | 1022 | - | - | 365.1 | - | - |
+| Q1_5 | 1032.1 | - | - | 382.6 | - | - |
 | Q1_6 | - | - | - | - | - | - |
-| Q1_7 | 1009.9 | - | - | 372 | - | - |
+| Q1_7 | 1013.8 | - | - | 379.3 | - | - |
 | Q2_0 | - | - | - | - | - | - |
 | Q2_1 | - | - | - | - | - | - |
 | Q2_2 | - | - | - | - | - | - |
@@ -142,8 +142,8 @@ Compare cases (model values, every one matched by the simulation when it says ma
 | PERR1 | - | - | - | - | - | - |
 | PERR2 | 1621.1 | 1445.5 | 1.121 | 136.8 | 159.8 | 0.856 |
 | PERR3 | - | - | - | - | - | - |
-| EQ | 2175 | 2029 | 1.072 | 124.7 | 100.4 | 1.242 |
-| GT | 2020.6 | 1994 | 1.013 | 125.7 | 122.5 | 1.026 |
+| EQ | 2149 | 1990.5 | 1.08 | 120.6 | 85.3 | 1.414 |
+| GT | 2017.3 | 1994.9 | 1.011 | 125 | 122.1 | 1.024 |
 
 (- : that edge does not occur in the sequence: some bits of words 1-3 change one way only.)
 
