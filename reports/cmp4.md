@@ -3,8 +3,8 @@
 EQ = (A == B), GT = (A > B), unsigned, pins A0..A3, B0..B3, EQ, GT, VPWR, VGND. Plain pin names
 (no `A[3:0]` bus) because Magic labels, netgen ports, Verilog ports and LEF pins all take them
 as they are. Single height (SITE pilar_row), gate-matrix generator (pilar/layout/comparators.py
-on pilar/layout/matrix.py, which is unchanged: the other 19 cells' GDS are identical by XOR),
-hand-written schematic and Verilog model in cells/pilar__cmp4_1/. All numbers were measured on
+on pilar/layout/matrix.py; every port lands on met3 for a block router, A0-A3 taken there by a
+400-round reroute of the cell router, same devices and width), hand-written schematic and Verilog model in cells/pilar__cmp4_1/. All numbers were measured on
 this machine on 2026-12-16 (a loaded machine: timings are wall clock).
 
 ## Logic
@@ -59,10 +59,11 @@ lower bits equal / A lower / A higher), 1.5 ns per step, delay 50%-50%, transiti
 
 | corner | worst EQ arc, ours / kit (ps) | worst GT arc, ours / kit (ps) | worst arc, ours / kit (ps) |
 |---|---|---|---|
-| tt 1.80 V 25 C | 540.7 (A3 -> EQ rise) / 559.2 (B2 -> EQ rise) | 495.4 (A0 -> GT rise) / 629.1 (B2 -> GT fall) | 540.7 / 629.1 |
-| ss 1.60 V 100 C | 823.8 (A3 -> EQ rise) / 950.4 (B2 -> EQ rise) | 752.5 (A0 -> GT rise) / 1065.4 (B2 -> GT fall) | 823.8 / 1065.4 |
+| tt 1.80 V 25 C | 518.6 (A1 -> EQ rise) / 559.2 (B2 -> EQ rise) | 512.8 (A0 -> GT rise) / 629.1 (B2 -> GT fall) | 518.6 / 629.1 |
+| ss 1.60 V 100 C | 786.6 (A1 -> EQ rise) / 950.4 (B2 -> EQ rise) | 780.5 (A0 -> GT rise) / 1065.4 (B2 -> GT fall) | 786.6 / 1065.4 |
 
-Faster on both outputs at both corners; worst arc 14% faster at tt, 23% at ss. Only a sample
+Faster on both outputs at both corners; worst arc 18% faster at tt, 26% at ss (numbers of the
+run after the met3 port rewiring, build/signoff/kitcmp.json). Only a sample
 of the 2048 single-pin arcs is simulated (the side settings above).
 
 ## Rise / fall balance (tt, 5 fF, 50 ps): target 0.9..1.1 not met everywhere
@@ -71,14 +72,15 @@ Worst sample per arc, rise / fall:
 
 | arc | delay (ps) | ratio | transition (ps) | ratio |
 |---|---|---|---|---|
-| A3 -> EQ (worst arc) | 540.7 / 494.7 | 1.09 | 152.9 / 79.8 | 1.92 |
-| A2 -> EQ | 525.3 / 472.4 | 1.11 | 152.7 / 79.9 | 1.91 |
-| B0 -> GT (worst delay ratio) | 474.8 / 346.0 | 1.37 | 195.7 / 107.5 | 1.82 |
-| A0 -> GT | 495.4 / 386.9 | 1.28 | 195.6 / 107.5 | 1.82 |
-| A3 -> GT | 367.8 / 404.0 | 0.91 | 100.8 / 105.7 | 0.95 |
+| A1 -> EQ (worst arc) | 518.6 / 457.5 | 1.13 | 156.5 / 80.9 | 1.93 |
+| A3 -> EQ | 513.5 / 464.9 | 1.10 | 156.6 / 81.0 | 1.93 |
+| A2 -> EQ | 502.2 / 453.1 | 1.11 | 156.3 / 81.2 | 1.92 |
+| B0 -> GT (worst delay ratio) | 492.7 / 360.6 | 1.37 | 207.9 / 115.6 | 1.80 |
+| A0 -> GT | 512.8 / 401.3 | 1.28 | 207.9 / 115.6 | 1.80 |
+| A3 -> GT | 356.0 / 417.8 | 0.85 | 106.6 / 110.6 | 0.96 |
 
-EQ delays are within 1.05..1.11 on all eight inputs but its transition is 1.9x slower rising
+EQ delays are within 1.07..1.13 on all eight inputs but its transition is 1.9x slower rising
 (three pmos in series, two chains). GT rises through two series pmos of the OAI21 when the low
-half decides (bits 0, 1): 1.10..1.37; from bits 2 and 3 it is 0.91..1.10. Device widths are the
+half decides (bits 0, 1): 1.09..1.37; from bits 2 and 3 it is 0.85..1.13. Device widths are the
 matrix template's; balancing needs more fingers (a second W23/H01n pmos chain in the OAI21, a
 third NOR3 chain), which cost slots: written per gate in comparators.py so that it stays local.
