@@ -18,6 +18,13 @@ few long processes (mutants, compare, logic, kitcmp, macro, block) run together 
 make, sharing its job server, so no core idles and no more than nproc jobs run. .ci/run prints
 the stage table again as its last lines.
 
+CI time, measured on a clean clone with .ci/run on this machine (8 cores, nothing else running):
+2419 s wall, 7572 CPU s of stages plus 132 s of pytest. Per stage (wall / CPU s): gds 871 / 871
+(one process; pilar__cmp4_1's 400-round reroute is about 680 s of it), drc 46 / 279, lib
+603 / 3019, sim 70 / 98, seu 306 / 1303, then mutants, compare, logic, kitcmp, macro and block
+together 334 s wall, 1925 CPU s. Not yet measured on 2 cores: from these numbers a 2-core run
+would take about 73 min (the serial gds stage, then CPU / 2 for the rest), above issue 8's 60.
+
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
 `make logic` (reports/logic.md), `make report` (reports/signoff.md and reports/seu.md), `make mutants`
@@ -484,17 +491,19 @@ LIB_FILES=lib/pilar__tt_025C_1v80.lib, PLACE_SITE=pilar_row, ADDITIONAL_SITES=pi
 TAP_CELL_NAME=pilar__tap_1, FILL_CELLS=pilar__fill_1 ... pilar__fill_8,
 TIEHI_CELL_AND_PORT="pilar__conb_1 HI", TIELO_CELL_AND_PORT="pilar__conb_1 LO".
 
-Measured on this machine (8 cores shared with other jobs, load average 10 to 20): the `lib`
-stage (characterization of 26 cells x 3 corners at -j6, then the three Liberty files) took
-23.7 min wall and 7228 CPU s; the per-run times sum to 7730 s, of which pilar__cmp4_1 takes
-1313 / 1324 / 1097 s at tt / ss / ff (32 arcs, 665 devices per deck; one 163 ns run of one
-slew: 4157 accepted time points, 17858 Newton iterations, two thirds of it device
-evaluation) and pilar__dnul_1 323 / 332 / 374 s (most of it the setup/hold search).
+Measured on this machine (8 cores, a clean clone run by .ci/run, nothing else running): the `lib`
+stage (characterization of 26 cells x 3 corners at -j8, then the three Liberty files) took
+603 s wall and 3019 CPU s, with ngspice single-threaded; the run before, with ngspice's two
+OpenMP threads, took 1188 s and 8100 CPU s for the same tables (every cell whose layout had not
+changed came out equal to the digit). The per-run times sum to 3037 s, of which pilar__cmp4_1
+takes 584 / 583 / 602 s at tt / ss / ff (32 arcs, 665 devices per deck, the 7 slews one after
+another), pilar__dnulk_1 189 / 189 / 191 s and pilar__dnul_1 137 / 136 / 127 s (most of it the
+setup/hold search).
 
 pilar__dnul_1 against the kit's sky130_fd_sc_hd__dlxtp_1 at tt, both from their Liberty files
 (bilinear at 0.06 ns slew, 5 fF): D->Q rise / fall 54.4 / 44.9 ps (kit 340.3 / 239.1 ps),
 GATE->Q rise / fall 152.9 / 65.8 ps (kit 323.2 / 281.3 ps); in line with the one-bench
 comparison of reports/dnul.md (47.6 / 35.0 and 142.4 / 54.7 ps at 50 ps edges). Leakage
 (DC, transparent): 0.30 nW; reports/dnul.md has 166 pA against the kit latch's 20 pA.
-pilar__xor2_1 A->X rise / fall 160.8 / 158.9 ps, B->X 148.4 / 155.0 ps (kit xor2_1 177.6 / 74.1
+pilar__xor2_1 A->X rise / fall 160.2 / 159.6 ps, B->X 149.5 / 156.1 ps (kit xor2_1 177.6 / 74.1
 and 159.0 / 70.5 ps); leakage 0.52 nW.
