@@ -306,6 +306,9 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   162 s of it detailed routing. Detailed routing is capped at 20 iterations: with cmp4_1 placed,
   5 iterations left 12 met3 spacing violations (between signal wires and latch pins, none at
   cmp4_1) and the 6th reached 0 (170 to 200 s of detailed routing on this loaded machine).
+  With cmp4_1 in the block, `taskset -c 0,1 make block` on a clean clone (while another CI run
+  used the machine's 8 cores) took 230 s from Verilog to the last check (218 s detailed
+  routing), after 16 min of building the library GDS it needs (the serial gds stage).
 
 State (see reports/block.md): every check passes: coverage (every cell of pilar/cells.py,
 pilar__cmp4_1 included), rails, STA, the gate-level simulation, LVS, and DRC of the merged GDS
@@ -467,6 +470,11 @@ Checks (build/views/*.json, asserted by tests/test_views.py):
   changes sign across the table), a relative error is meaningless: there the delay error is
   taken relative to the transition (seen: inv_2 at ff, 1.02 ns slew, 6 fF: -2.1 ps simulated,
   -5.1 ps interpolated, a 3 ps bilinear error on a 134 ps edge). The result names which.
+  Known weakness: a sweep of every midpoint of inv_1, inv_2, nand2_1 and buf_2 at the three
+  corners found 5 of 1080 points above 10% (worst 12.6%), all at ff in the top slew interval
+  (0.7-1.5 ns) with a rising input and a falling output (a 30-45 ps delay on a 130-160 ps
+  transition), so a run's random draw can hit one; an eighth slew at 1.0 ns still left
+  10.5-11.1%. The tolerance stays; the slew index needs work.
 - OpenSTA reads each Liberty with no warning and reports a path through every cell with arcs
   in a netlist that uses every cell (build/views/sta/); yosys maps a small design with abc onto
   the tt Liberty using only pilar cells (build/views/yosys/).
