@@ -99,10 +99,8 @@ def models(section):
 # ngspice's bits depend on which libm variant (AVX, FMA, AVX2, AVX-512) glibc picks for the host
 # CPU: a CI host and this one differed in the 4th digit of Liberty tables. Pinning the baseline
 # x86-64 variants makes every host compute the same numbers, so `make views` reproduces lib/.
-# One thread per run (make -j already fills the cores): OMP_NUM_THREADS alone does not do it,
-# ngspice sets its own OpenMP thread count from its `num_threads` variable (see spiceinit).
-NGSPICE_ENV = {"OMP_NUM_THREADS": "1",
-               "GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4,-AVX512F,-AVX512DQ,-AVX512VL"}
+# One thread per run is set in spiceinit (`num_threads`): ngspice ignores OMP_NUM_THREADS.
+NGSPICE_ENV = {"GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4,-AVX512F,-AVX512DQ,-AVX512VL"}
 
 
 def spiceinit(workdir):
