@@ -8,7 +8,7 @@ LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
 .PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report mutants test clean \
-	lef char lib views block macro macro-gds macro-full
+	lef char lib views block macro macro-gds macro-full unmet release
 all: library
 
 tools:
@@ -38,6 +38,13 @@ views: tools venv
 test: tools venv
 	$(PY) -m pilar.signoff.stages
 	$(PY) -m pytest -q tests
+
+# The one list of unmet figures (unmet.toml); a release (tag, lib/ and reports/ under
+# build/release/) is refused while it holds a row.
+unmet: venv
+	@$(PY) -m pilar.signoff.unmet
+release: venv
+	@$(PY) -m pilar.signoff.unmet release
 
 clean:
 	rm -rf build

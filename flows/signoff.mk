@@ -4,6 +4,7 @@
 CELLS := $(shell $(PY) -m pilar.cells)
 SEU_CELLS := $(shell $(PY) -m pilar.cells seu)
 LOGIC_CELLS := $(shell $(PY) -m pilar.cells logic)
+HOLD_CELLS := $(shell $(PY) -m pilar.cells holds)
 SEU_CORNERS := ss tt ff     # ss first: the 1 ms hold run waits for it
 SEU_CASES := $(basename $(notdir $(wildcard tests/cases/seu_*.json)))
 S     := build/signoff
@@ -18,7 +19,7 @@ $(LIB): $(SRC)
 drc:       $(CELLS:%=$(S)/%/drc.json)
 lvs:       $(CELLS:%=$(S)/%/lvs.json)
 pex:       $(CELLS:%=$(S)/%/pex.spice)
-sim:       $(CELLS:%=$(S)/%/sim.json)
+sim:       $(CELLS:%=$(S)/%/sim.json) $(HOLD_CELLS:%=$(S)/%/retention.json)
 copycheck: $(CELLS:%=$(S)/%/copy.json)
 seu:       $(foreach c,$(SEU_CELLS),$(SEU_CORNERS:%=$(S)/$(c)/seu_%.json)) \
            $(SEU_CASES:%=$(S)/damaged/%.json) $(SEU_CELLS:%=$(S)/%/hold_ss.json)
@@ -33,6 +34,9 @@ $(S)/%/pex.spice: $(LIB) flows/magic_extract.tcl
 	$(PY) -m pilar.signoff.extract pex $(LIB) $* $@
 $(S)/%/sim.json: $(S)/%/pex.spice cells/$$*/$$*.v pilar/signoff/sim.py
 	$(PY) -m pilar.signoff.sim $* $< $@
+# 1 ms of hold at ss, 100 C, in every hold state (pilar.signoff.sim retention)
+$(S)/%/retention.json: $(S)/%/pex.spice cells/$$*/$$*.v pilar/signoff/sim.py
+	$(PY) -m pilar.signoff.sim retention $* $< $@
 $(S)/%/copy.json: $(LIB) pilar/signoff/copycheck.py
 	$(PY) -m pilar.signoff.copycheck $(LIB) $* $@
 
@@ -78,7 +82,7 @@ char:  $(foreach k,$(VIEW_CORNERS),$(CELLS:%=$(S)/%/char_$(word 1,$(subst :, ,$(
 # the longest characterizations first, so that no core idles at the end of the stage
 CHAR_FIRST := pilar__cmp4_1 pilar__dnulk_1 pilar__dnul_1
 lib:   $(foreach k,$(VIEW_CORNERS),$(CHAR_FIRST:%=$(S)/%/char_$(word 1,$(subst :, ,$(k))).json)) $(VIEW_LIBS)
-views: lef lib $(V)/pilar.v $(V)/interp.json $(V)/sta.json $(V)/openroad.json $(V)/yosys.json
+views: lef lib $(V)/pilar.v $(V)/interp.json $(V)/sweep.json $(V)/sta.json $(V)/openroad.json $(V)/yosys.json
 
 $(V)/pilar.lef: $(LIB) pilar/views/lef.py
 	$(PY) -m pilar.views.lef write $(LIB) $@
@@ -93,15 +97,18 @@ $(V)/$(2).lib: $(CELLS:%=$(S)/%/char_$(1).json) pilar/views/liberty.py
 	$(PY) -m pilar.views.liberty $(1) $$@ $(CELLS:%=$(S)/%/char_$(1).json)
 endef
 $(foreach k,$(VIEW_CORNERS),$(eval $(call view_corner,$(word 1,$(subst :, ,$(k))),$(word 2,$(subst :, ,$(k))))))
-# checks of the views: a random arc per cell re-simulated between index points (seed printed;
-# SEED=n repeats a run), OpenSTA on every Liberty, yosys/abc mapping
+# checks of the views: an arc per cell re-simulated between index points (drawn from the seed
+# in pilar/views/check.py, printed; SEED=n or SEED=random draws another), the weak region swept,
+# OpenSTA on every Liberty, yosys/abc mapping proved equivalent
 $(V)/interp.json: $(VIEW_LIBS) pilar/views/check.py .FORCE
-	$(PY) -m pilar.views.check interp $(or $(SEED),random) $@
+	$(PY) -m pilar.views.check interp $(or $(SEED),default) $@
+$(V)/sweep.json: $(VIEW_LIBS) pilar/views/check.py
+	$(PY) -m pilar.views.check sweep $@
 $(V)/sta.json: $(VIEW_LIBS) $(V)/pilar.v pilar/views/check.py
 	$(PY) -m pilar.views.check sta $@
 $(V)/openroad.json: $(V)/pilar.lef $(VIEW_LIBS) pilar/views/check.py
 	$(PY) -m pilar.views.check openroad $@
-$(V)/yosys.json: $(VIEW_LIBS) pilar/views/check.py
+$(V)/yosys.json: $(VIEW_LIBS) $(V)/pilar.v pilar/views/check.py
 	$(PY) -m pilar.views.check yosys $@
 .PHONY: .FORCE
 .FORCE:

@@ -6,8 +6,10 @@
 Files are written to a temporary name and renamed, so a failed run never leaves a partial
 view in place of a good one.
 """
+import json
 import os
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as kdb
@@ -16,17 +18,21 @@ from pilar import cells as C
 from pilar.layout import arrays
 
 
-def build_library():
+def build_library(times=None):
+    """Every cell drawn into one layout; `times` (a dict) gets each cell's build CPU seconds."""
     from pilar.layout.canvas import DBU, Canvas     # loads the PDKMaster technology
 
     ly = kdb.Layout()
     ly.dbu = DBU
     for cell in C.CELLS:
+        t0 = time.process_time()
         canvas = Canvas(ly, cell.name, cell.width, cell.rows)
         cell.draw(canvas)
         missing = set(cell.pins) - set(canvas.pins)
         if missing:
             raise RuntimeError(f"{cell.name}: layout has no pin for {sorted(missing)}")
+        if times is not None:
+            times[cell.name] = round(time.process_time() - t0, 1)
     return ly
 
 
@@ -54,7 +60,12 @@ def placements(lib, cell_name, outdir):
 
 def main(argv):
     if argv[:1] == ["gds"] and len(argv) == 2:
-        write_atomic(build_library(), argv[1])
+        times = {}
+        write_atomic(build_library(times), argv[1])
+        # each cell's build CPU time beside the library (tests/test_ci.py: the slowest cell)
+        out = Path(argv[1]).with_suffix(".times.json")
+        out.with_name(out.name + ".tmp").write_text(json.dumps(times, indent=1) + "\n")
+        os.replace(out.with_name(out.name + ".tmp"), out)
     elif argv[:1] == ["placements"] and len(argv) == 4:
         placements(*argv[1:])
     else:

@@ -38,6 +38,8 @@ class Cell:
     seu: bool = False                 # hardened storage: runs the SEU injection suite
     kit: tuple = ()                   # kit cells it is compared with in the logic bench
     load: float = 0.0                 # logic bench output load (F); 0: not in the bench
+    part: bool = False                # a part of the latch loop: its output floats in some hold
+                                      # states (the loop holds it), so it claims no retention
 
     def draw(self, canvas):
         module, func = self.generator.rsplit(".", 1)
@@ -94,11 +96,11 @@ CELLS = [
          function={"X": "A"}),
     # the hardened-latch family (double height, gate-matrix generator)
     Cell("pilar__isc_1", "state", 4, "latches.isc_cell", ("C", "P", "N"), ("Y",), rows=2,
-         set_reset=({"C": 0, "P": 0, "N": 0}, {"C": 1, "P": 1, "N": 1})),
+         set_reset=({"C": 0, "P": 0, "N": 0}, {"C": 1, "P": 1, "N": 1}), part=True),
     Cell("pilar__iscc_1", "state", 6, "latches.iscc_cell", ("C", "P", "N", "CK", "CKN"), ("Y",),
          rows=2, clocks={"CK": 1, "CKN": 0},
          set_reset=({"C": 0, "P": 0, "N": 0, "CK": 0, "CKN": 1},
-                    {"C": 1, "P": 1, "N": 1, "CK": 0, "CKN": 1})),
+                    {"C": 1, "P": 1, "N": 1, "CK": 0, "CKN": 1}), part=True),
     Cell("pilar__ce2_1", "state", 3, "latches.ce2_cell", ("A", "B"), ("Y",), rows=2,
          set_reset=({"A": 0, "B": 0}, {"A": 1, "B": 1})),
     Cell("pilar__cec_1", "state", 5, "latches.cec_cell", ("A", "B", "CK", "CKN"), ("Y",), rows=2,
@@ -147,7 +149,13 @@ def get(name):
         raise SystemExit(f"unknown cell '{name}'; PILAR cells are: {', '.join(BY_NAME)}") from None
 
 
-if __name__ == "__main__":      # the Makefile's cell lists: all, `seu` (hardened), `logic` (bench)
-    import sys
-    pick = {"seu": lambda c: c.seu, "logic": lambda c: c.load > 0}.get(sys.argv[1] if sys.argv[1:] else "")
+def holds(c):
+    """A state cell that claims to hold its output in every hold state (the retention bench)."""
+    return c.kind == "state" and not c.part
+
+
+if __name__ == "__main__":      # the Makefile's cell lists: all, `seu` (hardened), `logic` (bench),
+    import sys                  # `holds` (retention)
+    pick = {"seu": lambda c: c.seu, "logic": lambda c: c.load > 0,
+            "holds": holds}.get(sys.argv[1] if sys.argv[1:] else "")
     print(" ".join(c.name for c in CELLS if pick is None or pick(c)))

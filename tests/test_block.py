@@ -7,7 +7,7 @@ import re
 import pytest
 
 from pilar.cells import CELLS
-from pilar.signoff import block
+from pilar.signoff import block, unmet
 from pilar.signoff.drc import KLAYOUT_SECTIONS
 from pilar.signoff.tools import BUILD
 
@@ -88,5 +88,23 @@ def test_sta(corner):
 
 def test_gate_level_simulation():
     r = result("gls")
-    assert r["lines"] > 0
+    assert r["expected_lines"] == block.samples() > 0
+    assert r["lines"] == r["gls_lines"] == r["expected_lines"], r
     assert r["mismatches"] == 0, r["first"]
+    assert r["pass"]
+
+
+def test_block_verdict():
+    """Every check of the block passed and the route is clean (what fails the block stage)."""
+    assert not block.verdict(B)
+
+
+def test_sta_corners():
+    """Issue 20: STA at tt, ss and ff, each with its own RC rules from the spec; today tt and ss
+    with one RC file (row block-sta-corners)."""
+    r = result("sta")
+    corners = sorted(k for k in ("tt", "ss", "ff") if k in r)
+    rc = {r[k].get("rc") for k in corners}
+    met = corners == ["ff", "ss", "tt"] and None not in rc and len(rc) == 3
+    unmet.judge("block-sta-corners", met=met, measured=f"corners {', '.join(corners)}; "
+                f"{'one RC file' if rc == {None} else 'RC ' + ', '.join(map(str, rc))}")

@@ -1,5 +1,6 @@
 """Every check can fail: each rejects a small damaged input from tests/cases/. Bad input
 (a wrong cell name, a missing tool) gets a clear error naming the problem."""
+import json
 import os
 import shutil
 import subprocess
@@ -112,3 +113,91 @@ def test_cmp4_swapped_ab_is_rejected(lib):
         bad = {m["output"] for m in s[corner]["mismatches"]}
         assert bad == {"GT"}, (corner, bad)
         assert len(s[corner]["mismatches"]) == 2 * 120, corner    # every A != B vector, A < B and A > B
+
+
+# ---- checks that could once pass on nothing (issue 12): each rejects its damaged input -------
+def test_magic_drc_refuses_a_missing_cell(lib):
+    """Magic's `load` of a cell that is not in the GDS makes a new empty one with 0 errors: the
+    DRC script must refuse instead (tests/cases/drc_missing_cell.json)."""
+    case = load(CASES / "drc_missing_cell.json")
+    with pytest.raises(RuntimeError, match=f"cell {case['cell']} is not in"):
+        drc.magic_drc(lib, case["cell"], WORK / "drc_missing")
+    assert not (WORK / "drc_missing" / f"magic_{case['cell']}.txt").exists()
+
+
+def test_magic_drc_refuses_an_empty_cell(lib):
+    """A cell with no shapes (tests/cases/drc_empty_cell.json: the library plus an empty cell)."""
+    import klayout.db as kdb
+    case = load(CASES / "drc_empty_cell.json")
+    ly = kdb.Layout()
+    ly.read(str(lib))
+    ly.create_cell(case["cell"])
+    gds = WORK / "drc_empty" / "with_empty.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds))
+    with pytest.raises(RuntimeError, match=f"cell {case['cell']} in .* has no shapes"):
+        drc.magic_drc(gds, case["cell"], WORK / "drc_empty")
+
+
+def test_copycheck_rejects_shifted_kit_copy(tmp_path):
+    """The kit cell moved by whole tracks inside a wider outline (tests/cases/
+    copy_kit_inv_1_shifted.json) is still found."""
+    case = load(CASES / "copy_kit_inv_1_shifted.json")
+    gds = str(tmp_path / "shifted.gds")
+    copycheck.make_kit_shifted(gds, case["kit_cell"], case["as"], case["tracks"])
+    r = copycheck.check(gds, case["as"])
+    assert not r["pass"] and r["closest"] == case["kit_cell"] and r["closest_ratio"] <= 0.05, r
+    assert r["closest_at"]["shift_tracks"] == case["tracks"], r
+
+
+def test_copycheck_rejects_an_empty_kit(lib, tmp_path):
+    """With no kit cell to compare (tests/cases/copy_empty_kit.json: a kit GDS holding one empty
+    cell), the check fails instead of passing with an infinite ratio."""
+    import klayout.db as kdb
+    case = load(CASES / "copy_empty_kit.json")
+    ly = kdb.Layout()
+    ly.create_cell(case["kit_cell"])
+    kit = str(tmp_path / "empty_kit.gds")
+    ly.write(kit)
+    r = copycheck.check(str(lib), case["cell"], kit)
+    assert r["kit_cells"] == 0 and not r["pass"], r
+
+
+def test_gls_rejects_a_truncated_trace():
+    """The routed netlist's trace cut short (tests/cases/gls_truncated_trace.json) or one sample
+    changed: the block's gate-level comparison fails."""
+    from pilar.signoff import block
+    case = load(CASES / "gls_truncated_trace.json")
+    rtl = (BUILD / "block" / "gls" / "rtl" / "trace.txt").read_text().splitlines()
+    net = (BUILD / "block" / "gls" / "gls" / "trace.txt").read_text().splitlines()
+    assert block.compare_traces(rtl, net, block.samples())["pass"]
+    short = block.compare_traces(rtl, net[:case["keep_lines"]], block.samples())
+    assert not short["pass"] and short["mismatches"] == len(rtl) - case["keep_lines"], short
+    both = block.compare_traces(rtl[:case["keep_lines"]], net[:case["keep_lines"]], block.samples())
+    assert not both["pass"], "two equally short traces must not pass"
+    k = case["change_line"]
+    changed = net[:k] + [net[k].replace("=0", "=1", 1) if "=0" in net[k] else net[k].replace("=1", "=0", 1)] + net[k + 1:]
+    bad = block.compare_traces(rtl, changed, block.samples())
+    assert not bad["pass"] and bad["mismatches"] == 1, bad
+
+
+def test_block_stage_fails_on_a_failed_check(tmp_path):
+    """A block run with one failed check (tests/cases/block_failed_drc.json) makes
+    `pilar.signoff.block check` exit non-zero naming it, and so the block stage fail."""
+    import shutil
+    case = load(CASES / "block_failed_drc.json")
+    for f in (BUILD / "block").glob("*.json"):
+        shutil.copy(f, tmp_path / f.name)
+    ok = subprocess.run([sys.executable, "-m", "pilar.signoff.block", "check", str(tmp_path)],
+                        cwd=ROOT, capture_output=True, text=True)
+    assert ok.returncode == 0, ok.stderr
+    r = json.loads((tmp_path / f"{case['result']}.json").read_text())
+    r.update(case["set"])
+    (tmp_path / f"{case['result']}.json").write_text(json.dumps(r))
+    p = subprocess.run([sys.executable, "-m", "pilar.signoff.block", "check", str(tmp_path)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0 and f"{case['result']}: failed" in p.stderr, p.stderr
+    (tmp_path / "gls.json").unlink()
+    p = subprocess.run([sys.executable, "-m", "pilar.signoff.block", "check", str(tmp_path)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0 and "gls: no result" in p.stderr, p.stderr

@@ -6,19 +6,12 @@ import json
 import pytest
 
 from pilar.cells import CELLS
-from pilar.signoff import logic
+from pilar.signoff import logic, unmet
 from pilar.signoff.extract import extract
 from pilar.signoff.logic import CORNERS, RATIO_BAND, off_band
 from pilar.signoff.tools import BUILD, ROOT
 
 BENCH = [c for c in CELLS if c.load]
-# Issue 4 is open on these: each is larger than its kit neighbour (reports/logic.md). Strict
-# xfail: the test still runs and still fails on them, and it turns red the day one of them
-# meets the target, so this list cannot go stale.
-OVER_KIT_AREA = {"pilar__xor2_1", "pilar__xnor2_1"}
-AREA_CASES = [pytest.param(c, id=c.name, marks=pytest.mark.xfail(
-    strict=True, reason="larger than its kit neighbour: issue 4 open")) if c.name in OVER_KIT_AREA
-    else pytest.param(c, id=c.name) for c in BENCH]
 
 
 def result(cell):
@@ -35,12 +28,33 @@ def test_rise_fall_balanced(cell):
     assert not off, f"ratios outside {RATIO_BAND}: {off}"
 
 
-@pytest.mark.parametrize("cell", AREA_CASES)
+@pytest.mark.parametrize("cell", BENCH, ids=lambda c: c.name)
 def test_no_larger_than_kit(cell):
+    """Issue 4's target; a cell above its kit neighbour is a row of unmet.toml (<cell>-area)."""
     r = result(cell)
-    for kit in cell.kit:
-        assert r["area_um2"][cell.name] <= r["area_um2"][kit] + 1e-6, \
-            f"{cell.name} {r['area_um2'][cell.name]} um2 > {kit} {r['area_um2'][kit]} um2"
+    ours = r["area_um2"][cell.name]
+    assert ours == cell.area
+    kit = min(r["area_um2"][k] for k in cell.kit)
+    unmet.judge(f"{cell.name.split('__')[1]}-area", met=ours <= kit + 1e-6,
+                measured=f"{ours} um2 against {kit}", value=ours, tol=0.005)
+
+
+def test_function_matches_model(tmp_path):
+    """The function string of every logic cell (pilar/cells.py, read by logic.evaluate) gives the
+    Verilog model's output on every input vector. Where it does not, the row
+    function-strings counts the disagreeing (cell, output, vector)s."""
+    from pilar.views.char import behaviour
+    bad = {}
+    for c in CELLS:
+        if c.kind != "logic":
+            continue
+        table = behaviour(c, tmp_path / c.name)
+        for (v, _), out in table.items():
+            values = dict(zip(c.inputs, v))
+            for o, want in zip(c.outputs, out):
+                if logic.evaluate(c.function[o], values) != want:
+                    bad[f"{c.name} {o}"] = bad.get(f"{c.name} {o}", 0) + 1
+    unmet.judge("function-strings", met=not bad, measured=str(bad), count=sum(bad.values()))
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))

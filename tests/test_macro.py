@@ -1,12 +1,14 @@
 """The register macro pilar_regs4x8 (make macro, reports/macro.md): tiled placement DRC, the
 structure against the behavioural model, the extracted-cell simulation at tt and ss.
-The 52-step sequence with the parity-tree skew and the derived Liberty (`make macro-full`,
-about 20 CPU minutes per corner) is not part of `make test`, so no test here reads it."""
+The routed macro, its sign-off and LEF (issue 14) and its post-extraction ratios, parity-tree
+skew and Liberty (issue 19) are not built yet: rows of unmet.toml, judged here from the results
+that their flow will write under build/macro/."""
 import json
 
 import pytest
 
 from pilar.macro import netlist as N
+from pilar.signoff import unmet
 from pilar.signoff.tools import BUILD
 
 M = BUILD / "macro"
@@ -62,3 +64,50 @@ def test_compare_cases_covered(corner):
         for bit in ("lowest", "highest"):
             name = f"w0 {rel} w1 by the {bit} bit"
             assert got.get(name) == ("0", "1" if rel == ">" else "0"), (name, got.get(name))
+
+
+# ---- the routed macro (issues 14 and 19): rows of unmet.toml until their results pass --------
+def judged(row, name, what):
+    """Judge `row` by build/macro/<name>: absent is "not built", present must pass."""
+    path = M / name
+    r = json.loads(path.read_text()) if path.exists() else None
+    unmet.judge(row, met=bool(r and r.get("pass")), measured="not built" if r is None else f"{what} failing")
+
+
+def test_routed_macro():
+    """Every signal net of the structural netlist routed by OpenROAD on the tiled placement,
+    0 detailed-route violations (route.json)."""
+    judged("macro-routed", "route.json", "route")
+
+
+def test_routed_macro_drc():
+    """Magic drc(full) 0 and the KLayout deck 0 on build/macro/pilar_regs4x8.gds (routed_drc.json)."""
+    judged("macro-drc", "routed_drc.json", "DRC")
+
+
+def test_routed_macro_lvs():
+    """netgen LVS of the extracted routed macro against the structural netlist (routed_lvs.json)."""
+    judged("macro-lvs", "routed_lvs.json", "LVS")
+
+
+def test_macro_lef():
+    """The macro LEF: CLASS BLOCK, pins on their GDS shapes, OBS; read by OpenROAD (lef.json)."""
+    judged("macro-lef", "lef.json", "LEF check")
+
+
+def test_macro_post_extraction_ratios():
+    """Rise/fall ratio of every output of the extracted routed macro at tt and ss; PERR, EQ and
+    GT within [0.9, 1.1] at tt (pex_ratios.json)."""
+    judged("macro-pex-ratios", "pex_ratios.json", "ratios")
+
+
+def test_macro_parity_skew():
+    """Earliest and latest arrival at PERR<w> over the nine stored bits of each word, at tt and
+    ss, on the extracted routed macro (skew.json)."""
+    judged("macro-skew", "skew.json", "skew")
+
+
+def test_macro_liberty():
+    """lib/pilar_regs4x8__tt_025C_1v80.lib and __ss_100C_1v60.lib characterized on the extracted
+    routed macro, checked against an independent simulation (liberty.json)."""
+    judged("macro-liberty", "liberty.json", "Liberty")

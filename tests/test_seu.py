@@ -6,6 +6,7 @@ import json
 import pytest
 
 from pilar.cells import CELLS
+from pilar.signoff import unmet
 from pilar.signoff.seu import CORNERS, LONG_HOLD, NODES, PAIR_FACTOR
 from pilar.signoff.tools import BUILD, ROOT
 
@@ -56,3 +57,12 @@ def test_long_hold_sees_a_loss():
     """The long-hold bench can fail: the plain latch, without a keeper, loses Q after some pairs."""
     r = load(BUILD / "signoff" / "pilar__dnul_1" / "hold_ss.json")
     assert r["lost"], "no pair lost Q in 1 ms without a keeper: the bench may not model leakage"
+
+
+def test_tnul_triples():
+    """Issue 21: pilar__tnul_1, every triple (165) and pair (55) of its 11 nodes at 3x the
+    largest single-node charge, at tt, ss and ff: Q holds (seu_<corner>.json with triples)."""
+    runs = [BUILD / "signoff" / "pilar__tnul_1" / f"seu_{k}.json" for k in sorted(CORNERS)]
+    done = [json.loads(p.read_text()) for p in runs if p.exists()]
+    met = len(done) == len(runs) and all(r.get("triples") and r.get("pass") for r in done)
+    unmet.judge("tnul-triples", met=met, measured="not built" if not done else "built, failing")

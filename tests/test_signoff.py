@@ -4,7 +4,9 @@ import json
 
 import pytest
 
+from pilar import cells as C
 from pilar.cells import CELLS
+from pilar.signoff import unmet
 from pilar.signoff.drc import KLAYOUT_SECTIONS
 from pilar.signoff.tools import BUILD
 
@@ -20,6 +22,7 @@ def result(cell, verb):
 @pytest.mark.parametrize("cell", NAMES)
 def test_drc(cell):
     r = result(cell, "drc")
+    assert r["pass"]
     assert [l["layout"] for l in r["layouts"]] == [f"tapped__{cell}", f"array__{cell}"]
     for l in r["layouts"]:
         assert l["klayout_sections"] == list(KLAYOUT_SECTIONS), f"{l['layout']}: deck sections"
@@ -45,11 +48,43 @@ def test_sim(cell):
             assert r[corner]["vectors"] >= 4 * 2 ** len(next(c for c in CELLS if c.name == cell).inputs)
 
 
+@pytest.fixture(scope="module")
+def kit_cells():
+    """Cells of the kit's hd GDS that have shapes on the compared layers (counted here, apart
+    from the copy check's own reader)."""
+    import klayout.db as kdb
+    from pilar.signoff.copycheck import LAYERS, kit_gds_path
+    ly = kdb.Layout()
+    ly.read(kit_gds_path())
+    idx = [ly.find_layer(*l) for l in LAYERS]
+    return sum(any(i is not None and not kdb.Region(c.begin_shapes_rec(i)).is_empty() for i in idx)
+               for c in ly.each_cell())
+
+
 @pytest.mark.parametrize("cell", NAMES)
-def test_copycheck(cell):
+def test_copycheck(cell, kit_cells):
     r = result(cell, "copy")
+    assert kit_cells > 400 and r["kit_cells"] == kit_cells, (r["kit_cells"], kit_cells)
+    assert r["compared"] + r["bounded"] == kit_cells and r["compared"] > 0
     assert not r["kit_names_found"], r["kit_names_found"]
-    assert r["closest_ratio"] > 0.05, f"{cell} is within 5% of {r['closest']}"
+    assert r["closest_ratio"] > 0.05, f"{cell} is within 5% of {r['closest']} at {r['closest_at']}"
+    assert r["pass"]
+
+
+@pytest.mark.parametrize("cell", [c.name for c in CELLS if C.holds(c)])
+def test_retention(cell):
+    """A state cell that claims to hold keeps each stored value for 1 ms at ss, 100 C, in every
+    hold state (pilar.signoff.sim retention). One that loses it is a row <cell>-holds, with the
+    earliest loss."""
+    r = result(cell, "retention")
+    assert r["hold_s"] == 1e-3 and r["corner"] == "ss" and r["temp_C"] == 100
+    assert r["cases"] and all(c["written_V"] is not None for c in r["cases"])
+    first = r["first_loss_s"]
+    unmet.judge(f"{cell.split('__')[1]}-holds", met=r["pass"],
+                measured="held" if first is None else f"lost after {first * 1e6:.3g} us",
+                value=None if first is None else round(first * 1e6, 2),
+                tol=None if first is None else max(0.05, 0.02 * first * 1e6),
+                count=sum(not c["held"] for c in r["cases"]))
 
 
 def test_extraction_is_reproducible(tmp_path):

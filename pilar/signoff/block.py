@@ -6,6 +6,7 @@ writing its result under build/block/ and its run time into build/block/times.js
   python -m pilar.signoff.block route                detailed route, fill, DEF/Verilog (route.tcl)
   python -m pilar.signoff.block merge LIB.gds        KLayout: DEF + our cells' GDS -> block GDS
   python -m pilar.signoff.block coverage|rails|drc|lvs|sta|gls|report
+  python -m pilar.signoff.block check [DIR]         exit 1 naming every failed or missing check
 """
 import json
 import os
@@ -222,7 +223,7 @@ def sta():
 
 def gls():
     """The testbench (blocks/<top>_tb.v) on the RTL and on the routed netlist, both with
-    lib/pilar.v; traces compared line by line (every output, twice per cycle)."""
+    lib/pilar.v; traces compared sample by sample (every output, twice per cycle)."""
     t0 = time.time()
     traces = {}
     for kind, design in (("rtl", ROOT / "blocks" / f"{TOP}.v"), ("gls", B / f"{TOP}.v")):
@@ -231,13 +232,27 @@ def gls():
              str(design.resolve()), str(LIB_DIR / "pilar.v")], work, "iverilog.log")
         run(["vvp", "-n", "sim.vvp"], work, "vvp.log")
         traces[kind] = (work / "trace.txt").read_text().splitlines()
-    rtl, net = traces["rtl"], traces["gls"]
-    diff = [{"rtl": a, "gls": b} for a, b in zip(rtl, net) if a != b]
+    res = compare_traces(traces["rtl"], traces["gls"], samples())
+    write_json(B / "gls.json", {**res, "seconds": round(time.time() - t0, 1)})
+
+
+def samples():
+    """How many trace lines the testbench prints: two per cycle, NVEC cycles."""
+    tb = (ROOT / "blocks" / f"{TOP}_tb.v").read_text()
+    return 2 * int(re.search(r"parameter NVEC = (\d+);", tb).group(1))
+
+
+def compare_traces(rtl, net, expected):
+    """Both traces must hold every sample the bench prints, for the same cycle and phase, with
+    the same values: a trace cut short or a sample missing is a failure, not a shorter compare."""
+    diff = [{"sample": k, "rtl": a, "gls": b} for k, (a, b) in
+            enumerate(zip(rtl + [None] * (expected - len(rtl)), net + [None] * (expected - len(net))))
+            if a != b]
     unknown = sum(1 for l in rtl if re.search(r"=[01]*[xz]", l))
-    write_json(B / "gls.json", {"lines": len(rtl), "cycles": len(rtl) // 2, "mismatches": len(diff),
-                                "first": diff[:5], "rtl_lines_with_x": unknown,
-                                "pass": len(rtl) == len(net) > 0 and not diff,
-                                "seconds": round(time.time() - t0, 1)})
+    return {"expected_lines": expected, "lines": len(rtl), "gls_lines": len(net),
+            "cycles": len(rtl) // 2, "mismatches": len(diff), "first": diff[:5],
+            "rtl_lines_with_x": unknown,
+            "pass": len(rtl) == len(net) == expected > 0 and not diff}
 
 
 def area():
@@ -320,13 +335,42 @@ def report():
         L.append(f"| sta (tt + ss) | {res['sta']['tt']['seconds'] + res['sta']['ss']['seconds']:.1f} |")
     L.append("")
     (ROOT / "reports" / "block.md").write_text("\n".join(L))
-    failed = [k for k, v in res.items() if not v.get("pass")]
-    print("block sign-off:", "all pass" if not failed else f"FAILED {failed}")
+    check()
+
+
+CHECKS = ("coverage", "rails", "drc", "lvs", "sta", "gls")
+
+
+def verdict(folder):
+    """The checks of a block run (result JSONs in `folder`) that failed or have no result, and
+    the detailed route's violations: {check: why}."""
+    folder = Path(folder)
+    failed = {}
+    for k in CHECKS:
+        path = folder / f"{k}.json"
+        if not path.exists():
+            failed[k] = f"no result {path}"
+        elif json.loads(path.read_text()).get("pass") is not True:
+            failed[k] = "failed"
+    times = folder / "times.json"
+    drvs = json.loads(times.read_text()).get("route", {}).get("drvs") if times.exists() else None
+    if drvs != 0:
+        failed["route"] = f"detailed-route violations: {drvs}"
+    return failed
+
+
+def check(folder=None):
+    """Exit non-zero, naming them, if any check of the block failed: the stage fails with it."""
+    failed = verdict(folder or B)
+    if failed:
+        sys.exit("block sign-off FAILED: " + "; ".join(f"{k}: {v}" for k, v in failed.items()))
+    print("block sign-off: all pass")
 
 
 def main(argv):
     verbs = {"synth": synth, "pnr": pnr, "route": route, "merge": merge, "coverage": coverage,
-             "rails": rails, "drc": drc, "lvs": lvs, "sta": sta, "gls": gls, "report": report}
+             "rails": rails, "drc": drc, "lvs": lvs, "sta": sta, "gls": gls, "report": report,
+             "check": check}
     if not argv or argv[0] not in verbs:
         sys.exit(__doc__)
     verbs[argv[0]](*argv[1:])

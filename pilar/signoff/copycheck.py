@@ -2,8 +2,13 @@
 
 For diff, poly, li1 and met1 the flattened cell is aligned at its boundary's
 lower-left corner and compared against every kit cell, as is and mirrored
-left-right:  ratio = sum(area(A xor B)) / sum(area(A or B)) over the layers.
-A ratio <= THRESHOLD for any kit cell means "equal or too close".
+left-right, and with the kit cell shifted along the row by every whole number of
+tracks that keeps the narrower cell inside the wider one (a kit cell moved by a
+few tracks inside a wider boundary is still a copy):
+ratio = sum(area(A xor B)) / sum(area(A or B)) over the layers.
+A ratio <= THRESHOLD for any kit cell at any of these alignments means "equal or
+too close". The check fails if the kit gave no cell to compare with, and it
+records how many kit cells were compared (or bounded, below).
 Also, no kit cell name may appear anywhere in our cell's hierarchy.
 
 CLI: python -m pilar.signoff.copycheck LIB.gds CELL OUT.json
@@ -13,6 +18,8 @@ import os
 import sys
 
 import klayout.db as kdb
+
+from pilar.cells import TRACK
 
 THRESHOLD = 0.05
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20)]  # diff, poly, li1, met1
@@ -29,7 +36,8 @@ def kit_gds_path():
 
 
 def _shapes(layout, cell, mirror=False):
-    """Merged, origin-aligned regions (one per layer) of the flattened cell."""
+    """Merged, origin-aligned regions (one per layer) of the flattened cell, and its outline's
+    width (dbu)."""
     box = kdb.Box()
     for ln, dt in BOUNDARY:
         bi = layout.find_layer(ln, dt)
@@ -46,7 +54,7 @@ def _shapes(layout, cell, mirror=False):
         li = layout.find_layer(ln, dt)
         r = kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
         regs.append(r.merged().transformed(t))
-    return regs
+    return regs, 0 if box.empty() else box.width()
 
 
 _KIT = {}  # path -> (names, [(name, regions, areas)]); the kit GDS is large, load once
@@ -60,8 +68,9 @@ def _load_kit(path):
             raise ValueError(f"{path}: dbu {ly.dbu} != 0.001")
         entries = []
         for c in ly.each_cell():
-            regs = _shapes(ly, c)
-            entries.append((c.name, regs, [r.area() for r in regs]))
+            regs, width = _shapes(ly, c)
+            if any(not r.is_empty() for r in regs):   # a cell with nothing to compare is no kit cell
+                entries.append((c.name, regs, [r.area() for r in regs], width))
         _KIT[path] = ({c.name for c in ly.each_cell()}, entries)
     return _KIT[path]
 
@@ -90,24 +99,39 @@ def check(gds_path, cell_name, kit_gds=None):
     hier = [cell_name] + [ly.cell(ci).name for ci in cell.called_cells()]
     found = sorted({n for n in hier if n.startswith(KIT_PREFIX) or n in kit_names})
 
-    ours = [_shapes(ly, cell), _shapes(ly, cell, mirror=True)]
-    areas = [r.area() for r in ours[0]]  # mirroring keeps the areas
-    best, best_r, compared = None, float("inf"), 0
-    for name, regs, kareas in kit:
+    (r0, width), (my, _) = _shapes(ly, cell), _shapes(ly, cell, mirror=True)
+    areas = [r.area() for r in r0]  # mirroring and shifting keep the areas
+    track = round(TRACK / ly.dbu)
+    best, best_r, best_at, compared, bounded = None, float("inf"), None, 0, 0
+    for name, regs, kareas, kwidth in kit:
         # Lower bound: xor >= |A-B| and union <= A+B per layer, so
-        # sum|A-B| / sum(A+B) <= true ratio.  Skip if it cannot beat the
-        # threshold nor the best so far.
+        # sum|A-B| / sum(A+B) <= true ratio at every alignment.  Skip if it
+        # cannot beat the threshold nor the best so far.
         den = sum(a + b for a, b in zip(areas, kareas))
         lb = sum(abs(a - b) for a, b in zip(areas, kareas)) / den if den else 0.0
         if lb > THRESHOLD and lb >= best_r:
+            bounded += 1
             continue
         compared += 1
-        r = min(_ratio(o, regs) for o in ours)
-        if r < best_r:
-            best, best_r = name, r
-    return {"cell": cell_name, "closest": best, "closest_ratio": best_r,
-            "kit_names_found": found, "compared": compared,
-            "pass": best_r > THRESHOLD and not found}
+        for k in shifts(width, kwidth, track):
+            moved = [r.moved(k * track, 0) for r in regs]
+            for orient, ours in (("R0", r0), ("MY", my)):
+                r = _ratio(ours, moved)
+                if r < best_r:
+                    best, best_r, best_at = name, r, {"orient": orient, "shift_tracks": k}
+    kit_cells = len(kit)
+    return {"cell": cell_name, "closest": best, "closest_ratio": best_r, "closest_at": best_at,
+            "kit_names_found": found, "kit_cells": kit_cells, "compared": compared,
+            "bounded": bounded,
+            "pass": kit_cells > 0 and compared + bounded == kit_cells and best_r > THRESHOLD
+            and not found}
+
+
+def shifts(width, kwidth, track):
+    """Whole-track offsets of the kit cell's lower-left corner from ours that keep the narrower
+    outline inside the wider one (0 alone when the widths are equal or off the track grid)."""
+    room = (width - kwidth) // track if width >= kwidth else -((kwidth - width) // track)
+    return range(0, room + 1) if room >= 0 else range(room, 1)
 
 
 def _kit_layout(kit_cell):
@@ -133,6 +157,21 @@ def make_kit_subcell(out_gds, kit_cell, our_name):
     top = ly.create_cell(our_name)
     top.insert(kdb.CellInstArray(ly.cell(kit_cell).cell_index(), kdb.Trans()))
     top.write(out_gds)  # top plus its (kit) hierarchy only
+
+
+def make_kit_shifted(out_gds, kit_cell, our_name, tracks):
+    """Damaged test input: the kit cell's geometry, flattened, moved right by `tracks` inside an
+    outline (prBoundary) that many tracks wider: not aligned at the lower-left corner."""
+    ly = _kit_layout(kit_cell)
+    c = ly.cell(kit_cell)
+    c.flatten(True)
+    c.name = our_name
+    outline = kdb.Region(c.begin_shapes_rec(ly.layer(236, 0))).bbox()
+    dx = round(tracks * TRACK / ly.dbu)
+    c.transform(kdb.Trans(kdb.Vector(dx, 0)))
+    c.shapes(ly.layer(*BOUNDARY[0])).insert(kdb.Box(outline.left, outline.bottom,
+                                                      outline.right + dx, outline.top))
+    c.write(out_gds)
 
 
 def main(argv):

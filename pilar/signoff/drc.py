@@ -15,16 +15,24 @@ KLAYOUT_SECTIONS = ("FEOL section", "BEOL section", "OFFGRID-ANGLES section")
 
 
 def magic_drc(gds, top, workdir):
-    """Magic drc(full) error count and the count per rule."""
+    """Magic drc(full) error count and the count per rule. flows/magic_drc.tcl refuses (and this
+    raises) when the cell is not in the GDS, has no shapes, or the style is not drc(full)."""
     report = Path(workdir) / f"magic_{top}.txt"
+    report.unlink(missing_ok=True)
     magic("magic_drc.tcl", workdir, f"magic_{top}.log", GDS=Path(gds).resolve(), TOP=top,
           REPORT=report.name)
+    text = report.read_text()
+    head = text.splitlines()[0] if text else ""
+    if not head.startswith(f"style drc(full) cell {top} box "):
+        raise RuntimeError(f"Magic DRC report {report} does not say drc(full) on {top}: {head!r}")
     rules = {}
-    for line in report.read_text().splitlines():
+    for line in text.splitlines()[1:]:
         m = re.match(r"(\d+) (.*)", line)
         if m:
             rules[m.group(2)] = int(m.group(1))
-    total = int(report.read_text().split("total ")[-1])
+    total = int(text.split("\ntotal ")[-1])
+    if total != sum(rules.values()):
+        raise RuntimeError(f"Magic DRC report {report}: total {total} is not the sum of its rules")
     return total, rules
 
 

@@ -253,7 +253,7 @@ def report():
     lines += ["", "Area target (no larger than the kit neighbour, kit areas from the kit LEF): " +
               "; ".join(f"{c.name} {results[c.name]['area_um2'][c.name]:.2f} vs {k.split('__')[-1]} "
                         f"{results[c.name]['area_um2'][k]:.2f} um2 "
-                        f"{'met' if results[c.name]['area_um2'][c.name] <= results[c.name]['area_um2'][k] + 1e-6 else 'MISSED'}"
+                        f"{'met' if results[c.name]['area_um2'][c.name] <= results[c.name]['area_um2'][k] + 1e-6 else 'not met (row ' + c.name.split('__')[1] + '-area of unmet.toml)'}"
                         for c in cells if results[c.name] for k in c.kit) + "."]
     lines += ["", "Bench time per cell (s, tt and ss, with the kit extraction): " +
               ", ".join(f"{n} {r['seconds']}" for n, r in results.items() if r), ""]

@@ -10,8 +10,14 @@ state cells: every input combination after the set vector and after the reset ve
 tie: each output within TIE_TOL of its rail, TIE_SETTLE after VDD ramps up, under TIE_LOAD.
 tap, fill, decap: no DC path: |I(VPWR)| below LEAK_BOUND; the decap's capacitance (VPWR to
   VGND, 1 MHz) is measured and reported.
+retention (state cells that claim to hold): for every input vector in which the model holds
+  its output, and each stored value, one copy of the cell written to that value (within 10% of
+  its rail at the end of the set or reset step), moved to the hold vector and held for
+  RETENTION_S at RETENTION_CORNER; it holds if the output never crosses VDD/2 after the write
+  and ends within 10% of its rail. A cell without a keeper lets a stored value drift away.
 
   python -m pilar.signoff.sim CELL PEX.spice OUT.json   (PEX.spice from pilar.signoff.extract)
+  python -m pilar.signoff.sim retention CELL PEX.spice OUT.json
 """
 import itertools
 import re
@@ -34,6 +40,9 @@ TIE_LOAD = "10 fF and 1 MOhm to the opposite rail"
 TIE_SETTLE = 20e-9
 LEAK_BOUND = 1e-9       # A, tap/fill/decap at both corners
 BODY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+RETENTION_S = 1e-3      # hold time (issue 18: 1 ms at ss, 100 C)
+RETENTION_CORNER = "ss"
+RETENTION_TMAX = 1e-6   # largest time step of the hold
 
 
 def vectors(cell):
@@ -180,6 +189,66 @@ def check(cell, netlist, workdir, model=None):
             "seconds": round(time.time() - t0, 1)}
 
 
+def hold_vectors(cell, workdir):
+    """Input vectors in which the model keeps whichever value the output had."""
+    from pilar.views.char import behaviour
+    table = behaviour(cell, workdir)
+    combos = sorted({v for v, _ in table})
+    return [v for v in combos if table[(v, (0,))] == (0,) and table[(v, (1,))] == (1,)]
+
+
+def retention(cell, netlist, workdir):
+    """One deck: per (stored value, hold vector) a copy written by the set or reset vector,
+    then moved to the hold vector (clocks off first, data, clocks) and held RETENTION_S."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    t0 = time.time()
+    holds = hold_vectors(cell, workdir / "model")
+    lines, vdd = header(cell, netlist, RETENTION_CORNER)
+    lines.append("Vdd vdd 0 {vdd}")
+    out = cell.outputs[0]
+    cases = []
+    for value in (1, 0):
+        start = cell.set_reset[0] if value == 1 else cell.set_reset[1]
+        for h in holds:
+            k = len(cases)
+            target = dict(zip(cell.inputs, h))
+            off = {p: target[p] for p, val in cell.clocks.items() if target[p] == val}
+            data = {**start, **off, **{p: target[p] for p in cell.inputs if p not in cell.clocks}}
+            steps = [start, {**start, **off}, data, target]
+            nets = {**BODY, **{p: f"{p.lower()}_{k}" for p in cell.inputs + cell.outputs}}
+            lines.append(instance(cell, netlist, nets).replace("Xdut", f"Xdut{k}"))
+            lines.append(f"Cl_{k} {nets[out]} 0 0.5f")
+            for p in cell.inputs:
+                pts = [f"0 {steps[0][p] * vdd}"]
+                for n, st in enumerate(steps[1:], 1):
+                    t = n * PERIOD
+                    pts += [f"{t:.4e} {steps[n - 1][p] * vdd}", f"{t + EDGE:.4e} {st[p] * vdd}"]
+                lines.append(f"V_{p}_{k} {nets[p]} 0 PWL({' '.join(pts)})")
+            # written by the end of the first step; from then on it must not cross VDD/2
+            cross = "FALL" if value else "RISE"
+            lines += [f".meas tran lost_{k} WHEN v({nets[out]})={{vdd/2}} {cross}=1 FROM={PERIOD:.4e}",
+                      f".meas tran set_{k} FIND v({nets[out]}) AT={PERIOD - 0.1e-9:.4e}",
+                      f".meas tran end_{k} FIND v({nets[out]}) AT={RETENTION_S + 4 * PERIOD:.4e}"]
+            cases.append({"value": value, "hold": target})
+    lines += [f".tran 10p {RETENTION_S + 4 * PERIOD:.4e} 0 {RETENTION_TMAX:.1e}", ".end"]
+    vals = ngspice("\n".join(lines) + "\n", workdir, "retention")
+    for k, c in enumerate(cases):
+        want = c["value"] * vdd
+        c.update({"written_V": vals.get(f"set_{k}"), "end_V": vals.get(f"end_{k}"),
+                  "lost_after_s": vals.get(f"lost_{k}")})
+        # from the moment the hold vector is applied (the fourth step)
+        c["lost_after_s"] = c["lost_after_s"] and round(c["lost_after_s"] - 3 * PERIOD, 9)
+        c["held"] = (c["written_V"] is not None and abs(c["written_V"] - want) < LOW * vdd
+                     and c["end_V"] is not None and abs(c["end_V"] - want) < LOW * vdd
+                     and c["lost_after_s"] is None)
+    lost = [c["lost_after_s"] for c in cases if c["lost_after_s"] is not None]
+    return {"cell": cell.name, "corner": RETENTION_CORNER, "temp_C": CORNERS[RETENTION_CORNER][2],
+            "hold_s": RETENTION_S, "cases": cases, "first_loss_s": min(lost) if lost else None,
+            "pass": bool(cases) and all(c["held"] for c in cases),
+            "seconds": round(time.time() - t0, 1)}
+
+
 def main(cell, netlist, out):
     c = C.get(cell)
     if not Path(netlist).exists():
@@ -188,6 +257,10 @@ def main(cell, netlist, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if sys.argv[1:2] == ["retention"] and len(sys.argv) == 5:
+        write_json(sys.argv[4], retention(C.get(sys.argv[2]), sys.argv[3],
+                                          BUILD / "sim" / sys.argv[2] / "retention"))
+    elif len(sys.argv) == 4:
+        main(*sys.argv[1:])
+    else:
         sys.exit(__doc__)
-    main(*sys.argv[1:])

@@ -4,6 +4,8 @@
                                index points (drawn from SEED, printed) re-simulated in ngspice on
                                the extracted netlist; delay and transition must be within
                                INTERP_TOL of the Liberty's bilinear interpolation
+  sweep OUT.json               every arc at every load midpoint of the top slew interval at ff,
+                               for SWEEP_CELLS: the known weak region of the interpolation
   sta OUT.json                 OpenSTA reads each Liberty (no warning allowed) and reports a path
                                through every cell with arcs in a netlist that uses every cell
   openroad OUT.json            OpenROAD reads the kit's tech LEF, lib/pilar.lef and the tt Liberty
@@ -26,6 +28,11 @@ from pilar.views import char as CH
 
 VIEWS = BUILD / "views"
 INTERP_TOL = 0.10
+INTERP_SEED = 12     # the draw of `make views` unless SEED= is given (a run repeats)
+# where a sweep of every midpoint of these cells at all corners found points above INTERP_TOL:
+# ff, the top slew interval (0.7-1.5 ns), rising input into falling output
+SWEEP_CELLS = ("pilar__inv_1", "pilar__inv_2", "pilar__nand2_1", "pilar__buf_2")
+SWEEP_CORNER = "ff"
 NEAR_ZERO = 0.10     # |delay| below this fraction of the transition: error relative to the transition
 
 
@@ -166,7 +173,8 @@ def interp_one(c, rng, libs):
 
 
 def interp(seed, out):
-    seed = random.SystemRandom().randrange(1 << 30) if seed == "random" else int(seed)
+    seed = (random.SystemRandom().randrange(1 << 30) if seed == "random"
+            else INTERP_SEED if seed == "default" else int(seed))
     print(f"interpolation check: seed {seed} (SEED={seed} repeats this draw)", flush=True)
     t0 = time.time()
     libs = {k: parse_liberty(lib_path(k).read_text()) for k in CH.CORNERS}
@@ -179,6 +187,38 @@ def interp(seed, out):
               f"delay err {r['delay']['error']:.1%}, transition err {r['transition']['error']:.1%}")
     write_json(out, {"seed": seed, "tolerance": INTERP_TOL, "cells": res,
                      "pass": all(r["pass"] for r in res.values()), "seconds": round(time.time() - t0, 1)})
+
+
+def sweep(out):
+    """Every arc of SWEEP_CELLS at every load midpoint of the top slew interval at SWEEP_CORNER,
+    one ngspice run per cell (the loads are copies in one deck)."""
+    t0 = time.time()
+    lib = parse_liberty(lib_path(SWEEP_CORNER).read_text())
+    i = len(CH.SLEWS) - 2
+    points = []
+    for name in SWEEP_CELLS:
+        c = C.get(name)
+        work = VIEWS / "sweep" / name
+        work.mkdir(parents=True, exist_ok=True)
+        nxt = CH.step_fn(c, CH.behaviour(c, work))
+        arclist = CH.arcs(c, nxt)
+        mids = [between(i, j) for j in range(len(CH.LOADS) - 1)]
+        s = json.loads((BUILD / "signoff" / name / f"char_{SWEEP_CORNER}.json").read_text())["settle_ns"]
+        m, _ = CH.measure_arcs(c, BUILD / "signoff" / name / "pex.spice", SWEEP_CORNER, work,
+                               [mids[0][0]], [load for _, load in mids], nxt, arclist,
+                               f"sweep_{SWEEP_CORNER}", [max(s[i], s[i + 1]) * 1e-9])
+        tables = timing_tables(lib, name)
+        for j, (slew, load) in enumerate(mids):
+            for k, arc in enumerate(arclist):
+                points.append({"cell": name, **compare(m[(0, j)][k], tables, arc, slew, load)})
+    bad = [p for p in points if not p["pass"]]
+    worst = max(max(p["delay"]["error"], p["transition"]["error"]) for p in points)
+    for p in bad:
+        print(f"  {p['cell']:16} {p['arc']:28} slew {p['slew_ns']} load {p['load_pF']}: delay err "
+              f"{p['delay']['error']:.1%}, transition err {p['transition']['error']:.1%}")
+    write_json(out, {"corner": SWEEP_CORNER, "slew_interval": [CH.SLEWS[i], CH.SLEWS[i + 1]],
+                     "tolerance": INTERP_TOL, "points": points, "failing": len(bad),
+                     "worst_error": worst, "pass": not bad, "seconds": round(time.time() - t0, 1)})
 
 
 # ---- OpenSTA ------------------------------------------------------------------------------------
@@ -278,6 +318,8 @@ endmodule
 
 
 def yosys(out):
+    """Map DESIGN with abc onto the tt Liberty, then prove the mapped netlist does what DESIGN
+    does: both simulated on every input vector (equivalence())."""
     work = VIEWS / "yosys"
     work.mkdir(parents=True, exist_ok=True)
     lib = lib_path("tt").resolve()
@@ -292,17 +334,67 @@ def yosys(out):
              if m.group(2).startswith("pilar__")}
     if not cells:
         cells = {m.group(1): int(m.group(2)) for m in re.finditer(r"^\s+(pilar__\w+)\s+(\d+)", log, re.M)}
-    mapped = (work / "mapped.v").read_text()
-    used = sorted(set(re.findall(r"^\s*(\w+)\s+\S+\s*\(", mapped, re.M)) - {"module"})
+    res = mapped_check(work / "mapped.v", work / "equiv")
+    write_json(out, {"cells": cells, **res})
+
+
+def mapped_check(mapped, work):
+    """A mapped netlist of DESIGN: which cells it uses, and whether it computes DESIGN."""
+    text = Path(mapped).read_text()
+    used = sorted(set(re.findall(r"^\s*(\w+)\s+\S+\s*\(", text, re.M)) - {"module"})
     foreign = [u for u in used if not u.startswith("pilar__")]
-    write_json(out, {"cells": cells, "used": used, "foreign": foreign,
-                     "pass": bool(used) and not foreign})
+    eq = equivalence(mapped, work)
+    return {"used": used, "foreign": foreign, "equivalence": eq,
+            "pass": bool(used) and not foreign and eq["vectors"] == eq["expected"] > 0
+            and eq["mismatches"] == 0}
+
+
+def equivalence(mapped, work):
+    """DESIGN (renamed gold) and the mapped netlist (with the cells' Verilog models, lib's
+    pilar.v as regenerated) side by side in iverilog on every input vector; every output
+    compared with !== (an x or z is a mismatch)."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    ports = re.findall(r"(input|output)\s*(?:\[(\d+):0\])?\s*(\w+)", DESIGN)
+    ins = [(n, int(w or 0) + 1) for d, w, n in ports if d == "input"]
+    outs = [(n, int(w or 0) + 1) for d, w, n in ports if d == "output"]
+    nin = sum(w for _, w in ins)
+    decl = lambda n, w: f"[{w - 1}:0] {n}" if w > 1 else n
+    tb = [DESIGN.replace("module top", "module gold"), "module equiv_tb;",
+          f"  reg [{nin - 1}:0] v;", "  integer k, bad, n;",
+          *(f"  wire {decl(n + '_' + t, w)};" for n, w in outs for t in ("g", "m")),
+          *(f"  wire {decl(n, w)};" for n, w in ins),
+          f"  assign {{{', '.join(n for n, _ in ins)}}} = v;",
+          "  gold g (" + ", ".join(f".{n}({n})" for n, _ in ins) + ", "
+          + ", ".join(f".{n}({n}_g)" for n, _ in outs) + ");",
+          "  top m (" + ", ".join(f".{n}({n})" for n, _ in ins) + ", "
+          + ", ".join(f".{n}({n}_m)" for n, _ in outs) + ");",
+          "  initial begin", "    bad = 0; n = 0;",
+          f"    for (k = 0; k < {1 << nin}; k = k + 1) begin",
+          "      v = k; #1; n = n + 1;",
+          "      if (" + " || ".join(f"({n}_g !== {n}_m)" for n, _ in outs) + ") begin",
+          "        if (bad < 5) $display(\"MISMATCH %b\", v);", "        bad = bad + 1;", "      end",
+          "    end",
+          '    $display("VECTORS %0d MISMATCHES %0d", n, bad);', "    $finish;", "  end",
+          "endmodule"]
+    (work / "equiv_tb.v").write_text("\n".join(l for l in tb if l) + "\n")
+    run(["iverilog", "-g2012", "-o", "equiv.vvp", "equiv_tb.v", str(Path(mapped).resolve()),
+         str((VIEWS / "pilar.v").resolve())], work, "iverilog.log")
+    run(["vvp", "-n", "equiv.vvp"], work, "vvp.log")
+    log = (work / "vvp.log").read_text()
+    m = re.search(r"VECTORS (\d+) MISMATCHES (\d+)", log)
+    if not m:
+        raise RuntimeError(f"the equivalence bench printed no verdict ({work / 'vvp.log'})")
+    return {"expected": 1 << nin, "vectors": int(m.group(1)), "mismatches": int(m.group(2)),
+            "first": re.findall(r"MISMATCH (\S+)", log)}
 
 
 if __name__ == "__main__":
     a = sys.argv[1:]
     if a[:1] == ["interp"] and len(a) == 3:
         interp(a[1], a[2])
+    elif a[:1] == ["sweep"] and len(a) == 2:
+        sweep(a[1])
     elif a[:1] == ["sta"] and len(a) == 2:
         sta(a[1])
     elif a[:1] == ["openroad"] and len(a) == 2:

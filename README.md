@@ -8,6 +8,14 @@ drawn by our own generators in Python on the PDKMaster rule values of c4m-pdk-sk
     make          # builds the library: venv, every cell's GDS in build/gds/pilar.gds
     make test     # runs every check, prints a per-stage timing table, then pytest's verdict
 
+What PILAR does not reach yet (figures missed, cells and parts of the brief not built) is in
+one place, `unmet.toml`: `make unmet` prints it, .ci/run prints it at its end under
+`UNMET FIGURES (n rows)`. Each row names the test that judges it: that test passes while the
+row is listed with what the test measures now, and fails once the target is met until the row
+is deleted. Nothing in tests/ is skipped or marked as an expected failure (a skip fails the
+run). `make release` tags HEAD and copies lib/ and reports/ to build/release/<tag>/; it refuses,
+naming the rows, while the list holds one.
+
 Needs on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys, and the kit at
 `$PDK_ROOT/sky130A`. `make` stops at once with a list of whatever is missing. The Makefile makes
 its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
@@ -22,8 +30,8 @@ CI time, measured on a clean clone with .ci/run on this machine (8 cores, nothin
 2419 s wall, 7572 CPU s of stages plus 132 s of pytest. Per stage (wall / CPU s): gds 871 / 871
 (one process; pilar__cmp4_1's 400-round reroute is about 680 s of it), drc 46 / 279, lib
 603 / 3019, sim 70 / 98, seu 306 / 1303, then mutants, compare, logic, kitcmp, macro and block
-together 334 s wall, 1925 CPU s. Not yet measured on 2 cores: from these numbers a 2-core run
-would take about 73 min (the serial gds stage, then CPU / 2 for the rest), above issue 8's 60.
+together 334 s wall, 1925 CPU s. The least a 2-core run can take is derived from each run's
+stage table (tests/test_ci.py; rows ci-2core-60min and ci-2core-45min of unmet.toml).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
@@ -134,8 +142,8 @@ are met3 with nothing above, which a block router reaches (issue 6; see The bloc
 | xnor2_2 | 13 | 16.27 | 16.27 | XOR + two-finger inverter, 1 gap with 2 pmos |
 | xor3_1 | 19 | 23.77 | 23.77 | 4 pairs + 3 off nmos |
 
-xor2_1 and xnor2_1 stay above their kit neighbours (issue 4, strict xfail in
-tests/test_logic.py): with NAND2 stages the XOR needs 16 devices on 9 columns (10 tracks) and
+xor2_1 and xnor2_1 stay above their kit neighbours (rows xor2_1-area and xnor2_1-area of
+unmet.toml): with NAND2 stages the XOR needs 16 devices on 9 columns (10 tracks) and
 the XNOR 19 on 12 (13 tracks) at the least; the kit's 7-track cells use series pmos and rise
 up to 2.6 times slower than they fall (reports/logic.md).
 
@@ -218,9 +226,14 @@ cell, every check:
    100 C): logic cells on every input combination against their Verilog model run in iverilog;
    conb_1 outputs within 5% of their rails under 10 fF + 1 MOhm to the opposite rail; tap, fill,
    decap: leakage VPWR to VGND below 1 nA, decap capacitance measured.
+   Magic's script refuses (exit 2, no report) a cell that is not in the GDS, a cell with no
+   shapes and a style other than drc(full): Magic would load a missing cell as a new empty one
+   and count 0 errors.
 4. Copy check: KLayout XOR of diff, poly, li1, met1 (as drawn and mirrored) against every cell of
-   the kit's sky130_fd_sc_hd GDS read from $PDK_ROOT at run time: no cell within 5% XOR/union,
-   no kit cell name in our hierarchy.
+   the kit's sky130_fd_sc_hd GDS read from $PDK_ROOT at run time, with the kit cell at every
+   whole-track shift along the row that keeps the narrower outline inside the wider one: no
+   cell within 5% XOR/union at any of them, no kit cell name in our hierarchy. The result
+   counts the kit cells compared (or bounded by area); a kit with none fails.
 5. Every check rejects a damaged input of tests/cases/ (tests/test_checks_fail.py).
 6. Mutation run (`make mutants`, a stage of `make test`; see below): damages at places drawn at
    random each run, each caught by the checks meant for it (tests/test_mutants.py).
@@ -301,7 +314,10 @@ sta.tcl, merge.py; driven by flows/block.mk and pilar/signoff/block.py), results
   deck on the merged GDS (drc), netgen LVS of the Magic extraction against the powered netlist
   with our cells' schematics, tap and fill ignored (lvs), OpenSTA at tt and ss with the SPEF at a
   10 ns period (sta), and the bench blocks/pilar_block_tb.v on the RTL and on the routed netlist
-  with lib/pilar.v, compared sample by sample (gls). reports/block.md has the numbers. `make block` from
+  with lib/pilar.v, compared sample by sample (gls: both traces must hold all 2 x NVEC samples
+  the bench prints; a trace cut short fails). The report step ends with
+  `python -m pilar.signoff.block check`, which exits non-zero naming every failed or missing
+  check and any route violation, so the block stage fails with it. reports/block.md has the numbers. `make block` from
   scratch took 2 min 56 s on 2 cores (`taskset -c 0,1`) before pilar__cmp4_1 was in the block,
   162 s of it detailed routing. Detailed routing is capped at 20 iterations: with cmp4_1 placed,
   5 iterations left 12 met3 spacing violations (between signal wires and latch pins, none at
@@ -463,21 +479,23 @@ Checks (build/views/*.json, asserted by tests/test_views.py):
   li1-mcon-met1-via-met2-via2-met3, named by the labels) is that pin; every GDS pin label has a
   LEF pin; SIZE equals the prBoundary; a LEF with a pin moved onto another net fails.
 - Interpolation: for every cell with arcs, one arc, corner and a (slew, load) point between
-  index points (geometric means) are drawn from a seed that is printed (`SEED=n make views`
-  repeats a draw); ngspice on the extracted netlist must agree with the Liberty's bilinear
+  index points (geometric means) are drawn from the seed in pilar/views/check.py
+  (INTERP_SEED, printed), so every run draws the same points (`SEED=n make views` or
+  `SEED=random` draws others); ngspice on the extracted netlist must agree with the Liberty's bilinear
   interpolation within 10% for delay and transition. Where the interpolated delay is within
   a tenth of the output transition of zero (a slow input edge into a fast output; the delay
   changes sign across the table), a relative error is meaningless: there the delay error is
   taken relative to the transition (seen: inv_2 at ff, 1.02 ns slew, 6 fF: -2.1 ps simulated,
   -5.1 ps interpolated, a 3 ps bilinear error on a 134 ps edge). The result names which.
-  Known weakness: a sweep of every midpoint of inv_1, inv_2, nand2_1 and buf_2 at the three
-  corners found 5 of 1080 points above 10% (worst 12.6%), all at ff in the top slew interval
-  (0.7-1.5 ns) with a rising input and a falling output (a 30-45 ps delay on a 130-160 ps
-  transition), so a run's random draw can hit one; an eighth slew at 1.0 ns still left
-  10.5-11.1%. The tolerance stays; the slew index needs work.
+  A sweep of every midpoint of inv_1, inv_2, nand2_1 and buf_2 at the three corners once found
+  points above 10% only at ff in the top slew interval (0.7-1.5 ns), rising input into falling
+  output; that region is swept on every run (`sweep`: every arc at every load midpoint of the
+  top slew interval at ff for those four cells) and the points above 10% of the draw and the
+  sweep are the row interp-10pct of unmet.toml. The tolerance stays.
 - OpenSTA reads each Liberty with no warning and reports a path through every cell with arcs
   in a netlist that uses every cell (build/views/sta/); yosys maps a small design with abc onto
-  the tt Liberty using only pilar cells (build/views/yosys/).
+  the tt Liberty using only pilar cells, and the mapped netlist (with lib/pilar.v) is
+  simulated beside the design on all 512 input vectors with no difference (build/views/yosys/).
 
 Using lib/ in a flow:
 

@@ -55,8 +55,8 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | DRC, merged GDS | Magic drc(full) 0, KLayout sky130A_mr.drc 0 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
 | LVS (netgen, Magic extraction vs OpenROAD powered netlist) | Circuits match uniquely. |
 | double-height instances with VGND on both outer rails | 15 of 15 |
-| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.472 ns of the latches' transparent half), hold 2.1924 ns |
-| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.381 ns of the latches' transparent half), hold 2.3028 ns |
+| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.472 ns of the latches' transparent half), hold 2.1961 ns |
+| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.381 ns of the latches' transparent half), hold 2.3092 ns |
 | gate-level simulation vs RTL (256 cycles, 512 samples) | 0 mismatches |
 | detailed-route violations left by OpenROAD | 0 |
 
@@ -64,11 +64,11 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 
 | step | seconds |
 |---|---|
-| synth | 0.5 |
-| pnr | 0.8 |
-| route | 241.7 |
+| synth | 0.3 |
+| pnr | 0.4 |
+| route | 148.9 |
 | merge | 0.2 |
-| drc | 8.3 |
-| lvs | 1.2 |
+| drc | 5.6 |
+| lvs | 0.8 |
 | gls | 0.1 |
 | sta (tt + ss) | 0.2 |

@@ -26,7 +26,7 @@ fingers.
 Kit mapping (flows/cmp4_kit.tcl, lpflow cells excluded): 6 nand2b_1, 2 a21oi_1, and one each of
 a21bo_1, and4b_1, clkinv_1, nand4_1, nor2_1, nor2b_1, o21a_1.
 
-**Target missed:** 60 um2 (48 tracks). The cell needs 141 matrix slots (0.215 um each): 49 gate
+The 60 um2 target (48 tracks) is the row cmp4_1-area of unmet.toml. The cell needs 141 matrix slots (0.215 um each): 49 gate
 columns (46 nmos + pmos, 3 pmos only) and 2 spacer gate slots in 10 diffusions, 8 diffusion
 breaks of 3 slots and a 5-slot tap break. Intermediate versions: a first try at 41 gate columns (ripple GT,
 EQ by NAND4/NOR4 over all bits) did not route in one row (six routing levels; conflicts stalled
@@ -66,7 +66,10 @@ Faster on both outputs at both corners; worst arc 18% faster at tt, 26% at ss (n
 run after the met3 port rewiring, build/signoff/kitcmp.json). Only a sample
 of the 2048 single-pin arcs is simulated (the side settings above).
 
-## Rise / fall balance (tt, 5 fF, 50 ps): target 0.9..1.1 not met everywhere
+## Rise / fall balance (tt, 5 fF, 50 ps)
+
+The target 0.9..1.1 for every arc is the row cmp4_1-balance of unmet.toml (judged from
+build/signoff/kitcmp.json by tests/test_cmp4.py).
 
 Worst sample per arc, rise / fall:
 

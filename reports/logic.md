@@ -62,6 +62,6 @@ Worst delay: the largest rise or fall delay over every arc. Ratio range: the sma
 | sky130_fd_sc_hd__xor3_1 | 23.77 | tt | 398.3 | 0.54-1.05 | 0.96-1.34 | 43.7 | 39.2 |
 | sky130_fd_sc_hd__xor3_1 | 23.77 | ss | 667.7 | 0.52-0.99 | 1.02-1.30 | 35.4 | 62.2 |
 
-Area target (no larger than the kit neighbour, kit areas from the kit LEF): pilar__xor2_1 12.51 vs xor2_1 8.76 um2 MISSED; pilar__xor2_2 16.27 vs xor2_2 16.27 um2 met; pilar__xnor2_1 16.27 vs xnor2_1 8.76 um2 MISSED; pilar__xnor2_2 16.27 vs xnor2_2 16.27 um2 met; pilar__xor3_1 23.77 vs xor3_1 23.77 um2 met.
+Area target (no larger than the kit neighbour, kit areas from the kit LEF): pilar__xor2_1 12.51 vs xor2_1 8.76 um2 not met (row xor2_1-area of unmet.toml); pilar__xor2_2 16.27 vs xor2_2 16.27 um2 met; pilar__xnor2_1 16.27 vs xnor2_1 8.76 um2 not met (row xnor2_1-area of unmet.toml); pilar__xnor2_2 16.27 vs xnor2_2 16.27 um2 met; pilar__xor3_1 23.77 vs xor3_1 23.77 um2 met.
 
-Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 21.8, pilar__xor2_2 44.3, pilar__xnor2_1 29.8, pilar__xnor2_2 39.6, pilar__xor3_1 207.1
+Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 13.3, pilar__xor2_2 26.2, pilar__xnor2_1 14.2, pilar__xnor2_2 18.5, pilar__xor3_1 131.2

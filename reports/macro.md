@@ -15,7 +15,7 @@ Magic drc(full): 0, KLayout sky130A_mr.drc: 0 (sections: FEOL section, BEOL sect
 
 ## LVS of the tiling (cells and power only)
 
-Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (33.5 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
+Magic extraction of the tiled GDS against every placed cell with its power pins on VPWR / VGND and each signal pin a net of its own (taps and fills ignored): Circuits match uniquely. (14.8 s). This checks placement, power continuity (rails, power-column stacks, met4 straps) and the absence of shorts between abutting cells; no signal net is drawn, so it is not the macro's LVS.
 
 ## Structure against the model (iverilog)
 
@@ -23,7 +23,7 @@ The structural netlist on the library's Verilog models against the behavioural m
 
 ## Extracted-cell simulation at tt (1.8 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 315.2 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 185.2 s.
 
 - write: GATE (G<w>) -> Q 181.3-348.0 ps, WE -> Q 573.9-793.5 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
 - compare, last changing Q bit of word 0/1 -> EQ 712 ps, -> GT 604.9 ps
@@ -98,7 +98,7 @@ Compare cases (model values, every one matched by the simulation when it says ma
 
 ## Extracted-cell simulation at ss (1.6 V)
 
-16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 301.7 s.
+16 steps of 4 ns (without the skew steps: `make macro`) against the behavioural model: match; ngspice 172.5 s.
 
 - write: GATE (G<w>) -> Q 307.0-544.6 ps, WE -> Q 848.3-1143.0 ps (no read mux: every word's Q is an output, so the read access is this write-through time)
 - compare, last changing Q bit of word 0/1 -> EQ 1096.9 ps, -> GT 951.8 ps
