@@ -113,22 +113,22 @@ $(V)/yosys.json: $(VIEW_LIBS) $(V)/pilar.v pilar/views/check.py
 .PHONY: .FORCE
 .FORCE:
 
-# Mutation run (pilar/signoff/mutants.py): each damage kind at a place drawn from the run's seed
-# (MUTANT_SEED from the environment, else random; printed), one job per kind, then the table
-# (build/mutants/mutants.json). The seed file is rewritten on every run, so every run draws anew.
+# Mutation run (pilar/signoff/mutants.py): each damage kind at a place drawn from each of the
+# repository's seeds (mutants.SEEDS; MUTANT_SEED=n or random runs that one instead), one job per
+# kind and seed, then the table (build/mutants/mutants.json). No seed given: the same run.
 M := build/mutants
 MUTANT_KINDS := $(shell $(PY) -m pilar.signoff.mutants kinds)
+MUTANT_SEEDS := $(shell $(PY) -m pilar.signoff.mutants seeds $(MUTANT_SEED))
+MUTANT_JOBS := $(foreach k,$(MUTANT_KINDS),$(MUTANT_SEEDS:%=$(M)/$(k)_%.json))
 mutants: $(M)/mutants.json
-$(M)/mutants.json: $(MUTANT_KINDS:%=$(M)/%.json) pilar/signoff/mutants.py
-	$(PY) -m pilar.signoff.mutants table $@ $(MUTANT_KINDS:%=$(M)/%.json)
-$(M)/seed: .FORCE
-	$(PY) -m pilar.signoff.mutants seed $(or $(MUTANT_SEED),random) $@
-$(M)/%.json: $(M)/seed $(LIB) pilar/signoff/mutants.py pilar/signoff/damage.py
-	$(PY) -m pilar.signoff.mutants run $* $< $@
+$(M)/mutants.json: $(MUTANT_JOBS) pilar/signoff/mutants.py
+	$(PY) -m pilar.signoff.mutants table $@ $(MUTANT_JOBS)
+$(MUTANT_JOBS): $(M)/%.json: $(LIB) pilar/signoff/mutants.py pilar/signoff/damage.py
+	$(PY) -m pilar.signoff.mutants run $* $@
 # what the damages compare with: every extracted netlist (Liberty arcs), the LEF, the intact SEU run
-$(M)/liberty.json: $(CELLS:%=$(S)/%/pex.spice)
-$(M)/lef.json: $(V)/pilar.lef
-$(M)/seu.json: $(S)/pilar__dnul_1/seu_tt.json
+$(filter $(M)/liberty_%,$(MUTANT_JOBS)): $(CELLS:%=$(S)/%/pex.spice)
+$(filter $(M)/lef_%,$(MUTANT_JOBS)): $(V)/pilar.lef
+$(filter $(M)/seu_%,$(MUTANT_JOBS)): $(S)/pilar__dnul_1/seu_tt.json
 
 # The block (flows/block.mk): a routed block that uses every cell, and its sign-off.
 .PHONY: block

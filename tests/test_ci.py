@@ -2,10 +2,14 @@
 unmet.toml, judged here from this run's stage timings (build/timing.json, written by
 `make test` before pytest starts) and from the tree itself."""
 import json
+import os
 import re
+import subprocess
+import sys
+import time
 
-from pilar.signoff import mutants, unmet
-from pilar.signoff.tools import BUILD, ROOT
+from pilar.signoff import unmet
+from pilar.signoff.tools import BUILD, ROOT, TOOLS
 
 # A timing's "measured now" may differ from the row's by this much before the row is stale: the
 # same lib stage took 2563 CPU s on 2 cores and 3019 on 8 (issue 15), so CPU time moves with
@@ -80,23 +84,98 @@ def test_no_timeouts_in_seconds():
     found = [f"{p.relative_to(ROOT)}:{n}" for d in ("pilar", "flows") for p in (ROOT / d).rglob("*")
              if p.suffix in (".py", ".tcl", ".mk") for n, line in enumerate(p.read_text().splitlines(), 1)
              if re.search(r"\btimeout\s*=\s*\d", line)]
-    unmet.judge("timeouts-in-seconds", met=not found, measured=", ".join(found), count=len(found))
-
-
-def test_mutant_seeds_fixed():
-    """Issue 13: `make mutants` draws from seeds written in the repository, the same every run."""
-    r = json.loads((BUILD / "mutants" / "mutants.json").read_text())
-    fixed = getattr(mutants, "SEEDS", ())
-    unmet.judge("mutant-seeds", met=bool(fixed) and r["seed"] in fixed,
-                measured="a new random seed every run")
+    assert not found, found
 
 
 def test_ci_installs_itself():
-    """Issue 13: .ci/run installs the Debian packages of the tools it runs from one list."""
+    """Issue 13: .ci/run installs the Debian package of every command in .ci/packages that is
+    not on PATH (apt-get update once, then install), before `make test` (whose `make tools`
+    names what no package brings: magic, netgen, openroad, sta, the kit)."""
     run = (ROOT / ".ci" / "run").read_text()
-    lists = [p for p in ROOT.glob("*packages*") if p.is_file()]
-    met = "apt-get install" in run and any(p.name in run for p in lists)
-    unmet.judge("ci-self-install", met=met, measured="no package list; .ci/run installs the venv only")
+    assert "done < .ci/packages" in run and "apt-get update" in run and "apt-get install -y" in run
+    assert run.index("apt-get install") < run.index("\nmake test")
+    pkgs = dict(l.split() for l in (ROOT / ".ci" / "packages").read_text().splitlines()
+                if l.strip() and not l.startswith("#"))
+    for cmd in ("make", "git", "python3", "python3-venv", "iverilog", "vvp", "ngspice", "yosys", "klayout"):
+        assert cmd in pkgs, f"{cmd} has no Debian package in .ci/packages"
+    for tool in TOOLS:
+        assert tool in pkgs or tool in NO_PACKAGE, f"{tool}: neither in .ci/packages nor named as without one"
+
+
+NO_PACKAGE = ("magic", "netgen", "openroad", "sta")    # named by `make tools` when absent
+
+
+def test_missing_kit_is_named(tmp_path):
+    """`make tools` names an absent kit, as it names absent tools (test_checks_fail has those)."""
+    p = subprocess.run(["make", "--no-print-directory", "tools"], cwd=ROOT, capture_output=True, text=True,
+                       env={**os.environ, "PDK_ROOT": str(tmp_path / "nowhere")})
+    assert p.returncode != 0 and f"{tmp_path / 'nowhere'}/sky130A/libs.tech" in p.stderr, p.stderr
+
+
+def test_wrong_kit_is_refused(lib, tmp_path):
+    """A kit variant other than sky130A, given to make or to a flow, is refused naming it (the
+    made-up name nokit), and no result is written."""
+    p = subprocess.run(["make", "--no-print-directory", "PDK=nokit", "tools"], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "PDK=nokit" in p.stderr, p.stderr
+    out = tmp_path / "drc.json"
+    p = subprocess.run([sys.executable, "-m", "pilar.signoff.drc", str(lib), "pilar__inv_1", str(out)],
+                       cwd=ROOT, env={**os.environ, "PDK": "nokit"}, capture_output=True, text=True)
+    assert p.returncode != 0 and "PDK=nokit" in p.stderr and not out.exists(), p.stderr
+
+
+def test_one_ngspice_thread():
+    """Every deck under build/ ran beside a .spiceinit that sets one thread (ngspice reads the
+    .spiceinit of its working folder; it ignores OMP_NUM_THREADS)."""
+    decks = list(BUILD.rglob("*.cir"))
+    assert len(decks) > 50, "too few ngspice decks under build/: did `make test` run?"
+    bad = [str(p.relative_to(BUILD)) for p in decks if not (p.parent / ".spiceinit").exists()
+           or "set num_threads=1" not in (p.parent / ".spiceinit").read_text().splitlines()]
+    assert not bad, bad
+
+
+def test_run_folders_are_disjoint():
+    """Two cells' sim and retention jobs run at once (make -j4, results in a folder of this
+    test): every file they write lies in the run folder of exactly one of them, and no two of
+    those folders share a path."""
+    cells = ("pilar__ce2_1", "pilar__cec_1")
+    jobs = {(verb, c): BUILD / verb / c for verb in ("sim", "retention") for c in cells}
+    for a in jobs.values():
+        for b in jobs.values():
+            assert a == b or not (a in b.parents or b in a.parents)
+    out = BUILD / "check_folders"
+    targets = [f"{out.relative_to(ROOT)}/{c}/{v}.json" for v, c in jobs]
+    for c in cells:     # each job reads its cell's extracted netlist from the result folder
+        (out / c).mkdir(parents=True, exist_ok=True)
+        (out / c / "pex.spice").write_bytes((BUILD / "signoff" / c / "pex.spice").read_bytes())
+    for t in targets:
+        (ROOT / t).unlink(missing_ok=True)
+    t0 = time.time()
+    time.sleep(1.1)     # file times have 1 s resolution on some file systems
+    p = subprocess.run(["make", "--no-print-directory", "-j4", "-f", "flows/signoff.mk", f"PY={sys.executable}",
+                        "LIB=build/gds/pilar.gds", f"S={out.relative_to(ROOT)}", *targets], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    written = [f for f in BUILD.rglob("*") if f.is_file() and f.stat().st_mtime >= t0
+               and out not in f.parents and (BUILD / "models") not in f.parents]
+    assert written
+    stray = [str(f) for f in written if sum(d in f.parents for d in jobs.values()) != 1]
+    assert not stray, f"written outside the jobs' own run folders: {stray[:10]}"
+    for job, d in jobs.items():
+        assert any(d in f.parents for f in written), f"{job} wrote nothing in {d}"
+
+
+def test_fixtures_committed():
+    """Every file under tests/ is in git (none hidden by .gitignore), and .gitignore hides the
+    flows' bulky outputs."""
+    ignore = (ROOT / ".gitignore").read_text().split()
+    for pat in ("*.spef", "*.def", "*.log"):
+        assert pat in ignore, f".gitignore does not hide {pat}"
+    p = subprocess.run(["git", "status", "--porcelain", "--ignored", "--untracked-files=all", "tests"],
+                       cwd=ROOT, capture_output=True, text=True, check=True)
+    loose = [l for l in p.stdout.splitlines() if l[:2] in ("??", "!!")
+             and "__pycache__" not in l and ".pytest_cache" not in l]
+    assert not loose, f"files under tests/ not committed: {loose}"
 
 
 def test_spec_file():

@@ -14,7 +14,7 @@ from pilar.signoff.tools import BUILD, ROOT, pdk
 from pilar.views import char as CH
 from pilar.views import check
 from pilar.views.char import CORNERS
-from pilar.views.check import INTERP_SEED, INTERP_TOL, SWEEP_CELLS
+from pilar.views.check import INTERP_SEEDS, INTERP_TOL, SWEEP_CELLS
 
 VIEWS = BUILD / "views"
 CASES = ROOT / "tests" / "cases"
@@ -95,17 +95,32 @@ def test_interpolation():
     (sweep.json), each point within 10% of the Liberty's bilinear interpolation. Points above it
     are the row interp-10pct (count and worst error)."""
     r, sw = result("interp.json"), result("sweep.json")
-    print(f"interpolation draw: seed {r['seed']}")
-    assert r["seed"] == INTERP_SEED, "the check ran on another seed than the repository's"
-    assert len(r["cells"]) == sum(c.kind in ("logic", "state") for c in CELLS)
+    print(f"interpolation draw: seeds {r['seeds']}")
+    assert r["seeds"] == list(INTERP_SEEDS), "the check ran on other seeds than the repository's"
+    cells = [c for c in CELLS if c.kind in ("logic", "state")]
+    assert [(p["seed"], p["cell"]) for p in r["points"]] == [(s, c.name) for s in INTERP_SEEDS for c in cells]
     assert sw["tolerance"] == r["tolerance"] == INTERP_TOL
     assert len(sw["points"]) == sum(2 * (len(CH.LOADS) - 1) * len(C.get(n).inputs) * len(C.get(n).outputs)
                                     for n in SWEEP_CELLS)
-    points = list(r["cells"].values()) + sw["points"]
+    points = r["points"] + sw["points"]
     bad = [p for p in points if not p["pass"]]
     worst = max(max(p["delay"]["error"], p["transition"]["error"]) for p in points)
     unmet.judge("interp-10pct", met=not bad, measured=f"{len(bad)} points above 10%, worst {worst:.1%}",
                 count=len(bad), value=round(100 * worst, 1), tol=0.1)
+
+
+def test_interpolation_draw_repeats(tmp_path):
+    """The draw is a function of the seed alone: drawn twice it picks the same points, and they
+    are the points the check simulated."""
+    r = result("interp.json")
+    by = {(p["seed"], p["cell"]): p for p in r["points"]}
+    for seed in INTERP_SEEDS:
+        for c in (c for c in CELLS if c.kind in ("logic", "state")):
+            a = check.draw(seed, c, tmp_path / "a" / c.name)
+            assert a == check.draw(seed, c, tmp_path / "b" / c.name)
+            slew, load = check.between(*a[2:])
+            p = by[(seed, c.name)]
+            assert (p["corner"], p["slew_ns"], p["load_pF"]) == (a[0], slew, load)
 
 
 def test_opensta():

@@ -51,7 +51,7 @@ def main(gds, out):
                      + "".join(f'ignore class "-circuit1 {c}"\nignore class "-circuit2 {c}"\n' for c in empty))
     report = W / "netgen.txt"
     run(["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {TILED}", f"{ref.resolve()} {TILED}",
-         str(setup.resolve()), report.name], W, "netgen.log", timeout=1200)
+         str(setup.resolve()), report.name], W, "netgen.log")
     text = report.read_text(errors="replace")
     final = re.findall(r"Final result: (.*)", text)
     res = {"layout": TILED, "scope": "tiling only: cells, power; signal pins unconnected on both sides",

@@ -285,8 +285,7 @@ def main(corner, out, quick=False, rerun=True):
     (work / "macro.cir").write_text(text)
     t1 = time.time()
     if rerun or not (work / "wave.txt").exists():
-        run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env=tools.NGSPICE_ENV,
-            timeout=5400)
+        run(["ngspice", "-b", "macro.cir"], work, "ngspice.log", env=tools.NGSPICE_ENV)
         t_sim = time.time() - t1
     else:                               # `analyse`: the waveforms of the last run, measured again
         prev = json.loads(Path(out).read_text()) if Path(out).exists() else {}

@@ -45,7 +45,7 @@ def env():
 
 def openroad(script, log, **extra):
     run(["openroad", "-exit", "-no_init", "-threads", "2", str(BF / script)], B, log,
-        env={**env(), **extra}, timeout=900)
+        env={**env(), **extra})      # detailed route is capped by its iteration count
     return {m.group(1): float(m.group(2))
             for m in re.finditer(r"^TIME (\S+) ([\d.]+)", (B / log).read_text(), re.M)}
 

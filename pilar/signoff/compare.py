@@ -23,7 +23,7 @@ import klayout.db as kdb
 from pilar.signoff.extract import extract, subckt
 from pilar.signoff.sim import ngspice
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, pdk, write_json, models
+from pilar.signoff.tools import BUILD, models, pdk, run_folder, write_json
 
 OURS, KIT = "pilar__dnul_1", "sky130_fd_sc_hd__dlxtp_1"
 CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}
@@ -169,7 +169,8 @@ def main(out, lib="build/gds/pilar.gds"):
     res = {"area_um2": {OURS: area(OURS), KIT: area(KIT)}, "paper_dnul": PAPER}
     # one ngspice process per corner, side by side (each is a few minutes of one core)
     with ThreadPoolExecutor(len(CORNERS)) as pool:
-        runs = {corner: pool.submit(measure, corner, netlists, work) for corner in CORNERS}
+        runs = {corner: pool.submit(measure, corner, netlists, run_folder("compare", corner))
+                for corner in CORNERS}
     res.update({corner: r.result() for corner, r in runs.items()})
     res["seconds"] = round(time.time() - t0, 1)
     write_json(out, res)

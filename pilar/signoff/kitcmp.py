@@ -24,7 +24,7 @@ from pilar import cells as C
 from pilar.signoff.extract import extract, subckt
 from pilar.signoff.sim import CORNERS, EDGE, LOAD
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, NGSPICE_ENV, ROOT, pdk, run, write_json, models
+from pilar.signoff.tools import BUILD, NGSPICE_ENV, ROOT, models, pdk, run, run_folder, write_json
 
 OURS = "pilar__cmp4_1"
 KIT_LIB = "libs.ref/sky130_fd_sc_hd"
@@ -102,7 +102,7 @@ def deck(corner, ours_net, kit_text, seq, workdir):
     lib, vdd, temp = CORNERS[corner]
     cell = C.get(OURS)
     lines = [f"* {OURS} vs kit netlist at {corner}", models(lib),
-             f".include {Path(ours_net).resolve()}", f".include kit_cells.spice", kit_text,
+             f".include {Path(ours_net).resolve()}", f".include {(WORK / 'kit_cells.spice').resolve()}", kit_text,
              f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     for i in cell.inputs:
         pts, level = [f"0 {seq[0][i] * vdd}"], seq[0][i]
@@ -126,8 +126,7 @@ def deck(corner, ours_net, kit_text, seq, workdir):
     workdir = Path(workdir)
     tools.spiceinit(workdir)
     (workdir / f"{corner}.cir").write_text("\n".join(lines) + "\n")
-    run(["ngspice", "-b", f"{corner}.cir"], workdir, f"{corner}.log", env=NGSPICE_ENV,
-        timeout=3600)      # one long transient: several minutes on a loaded machine
+    run(["ngspice", "-b", f"{corner}.cir"], workdir, f"{corner}.log", env=NGSPICE_ENV)
     return Path(workdir) / f"{corner}.dat", vdd
 
 
@@ -228,7 +227,8 @@ def main(out, corners=("tt", "ss")):
     kit = kit_subckt(insts, nets)
     # one ngspice process per corner, side by side (each is one long transient)
     with ThreadPoolExecutor(len(corners)) as pool:
-        runs = {corner: pool.submit(deck, corner, ours, kit, seq, WORK) for corner in corners}
+        runs = {corner: pool.submit(deck, corner, ours, kit, seq, run_folder("kitcmp", corner))
+                for corner in corners}
     for corner, r in runs.items():
         dat, vdd = r.result()
         result[corner] = summary(arcs(dat, vdd, seq))

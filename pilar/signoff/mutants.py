@@ -17,12 +17,14 @@ seeded random choice, each of which the check meant for it must catch.
 Every candidate set is derived from the cell list and the layout (connectivity by KLayout),
 never typed. A draw whose damage changes nothing that the check is meant to see (no new
 violation of the rule, no node split, the same function, a LEF rectangle still on its shape,
-...) is drawn again from the same random stream, so a seed repeats a run exactly.
+...) is drawn again from the same random stream, so a seed repeats a run exactly. Every kind
+runs at each of the repository's SEEDS, so one run tries several places and every run tries
+the same ones; MUTANT_SEED=n (or random) runs one other seed instead, for exploring.
 
   python -m pilar.signoff.mutants kinds                 the damage kinds (for make)
-  python -m pilar.signoff.mutants seed SEED|random OUT   the run's seed (MUTANT_SEED)
-  python -m pilar.signoff.mutants run KIND SEEDFILE OUT.json
-  python -m pilar.signoff.mutants table OUT.json KIND.json...   join, print the table
+  python -m pilar.signoff.mutants seeds [SEED|random]   the run's seeds (SEEDS unless given)
+  python -m pilar.signoff.mutants run KIND_SEED OUT.json
+  python -m pilar.signoff.mutants table OUT.json KIND_SEED.json...   join, print the table
 """
 import json
 import random
@@ -41,6 +43,7 @@ MEANT = {"spacing": ("magic_drc", "klayout_drc"), "contact": ("lvs",), "swap": (
          "cut": ("lvs", "sim"), "lef": ("lef_check",), "liberty": ("interp",),
          "cmp4": ("lvs", "sim"), "seu": ("seu",)}
 MAX_DRAWS = 400
+SEEDS = (1, 2, 3)        # every run: each kind at each of these seeds (printed with the table)
 CMP4 = "pilar__cmp4_1"
 SEU_CELL = "pilar__dnul_1"
 SIM_CORNER = "ss"        # the damaged copies' extracted simulation, like the SEU damaged run at one corner
@@ -656,7 +659,7 @@ def run_seu(rng, lib, work):
 def run(kind, seed, out):
     from pilar.signoff.tools import write_json
     lib, root, _ = _paths()
-    work = root / kind
+    work = root / f"{kind}_{seed}"
     if work.exists():
         import shutil
         shutil.rmtree(work)
@@ -680,29 +683,29 @@ def run(kind, seed, out):
 
 
 def table(rows):
-    head = ("damage", "cell", "where", "caught by")
-    body = [(r["damage"], r["cell"], r["where"],
+    head = ("damage", "seed", "cell", "where", "caught by")
+    body = [(r["damage"], str(r["seed"]), r["cell"], r["where"],
              ", ".join(f"{n}: {'yes' if r['checks'].get(n, {}).get('caught') else 'NO'}" for n in r["meant"]))
             for r in rows]
-    wid = [max(len(x[k]) for x in [head, *body]) for k in range(3)]
-    lines = [f"{head[0]:<{wid[0]}}  {head[1]:<{wid[1]}}  {head[2]:<{wid[2]}}  {head[3]}"]
+    wid = [max(len(x[k]) for x in [head, *body]) for k in range(4)]
+    fmt = lambda x: "  ".join(f"{x[k]:<{wid[k]}}" for k in range(4)) + f"  {x[4]}"
+    lines = [fmt(head)]
     lines.append("-" * len(lines[0]))
-    lines += [f"{a:<{wid[0]}}  {b:<{wid[1]}}  {c:<{wid[2]}}  {d}" for a, b, c, d in body]
+    lines += [fmt(x) for x in body]
     return "\n".join(lines)
 
 
 def join(out, parts):
     from pilar.signoff.tools import write_json
     rows = [json.loads(Path(p).read_text()) for p in parts]
-    rows.sort(key=lambda r: KINDS.index(r["kind"]))
-    seeds = {r["seed"] for r in rows}
-    if len(seeds) != 1:
-        raise SystemExit(f"mutant rows come from different seeds {sorted(seeds)}: rerun `make mutants`")
-    seed = seeds.pop()
-    missing = [k for k in KINDS if k not in {r["kind"] for r in rows}]
-    write_json(out, {"seed": seed, "rows": rows, "missing": missing,
+    rows.sort(key=lambda r: (KINDS.index(r["kind"]), r["seed"]))
+    seeds = sorted({r["seed"] for r in rows})
+    missing = [f"{k}_{s}" for k in KINDS for s in seeds
+               if (k, s) not in {(r["kind"], r["seed"]) for r in rows}]
+    write_json(out, {"seeds": seeds, "rows": rows, "missing": missing,
                      "pass": not missing and all(r["caught"] for r in rows)})
-    print(f"\nmutants: seed {seed} (MUTANT_SEED={seed} repeats this run)\n{table(rows)}", flush=True)
+    print(f"\nmutants: seeds {' '.join(map(str, seeds))} (MUTANT_SEED=n runs seed n alone)\n"
+          f"{table(rows)}", flush=True)
     if missing or not all(r["caught"] for r in rows):
         sys.exit("mutants: a damage was not caught by every check meant for it (see the table)")
 
@@ -710,13 +713,14 @@ def join(out, parts):
 def main(argv):
     if argv == ["kinds"]:
         print(" ".join(ORDER))
-    elif argv[:1] == ["seed"] and len(argv) == 3:
-        seed = random.SystemRandom().randrange(1 << 30) if argv[1] in ("", "random") else int(argv[1])
-        Path(argv[2]).parent.mkdir(parents=True, exist_ok=True)
-        Path(argv[2]).write_text(f"{seed}\n")
-        print(f"mutants: seed {seed} (MUTANT_SEED={seed} repeats this run)", flush=True)
-    elif argv[:1] == ["run"] and len(argv) == 4 and argv[1] in KINDS:
-        run(argv[1], int(Path(argv[2]).read_text()), argv[3])
+    elif argv[:1] == ["seeds"] and len(argv) <= 2:
+        arg = argv[1] if argv[1:] else ""
+        seeds = (SEEDS if arg == "" else [random.SystemRandom().randrange(1 << 30)] if arg == "random"
+                 else [int(arg)])
+        print(" ".join(map(str, seeds)))
+    elif argv[:1] == ["run"] and len(argv) == 3 and argv[1].rpartition("_")[0] in KINDS:
+        kind, _, seed = argv[1].rpartition("_")
+        run(kind, int(seed), argv[2])
     elif argv[:1] == ["table"] and len(argv) >= 3:
         join(argv[1], argv[2:])
     else:

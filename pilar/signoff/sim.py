@@ -259,7 +259,7 @@ def main(cell, netlist, out):
 if __name__ == "__main__":
     if sys.argv[1:2] == ["retention"] and len(sys.argv) == 5:
         write_json(sys.argv[4], retention(C.get(sys.argv[2]), sys.argv[3],
-                                          BUILD / "sim" / sys.argv[2] / "retention"))
+                                          tools.run_folder("retention", sys.argv[2])))
     elif len(sys.argv) == 4:
         main(*sys.argv[1:])
     else:

@@ -14,13 +14,35 @@ BUILD = ROOT / "build"
 TOOLS = ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "openroad", "sta", "yosys")
 
 
+KIT = "sky130A"          # the one process PILAR is drawn on
+
+
+def kit_name():
+    """The kit variant asked for (PDK in the environment, as the kit's own flows take it); PILAR
+    refuses any other than KIT, naming it."""
+    name = os.environ.get("PDK") or KIT
+    if name != KIT:
+        raise SystemExit(f"PDK={name}: PILAR is drawn on {KIT} only "
+                         f"(its rules, layers and cells are {KIT}'s); unset PDK or set PDK={KIT}")
+    return name
+
+
 def pdk():
     root = os.environ.get("PDK_ROOT", "")
-    return Path(root) / "sky130A"
+    return Path(root) / kit_name()
+
+
+def run_folder(*parts):
+    """The scratch folder of one worker, build/<verb>/<cell or case>/...: every job that can run
+    beside another gets a folder of its own (no two parallel jobs write into one)."""
+    path = BUILD.joinpath(*map(str, parts))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
 
 
 def missing():
     """Names of absent tools and kit files, empty when all are there."""
+    kit_name()
     out = [t for t in TOOLS if shutil.which(t) is None]
     if not os.environ.get("PDK_ROOT"):
         out.append("PDK_ROOT (environment variable)")
@@ -29,7 +51,7 @@ def missing():
                     "libs.tech/klayout/drc/sky130A_mr.drc", "libs.tech/combined/sky130.lib.spice",
                     "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"):
             if not (pdk() / rel).exists():
-                out.append(f"$PDK_ROOT/sky130A/{rel}")
+                out.append(f"{pdk() / rel} ($PDK_ROOT/{KIT}/{rel})")
     return out
 
 
@@ -115,13 +137,15 @@ def spiceinit(workdir):
     os.replace(tmp, Path(workdir) / ".spiceinit")
 
 
-def run(cmd, cwd, log, env=None, timeout=600):
-    """Run a tool with its output in `log`; raise with the log's tail if it fails."""
+def run(cmd, cwd, log, env=None):
+    """Run a tool with its output in `log`; raise with the log's tail if it fails. No limit in
+    seconds: the tools' own counts (router iterations, bisection rounds) bound a run, and CI's
+    wall clock bounds the whole."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     with open(cwd / log, "w") as f:
         p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                           env={**os.environ, **(env or {})}, timeout=timeout)
+                           env={**os.environ, **(env or {})})
     if p.returncode != 0:
         tail = (cwd / log).read_text(errors="replace").splitlines()[-15:]
         raise RuntimeError(f"{cmd[0]} failed (exit {p.returncode}) in {cwd}:\n" + "\n".join(tail))

@@ -1,7 +1,9 @@
 """Checks of the generated views (build/views/), each writing a JSON result for the tests.
 
-  interp SEED|random OUT.json  for every cell with arcs, one arc, corner and table point between
-                               index points (drawn from SEED, printed) re-simulated in ngspice on
+  interp default|SEED|random OUT.json
+                               for every cell with arcs and every seed (default: INTERP_SEEDS),
+                               one arc, corner and table point between
+                               index points (drawn from the seed, printed) re-simulated in ngspice on
                                the extracted netlist; delay and transition must be within
                                INTERP_TOL of the Liberty's bilinear interpolation
   sweep OUT.json               every arc at every load midpoint of the top slew interval at ff,
@@ -23,12 +25,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from pilar import cells as C
-from pilar.signoff.tools import BUILD, run, write_json
+from pilar.signoff.tools import BUILD, run, run_folder, write_json
 from pilar.views import char as CH
 
 VIEWS = BUILD / "views"
 INTERP_TOL = 0.10
-INTERP_SEED = 12     # the draw of `make views` unless SEED= is given (a run repeats)
+INTERP_SEEDS = (12, 13, 14)    # the draw of `make views` unless SEED= is given: every run the same
 # where a sweep of every midpoint of these cells at all corners found points above INTERP_TOL:
 # ff, the top slew interval (0.7-1.5 ns), rising input into falling output
 SWEEP_CELLS = ("pilar__inv_1", "pilar__inv_2", "pilar__nand2_1", "pilar__buf_2")
@@ -161,32 +163,48 @@ def compare(got, tables, arc, slew, load):
     return res
 
 
-def interp_one(c, rng, libs):
+def draw(seed, c, work):
+    """The point one seed draws for one cell: (corner, arc, slew interval i, load interval j),
+    the same on every run (random.Random seeded with the seed and the cell's name)."""
+    rng = random.Random(f"{seed}:{c.name}")
     corner = rng.choice(sorted(CH.CORNERS))
-    work = BUILD / "views" / "interp" / c.name
-    work.mkdir(parents=True, exist_ok=True)
     arc = rng.choice(CH.arcs(c, CH.step_fn(c, CH.behaviour(c, work))))
-    i, j = rng.randrange(len(CH.SLEWS) - 1), rng.randrange(len(CH.LOADS) - 1)
+    return corner, arc, rng.randrange(len(CH.SLEWS) - 1), rng.randrange(len(CH.LOADS) - 1)
+
+
+def interp_one(seed, c, libs):
+    work = run_folder("views", "interp", seed, c.name)
+    corner, arc, i, j = draw(seed, c, work)
     slew, load = between(i, j)
     got = resimulate(c, corner, arc, i, j, work)
-    return c.name, {"corner": corner, **compare(got, timing_tables(libs[corner], c.name), arc, slew, load)}
+    return {"seed": seed, "cell": c.name, "corner": corner,
+            **compare(got, timing_tables(libs[corner], c.name), arc, slew, load)}
 
 
-def interp(seed, out):
-    seed = (random.SystemRandom().randrange(1 << 30) if seed == "random"
-            else INTERP_SEED if seed == "default" else int(seed))
-    print(f"interpolation check: seed {seed} (SEED={seed} repeats this draw)", flush=True)
+def seeds_of(arg):
+    """The draw's seeds: "default" the repository's INTERP_SEEDS, "random" one new seed, else
+    the one seed given."""
+    if arg == "default":
+        return list(INTERP_SEEDS)
+    return [random.SystemRandom().randrange(1 << 30) if arg == "random" else int(arg)]
+
+
+def interp(arg, out):
+    seeds = seeds_of(arg)
+    print(f"interpolation check: seeds {' '.join(map(str, seeds))} (SEED=n draws from seed n, "
+          f"SEED=random from a new one)", flush=True)
     t0 = time.time()
     libs = {k: parse_liberty(lib_path(k).read_text()) for k in CH.CORNERS}
     cells = [c for c in C.CELLS if c.kind in ("logic", "state")]
-    rngs = {c.name: random.Random(f"{seed}:{c.name}") for c in cells}
+    jobs = [(seed, c) for seed in seeds for c in cells]
     with ThreadPoolExecutor(max_workers=2) as ex:
-        res = dict(ex.map(lambda c: interp_one(c, rngs[c.name], libs), cells))
-    for name, r in res.items():
-        print(f"  {name:16} {r['corner']} {r['arc']:28} slew {r['slew_ns']} load {r['load_pF']}: "
-              f"delay err {r['delay']['error']:.1%}, transition err {r['transition']['error']:.1%}")
-    write_json(out, {"seed": seed, "tolerance": INTERP_TOL, "cells": res,
-                     "pass": all(r["pass"] for r in res.values()), "seconds": round(time.time() - t0, 1)})
+        points = list(ex.map(lambda job: interp_one(*job, libs), jobs))
+    for r in points:
+        print(f"  {r['seed']:<4} {r['cell']:16} {r['corner']} {r['arc']:28} slew {r['slew_ns']} "
+              f"load {r['load_pF']}: delay err {r['delay']['error']:.1%}, "
+              f"transition err {r['transition']['error']:.1%}")
+    write_json(out, {"seeds": seeds, "tolerance": INTERP_TOL, "points": points,
+                     "pass": all(r["pass"] for r in points), "seconds": round(time.time() - t0, 1)})
 
 
 def sweep(out):
@@ -198,8 +216,7 @@ def sweep(out):
     points = []
     for name in SWEEP_CELLS:
         c = C.get(name)
-        work = VIEWS / "sweep" / name
-        work.mkdir(parents=True, exist_ok=True)
+        work = run_folder("views", "sweep", name)
         nxt = CH.step_fn(c, CH.behaviour(c, work))
         arclist = CH.arcs(c, nxt)
         mids = [between(i, j) for j in range(len(CH.LOADS) - 1)]

@@ -17,7 +17,19 @@ run). `make release` tags HEAD and copies lib/ and reports/ to build/release/<ta
 naming the rows, while the list holds one.
 
 Needs on PATH: magic, netgen, klayout, ngspice, iverilog, openroad, sta, yosys, and the kit at
-`$PDK_ROOT/sky130A`. `make` stops at once with a list of whatever is missing. The Makefile makes
+`$PDK_ROOT/sky130A`. `make` stops at once with a list of whatever is missing. .ci/run installs
+first, from Debian (`apt-get update` once, then `apt-get install -y`), the package of every
+command of .ci/packages that is not on PATH (make, git, python3 and its venv, iverilog, ngspice,
+yosys, klayout); magic, netgen, openroad, sta and the kit have no usable Debian package and are
+named when absent. It passes with an empty HOME (`HOME=$(mktemp -d) bash .ci/run`). PILAR is
+drawn on sky130A only: a PDK variable naming another variant (`make PDK=nokit`, or PDK=nokit
+in a flow's environment) is refused with its name.
+
+Runs repeat: the mutation run and the interpolation draw take their seeds from the repository
+(printed), every ngspice run has one thread (`set num_threads=1` in the .spiceinit beside its
+deck), every job that can run beside another writes in a run folder of its own
+(build/<verb>/<cell or corner>/), and no tool run is limited in seconds: the tools' own counts
+bound them (detailed-route iterations, bisection rounds), and CI's wall clock bounds the whole. The Makefile makes
 its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 
 `make test` (pilar/signoff/stages.py) runs the stages in order, each a `make -j$(nproc)` over
@@ -235,14 +247,16 @@ cell, every check:
    cell within 5% XOR/union at any of them, no kit cell name in our hierarchy. The result
    counts the kit cells compared (or bounded by area); a kit with none fails.
 5. Every check rejects a damaged input of tests/cases/ (tests/test_checks_fail.py).
-6. Mutation run (`make mutants`, a stage of `make test`; see below): damages at places drawn at
-   random each run, each caught by the checks meant for it (tests/test_mutants.py).
+6. Mutation run (`make mutants`, a stage of `make test`; see below): damages at places drawn
+   from the repository's seeds, each caught by the checks meant for it (tests/test_mutants.py).
 
 ## The damage table (`make mutants`)
 
-pilar/signoff/mutants.py damages copies under build/mutants/ (never the sources) at a place drawn
-from a seed, which is printed: `MUTANT_SEED=n make mutants` repeats a run, without it every run
-draws anew. Candidates come from the cell list and the layout (KLayout connectivity of the
+pilar/signoff/mutants.py damages copies under build/mutants/ (never the sources) at places drawn
+from seeds written in the repository (mutants.SEEDS = 1, 2, 3, printed with the table): every
+kind runs at each seed, so one run tries three places per kind and every run tries the same
+ones (two runs in a row give the same table). `MUTANT_SEED=n make mutants` runs seed n alone
+and `MUTANT_SEED=random` a new one, for exploring. Candidates come from the cell list and the layout (KLayout connectivity of the
 cell), never from typed coordinates; a draw that changes nothing the check could see (no new
 violation of the rule in KLayout's own spacing check, no node split, the same function per the
 Verilog model, a LEF rectangle still on its shape) is drawn again from the same stream.
@@ -262,24 +276,41 @@ Damage 5 replays the characterization's timeline (its settle time, from
 build/signoff/<cell>/char_<corner>.json, as the interpolation check does), so it runs after
 `make char`; cells a Liberty lacks (pilar__cmp4_1 in the committed lib/) or without a
 characterization result are left out and named in the row, and the point must also pass on the
-intact table (a stale Liberty shows up there, not as a caught damage). Each kind is one make job (JOBS in parallel, slowest first); the rows are joined into
+intact table (a stale Liberty shows up there, not as a caught damage). Each kind and seed is one make job (JOBS in parallel, slowest first), in its own folder build/mutants/<kind>_<seed>/; the rows are joined into
 build/mutants/mutants.json and printed as a table; tests/test_mutants.py asserts every row was
 caught by every check meant for it. The damaged copies are simulated at one corner (ss, every
 vector against the model): a broken connection is a logic fault, and the comparator's 256
 vectors are the run's longest job (with the SEU damaged run). An example:
 
-    $ MUTANT_SEED=215894434 make mutants
+    $ make mutants
     ...
-    damage                  cell            where                                                            caught by
-    ------------------------------------------------------------------------------------------------------------------
-    1 spacing below rule    pilar__tcec_1   met1 box [1.52, 0.815, 1.905, 1.045], gap 0.105 < 0.14           magic_drc: yes, klayout_drc: yes
-    2 only contact removed  pilar__cmp4_1   mcon at [1.475, 1.81, 1.625, 1.96]                               lvs: yes
-    3 inputs swapped        pilar__tcec_1   pin labels A <-> CKN                                             lvs: yes, sim: yes
-    3 inner node cut        pilar__xor2_1   met2 cut at [1.41, 1.88, 1.475, 1.89] (3 shapes)                 lvs: yes, sim: yes
-    4 LEF pin moved         pilar__iscc_1   Y met1 (0.145, 0.38, 0.375, 0.67) -> (0.815, 0.38, 1.045, 0.67)  lef_check: yes
-    5 Liberty delay halved  pilar__xnor2_2  tt A->Y cell_fall x0.5, at 0.01581 ns, 0.02828 pF                interp: yes
-    6 cmp4 A/B swapped      pilar__cmp4_1   bits 1,2,3 (A<->B)                                               lvs: yes, sim: yes
-    7 ISC input cut         pilar__dnul_1   ISC0 N gate mcon at [8.215, 0.93]                                seu: yes
+    mutants: seeds 1 2 3 (MUTANT_SEED=n runs seed n alone)
+    damage                  seed  cell            where                                                               caught by
+    ---------------------------------------------------------------------------------------------------------------------------
+    1 spacing below rule    1     pilar__xor3_1   li1 box [4.08, 1.385, 4.525, 1.555], gap 0.085 < 0.17               magic_drc: yes, klayout_drc: yes
+    1 spacing below rule    2     pilar__dnul_1   met1 box [0.76, 4.44, 1.14, 4.625], gap 0.050 < 0.14                magic_drc: yes, klayout_drc: yes
+    1 spacing below rule    3     pilar__dhbuf_1  li1 box [0.605, 2.805, 0.775, 3.04], gap 0.100 < 0.17               magic_drc: yes, klayout_drc: yes
+    2 only contact removed  1     pilar__dnulk_1  mcon at [2.55, 1.395, 2.7, 1.545]                                   lvs: yes
+    2 only contact removed  2     pilar__xnor2_2  licon1 at [0.4, 0.855, 0.55, 1.005]                                 lvs: yes
+    2 only contact removed  3     pilar__xnor2_2  licon1 at [2.55, 1.395, 2.7, 1.545]                                 lvs: yes
+    3 inputs swapped        1     pilar__isc_1    pin labels C <-> P                                                  lvs: yes, sim: yes
+    3 inputs swapped        2     pilar__tcec_1   pin labels A <-> CK                                                 lvs: yes, sim: yes
+    3 inputs swapped        3     pilar__isc_1    pin labels C <-> N                                                  lvs: yes, sim: yes
+    3 inner node cut        1     pilar__xor3_1   met3 cut at [4.662, 0.365, 4.672, 0.685] (3 shapes)                 lvs: yes, sim: yes
+    3 inner node cut        2     pilar__xor2_2   met2 cut at [3.587, 0.865, 3.597, 0.995] (2 shapes)                 lvs: yes, sim: yes
+    3 inner node cut        3     pilar__xor2_2   met2 cut at [2.055, 1.88, 2.12, 1.89] (2 shapes)                    lvs: yes, sim: yes
+    4 LEF pin moved         1     pilar__cec_1    B met1 (1.15, 0.815, 1.52, 1.045) -> (1.69, 0.32, 2.06, 0.55)       lef_check: yes
+    4 LEF pin moved         2     pilar__nor2_1   B li1 (0.945, 1.075, 1.275, 1.245) -> (0.64, 0.215, 0.97, 0.385)    lef_check: yes
+    4 LEF pin moved         3     pilar__inv_2    A li1 (0.105, 1.075, 0.435, 1.245) -> (0.815, 1.075, 1.145, 1.245)  lef_check: yes
+    5 Liberty delay halved  1     pilar__dnulk_1  ff GATE->Q cell_rise x0.5, at 0.2117 ns, 0.01342 pF                 interp: yes
+    5 Liberty delay halved  2     pilar__xor3_1   ff B->X cell_fall x0.5, at 0.4733 ns, 0.01342 pF                    interp: yes
+    5 Liberty delay halved  3     pilar__xnor2_2  ss A->Y cell_rise x0.5, at 1.025 ns, 0.02828 pF                     interp: yes
+    6 cmp4 A/B swapped      1     pilar__cmp4_1   bits 0 (A<->B)                                                      lvs: yes, sim: yes
+    6 cmp4 A/B swapped      2     pilar__cmp4_1   bits 3 (A<->B)                                                      lvs: yes, sim: yes
+    6 cmp4 A/B swapped      3     pilar__cmp4_1   bits 0,2,3 (A<->B)                                                  lvs: yes, sim: yes
+    7 ISC input cut         1     pilar__dnul_1   ISC4 P gate mcon at [0.475, 3.97]                                   seu: yes
+    7 ISC input cut         2     pilar__dnul_1   ISC5 P gate mcon at [1.765, 1.47]                                   seu: yes
+    7 ISC input cut         3     pilar__dnul_1   ISC3 N gate mcon at [2.625, 4.51]                                   seu: yes
 
 ## The block (`make block`)
 
