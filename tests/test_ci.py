@@ -11,10 +11,16 @@ import time
 from pilar.signoff import unmet
 from pilar.signoff.tools import BUILD, ROOT, TOOLS
 
-# A timing's "measured now" may differ from the row's by this much before the row is stale: the
-# same lib stage took 2563 CPU s on 2 cores and 3019 on 8 (issue 15), so CPU time moves with
-# the host and its load.
-TIME_TOL = 0.25
+# A timing's "measured now" may differ from the row's by this factor either way before the row
+# is stale: wall and CPU seconds move with the host and whatever else runs on it. Seen for the
+# same lib stage on this machine: 1752, 2484 and 3019 CPU s (8 cores, other jobs beside it or
+# not) and 2563 on 2 cores (issue 15); 1.72x from the least to the most.
+TIME_FACTOR = 1.75
+
+
+def timed(row, met, secs, measured):
+    """judge() for a time figure: the row's value within TIME_FACTOR of this run's."""
+    unmet.judge(row, met=met, measured=measured, value=max(secs, 1), factor=TIME_FACTOR)
 
 
 def timing():
@@ -43,8 +49,7 @@ def test_ci_time_2core():
     secs, proven = two_core_seconds(timing())
     how = "measured on 2 cores" if proven else "least possible on 2 cores, from this run's stages"
     for row, limit in (("ci-2core-60min", 3600), ("ci-2core-45min", 2700)):
-        unmet.judge(row, met=proven and secs <= limit, measured=f"{secs} s ({how})",
-                    value=secs, tol=TIME_TOL * secs)
+        timed(row, proven and secs <= limit, secs, f"{secs} s ({how})")
 
 
 def test_gds_stage():
@@ -52,16 +57,14 @@ def test_gds_stage():
     t = timing()
     s = t["stages"]["gds"]
     secs = s["seconds"] if t["jobs"] <= 2 else max(s["seconds"], s["cpu"] / 2)
-    unmet.judge("gds-stage-120s", met=t["jobs"] <= 2 and secs <= 120, measured=f"{secs:.0f} s",
-                value=round(secs), tol=TIME_TOL * secs)
+    timed("gds-stage-120s", t["jobs"] <= 2 and secs <= 120, round(secs), f"{secs:.0f} s")
 
 
 def test_slowest_cell_build():
     """Issue 15: no cell takes more than 90 CPU s to build (build/gds/pilar.times.json)."""
     times = json.loads((BUILD / "gds" / "pilar.times.json").read_text())
     cell, secs = max(times.items(), key=lambda kv: kv[1])
-    unmet.judge("slowest-cell-build", met=secs <= 90, measured=f"{cell} {secs:.0f} CPU s",
-                value=round(secs), tol=TIME_TOL * secs)
+    timed("slowest-cell-build", secs <= 90, round(secs), f"{cell} {secs:.0f} CPU s")
 
 
 def test_router_rounds():
@@ -75,8 +78,7 @@ def test_router_rounds():
 def test_lib_stage_cpu():
     """Issue 15: characterization of every cell at three corners within 1500 CPU s."""
     cpu = timing()["stages"]["lib"]["cpu"]
-    unmet.judge("lib-stage-1500cpu", met=cpu <= 1500, measured=f"{cpu:.0f} CPU s",
-                value=round(cpu), tol=TIME_TOL * cpu)
+    timed("lib-stage-1500cpu", cpu <= 1500, round(cpu), f"{cpu:.0f} CPU s")
 
 
 def test_no_timeouts_in_seconds():

@@ -47,12 +47,13 @@ def by_id(p=None):
     return {r["id"]: r for r in rows(p)}
 
 
-def judge(id, met, measured, value=None, tol=None, count=None):
+def judge(id, met, measured, value=None, tol=None, count=None, factor=None):
     """Assert the list agrees with what a test measured now.
 
     met: the target is reached. measured: what the test found, in words (the row's text when
-    neither value nor count is given). value (+ tol, absolute, in the value's unit) and count:
-    the row's `value` and `count` must equal them."""
+    neither value nor count is given). value (+ tol, absolute, in the value's unit, or factor,
+    the most either may exceed the other by) and count: the row's `value` and `count` must
+    equal them."""
     JUDGED.add(id)
     listed = by_id()
     if met:
@@ -64,8 +65,12 @@ def judge(id, met, measured, value=None, tol=None, count=None):
     row = listed[id]
     if value is not None:
         assert "value" in row, f"unmet.toml row {id} has no value (measured now: {value})"
-        assert abs(row["value"] - value) <= tol, \
-            f"unmet.toml row {id}: value {row['value']}, measured now {value} (tolerance {tol}): {measured}"
+        if factor is not None:
+            assert row["value"] > 0 and max(row["value"] / value, value / row["value"]) <= factor, \
+                f"unmet.toml row {id}: value {row['value']}, measured now {value} (within {factor}x): {measured}"
+        else:
+            assert abs(row["value"] - value) <= tol, \
+                f"unmet.toml row {id}: value {row['value']}, measured now {value} (tolerance {tol}): {measured}"
     if count is not None:
         assert row.get("count") == count, \
             f"unmet.toml row {id}: count {row.get('count')}, measured now {count}: {measured}"
