@@ -198,18 +198,26 @@ def parse(path):
     return out
 
 
-def netlist(ly, cell):
-    """Connectivity li1-mcon-met1-via-met2-via2-met3 with the labels as net names."""
+STACK = (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"),
+         ("met3", "via3", "met4"))
+
+
+def netlist(ly, cell, top="met3"):
+    """Connectivity li1-mcon-met1-via-met2-via2-met3 (on to via3-met4 with top="met4") with
+    the labels as net names."""
+    stack = STACK[:[b for _, _, b in STACK].index(top) + 1]
+    metals = ["li1"] + [b for _, _, b in stack]
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
     lay = {}
-    for n in ("li1", "mcon", "met1", "via", "met2", "via2", "met3"):
+    for n in metals + [v for _, v, _ in stack]:
         lay[n] = l2n.make_layer(_layer(ly, n), n)
-    for n in ("li1", "met1", "met2"):
+    labelled = [n for n in metals if n != "met3" or top != "met3"]
+    for n in labelled:
         lay[n + ".label"] = l2n.make_text_layer(_layer(ly, n + ".label"), n + ".label")
-    for a, v, b in (("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
+    for a, v, b in stack:
         l2n.connect(lay[a]); l2n.connect(lay[a], lay[v]); l2n.connect(lay[v], lay[b])
-    l2n.connect(lay["met3"])
-    for n in ("li1", "met1", "met2"):
+    l2n.connect(lay[top])
+    for n in labelled:
         l2n.connect(lay[n], lay[n + ".label"])
     l2n.extract_netlist()
     return l2n, lay
@@ -265,6 +273,131 @@ def check(lib, lef):
         res[c.name] = {"pass": not errs, "errors": errs, "size": size,
                        "pins": len(m["pins"]), "obs_rects": len(m["obs"])}
     return res
+
+
+# ---- a block macro (the register macro): CLASS BLOCK, pins on its top level ------------------
+BLOCK_ROUTING = ("li1", "met1", "met2", "met3", "met4")
+BLOCK_PIN_LAYERS = ("met3", "met4")
+OBS_CLOSE = 0.46        # um: half the kit's met4 pitch (0.92)
+
+
+def block_pins(ly, cell):
+    """pin -> {layer: Region} of the top cell's own pin shapes (met3/met4 pin purpose) that
+    carry a label of the same layer."""
+    pins = {}
+    for lname in BLOCK_PIN_LAYERS:
+        shapes = kdb.Region(cell.shapes(_layer(ly, f"{lname}.pin"))).merged()
+        for s in cell.shapes(_layer(ly, f"{lname}.label")).each():
+            if not s.is_text():
+                continue
+            p = s.text.trans.disp.to_p()
+            piece = shapes.interacting(kdb.Region(kdb.Box(p, p).enlarged(1, 1)))
+            if piece.is_empty():
+                raise ValueError(f"{cell.name}: label {s.text.string} on {lname} touches no {lname} pin shape")
+            pins.setdefault(s.text.string, {}).setdefault(lname, kdb.Region())
+            pins[s.text.string][lname] = (pins[s.text.string][lname] + piece).merged()
+    return pins
+
+
+def block_lef(gds, top, inputs, outputs, power=("VPWR", "VGND")):
+    """LEF text of a block macro: CLASS BLOCK, SIZE of its prBoundary, every pin its top-level
+    pin shapes, OBS: the whole outline on each routing layer the layout uses that carries no
+    pin (cells and wires everywhere on li1-met3), and on a pin layer (met4) the drawn metal,
+    gaps under a track closed, less the pins: a router outside reaches the pins on met4 and
+    crosses on met5."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise ValueError(f"{gds} has no cell {top}")
+    cell = ly.cell(ly.cell_by_name(top))
+    dbu = ly.dbu
+    bnd = region(ly, cell, "prBoundary").bbox()
+    if bnd.empty() or (bnd.left, bnd.bottom) != (0, 0):
+        raise ValueError(f"{top}: prBoundary missing or not at the origin ({bnd})")
+    pins = block_pins(ly, cell)
+    declared = list(inputs) + list(outputs) + list(power)
+    missing, extra = [p for p in declared if p not in pins], [p for p in pins if p not in declared]
+    if missing or extra:
+        raise ValueError(f"{top}: GDS pins do not match the declared ports (missing {missing}, "
+                         f"not declared {extra})")
+    L = ["# PILAR block LEF, generated from the layout by pilar/views/lef.py: do not edit.",
+         "# Use with the kit's technology LEF (sky130_fd_sc_hd__nom.tlef) and lib/pilar.lef.",
+         "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+         f"MACRO {top}", "  CLASS BLOCK ;", f"  FOREIGN {top} ;", "  ORIGIN 0.000 0.000 ;",
+         f"  SIZE {fmt(bnd.width(), dbu)} BY {fmt(bnd.height(), dbu)} ;", "  SYMMETRY X Y ;"]
+    for name in declared:
+        direction = "INPUT" if name in inputs else "OUTPUT" if name in outputs else "INOUT"
+        L += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {USE.get(name, 'SIGNAL')} ;",
+              "    PORT"]
+        for lname, reg in sorted(pins[name].items()):
+            L.append(f"      LAYER {lname} ;")
+            L += [f"        RECT {' '.join(fmt(v, dbu) for v in r)} ;" for r in rects(reg)]
+        L += ["    END", f"  END {name}"]
+    L.append("  OBS")
+    pin_layers = {lname for p in pins.values() for lname in p}
+    for lname in BLOCK_ROUTING:
+        drawn = region(ly, cell, lname)
+        if drawn.is_empty():
+            continue
+        if lname in pin_layers:
+            # gaps narrower than one track between drawn shapes closed (no outside wire fits
+            # there), then the pins taken out again
+            close = round(OBS_CLOSE / dbu)
+            drawn = drawn.sized(close).sized(-close).merged()
+            for p in pins.values():
+                drawn -= p.get(lname, kdb.Region())
+            boxes = rects(drawn & kdb.Region(bnd))
+        else:
+            boxes = [(bnd.left, bnd.bottom, bnd.right, bnd.top)]
+        if boxes:
+            L.append(f"    LAYER {lname} ;")
+            L += [f"      RECT {' '.join(fmt(v, dbu) for v in r)} ;" for r in boxes]
+    L += ["  END", f"END {top}", "", "END LIBRARY"]
+    return "\n".join(L) + "\n"
+
+
+def check_block(gds, top, lef):
+    """The block LEF against its GDS: CLASS BLOCK, SIZE is the prBoundary, every pin rectangle
+    on GDS metal of its layer whose net (li1 to met4 by their contacts, named by the labels) is
+    that pin, every top-level GDS pin label a LEF pin. {"pass", "errors", ...}"""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        return {"pass": False, "errors": [f"{gds} has no cell {top}"]}
+    cell = ly.cell(ly.cell_by_name(top))
+    dbu = ly.dbu
+    m = parse(lef).get(top)
+    if m is None:
+        return {"pass": False, "errors": [f"no MACRO {top} in {lef}"]}
+    errs = []
+    if not re.search(rf"MACRO {top}\s*\n\s*CLASS BLOCK ;", Path(lef).read_text()):
+        errs.append(f"MACRO {top} is not CLASS BLOCK")
+    bnd = region(ly, cell, "prBoundary").bbox()
+    size = (round(bnd.width() * dbu, 3), round(bnd.height() * dbu, 3))
+    if m["size"] != size:
+        errs.append(f"SIZE {m['size']} is not the prBoundary {size}")
+    l2n, lay = netlist(ly, cell, top="met4")
+    for pin, shapes in sorted(m["pins"].items()):
+        if not shapes:
+            errs.append(f"{pin} has no shape")
+        for lname, r in shapes:
+            box = kdb.Box(*(round(v / dbu) for v in r))
+            if lname not in lay:
+                errs.append(f"{pin} on unknown layer {lname}")
+                continue
+            if not (kdb.Region(box) - region(ly, cell, lname)).is_empty():
+                errs.append(f"{pin} {lname} {r} is not covered by GDS {lname}")
+                continue
+            net = l2n.probe_net(lay[lname], kdb.DPoint((r[0] + r[2]) / 2, (r[1] + r[3]) / 2))
+            names = set(net.expanded_name().split(",")) if net is not None else set()
+            if pin not in names:
+                errs.append(f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}")
+    labels = set(block_pins(ly, cell))
+    missing = sorted(labels - set(m["pins"]))
+    if missing:
+        errs.append(f"GDS pin label(s) {missing} have no LEF pin")
+    return {"pass": not errs, "errors": errs, "size": size, "pins": len(m["pins"]),
+            "obs_rects": len(m["obs"])}
 
 
 def main(argv):
