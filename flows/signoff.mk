@@ -135,26 +135,33 @@ $(filter $(M)/seu_%,$(MUTANT_JOBS)): $(S)/pilar__dnul_1/seu_tt.json
 block: $(V)/pilar.lef $(LIB)
 	@$(MAKE) --no-print-directory -f flows/block.mk PY=$(PY) LIB=$(LIB) block
 
-# The register macro pilar_regs4x8 (pilar/macro/, reports/macro.md): tiled placement, its DRC and
-# LVS (cells and power only: no signal routing yet),
-# the structure against the behavioural model, the extracted-cell simulation at tt and ss, and a
-# Liberty derived from it. `macro-gds` is the part that `make` (the library) builds.
+# The register macro pilar_regs4x8 (pilar/macro/, reports/macro.md): placement with routing
+# channels (place.py), the tiled GDS with its power (layout.py), routed by OpenROAD on that
+# placement (route.py, flows/macro/route.tcl), merged into the routed GDS (flows/macro/merge.py),
+# and the checks: DRC and LVS of the tiling (cells and power), DRC, rails and LVS of the routed
+# macro (signoff.py), the structure against the behavioural model, the extracted-cell
+# simulation at tt and ss, and a Liberty derived from it. `macro-gds` (the tiled and the routed
+# GDS) is the part that `make` (the library) builds.
 MB := build/macro
 MACRO_TOP := pilar_regs4x8
 MACRO_CELLS := pilar__dnul_1 pilar__xor3_1 pilar__cmp4_1 pilar__inv_1 pilar__nand2_1 pilar__nor2_1 pilar__buf_2
 MP := pilar/macro
 MACRO_STRUCT := $(MP)/netlist.py $(MP)/place.py
 MACRO_MODEL := macros/$(MACRO_TOP)/$(MACRO_TOP).v
+# the placement reads the cells' met3 pin shapes from the committed LEF (place.blocking_pins);
+# the router reads the LEF written from the library GDS that is merged
+MACRO_PLACE := $(MACRO_STRUCT) lib/pilar.lef
 .PHONY: macro macro-gds macro-full
-macro-gds: $(MB)/$(MACRO_TOP)_tiled.gds $(MB)/$(MACRO_TOP).struct.v
+macro-gds: $(MB)/$(MACRO_TOP)_tiled.gds $(MB)/$(MACRO_TOP).struct.v $(MB)/$(MACRO_TOP).gds
 # `make test` (stage macro): everything but the parity-tree skew steps (16 steps per corner)
-macro: macro-gds $(MB)/drc.json $(MB)/lvs.json $(MB)/logic.json $(MB)/quick_tt.json $(MB)/quick_ss.json
+macro: macro-gds $(MB)/drc.json $(MB)/lvs.json $(MB)/logic.json $(MB)/quick_tt.json $(MB)/quick_ss.json \
+       $(MB)/route.json $(MB)/routed_drc.json $(MB)/routed_lvs.json
 	$(PY) -m pilar.macro.report
 # the whole sequence (52 steps per corner, with the skew steps) and the Liberty derived from it
 macro-full: macro $(MB)/sim_tt.json $(MB)/sim_ss.json \
        $(MB)/$(MACRO_TOP)__tt_025C_1v80.lib $(MB)/$(MACRO_TOP)__ss_100C_1v60.lib $(MB)/sta.json
 	$(PY) -m pilar.macro.report
-$(MB)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_STRUCT) $(MP)/layout.py
+$(MB)/$(MACRO_TOP)_tiled.gds: $(LIB) $(MACRO_PLACE) $(MP)/layout.py
 	$(PY) -m pilar.macro.layout gds $(LIB) $@
 $(MB)/$(MACRO_TOP).struct.v: $(MP)/netlist.py
 	$(PY) -m pilar.macro.netlist verilog $@
@@ -162,6 +169,18 @@ $(MB)/drc.json: $(MB)/$(MACRO_TOP)_tiled.gds pilar/signoff/drc.py $(MP)/layout.p
 	$(PY) -m pilar.macro.layout drc $< $@
 $(MB)/lvs.json: $(MB)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl $(MP)/lvs.py
 	$(PY) -m pilar.macro.lvs $< $@
+# the routed macro: fixed-placement DEF, OpenROAD (detailed route capped by its iteration
+# count), merge, sign-off
+$(MB)/$(MACRO_TOP).fixed.def: $(MACRO_PLACE) $(MP)/layout.py $(MP)/route.py
+	$(PY) -m pilar.macro.route def $@
+$(MB)/$(MACRO_TOP).def $(MB)/route.json &: $(MB)/$(MACRO_TOP).fixed.def $(V)/pilar.lef flows/macro/route.tcl flows/macro/step.tcl
+	$(PY) -m pilar.macro.route route $<
+$(MB)/$(MACRO_TOP).gds: $(MB)/$(MACRO_TOP).def $(MB)/$(MACRO_TOP)_tiled.gds flows/macro/merge.py $(MP)/signoff.py
+	$(PY) -m pilar.macro.signoff merge $(LIB) $< $(MB)/$(MACRO_TOP)_tiled.gds $@
+$(MB)/routed_drc.json: $(MB)/$(MACRO_TOP).gds $(MB)/$(MACRO_TOP).def pilar/signoff/drc.py $(MP)/signoff.py
+	$(PY) -m pilar.macro.signoff drc $< $(MB)/$(MACRO_TOP).def $@
+$(MB)/routed_lvs.json: $(MB)/$(MACRO_TOP).gds flows/magic_extract.tcl $(MP)/signoff.py $(foreach c,$(MACRO_CELLS),cells/$(c)/$(c).spice)
+	$(PY) -m pilar.macro.signoff lvs $< $@
 $(MB)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
 $(MB)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)

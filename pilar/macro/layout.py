@@ -1,6 +1,8 @@
 """The tiled macro layout: every instance of pilar/macro/place.py placed from the library GDS
-(cells, taps, fills, power columns), written to build/macro/<top>_tiled.gds, and its DRC.
-No inter-cell routing is drawn yet (see reports/macro.md).
+(cells, taps, fills, power columns) with the power drawn over it (met4 straps, via stacks on
+every rail), written to build/macro/<top>_tiled.gds, and its DRC. This is the routed macro's
+base: pilar/macro/route.py hands the same power to the router as special nets and
+flows/macro/merge.py adds the routed signal wires to this GDS.
 
   python -m pilar.macro.layout gds LIB.gds OUT.gds
   python -m pilar.macro.layout drc GDS OUT.json
@@ -25,65 +27,103 @@ def build(lib, out):
     ly = kdb.Layout()
     ly.read(str(lib))
     top = ly.create_cell(TILED)
-    pl, (cols, rows) = P.placement()
-    for name, cell, x, row, orient in pl:
-        _place(top, cell, x * TRACK, row * ROW_H, mirror_x=orient in ("MX", "R180"),
+    pl, (cols, height) = P.placement()
+    for name, cell, x, y, orient in pl:
+        _place(top, cell, x * TRACK, y, mirror_x=orient in ("MX", "R180"),
                mirror_y=orient in ("MY", "R180"))
-    top.shapes(ly.layer(235, 4)).insert(kdb.Box(0, 0, round(cols * TRACK / ly.dbu),
-                                                round(rows * ROW_H / ly.dbu)))
-    power(top, cols * TRACK, rows)
+    width = cols * TRACK
+    u = lambda v: round(v / ly.dbu)
+    top.shapes(ly.layer(235, 4)).insert(kdb.Box(0, 0, u(width), u(height)))
+    for net, layer, (x0, y0, x1, y1) in power(width, height):
+        box = kdb.Box(u(x0), u(y0), u(x1), u(y1))
+        top.shapes(ly.layer(*LY[layer])).insert(box)
+        if layer == "met4":                 # the straps are the power pins
+            top.shapes(ly.layer(*LY["met4.pin"])).insert(box)
+    for net, (x, y) in power_labels(width, height):
+        top.shapes(ly.layer(*LY["met4.label"])).insert(kdb.Text(net, kdb.Trans(u(x), u(y))))
     write_atomic(ly, out, top)
-    return cols * TRACK, rows * ROW_H
+    return width, height
 
 
 # Power: in each power column (pilar__fill_8 at both ends of every row: only the met1 rails)
-# a met4 strap per net, joined to every rail of its net by a via stack (via, met2 pad, via2,
-# met3 pad, via3). Rail k (at y = k * ROW_H) is VGND for even k, VPWR for odd k (row pairs
-# R0, then single rows R0 / MX alternating). Straps are the macro's power pins (met4 labels).
+# a met4 strap per net over the whole height, joined to every rail of its net by a via stack
+# (via, met2 pad, via2, met3 pad, via3); rails' nets from place.rails(). Two stacks of one net
+# closer than a layer's spacing (two VGND rails across a one-pitch channel) get one pad on
+# that layer joining them. The straps are the macro's power pins (met4 pin and label).
 STRAP_W = 1.0
-RAIL_OUT = 0.24          # the rails reach half their width past the macro edge; so do the straps
+RAIL_W = 0.48
 STRAPS = {"VGND": 1.0, "VPWR": 2.68}           # strap centre from the column's outer edge (um)
 STACK = (("via", 0.15), ("met2", 0.37), ("via2", 0.20), ("met3", 0.50), ("via3", 0.20))
-LY = {"via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-      "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5)}
+LY = {"met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+      "via3": (70, 44), "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5)}
+PDK_NAME = {"met1": "m1", "via": "via", "met2": "m2", "via2": "via2", "met3": "m3", "via3": "via3",
+            "met4": "m4"}
 
 
-def power(top, width, rows):
-    ly = top.layout()
-    u = lambda v: round(v / ly.dbu)
-    height = rows * ROW_H
+def spacing(layer):
+    """Minimum space of a layer from the kit's PDKMaster technology (met2 0.14, met3 0.30)."""
+    from c4m.pdk.sky130 import tech
+    return tech.primitives[PDK_NAME[layer]].min_space
+
+
+def straps(width, height):
+    """[(net, x_centre)] of the met4 straps, both power columns."""
     col = P.width(P.POWER_COL) * TRACK
+    out = []
     for side in (0, 1):
         for net, off in STRAPS.items():
             xc = off if side == 0 else width - off
-            strap = kdb.Box(u(xc - STRAP_W / 2), u(-RAIL_OUT), u(xc + STRAP_W / 2), u(height + RAIL_OUT))
-            assert strap.left >= 0 and strap.right <= u(width) and (side == 1 or strap.right < u(col))
-            top.shapes(ly.layer(*LY["met4"])).insert(strap)
-            top.shapes(ly.layer(*LY["met4.pin"])).insert(strap)
-            top.shapes(ly.layer(*LY["met4.label"])).insert(kdb.Text(net, kdb.Trans(u(xc), u(height / 2))))
-            for k in range(rows + 1):
-                if ("VGND" if k % 2 == 0 else "VPWR") != net:
-                    continue
-                yc = k * ROW_H
-                for lname, size in STACK:
-                    h = size / 2
-                    top.shapes(ly.layer(*LY[lname])).insert(
-                        kdb.Box(u(xc - h), u(yc - h), u(xc + h), u(yc + h)))
+            assert xc - STRAP_W / 2 >= 0 and xc + STRAP_W / 2 <= width
+            assert (xc + STRAP_W / 2 < col) if side == 0 else (xc - STRAP_W / 2 > width - col)
+            out.append((net, round(xc, 3)))
+    return out
+
+
+def power(width, height):
+    """[(net, layer, (x0, y0, x1, y1))] of everything the macro draws for power over its cells:
+    met4 straps, via stacks on the rails (with joined pads), and the rails themselves (met1,
+    drawn by the cells; listed here for the router's special nets, not drawn again)."""
+    rails = P.rails()
+    lo = min(0.0, min(rails) - RAIL_W / 2)
+    hi = max(height, max(rails) + RAIL_W / 2)
+    out = []
+    for net, xc in straps(width, height):
+        out.append((net, "met4", (xc - STRAP_W / 2, lo, xc + STRAP_W / 2, hi)))
+        ys = [y for y, n in rails.items() if n == net]
+        for lname, size in STACK:
+            h = size / 2
+            for y in ys:
+                out.append((net, lname, (xc - h, y - h, xc + h, y + h)))
+            if lname.startswith("met"):
+                for a, b in zip(ys, ys[1:]):
+                    if b - a - size < spacing(lname):
+                        out.append((net, lname, (xc - h, a - h, xc + h, b + h)))
+    return [(n, l, tuple(round(v, 3) for v in b)) for n, l, b in out]
+
+
+def rail_shapes(width):
+    """[(net, (x0, y0, x1, y1))] of the met1 rails the cells draw (for the router)."""
+    return [(net, (0.0, round(y - RAIL_W / 2, 3), width, round(y + RAIL_W / 2, 3)))
+            for y, net in P.rails().items()]
+
+
+def power_labels(width, height):
+    return [(net, (xc, round(height / 2, 3))) for net, xc in straps(width, height)]
 
 
 def rails(pl):
-    """Check that every row's bottom rail is the net the row template expects: VGND at the
-    bottom of an R0 row, VPWR at the bottom of an MX row; a double-height cell spans two rows."""
+    """Check every placed cell against the rails: the net at each of its rows' bottom edges (a
+    cell R0 / MY has VGND at its bottom, MX / R180 VPWR; a double-height cell alternates) must
+    be the rail place.rails() has there. [(instance, y, net the cell has)] of every fault."""
     from pilar import cells as C
-    bottom = {}
+    want = P.rails()
     bad = []
-    for name, cell, x, row, orient in pl:
-        h = C.get(cell).rows
-        for i in range(h):
+    for name, cell, x, y, orient in pl:
+        for i in range(C.get(cell).rows + 1):
             net = "VGND" if ((orient in ("R0", "MY")) ^ (i % 2 == 1)) else "VPWR"
-            want = "VGND" if (row + i) % 2 == 0 else "VPWR"
-            if net != want:
-                bad.append((name, row + i, net))
+            yy = round(y + i * ROW_H, 3)
+            if want.get(yy) != net:
+                bad.append((name, yy, net))
     return bad
 
 

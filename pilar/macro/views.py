@@ -32,8 +32,8 @@ def pin_caps(lib_text):
 
 
 def area():
-    _, (cols, rows) = P.placement()
-    return round(cols * TRACK * rows * ROW_H, 4)
+    w, h = P.size_um()
+    return round(w * h, 4)
 
 
 def liberty(corner, sim, out):
