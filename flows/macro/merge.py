@@ -75,10 +75,18 @@ def merge(def_file, tiled_gds, tiled_top, tech_lef, cell_lef, map_file, top, out
     rtop = tops[0]
     if abs(routed.dbu - ly.dbu) > 1e-9:
         raise SystemExit(f"database units differ: DEF {routed.dbu}, GDS {ly.dbu}")
+    # the DEF's die area (KLayout's OUTLINE, 235/4) is the tiling's prBoundary
+    outline = kdb.Layout.layer(routed, 235, 4)
+    die = rtop.bbox_per_layer(outline)
+    if die != base.bbox_per_layer(ly.layer(235, 4)):
+        raise SystemExit(f"{def_file}: die area {die} is not the tiling's prBoundary "
+                         f"{base.bbox_per_layer(ly.layer(235, 4))}")
     # the routing: every shape of the design and of its via cells, never the component cells
     n = 0
     for li in routed.layer_indexes():
         info = routed.get_info(li)
+        if li == outline or info.datatype in (5, 16):
+            continue            # the outline (checked above), pins and labels (drawn below)
         it = rtop.begin_shapes_rec(li)
         while not it.at_end():
             path = [e.cell_inst().cell_index for e in it.path()]

@@ -11,6 +11,7 @@
                                          netgen: the Magic extraction against the structural
                                          netlist with power pins and our cells' schematics
 """
+import os
 import re
 import shutil
 import sys
@@ -28,6 +29,12 @@ TECH_LEF = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 CELL_LEF = BUILD / "views" / "pilar.lef"
 
 
+def cpu():
+    """CPU seconds of this process and its finished children (the tools it ran)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
 def need(*paths):
     gone = [str(p) for p in paths if not Path(p).is_file()]
     if gone:
@@ -36,12 +43,12 @@ def need(*paths):
 
 def merge(lib, routed_def, tiled, out):
     need(lib, routed_def, tiled, CELL_LEF)
-    t0 = time.time()
+    t0, c0 = time.time(), cpu()
     run([sys.executable, str(FLOWS / "macro" / "merge.py"), str(Path(routed_def).resolve()),
          str(Path(tiled).resolve()), TILED, str(TECH_LEF), str(CELL_LEF.resolve()),
          str(pdk() / "libs.tech/klayout/tech/sky130A.map"), N.TOP, str(Path(out).resolve())],
         Path(out).parent, "merge.log")
-    print(f"merged {out} in {time.time() - t0:.1f} s")
+    print(f"merged {out}: {time.time() - t0:.1f} s wall, {cpu() - c0:.1f} s CPU")
 
 
 # ---- the placed design, read back from the routed DEF ------------------------------------
@@ -61,9 +68,14 @@ def read_def(path):
     rails = {}
     for block in re.split(r"\n\s*- ", special)[1:]:
         net = block.split()[0]
-        for x0, y0, x1, y1 in re.findall(r"RECT met1 \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", block):
-            if int(x0) <= die[0] and int(x1) >= die[2]:
-                y = (int(y0) + int(y1)) // 2
+        found = [(int(x0), int(x1), (int(y0) + int(y1)) // 2) for x0, y0, x1, y1 in re.findall(
+            r"RECT met1 \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", block)]
+        # OpenROAD writes them back as paths: ROUTED met1 <width> ( x0 y ) ( x1 y )
+        found += [(int(x0), int(x1), int(y0)) for x0, y0, x1, y1 in re.findall(
+            r"ROUTED met1 \d+ (?:\+ SHAPE \w+ )?\( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", block)
+            if y0 == y1]
+        for x0, x1, y in found:
+            if x0 <= die[0] and x1 >= die[2]:
                 if rails.setdefault(y, net) != net:
                     raise SystemExit(f"{path}: rails of {rails[y]} and {net} at y = {y}")
     return units, rows, insts, rails
@@ -94,6 +106,7 @@ def rails_check(def_file):
 def drc(gds, def_file, out):
     from pilar.signoff.drc import check
     need(gds, def_file)
+    t0, c0 = time.time(), cpu()
     work = M / "routed_drc"
     work.mkdir(parents=True, exist_ok=True)
     local = work / f"{N.TOP}.gds"            # the kit's deck writes its report beside its input
@@ -101,6 +114,7 @@ def drc(gds, def_file, out):
     res = check(local, N.TOP, work)
     res["rails_check"] = rails_check(def_file)
     res["pass"] = res["pass"] and res["rails_check"]["pass"]
+    res["seconds"], res["cpu_seconds"] = round(time.time() - t0, 1), round(cpu() - c0, 1)
     write_json(out, res)
 
 
@@ -111,7 +125,7 @@ def lvs(gds, out):
     without devices (tap, fill) ignored on both sides."""
     from pilar.signoff.extract import extract
     need(gds)
-    t0 = time.time()
+    t0, c0 = time.time(), cpu()
     work = M / "routed_lvs"
     work.mkdir(parents=True, exist_ok=True)
     layout = extract(gds, N.TOP, work, "block")
@@ -145,7 +159,7 @@ def lvs(gds, out):
            "pin_mismatch": "failed pin matching" in text or "Mismatch in pin" in text,
            "result": final[-1] if final else "no final result",
            "ignored": [c.name for c in C.CELLS if c.kind in ("tap", "fill")],
-           "seconds": round(time.time() - t0, 1)}
+           "seconds": round(time.time() - t0, 1), "cpu_seconds": round(cpu() - c0, 1)}
     res["pass"] = res["match"] and not res["property_errors"] and not res["pin_mismatch"]
     write_json(out, res)
 

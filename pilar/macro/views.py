@@ -15,7 +15,6 @@ import re
 import sys
 from pathlib import Path
 
-from pilar.cells import ROW_H, TRACK
 from pilar.macro import netlist as N
 from pilar.macro import place as P
 from pilar.signoff.tools import CORNERS, LIBERTY_NAMES, ROOT
