@@ -1,8 +1,8 @@
 """The register macro pilar_regs4x8 (make macro, reports/macro.md): tiled placement DRC, the
-structure against the behavioural model, the extracted-cell simulation at tt and ss.
-The routed macro, its sign-off and LEF (issue 14) and its post-extraction ratios, parity-tree
-skew and Liberty (issue 19) are not built yet: rows of unmet.toml, judged here from the results
-that their flow will write under build/macro/."""
+structure against the behavioural model, the extracted-cell simulation at tt and ss, and the
+routed macro's route, DRC and LVS (issue 14). Its LEF (issue 14) and its post-extraction ratios,
+parity-tree skew and Liberty (issue 19) are not built yet: rows of unmet.toml, judged here from
+the results that their flow will write under build/macro/."""
 import json
 
 import pytest
