@@ -1,7 +1,8 @@
 # OpenROAD on the macro's fixed placement (pilar/macro/route.py writes the DEF): global and
 # detailed route of every signal net on met1-met4 inside the macro, power as the DEF's special
 # nets. Detailed routing is bounded by its iteration count (ITERATIONS), never by seconds.
-# Env: TECH_LEF, CELL_LEF, DEF_IN, OUT (folder), TOP, ITERATIONS, FLOW (this folder)
+# Env: TECH_LEF, CELL_LEF, DEF_IN, OUT (folder), TOP, ITERATIONS. Every file is written under a
+# temporary name and renamed when whole.
 source [file join [file dirname [info script]] step.tcl]
 set out $::env(OUT)
 step read
@@ -24,12 +25,17 @@ foreach inst [$block getInsts] {
 
 step groute
 set_routing_layers -signal met1-met4
-global_route -verbose -congestion_report_file $out/grt_congestion.rpt
-write_guides $out/route.guide
+file delete -force $out/grt_congestion.rpt
+global_route -verbose -congestion_report_file $out/grt_congestion.rpt.tmp
+if {[file exists $out/grt_congestion.rpt.tmp]} { file rename -force $out/grt_congestion.rpt.tmp $out/grt_congestion.rpt }
+write_guides $out/route.guide.tmp
+file rename -force $out/route.guide.tmp $out/route.guide
 
 step droute
-detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter $::env(ITERATIONS)
+file delete -force $out/route_drc.rpt
+detailed_route -output_drc $out/route_drc.rpt.tmp -verbose 1 -droute_end_iter $::env(ITERATIONS)
 puts "ROUTE_DRVS [detailed_route_num_drvs]"
+if {[file exists $out/route_drc.rpt.tmp]} { file rename -force $out/route_drc.rpt.tmp $out/route_drc.rpt }
 
 step write
 write_def $out/route.def.tmp
