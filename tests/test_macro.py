@@ -4,6 +4,7 @@ routed macro's route, DRC and LVS (issue 14). Its LEF (issue 14) and its post-ex
 parity-tree skew and Liberty (issue 19) are not built yet: rows of unmet.toml, judged here from
 the results that their flow will write under build/macro/."""
 import json
+import re
 
 import pytest
 
@@ -88,6 +89,48 @@ def test_routed_macro_drc():
 def test_routed_macro_lvs():
     """netgen LVS of the extracted routed macro against the structural netlist (routed_lvs.json)."""
     judged("macro-lvs", "routed_lvs.json", "LVS")
+
+
+def test_routed_macro_pins():
+    """The routed DEF's I/O pins: every input on the bottom edge and every output on the top,
+    on met4, on the kit's met4 tracks at least two tracks apart, between the power columns, in
+    the order that pilar/macro/route.py's doc states."""
+    from pilar.macro import place as P
+    from pilar.macro import route as R
+    path = M / f"{N.TOP}.def"
+    assert path.exists(), f"no {path}: did `make macro` run?"
+    text = path.read_text()
+    right, top = (int(v) / 1000 for v in re.search(r"DIEAREA \( 0 0 \) \( (\d+) (\d+) \)", text).groups())
+    col = P.width(P.POWER_COL) * 0.46
+    block = text.split("\nPINS", 1)[1].split("\nEND PINS", 1)[0]
+    got = {}
+    for item in re.split(r"\n\s*- ", block)[1:]:
+        if "+ SPECIAL" in item:
+            continue
+        name = item.split()[0]
+        m = re.search(r"\+ LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", item)
+        x, y = (int(v) for v in re.search(r"\+ FIXED \( (-?\d+) (-?\d+) \)", item).groups())
+        y0, y1 = (y + int(m.group(3))) / 1000, (y + int(m.group(5))) / 1000
+        got[name] = (m.group(1), (x + (int(m.group(2)) + int(m.group(4))) / 2) / 1000, y0, y1)
+    assert set(got) == set(N.INPUTS) | set(N.OUTPUTS)
+    for names, edge in ((N.INPUTS, "bottom"), (N.OUTPUTS, "top")):
+        at_edge = (lambda p: p[2] == 0.0) if edge == "bottom" else (lambda p: p[3] == top)
+        assert all(got[n][0] == "met4" and at_edge(got[n]) for n in names), (edge, names)
+        xs = sorted(got[n][1] for n in names)
+        assert xs[0] - R.PIN_W / 2 >= col and xs[-1] + R.PIN_W / 2 <= right - col, xs
+        k = [(x - R.M4_OFFSET) / R.M4_PITCH for x in xs]
+        assert all(abs(v - round(v)) < 1e-6 for v in k), xs
+        assert all(b - a >= R.PIN_PITCH - 1e-6 for a, b in zip(k, k[1:])), xs
+        order = sorted(names, key=lambda n: got[n][1])
+        lines = R.__doc__.splitlines()
+        i = next(k for k, l in enumerate(lines) if l.startswith(f"    {edge}:"))
+        stated = lines[i].split(":", 1)[1].split()
+        for l in lines[i + 1:]:
+            if not l.startswith(" " * 12):
+                break
+            stated += l.split()
+        assert stated == order, \
+            f"{edge} order {order} is not the one route.py's doc states"
 
 
 def test_macro_lef():

@@ -7,7 +7,7 @@ special nets (the cells' met1 rails, the met4 straps and the via stacks of pilar
 as drawn), every signal net of the structural netlist (pilar/macro/netlist.py) and the I/O pins:
 
   - on met4 (the macro draws nothing above met4: met5 is left to a chip's power grid), each a
-    PIN_W x PIN_L um rectangle on a met4 track of the kit's grid (x = 0.46 + 0.92 k), PIN_PITCH
+    0.30 x 1.00 um rectangle (PIN_W x PIN_L) at the edge, on a met4 track of the kit's grid (x = 0.46 + 0.92 k), PIN_PITCH
     tracks apart (1.84 um: a free track between two pins), inside the macro between the power
     columns, so that a router outside reaches each from above or below on its own track;
   - inputs on the bottom edge, outputs on the top edge (the latches sit at the bottom and the
@@ -18,8 +18,10 @@ as drawn), every signal net of the structural netlist (pilar/macro/netlist.py) a
     over their drivers; each pin on the free slot nearest that x (least squares, in order), so
     no pin wire runs far sideways. The DEF's <name>.pins.json and route.json list every pin
     with its x; with the placement as committed, left to right:
-    bottom: BOTTOM_ORDER
-    top:    TOP_ORDER
+    bottom: D0 D1 D2 WE D3 A0 D4 A1 D5 D6 D7 PINJ
+    top:    Q0_0 Q1_0 Q2_0 Q3_0 Q0_1 Q1_1 Q2_1 Q3_1 Q0_2 Q1_2 Q2_2 Q3_2 Q0_3 Q1_3 Q2_3 Q3_3
+            EQ GT Q0_4 Q1_4 Q2_4 Q3_4 PERR0 PERR2 Q0_5 Q1_5 Q2_5 Q3_5 PERR1 PERR3 Q0_6 Q1_6
+            Q2_6 Q3_6 Q0_7 Q1_7 Q2_7 Q3_7
 
   python -m pilar.macro.route def OUT.def         the fixed-placement DEF
   python -m pilar.macro.route route DEF [DIR]      OpenROAD: global and detailed route
