@@ -226,15 +226,28 @@ def blocking_pins(cell, x_track, mirrored):
 def bands():
     """Bottom up: [("channel", height) | ("pair", w, items) | ("row", k, items)] with heights
     in Y_GRID; items of a pair are latch names and 'TAP', of a row logic instance names."""
+    if len(LOGIC_CHANNELS) != len(LOGIC_ROWS) + 1:
+        raise ValueError(f"LOGIC_CHANNELS has {len(LOGIC_CHANNELS)} heights: it needs one per "
+                         f"logic row ({len(LOGIC_ROWS)}) and one above the last")
+    bad = [h for h in (PAIR_CHANNEL,) + tuple(LOGIC_CHANNELS) if not isinstance(h, int) or h < 0]
+    if bad:
+        raise ValueError(f"channel heights are whole met3 pitches (Y_GRID), not {bad}")
+    g = groups()
+    unknown = [name for row in LOGIC_ROWS for name in row if name not in g]
+    if unknown:
+        raise ValueError(f"LOGIC_ROWS names unknown groups {unknown} (groups: {sorted(g)})")
+    in_rows = [n for row in LOGIC_ROWS for name in row for n in g[name]]
+    logic = [n for n, c, _ in N.instances() if c != N.LATCH]
+    twice = sorted({n for n in in_rows if in_rows.count(n) > 1})
+    left = [n for n in logic if n not in in_rows]
+    if twice or left:
+        raise ValueError(f"every logic instance in exactly one row: twice {twice}, in none {left}")
     out = []
     for w, items in enumerate(latch_columns()):
         out += [("channel", PAIR_CHANNEL), ("pair", w, items)]
-    g = groups()
     for k, row in enumerate(LOGIC_ROWS):
         out += [("channel", LOGIC_CHANNELS[k]), ("row", k, [n for name in row for n in g[name]])]
     out.append(("channel", LOGIC_CHANNELS[len(LOGIC_ROWS)]))
-    if len(LOGIC_CHANNELS) != len(LOGIC_ROWS) + 1:
-        raise ValueError("LOGIC_CHANNELS needs one height per logic row and one above the last")
     return out
 
 
@@ -314,7 +327,10 @@ def layout():
                     n += blocking_pins(insts[m], xx, i % 2 == 1 and len(cl[k]) > 1)
                     xx += width(insts[m])
                 return PIN_COST * n
-            lefts = legalize(wid, tl, pw, pw + inner, cost)
+            try:
+                lefts = legalize(wid, tl, pw, pw + inner, cost)
+            except ValueError as e:
+                raise ValueError(f"logic row {k} ({', '.join(LOGIC_ROWS[k])}): {e}") from None
             x = pw
             for c, left in zip(cl, lefts):
                 x = fill(x, left, y, h, flip)
