@@ -332,16 +332,21 @@ def layout():
             except ValueError as e:
                 raise ValueError(f"logic row {k} ({', '.join(LOGIC_ROWS[k])}): {e}") from None
             x = pw
+            tap_end = None
             for c, left in zip(cl, lefts):
                 x = fill(x, left, y, h, flip)
                 for i, n in enumerate([TAP] + c + [TAP]):
-                    if n == TAP:
+                    if n == TAP and i == 0 and x == tap_end:
+                        # abutting the previous cluster, whose closing tap serves this one too
+                        x = fill(x, x + width(TAP), y, h, flip)
+                    elif n == TAP:
                         put(f"tap_{ntap}", TAP, x, y, h, _orient(flip, False))
                         ntap += 1
                         x += width(TAP)
                     else:
                         put(n, insts[n], x, y, h, _orient(flip, i % 2 == 0 and len(c) > 1))
                         x += width(insts[n])
+                tap_end = x
             x = fill(x, pw + inner, y, h, flip)
         put(f"pwrr_{yname}", POWER_COL, pw + inner, y, h, _orient(flip, False))
         for i in range(h):
