@@ -1,9 +1,9 @@
-"""LVS of the tiled macro as it is (no inter-cell routing yet): Magic extraction of
-build/macro/<top>_tiled.gds against a reference in which every placed cell is present, its power
-pins are on VPWR / VGND, and each of its signal pins is a net of its own. A match shows every cell
-placed and extracted whole, power continuous through the rails, straps and stacks, and no short
-between abutting cells; it says nothing about the signal nets (none are drawn).
-Taps and fills (no devices) are left out on both sides (netgen `ignore class`).
+"""LVS of the tiling, cells and power only (the routed macro's LVS is pilar/macro/signoff.py):
+Magic extraction of build/macro/<top>_tiled.gds against a reference in which every placed cell
+is present, its power pins are on VPWR / VGND, and each of its signal pins is a net of its own.
+A match shows every cell placed and extracted whole, power continuous through the rails, straps
+and stacks, and no short between abutting cells; it says nothing about the signal nets (none are
+drawn). Taps and fills (no devices) are left out on both sides (netgen `ignore class`).
 
   python -m pilar.macro.lvs GDS OUT.json
 """
