@@ -15,7 +15,6 @@ import re
 import sys
 from pathlib import Path
 
-from pilar.cells import ROW_H, TRACK
 from pilar.macro import netlist as N
 from pilar.macro import place as P
 from pilar.signoff.tools import CORNERS, LIBERTY_NAMES, ROOT
@@ -32,8 +31,8 @@ def pin_caps(lib_text):
 
 
 def area():
-    _, (cols, rows) = P.placement()
-    return round(cols * TRACK * rows * ROW_H, 4)
+    w, h = P.size_um()
+    return round(w * h, 4)
 
 
 def liberty(corner, sim, out):
