@@ -28,10 +28,12 @@ macro macro-gds macro-full: gds
 gds drc lvs pex sim copycheck seu compare logic kitcmp report lef char lib mutants block macro macro-gds macro-full: tools venv
 	@$(SIGNOFF) $@
 
-# Regenerate lib/ (LEF, Liberty at three corners, Verilog) and check it (build/views/*.json).
+# Regenerate lib/ (LEF, Liberty at three corners, Verilog, the register macro's LEF from its
+# routed GDS) and check it (build/views/*.json).
+MACRO_LEF := build/macro/pilar_regs4x8.lef
 views: tools venv
-	@$(SIGNOFF) views
-	@for f in build/views/pilar.lef build/views/pilar.v build/views/*.lib; do \
+	@$(SIGNOFF) views $(MACRO_LEF)
+	@for f in build/views/pilar.lef build/views/pilar.v build/views/*.lib $(MACRO_LEF); do \
 	  cp $$f lib/$$(basename $$f).tmp && mv lib/$$(basename $$f).tmp lib/$$(basename $$f); done
 
 # Every check, stage by stage with timings, then the assertions (pytest).

@@ -155,7 +155,7 @@ MACRO_PLACE := $(MACRO_STRUCT) lib/pilar.lef
 macro-gds: $(MB)/$(MACRO_TOP)_tiled.gds $(MB)/$(MACRO_TOP).struct.v $(MB)/$(MACRO_TOP).gds
 # `make test` (stage macro): everything but the parity-tree skew steps (16 steps per corner)
 macro: macro-gds $(MB)/drc.json $(MB)/lvs.json $(MB)/logic.json $(MB)/quick_tt.json $(MB)/quick_ss.json \
-       $(MB)/route.json $(MB)/routed_drc.json $(MB)/routed_lvs.json
+       $(MB)/route.json $(MB)/routed_drc.json $(MB)/routed_lvs.json $(MB)/lef.json
 	$(PY) -m pilar.macro.report
 # the whole sequence (52 steps per corner, with the skew steps) and the Liberty derived from it
 macro-full: macro $(MB)/sim_tt.json $(MB)/sim_ss.json \
@@ -181,6 +181,11 @@ $(MB)/routed_drc.json: $(MB)/$(MACRO_TOP).gds $(MB)/$(MACRO_TOP).def pilar/signo
 	$(PY) -m pilar.macro.signoff drc $< $(MB)/$(MACRO_TOP).def $@
 $(MB)/routed_lvs.json: $(MB)/$(MACRO_TOP).gds flows/magic_extract.tcl $(MP)/signoff.py $(foreach c,$(MACRO_CELLS),cells/$(c)/$(c).spice)
 	$(PY) -m pilar.macro.signoff lvs $< $@
+# the macro's LEF from the routed GDS (committed as lib/pilar_regs4x8.lef by `make views`)
+$(MB)/$(MACRO_TOP).lef: $(MB)/$(MACRO_TOP).gds pilar/views/lef.py $(MP)/views.py
+	$(PY) -m pilar.macro.views lef $< $@
+$(MB)/lef.json: $(MB)/$(MACRO_TOP).gds $(MB)/$(MACRO_TOP).lef $(V)/pilar.lef
+	$(PY) -m pilar.macro.views lefcheck $< $(MB)/$(MACRO_TOP).lef $@
 $(MB)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
 $(MB)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)

@@ -1,8 +1,8 @@
 """The register macro pilar_regs4x8 (make macro, reports/macro.md): tiled placement DRC, the
-structure against the behavioural model, the extracted-cell simulation at tt and ss, and the
-routed macro's route, DRC and LVS (issue 14). Its LEF (issue 14) and its post-extraction ratios,
-parity-tree skew and Liberty (issue 19) are not built yet: rows of unmet.toml, judged here from
-the results that their flow will write under build/macro/."""
+structure against the behavioural model, the extracted-cell simulation at tt and ss, the routed
+macro's route, DRC, LVS and LEF (issue 14) with the damaged copies they must reject. Its
+post-extraction ratios, parity-tree skew and Liberty (issue 19) are not built yet: rows of
+unmet.toml, judged here from the results that their flow will write under build/macro/."""
 import json
 import re
 
@@ -10,9 +10,11 @@ import pytest
 
 from pilar.macro import netlist as N
 from pilar.signoff import unmet
-from pilar.signoff.tools import BUILD
+from pilar.signoff.drc import KLAYOUT_SECTIONS
+from pilar.signoff.tools import BUILD, ROOT
 
 M = BUILD / "macro"
+CASES = ROOT / "tests" / "cases"
 
 
 def load(name):
@@ -77,18 +79,32 @@ def judged(row, name, what):
 
 def test_routed_macro():
     """Every signal net of the structural netlist routed by OpenROAD on the tiled placement,
-    0 detailed-route violations (route.json)."""
-    judged("macro-routed", "route.json", "route")
+    0 detailed-route violations within the iteration cap (route.json)."""
+    r = load("route.json")
+    assert r["drvs"] == 0 and r["pass"], f"{r['drvs']} violations left (build/macro/route_drc.rpt)"
+    assert r["iterations"] <= r["iteration_cap"]
 
 
 def test_routed_macro_drc():
-    """Magic drc(full) 0 and the KLayout deck 0 on build/macro/pilar_regs4x8.gds (routed_drc.json)."""
-    judged("macro-drc", "routed_drc.json", "DRC")
+    """Magic drc(full) 0 and the KLayout deck 0 (feol, beol, offgrid ran) on
+    build/macro/pilar_regs4x8.gds; every double-height instance with VGND on both outer rails,
+    read from the routed DEF (routed_drc.json)."""
+    r = load("routed_drc.json")
+    assert r["klayout_sections"] == list(KLAYOUT_SECTIONS)
+    assert r["magic"] == 0, r["magic_rules"]
+    assert r["klayout"] == 0, r["klayout_rules"]
+    rails = r["rails_check"]
+    assert rails["double_height"] == 4 * 9 and not rails["bad"], rails
+    assert r["pass"]
 
 
 def test_routed_macro_lvs():
-    """netgen LVS of the extracted routed macro against the structural netlist (routed_lvs.json)."""
-    judged("macro-lvs", "routed_lvs.json", "LVS")
+    """netgen LVS of the extracted routed macro against the structural netlist with power,
+    read with our cells' schematics: a unique match, no property error, no pin mismatch."""
+    r = load("routed_lvs.json")
+    assert r["match"] and r["result"].startswith("Circuits match uniquely"), r["result"]
+    assert not r["property_errors"] and not r["pin_mismatch"]
+    assert r["pass"]
 
 
 def test_routed_macro_pins():
@@ -134,8 +150,73 @@ def test_routed_macro_pins():
 
 
 def test_macro_lef():
-    """The macro LEF: CLASS BLOCK, pins on their GDS shapes, OBS; read by OpenROAD (lef.json)."""
-    judged("macro-lef", "lef.json", "LEF check")
+    """The macro LEF (build/macro/pilar_regs4x8.lef, from the routed GDS): CLASS BLOCK, SIZE the
+    prBoundary, every pin on GDS metal of its layer and net, every GDS pin label a LEF pin, and
+    OpenROAD reads it with the kit's technology LEF and the cell LEF without a warning."""
+    r = load("lef.json")
+    assert not r["errors"], r["errors"]
+    assert r["pins"] == len(N.INPUTS) + len(N.OUTPUTS) + len(N.POWER)
+    assert r["openroad"]["cells"] == 1 and not r["openroad"]["warnings"], r["openroad"]
+    assert r["pass"]
+
+
+def test_macro_lef_committed():
+    """lib/pilar_regs4x8.lef equals the one the routed GDS gives now (`make views` copies it)."""
+    fresh, committed = M / f"{N.TOP}.lef", ROOT / "lib" / f"{N.TOP}.lef"
+    assert fresh.exists(), f"no {fresh}: did `make macro` run?"
+    assert committed.exists(), f"lib/{N.TOP}.lef is not committed: run `make views`"
+    assert committed.read_text() == fresh.read_text(), f"lib/{N.TOP}.lef is stale: run `make views`"
+
+
+def test_macro_in_block():
+    """The macro LEF in use: OpenROAD places pilar_regs4x8 as a macro in a small block, routes
+    a few of its pins; the merged block is DRC and LVS clean (in_block.json)."""
+    judged("macro-in-block", "in_block.json", "block with the macro")
+
+
+# ---- damaged copies of the routed macro that its checks must reject --------------------------
+def test_macro_lvs_rejects_a_cut_wire():
+    """The routed DEF with one segment of an output's wire removed (tests/cases/
+    macro_cut_wire.json), merged again: LVS fails."""
+    from pilar.macro import signoff as S
+    case = json.loads((CASES / "macro_cut_wire.json").read_text())
+    work = BUILD / "cases" / "macro_cut"
+    work.mkdir(parents=True, exist_ok=True)
+    seg = S.cut_wire(M / f"{N.TOP}.def", case["net"], work / "cut.def")
+    S.merge(BUILD / "gds" / "pilar.gds", work / "cut.def", M / f"{N.TOP}_tiled.gds", work / "cut.gds")
+    S.lvs(work / "cut.gds", work / "lvs.json", work / "lvs")
+    r = json.loads((work / "lvs.json").read_text())
+    assert not r["pass"] and not r["match"], (seg, r)
+
+
+def test_macro_lvs_rejects_swapped_output_labels():
+    """The routed GDS with two output pin labels exchanged (tests/cases/macro_swap_outputs.json):
+    LVS fails on the pins."""
+    from pilar.macro import signoff as S
+    from pilar.signoff.damage import damage
+    case = json.loads((CASES / "macro_swap_outputs.json").read_text())
+    work = BUILD / "cases" / "macro_swap"
+    gds = damage(M / f"{N.TOP}.gds", case, work / "swapped.gds")
+    S.lvs(gds, work / "lvs.json", work / "lvs")
+    r = json.loads((work / "lvs.json").read_text())
+    assert not r["pass"], r
+
+
+def test_macro_lef_check_rejects_a_moved_pin(tmp_path):
+    """The macro LEF with one pin's rectangle moved onto another pin's shape (tests/cases/
+    macro_lef_moved_pin.json): the LEF check names it."""
+    from pilar.views import lef
+    case = json.loads((CASES / "macro_lef_moved_pin.json").read_text())
+    good = (M / f"{N.TOP}.lef").read_text()
+    views = lef.parse(M / f"{N.TOP}.lef")[N.TOP]
+    (la, a), (lb, b) = views["pins"][case["pin"]][0], views["pins"][case["onto"]][0]
+    rect = lambda r: "RECT " + " ".join(f"{v:.3f}" for v in r) + " ;"
+    pin = re.search(rf"  PIN {case['pin']}\n.*?  END {case['pin']}\n", good, re.S).group(0)
+    bad = good.replace(pin, pin.replace(rect(a), rect(b), 1))
+    assert bad != good
+    (tmp_path / "bad.lef").write_text(bad)
+    r = lef.check_block(M / f"{N.TOP}.gds", N.TOP, tmp_path / "bad.lef")
+    assert not r["pass"] and any(e.startswith(case["pin"]) and "lies on net" in e for e in r["errors"]), r
 
 
 def test_macro_post_extraction_ratios():

@@ -41,6 +41,22 @@ def need(*paths):
         raise SystemExit(f"missing input: {', '.join(gone)}")
 
 
+def cut_wire(routed_def, net, out):
+    """A damaged copy of the routed DEF: the second routed segment of `net` removed (the wire
+    between two of its pins cut). Raises if the net has fewer than two segments."""
+    text = Path(routed_def).read_text()
+    nets = text.split("\nNETS", 1)[1]
+    m = re.search(rf"^\s*- {re.escape(net)}\b.*?;", nets, re.M | re.S)
+    if not m:
+        raise ValueError(f"{routed_def}: no net {net}")
+    parts = re.split(r"\n\s*NEW ", m.group(0))
+    if len(parts) < 3:
+        raise ValueError(f"{routed_def}: net {net} has {len(parts)} routed segments, too few to cut one")
+    cut = "\n      NEW ".join(parts[:1] + parts[2:])
+    Path(out).write_text(text.replace(m.group(0), cut, 1))
+    return parts[1].split("\n")[0].strip()
+
+
 def merge(lib, routed_def, tiled, out):
     need(lib, routed_def, tiled, CELL_LEF)
     t0, c0 = time.time(), cpu()
@@ -119,14 +135,15 @@ def drc(gds, def_file, out):
 
 
 # ---- LVS -----------------------------------------------------------------------------------
-def lvs(gds, out):
+def lvs(gds, out, work=None):
     """netgen: the Magic extraction of the routed macro against the structural netlist
     (netlist.verilog with power pins) read with our cells' hand-written schematics; cells
-    without devices (tap, fill) ignored on both sides."""
+    without devices (tap, fill) ignored on both sides. `work`: the run folder (a damaged copy's
+    own)."""
     from pilar.signoff.extract import extract
     need(gds)
     t0, c0 = time.time(), cpu()
-    work = M / "routed_lvs"
+    work = Path(work or M / "routed_lvs")
     work.mkdir(parents=True, exist_ok=True)
     layout = extract(gds, N.TOP, work, "block")
     ref = work / f"{N.TOP}.pwr.v"

@@ -2,6 +2,12 @@
 
   python -m pilar.macro.views liberty CORNER SIM.json OUT.lib
   python -m pilar.macro.views check OUT.json LIB...   OpenSTA reads each one without warning
+  python -m pilar.macro.views lef GDS OUT.lef         the macro's LEF from the routed GDS
+  python -m pilar.macro.views lefcheck GDS LEF OUT.json
+                                                      the LEF against the GDS (pins on their
+                                                      shapes and nets, SIZE, CLASS BLOCK), and
+                                                      OpenROAD reads it with the kit's
+                                                      technology LEF and the cell LEF unwarned
 
 Liberty: one cell pilar_regs4x8, area from the tiled placement; input pin capacitance is the sum
 of the library's (lib/*.lib) capacitances of the cell pins each input drives; every output's
@@ -110,9 +116,37 @@ def check(out, *libs):
     write_json(out, {"libs": res, "pass": all(r["cell_found"] and not r["warnings"] for r in res.values())})
 
 
+def lef(gds, out):
+    from pilar.views import write_atomic
+    from pilar.views.lef import block_lef
+    write_atomic(out, block_lef(gds, N.TOP, N.INPUTS, N.OUTPUTS, N.POWER))
+
+
+def lefcheck(gds, lef_path, out):
+    from pilar.signoff.tools import BUILD, pdk, run, write_json
+    from pilar.views.lef import check_block
+    res = check_block(gds, N.TOP, lef_path)
+    work = BUILD / "macro" / "lef"
+    work.mkdir(parents=True, exist_ok=True)
+    tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    (work / "read.tcl").write_text(f"read_lef {tlef}\nread_lef {(BUILD / 'views' / 'pilar.lef').resolve()}\n"
+                                   f"read_lef {Path(lef_path).resolve()}\nexit\n")
+    run(["openroad", "-no_init", "-exit", "read.tcl"], work, "read.log")
+    log = (work / "read.log").read_text()
+    m = re.search(rf"{re.escape(Path(lef_path).name)}, created (\d+) library cells", log)
+    res["openroad"] = {"cells": int(m.group(1)) if m else 0,
+                       "warnings": [l for l in log.splitlines() if re.search(r"\[(WARNING|ERROR)", l)]}
+    res["pass"] = res["pass"] and res["openroad"]["cells"] == 1 and not res["openroad"]["warnings"]
+    write_json(out, res)
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["liberty"] and len(sys.argv) == 5:
         liberty(*sys.argv[2:])
+    elif sys.argv[1:2] == ["lef"] and len(sys.argv) == 4:
+        lef(*sys.argv[2:])
+    elif sys.argv[1:2] == ["lefcheck"] and len(sys.argv) == 5:
+        lefcheck(*sys.argv[2:])
     elif sys.argv[1:2] == ["check"] and len(sys.argv) >= 4:
         check(*sys.argv[2:])
     else:
