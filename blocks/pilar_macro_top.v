@@ -6,16 +6,18 @@
 // Macro pins used, chosen across the whole width of both edges (LEF x in um from the macro's
 // origin), so that the block router reaches pins at the left end, the middle and the right end:
 //   inputs (bottom edge), each driven from a top-level port through one of our cells:
-//     D0   (x 8.59)   buf_2 from d0_in     data bit 0, leftmost input pin
-//     WE   (x 35.27)  buf_2 from we_in     the write strobe
-//     A0   (x 46.31)  inv_1 from a0n_in   word address bit 0 (an inverter, so both gates appear)
-//     D7   (x 77.59)  buf_2 from d7_in     data bit 7, rightmost driven data pin
+//     D0    (x 8.59)   buf_2 from d0_in     data bit 0, the leftmost input pin
+//     WE    (x 35.27)  buf_2 from we_in     the write strobe
+//     A0    (x 46.31)  inv_1 from a0n_in    word address bit 0 (an inverter: both gates used)
+//     D7    (x 77.59)  buf_2 from d7_in     data bit 7, the rightmost data pin
 //   outputs (top edge), each read by one of our cells onto a top-level port:
-//     Q0_0  (x 5.83)  buf_2 -> q00_out     leftmost output pin
-//     EQ    (x 41.71) buf_2 -> eq_out       word 0 == word 1
-//     GT    (x 43.55) inv_1 -> gtn_out     word 0 > word 1 (its neighbour pin, two tracks apart)
-//     PERR0 (x 52.75) inv_1 -> perr0n_out  word 0's parity check
-//     Q1_7  (x 76.67) buf_2 -> q17_out     rightmost output read
+//     Q0_0  (x 5.83)   buf_2 -> q00_out     the leftmost output pin
+//     EQ    (x 41.71)  buf_2 -> eq_out      word 0 == word 1
+//     GT    (x 43.55)  inv_1 -> gtn_out     word 0 > word 1 (EQ's neighbour, two tracks apart)
+//     PERR0 (x 52.75)  inv_1 -> perr0n_out  word 0's parity check
+//     Q1_7  (x 76.67)  buf_2 -> q17_out     word 1's bit 7, the rightmost output read
+// Port names differ from the macro's pin names in more than case: SPICE (the extracted side of
+// LVS) does not tell case apart.
 // Tied by one pilar__conb_1 (the function stays meaningful: A1 = 0 writes word 0 or 1 by a0n_in,
 // the two words EQ and GT compare; PINJ = 0 writes true parity, so PERR0 = 0 after a write):
 //   A1 = 0, PINJ = 0, D4 D5 D6 = 0 (LO), D1 D2 D3 = 1 (HI); the tie nets reach the pins from x

@@ -208,7 +208,7 @@ global_connect
 
 step groute
 set_global_routing_layer_adjustment met1-met4 0.3
-global_route -allow_congestion -verbose
+global_route -verbose
 write_db $out/grt.odb.tmp
 file rename -force $out/grt.odb.tmp $out/grt.odb
 write_guides $out/grt.guide.tmp

@@ -44,10 +44,10 @@ LIB_GDS = BUILD / "gds" / "pilar.gds"
 LIB_TT = ROOT / "lib" / f"{LIBERTY_NAMES['tt']}.lib"
 OUT = MB / "in_block.json"
 
-# Floorplan (um). Die and core as in flows/block (core on the 0.46 x 2.72 grid: 239 sites, 28
-# rows); the macro's origin on a multiple of 15.64 um (least common multiple of the kit's track
-# pitches 0.34, 0.46, 0.68, 0.92: the macro's pins and wires keep the tracks they were routed
-# on), 6 rows under it and 4 over it outside the halo.
+# Floorplan (um). The core's corner where flows/block has it, the core on the 0.46 x 2.72 grid
+# (239 sites, 28 rows); the macro's origin on a multiple of 15.64 um (least common multiple of
+# the kit's track pitches 0.34, 0.46, 0.68, 0.92: its pins and wires keep the tracks they were
+# routed on); rows cut under the macro and HALO around it leave 6 rows below it and 4 above.
 DIE = "0 0 129.26 97.92"
 CORE = "9.66 10.88 119.60 87.04"
 MACRO_AT = "15.64 31.28"
