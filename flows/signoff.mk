@@ -155,7 +155,7 @@ MACRO_PLACE := $(MACRO_STRUCT) lib/pilar.lef
 macro-gds: $(MB)/$(MACRO_TOP)_tiled.gds $(MB)/$(MACRO_TOP).struct.v $(MB)/$(MACRO_TOP).gds
 # `make test` (stage macro): everything but the parity-tree skew steps (16 steps per corner)
 macro: macro-gds $(MB)/drc.json $(MB)/lvs.json $(MB)/logic.json $(MB)/quick_tt.json $(MB)/quick_ss.json \
-       $(MB)/route.json $(MB)/routed_drc.json $(MB)/routed_lvs.json $(MB)/lef.json
+       $(MB)/route.json $(MB)/routed_drc.json $(MB)/routed_lvs.json $(MB)/lef.json $(MB)/in_block.json
 	$(PY) -m pilar.macro.report
 # the whole sequence (52 steps per corner, with the skew steps) and the Liberty derived from it
 macro-full: macro $(MB)/sim_tt.json $(MB)/sim_ss.json \
@@ -186,6 +186,14 @@ $(MB)/$(MACRO_TOP).lef: $(MB)/$(MACRO_TOP).gds pilar/views/lef.py $(MP)/views.py
 	$(PY) -m pilar.macro.views lef $< $@
 $(MB)/lef.json: $(MB)/$(MACRO_TOP).gds $(MB)/$(MACRO_TOP).lef $(V)/pilar.lef
 	$(PY) -m pilar.macro.views lefcheck $< $(MB)/$(MACRO_TOP).lef $@
+# the macro in a block (pilar/macro/inblock.py, flows/macro_block/, blocks/pilar_macro_top.v):
+# OpenROAD places it from its LEF among a few cells and routes 17 of its pins; the merged GDS
+# through Magic, KLayout and netgen
+MACRO_BLOCK := $(wildcard flows/macro_block/*.tcl flows/macro_block/*.py)
+$(MB)/in_block.json: $(MB)/$(MACRO_TOP).lef $(MB)/$(MACRO_TOP).gds $(V)/pilar.lef $(LIB) \
+        blocks/pilar_macro_top.v $(MACRO_BLOCK) flows/block/step.tcl $(MP)/inblock.py $(MP)/netlist.py \
+        lib/pilar__tt_025C_1v80.lib flows/magic_drc.tcl flows/magic_extract.tcl pilar/signoff/drc.py
+	$(PY) -m pilar.macro.inblock $@
 $(MB)/logic.json: $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL) lib/pilar.v
 	$(PY) -m pilar.macro.sim logic $@
 $(MB)/sim_%.json: $(MACRO_CELLS:%=$(S)/%/pex.spice) $(MP)/netlist.py $(MP)/sim.py $(MACRO_MODEL)

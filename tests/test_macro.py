@@ -169,9 +169,36 @@ def test_macro_lef_committed():
 
 
 def test_macro_in_block():
-    """The macro LEF in use: OpenROAD places pilar_regs4x8 as a macro in a small block, routes
-    a few of its pins; the merged block is DRC and LVS clean (in_block.json)."""
-    judged("macro-in-block", "in_block.json", "block with the macro")
+    """OpenROAD reads the macro LEF without a warning, places pilar_regs4x8 FIXED in a small block
+    (blocks/pilar_macro_top.v) and routes 17 of its 50 signal pins (9 driven or read, 8 tied)
+    with 0 violations; the merged GDS (our cells and the routed macro) is Magic drc(full) 0 and
+    KLayout 0 with its three sections, and netgen LVS against OpenROAD's powered netlist with
+    the macro's structural netlist matches uniquely (the macro and the top each compared) with
+    no property errors."""
+    r = load("in_block.json")
+    assert r["lef_cells"] == 1 and r["lef_warnings"] == [], r["lef_warnings"]
+    assert r["unexpected_warnings"] == [], r["unexpected_warnings"]
+    assert r["route_drvs"] == 0, f"{r['route_drvs']} detailed-route violations"
+    d = r["drc"]
+    assert d["magic"] == 0, d["magic_rules"]
+    assert d["klayout"] == 0, d["klayout_rules"]
+    assert d["klayout_sections"] == ["FEOL section", "BEOL section", "OFFGRID-ANGLES section"]
+    v = r["lvs"]
+    assert v["match"] and v["result"] == "Circuits match uniquely.", v["result"]
+    assert not v["property_errors"] and not v["pin_mismatch"]
+    assert v["circuits"][N.TOP].startswith("Netlists match") and \
+        v["circuits"]["pilar_macro_top"] == "Netlists match uniquely.", v["circuits"]
+    assert r["pass"]
+
+
+def test_macro_straps_take_a_via4():
+    """A chip's met5 power grid reaches the macro through via4s on its met4 straps: a strap must
+    be as wide as a via4 with its met4 enclosure on both sides (PDKMaster's via4 rules)."""
+    from pilar import tech
+    from pilar.macro import layout as L
+    need = round(tech.VIA4 + 2 * tech.M4_VIA4_ENC, 3)
+    unmet.judge("macro-straps-via4", met=L.STRAP_W >= need,
+                measured=f"{L.STRAP_W} um met4 straps; a via4 needs {need} um", value=L.STRAP_W, tol=0.001)
 
 
 # ---- damaged copies of the routed macro that its checks must reject --------------------------
