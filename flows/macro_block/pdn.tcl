@@ -7,11 +7,10 @@
 # macro_bridges (pnr.tcl, after pdngen) closes that gap with met4 of the strap's own width that
 # overlaps the strap's end by 0.5 um (pin metal only: no wire of the macro comes nearer).
 #
-# Why not the usual met5 stripe over the macro with a via4 onto each strap: the straps are
-# 1.00 um wide and a via4 (0.80 um) needs 0.19 um of met4 around it (1.18 um); pdngen refuses
-# each of those vias (PDN-0110, "No via inserted between met4 and met5"). Outside the macro a
-# stripe can be 1.6 um wide, enough for the ring's via4: each stripe covers its strap's width
-# and grows 0.6 um away from the strap of the other net (0.68 um apart in the macro).
+# The stripes outside the macro are as wide as the straps (1.2 um: room for the ring's via4).
+# Over the macro, a chip's met5 grid as a chip would draw it (macro grid macro_met5, at the end):
+# met5 stripes across it, each dropping a via4 onto every strap of its net; inblock.py counts
+# those vias (a strap narrower than a via4 with its enclosure, 1.18 um, gets none: PDN-0110).
 # Cells keep off those stripes (pnr.tcl blocks their columns): the met1-met4 stacks where a
 # stripe crosses a rail land on fill only.
 # Env: MACRO_INST (instance name of the macro)
@@ -27,7 +26,7 @@ add_pdn_ring -grid core -layers {met4 met5} -widths {1.6 1.6} -spacings {1.7 1.7
 # Followpins take each rail's net from the rows' orientation: pnr.tcl runs this after
 # detailed placement with the double-height rows removed (as the block does).
 add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins -extend_to_core_ring
-foreach {net x0 x1} [macro_stripes $::env(MACRO_INST) 1.6] {
+foreach {net x0 x1} [macro_stripes $::env(MACRO_INST) 1.2] {
     set core [[ord::get_db_block] getCoreArea]
     set dbu [[ord::get_db_block] getDbUnitsPerMicron]
     # the offset places the stripe's centre line
@@ -37,3 +36,9 @@ foreach {net x0 x1} [macro_stripes $::env(MACRO_INST) 1.6] {
 }
 add_pdn_connect -grid core -layers {met1 met4}
 add_pdn_connect -grid core -layers {met4 met5}
+# A chip's met5 grid over the macro: met5 stripes across it, each dropping a via4 onto every
+# strap of its net (the straps are wide enough for one: pilar/macro/layout.py STRAP_W)
+define_pdn_grid -macro -name macro_met5 -instances $::env(MACRO_INST) -voltage_domains CORE \
+    -halo {0 0 0 0} -grid_over_boundary
+add_pdn_stripe -grid macro_met5 -layer met5 -width 1.6 -pitch 6.8 -offset 3.4
+add_pdn_connect -grid macro_met5 -layers {met4 met5}

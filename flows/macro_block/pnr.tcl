@@ -37,15 +37,16 @@ proc macro_straps {inst_name} {
     return [concat {*}$straps]
 }
 
-# [net x0 x1 ...] (um) of one core met4 stripe per power strap of the macro: as wide as `width`,
-# covering the strap, grown away from the nearest strap of the other net (pdn.tcl)
+# [net x0 x1 ...] (um) of one core met4 stripe per power strap of the macro: as wide as `width`
+# (at least the strap), covering the strap, grown away from the nearest strap of the other net
+# (pdn.tcl)
 proc macro_stripes {inst_name width} {
     set straps {}
     foreach {net a b} [macro_straps $inst_name] { lappend straps [list $net $a $b] }
     set out {}
     foreach s $straps {
         lassign $s net a b
-        if {$b - $a > $width} { error "$net strap $a-$b is wider than the stripe ($width um)" }
+        if {$b - $a > $width + 1e-6} { error "$net strap $a-$b is wider than the stripe ($width um)" }
         # the other net's nearest strap: grow away from it
         set best {}
         foreach o $straps {
@@ -173,7 +174,7 @@ set cx1 [expr {[$core xMax] / double($dbu)}]
 set cy0 [expr {[$core yMin] / double($dbu)}]
 set cy1 [expr {[$core yMax] / double($dbu)}]
 set mid [expr {([$mb xMin] + [$mb xMax]) / 2.0 / $dbu}]
-foreach {net x0 x1} [macro_stripes [$macro getName] 1.6] {
+foreach {net x0 x1} [macro_stripes [$macro getName] 1.2] {
     if {$x1 < $mid} {
         create_blockage -region [list $cx0 $cy0 [expr {$x1 + 0.5}] $cy1]
     } else {

@@ -199,6 +199,23 @@ def lvs(gds):
     return res
 
 
+def strap_vias(def_file):
+    """{net: n} of met4-met5 vias (the tech LEF's via5_6 family) the power grid drops inside the
+    macro's outline: a chip's met5 grid landing on the macro's met4 straps."""
+    text = Path(def_file).read_text()
+    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    x0, y0 = (float(v) * units for v in MACRO_AT.split())
+    from pilar.macro import place as P
+    w, h = (v * units for v in P.size_um())
+    special = text.split("\nSPECIALNETS", 1)[1].split("END SPECIALNETS", 1)[0]
+    out = {}
+    for block in re.split(r"\n\s*- ", special)[1:]:
+        net = block.split()[0]
+        out[net] = sum(1 for x, y in re.findall(r"\( (-?\d+) (-?\d+) \) via5_6_\w+", block)
+                       if x0 < int(x) < x0 + w and y0 < int(y) < y0 + h)
+    return out
+
+
 def main(out=OUT):
     need(MACRO_LEF, MACRO_GDS, CELL_LEF, LIB_GDS, LIB_TT, RTL)
     W.mkdir(parents=True, exist_ok=True)
@@ -220,11 +237,13 @@ def main(out=OUT):
            "warnings": sorted(set(warnings)), "known_warnings": KNOWN,
            "unexpected_warnings": sorted(set(unexpected)),
            "route_drvs": drvs, "route_iterations": iters, "route_iterations_max": ITERATIONS,
+           "macro_strap_via4": strap_vias(W / f"{TOP}.def"),
            "drc": d, "lvs": v, "steps": steps.out,
            "seconds": round(time.time() - steps.t0, 1),
            "cpu_seconds": round(sum(s["cpu_seconds"] for s in steps.out.values()), 1)}
     res["pass"] = (lef_cells == 1 and not lef_warn and not unexpected and drvs == 0
-                   and d["pass"] and v["pass"])
+                   and d["pass"] and v["pass"]
+                   and all(res["macro_strap_via4"].get(n, 0) > 0 for n in N.POWER))
     write_json(out, res)
     print(json.dumps({k: res[k] for k in ("lef_warnings", "route_drvs", "route_iterations",
                                           "seconds", "pass")}))

@@ -50,9 +50,12 @@ def build(lib, out):
 # (via, met2 pad, via2, met3 pad, via3); rails' nets from place.rails(). Two stacks of one net
 # closer than a layer's spacing (two VGND rails across a one-pitch channel) get one pad on
 # that layer joining them. The straps are the macro's power pins (met4 pin and label).
-STRAP_W = 1.0
+# A strap takes a via4 from a chip's met5 grid (via4 0.8 + 2 x 0.19 met4 enclosure = 1.18 um:
+# at 1.0 um none fitted); the two straps of a column 0.68 um apart (at 0.48 the block test's
+# ring stripes beside them were dropped by pdngen).
+STRAP_W = 1.2
 RAIL_W = 0.48
-STRAPS = {"VGND": 1.0, "VPWR": 2.68}           # strap centre from the column's outer edge (um)
+STRAPS = {"VGND": 0.8, "VPWR": 2.68}           # strap centre from the column's outer edge (um)
 STACK = (("via", 0.15), ("met2", 0.37), ("via2", 0.20), ("met3", 0.50), ("via3", 0.20))
 LY = {"met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
       "via3": (70, 44), "met4": (71, 20), "met4.pin": (71, 16), "met4.label": (71, 5)}
