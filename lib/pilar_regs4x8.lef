@@ -415,8 +415,8 @@ MACRO pilar_regs4x8
     USE POWER ;
     PORT
       LAYER met4 ;
-        RECT 2.180 0.000 3.180 40.120 ;
-        RECT 93.880 0.000 94.880 40.120 ;
+        RECT 2.080 0.000 3.280 40.120 ;
+        RECT 93.780 0.000 94.980 40.120 ;
     END
   END VPWR
   PIN VGND
@@ -424,8 +424,8 @@ MACRO pilar_regs4x8
     USE GROUND ;
     PORT
       LAYER met4 ;
-        RECT 0.500 0.000 1.500 40.120 ;
-        RECT 95.560 0.000 96.560 40.120 ;
+        RECT 0.200 0.000 1.400 40.120 ;
+        RECT 95.660 0.000 96.860 40.120 ;
     END
   END VGND
   OBS
@@ -438,8 +438,8 @@ MACRO pilar_regs4x8
     LAYER met3 ;
       RECT 0.000 0.000 97.060 40.120 ;
     LAYER met4 ;
-      RECT 1.500 0.000 2.180 40.120 ;
-      RECT 94.880 0.000 95.560 40.120 ;
+      RECT 1.400 0.000 2.080 40.120 ;
+      RECT 94.980 0.000 95.660 40.120 ;
       RECT 10.415 0.175 10.730 0.505 ;
       RECT 10.730 0.175 11.445 0.505 ;
       RECT 41.695 0.175 42.025 0.505 ;

@@ -192,13 +192,14 @@ def test_macro_in_block():
 
 
 def test_macro_straps_take_a_via4():
-    """A chip's met5 power grid reaches the macro through via4s on its met4 straps: a strap must
-    be as wide as a via4 with its met4 enclosure on both sides (PDKMaster's via4 rules)."""
+    """A chip's met5 power grid reaches the macro through via4s on its met4 straps: a strap is
+    as wide as a via4 with its met4 enclosure on both sides (PDKMaster's via4 rules), and in the
+    block test a met5 grid over the macro drops via4s on the straps of both nets."""
     from pilar import tech
     from pilar.macro import layout as L
-    need = round(tech.VIA4 + 2 * tech.M4_VIA4_ENC, 3)
-    unmet.judge("macro-straps-via4", met=L.STRAP_W >= need,
-                measured=f"{L.STRAP_W} um met4 straps; a via4 needs {need} um", value=L.STRAP_W, tol=0.001)
+    assert L.STRAP_W >= tech.VIA4 + 2 * tech.M4_VIA4_ENC
+    vias = load("in_block.json")["macro_strap_via4"]
+    assert all(vias.get(n, 0) > 0 for n in N.POWER), vias
 
 
 # ---- damaged copies of the routed macro that its checks must reject --------------------------
