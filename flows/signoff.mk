@@ -12,9 +12,15 @@ SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
 .PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp mutants
 .SECONDEXPANSION:
+# the library: one process per cell (make -j), slowest first, each written atomically, then
+# joined (the stage takes as long as its slowest cell, not the sum)
+GDS_FIRST := pilar__cmp4_1 pilar__dnulk_1 pilar__xnor2_1 pilar__dnul_1
+GDS_CELLS := $(GDS_FIRST:%=build/gds/cells/%.gds) $(filter-out $(GDS_FIRST:%=build/gds/cells/%.gds),$(CELLS:%=build/gds/cells/%.gds))
 gds: $(LIB)
-$(LIB): $(SRC)
-	$(PY) -m pilar.build gds $@
+$(LIB): $(GDS_CELLS) pilar/build.py
+	$(PY) -m pilar.build join $@ $(GDS_CELLS)
+build/gds/cells/%.gds: $(SRC)
+	$(PY) -m pilar.build cell $* $@
 
 drc:       $(CELLS:%=$(S)/%/drc.json)
 lvs:       $(CELLS:%=$(S)/%/lvs.json)

@@ -1,6 +1,11 @@
 """Write the library GDS and the DRC test placements.
 
-  python -m pilar.build gds OUT.gds                 every cell, each a top cell
+  python -m pilar.build cell CELL OUT.gds           one cell (its own process: `make gds` runs
+                                                    one per cell in parallel), its build CPU
+                                                    seconds in OUT.time.json
+  python -m pilar.build join OUT.gds CELL.gds...    the cells into the library, each a top
+                                                    cell; their times in OUT.times.json
+  python -m pilar.build gds OUT.gds                 every cell in one process, each a top cell
   python -m pilar.build placements LIB.gds CELL DIR  DIR/tapped.gds and DIR/array.gds
 
 Files are written to a temporary name and renamed, so a failed run never leaves a partial
@@ -20,20 +25,61 @@ from pilar.layout import arrays
 
 def build_library(times=None):
     """Every cell drawn into one layout; `times` (a dict) gets each cell's build CPU seconds."""
-    from pilar.layout.canvas import DBU, Canvas     # loads the PDKMaster technology
-
+    from pilar.layout.canvas import DBU
     ly = kdb.Layout()
     ly.dbu = DBU
     for cell in C.CELLS:
         t0 = time.process_time()
-        canvas = Canvas(ly, cell.name, cell.width, cell.rows)
-        cell.draw(canvas)
-        missing = set(cell.pins) - set(canvas.pins)
-        if missing:
-            raise RuntimeError(f"{cell.name}: layout has no pin for {sorted(missing)}")
+        draw(ly, cell)
         if times is not None:
             times[cell.name] = round(time.process_time() - t0, 1)
     return ly
+
+
+def draw(ly, cell):
+    """Draw one declared cell into the layout `ly` (a top cell of its name)."""
+    from pilar.layout.canvas import Canvas     # loads the PDKMaster technology
+    canvas = Canvas(ly, cell.name, cell.width, cell.rows)
+    cell.draw(canvas)
+    missing = set(cell.pins) - set(canvas.pins)
+    if missing:
+        raise RuntimeError(f"{cell.name}: layout has no pin for {sorted(missing)}")
+
+
+def build_cell(name, out):
+    """One cell in a GDS of its own, and its build CPU seconds beside it (OUT.time.json)."""
+    from pilar.layout.canvas import DBU
+    cell = C.get(name)
+    ly = kdb.Layout()
+    ly.dbu = DBU
+    t0 = time.process_time()
+    draw(ly, cell)
+    secs = round(time.process_time() - t0, 1)
+    write_atomic(ly, out)
+    write_text(Path(out).with_suffix(".time.json"), json.dumps({name: secs}) + "\n")
+
+
+def join(out, parts):
+    """The library from one GDS per cell: every declared cell once, nothing else."""
+    ly = kdb.Layout()
+    times = {}
+    for p in parts:
+        ly.read(str(p))
+        t = Path(p).with_suffix(".time.json")
+        if t.exists():
+            times.update(json.loads(t.read_text()))
+    names = sorted(c.name for c in ly.each_cell())
+    want = sorted(c.name for c in C.CELLS)
+    if names != want:
+        raise SystemExit(f"join: the cell GDS files hold {names}, the cell list {want}")
+    write_atomic(ly, out)
+    write_text(Path(out).with_suffix(".times.json"), json.dumps(times, indent=1) + "\n")
+
+
+def write_text(path, text):
+    tmp = Path(path).with_name(Path(path).name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
 
 
 def write_atomic(ly, path, top=None):
@@ -63,9 +109,11 @@ def main(argv):
         times = {}
         write_atomic(build_library(times), argv[1])
         # each cell's build CPU time beside the library (tests/test_ci.py: the slowest cell)
-        out = Path(argv[1]).with_suffix(".times.json")
-        out.with_name(out.name + ".tmp").write_text(json.dumps(times, indent=1) + "\n")
-        os.replace(out.with_name(out.name + ".tmp"), out)
+        write_text(Path(argv[1]).with_suffix(".times.json"), json.dumps(times, indent=1) + "\n")
+    elif argv[:1] == ["cell"] and len(argv) == 3:
+        build_cell(*argv[1:])
+    elif argv[:1] == ["join"] and len(argv) >= 3:
+        join(argv[1], argv[2:])
     elif argv[:1] == ["placements"] and len(argv) == 4:
         placements(*argv[1:])
     else:

@@ -36,7 +36,10 @@ its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 every cell, with the longest characterizations started first; the stages that are one or a
 few long processes (mutants, compare, logic, kitcmp, macro, block) run together as goals of one
 make, sharing its job server, so no core idles and no more than nproc jobs run. .ci/run prints
-the stage table again as its last lines.
+the stage table again as its last lines. `make gds` draws every cell in its own process
+(build/gds/cells/<cell>.gds, the slowest first, each written atomically with its build CPU
+time beside it) and joins them into build/gds/pilar.gds, so the stage takes about as long as
+its slowest cell (pilar__cmp4_1, row slowest-cell-build of unmet.toml), not the sum.
 
 CI time, measured on a clean clone with .ci/run on this machine (8 cores, nothing else running):
 2419 s wall, 7572 CPU s of stages plus 132 s of pytest. Per stage (wall / CPU s): gds 871 / 871
