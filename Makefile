@@ -8,7 +8,7 @@ LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
 .PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report mutants test clean \
-	lef char lib views block macro macro-gds macro-full unmet release
+	lef char lib views block macro macro-gds macro-full unmet release bench-ci
 all: library
 
 tools:
@@ -40,6 +40,10 @@ views: tools venv
 test: tools venv
 	$(PY) -m pilar.signoff.stages
 	$(PY) -m pytest -q tests
+
+# What the last `make test` cost: wall and CPU s per stage, and per cell for gds, lib and seu.
+bench-ci: venv
+	@$(PY) -m pilar.signoff.stages bench
 
 # The one list of unmet figures (unmet.toml); a release (tag, lib/ and reports/ under
 # build/release/) is refused while it holds a row.

@@ -28,6 +28,31 @@ def table(timing, wall=None):
     return "\n".join(rows)
 
 
+def per_cell():
+    """Per-cell cost of the three costly stages, from their results: gds (build CPU s, from
+    build/gds/pilar.times.json), lib and seu (wall s of each corner's run, one process each,
+    ngspice single-threaded). Rows: cell, gds, lib tt/ss/ff, seu tt/ss/ff (+ the 1 ms hold)."""
+    from pilar.cells import CELLS
+    from pilar.signoff.tools import CORNERS
+    gds = BUILD / "gds" / "pilar.times.json"
+    gds = json.loads(gds.read_text()) if gds.exists() else {}
+
+    def secs(cell, name):
+        path = BUILD / "signoff" / cell / f"{name}.json"
+        return json.loads(path.read_text()).get("seconds") if path.exists() else None
+
+    head = ["cell", "gds cpu"] + [f"lib {k}" for k in CORNERS] + [f"seu {k}" for k in CORNERS] + ["hold ss"]
+    rows = []
+    for c in CELLS:
+        vals = [gds.get(c.name)] + [secs(c.name, f"char_{k}") for k in CORNERS] \
+            + [secs(c.name, f"seu_{k}") for k in CORNERS] + [secs(c.name, "hold_ss")]
+        rows.append([c.name] + ["-" if v is None else f"{v:.1f}" for v in vals])
+    total = ["total"] + [f"{sum(float(r[i]) for r in rows if r[i] != '-'):.1f}" for i in range(1, len(head))]
+    w = [max(len(x[i]) for x in [head, *rows, total]) for i in range(len(head))]
+    fmt = lambda r: r[0].ljust(w[0]) + "".join(v.rjust(w[i] + 2) for i, v in enumerate(r[1:], 1))
+    return "\n".join([fmt(head)] + [fmt(r) for r in rows] + [fmt(total)])
+
+
 def make_stage(stage, jobs=None):
     """One stage's make; `jobs` None: under a parent make's job server (a group). Writes
     build/timing/<stage>.json: wall seconds, CPU seconds (the make's own rusage, which includes
@@ -73,6 +98,11 @@ def main():
     if sys.argv[1:] == ["table"]:           # print the last run's table (build/timing.json)
         t = json.loads((BUILD / "timing.json").read_text())
         print(f"sign-off stages on {t['jobs']} cores\n" + table(t["stages"], t.get("wall")))
+        return
+    if sys.argv[1:] == ["bench"]:           # `make bench-ci`: the stages, then per cell
+        t = json.loads((BUILD / "timing.json").read_text())
+        print(f"sign-off stages on {t['jobs']} cores\n" + table(t["stages"], t.get("wall")))
+        print(f"\nper cell (gds: build CPU s; lib, seu: wall s per corner run)\n{per_cell()}")
         return
     require()
     jobs = int(os.environ.get("JOBS") or len(os.sched_getaffinity(0)))    # as nproc counts

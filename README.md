@@ -41,6 +41,10 @@ the stage table again as its last lines. `make gds` draws every cell in its own 
 time beside it) and joins them into build/gds/pilar.gds, so the stage takes about as long as
 its slowest cell (pilar__cmp4_1, row slowest-cell-build of unmet.toml), not the sum.
 
+`make bench-ci` prints what the last `make test` cost: wall and CPU seconds per stage, and per
+cell the gds build CPU seconds and the wall seconds of each lib and seu run (.ci/run prints it
+at its end, before the list of unmet figures).
+
 CI time, measured on a clean clone with .ci/run on this machine (8 cores, nothing else running):
 2419 s wall, 7572 CPU s of stages plus 132 s of pytest. Per stage (wall / CPU s): gds 871 / 871
 (one process; pilar__cmp4_1's 400-round reroute is about 680 s of it), drc 46 / 279, lib
