@@ -45,12 +45,14 @@ its slowest cell (pilar__cmp4_1, row slowest-cell-build of unmet.toml), not the 
 cell the gds build CPU seconds and the wall seconds of each lib and seu run (.ci/run prints it
 at its end, before the list of unmet figures).
 
-CI time, measured on a clean clone with .ci/run on this machine (8 cores, nothing else running):
-2419 s wall, 7572 CPU s of stages plus 132 s of pytest. Per stage (wall / CPU s): gds 871 / 871
-(one process; pilar__cmp4_1's 400-round reroute is about 680 s of it), drc 46 / 279, lib
-603 / 3019, sim 70 / 98, seu 306 / 1303, then mutants, compare, logic, kitcmp, macro and block
-together 334 s wall, 1925 CPU s. The least a 2-core run can take is derived from each run's
-stage table (tests/test_ci.py; rows ci-2core-60min and ci-2core-45min of unmet.toml).
+CI time, measured on a clean clone with an empty HOME by .ci/run on this machine (8 cores, with
+a niced `make` of another clone beside it for its first 18 minutes): 1739 s wall, 5950 CPU s of
+stages. Per stage (wall / CPU s): gds 362 / 589 (a process per cell; pilar__cmp4_1 357 CPU s),
+drc 33 / 193, lib 383 / 1874, sim 84 / 124, copycheck 94 / 182, seu 237 / 1031, then mutants,
+compare, logic, kitcmp, macro (with the 5-minute route of the register macro) and block
+together 399 s wall, 1915 CPU s. The least a 2-core run can take is derived from each run's
+stage table (tests/test_ci.py; rows ci-2core-60min and ci-2core-45min of unmet.toml: 3069 s
+from this run).
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
