@@ -65,10 +65,10 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | step | seconds |
 |---|---|
 | synth | 0.3 |
-| pnr | 0.4 |
-| route | 148.9 |
-| merge | 0.2 |
-| drc | 5.6 |
+| pnr | 0.3 |
+| route | 166.6 |
+| merge | 0.1 |
+| drc | 5.7 |
 | lvs | 0.8 |
 | gls | 0.1 |
 | sta (tt + ss) | 0.2 |

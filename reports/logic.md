@@ -64,4 +64,4 @@ Worst delay: the largest rise or fall delay over every arc. Ratio range: the sma
 
 Area target (no larger than the kit neighbour, kit areas from the kit LEF): pilar__xor2_1 12.51 vs xor2_1 8.76 um2 not met (row xor2_1-area of unmet.toml); pilar__xor2_2 16.27 vs xor2_2 16.27 um2 met; pilar__xnor2_1 16.27 vs xnor2_1 8.76 um2 not met (row xnor2_1-area of unmet.toml); pilar__xnor2_2 16.27 vs xnor2_2 16.27 um2 met; pilar__xor3_1 23.77 vs xor3_1 23.77 um2 met.
 
-Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 13.3, pilar__xor2_2 26.2, pilar__xnor2_1 14.2, pilar__xnor2_2 18.5, pilar__xor3_1 131.2
+Bench time per cell (s, tt and ss, with the kit extraction): pilar__xor2_1 11.7, pilar__xor2_2 20.3, pilar__xnor2_1 17.2, pilar__xnor2_2 28.6, pilar__xor3_1 147.4
