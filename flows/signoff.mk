@@ -179,7 +179,7 @@ $(MB)/lvs.json: $(MB)/$(MACRO_TOP)_tiled.gds flows/magic_extract.tcl $(MP)/lvs.p
 # count), merge, sign-off
 $(MB)/$(MACRO_TOP).fixed.def: $(MACRO_PLACE) $(MP)/layout.py $(MP)/route.py
 	$(PY) -m pilar.macro.route def $@
-$(MB)/$(MACRO_TOP).def $(MB)/route.json &: $(MB)/$(MACRO_TOP).fixed.def $(V)/pilar.lef flows/macro/route.tcl flows/macro/step.tcl
+$(MB)/$(MACRO_TOP).def $(MB)/route.json &: $(MB)/$(MACRO_TOP).fixed.def $(V)/pilar.lef flows/macro/route.tcl flows/block/step.tcl
 	$(PY) -m pilar.macro.route route $<
 $(MB)/$(MACRO_TOP).gds: $(MB)/$(MACRO_TOP).def $(MB)/$(MACRO_TOP)_tiled.gds flows/macro/merge.py $(MP)/signoff.py
 	$(PY) -m pilar.macro.signoff merge $(LIB) $< $(MB)/$(MACRO_TOP)_tiled.gds $@

@@ -179,7 +179,14 @@ def senses(cg):
     return out
 
 
-def test_arc_senses(tmp_path):
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    """{cell: the Verilog model's table (char.behaviour)} of every logic and state cell, once."""
+    work = tmp_path_factory.mktemp("models")
+    return {c.name: CH.behaviour(c, work / c.name) for c in CELLS if c.kind in ("logic", "state")}
+
+
+def test_arc_senses(tables):
     """An arc whose sense depends on the other inputs (from the Verilog model) is written with
     both senses or as non_unate, at every corner; the rest is the row liberty-arc-senses."""
     one = []
@@ -188,7 +195,7 @@ def test_arc_senses(tmp_path):
         for c in CELLS:
             if c.kind != "logic":
                 continue
-            table = CH.behaviour(c, tmp_path / c.name)
+            table = tables[c.name]
             got = senses(cell_group(lib, c.name))
             for i, pin in enumerate(c.inputs):
                 for k, o in enumerate(c.outputs):
@@ -202,7 +209,7 @@ def test_arc_senses(tmp_path):
                 count=len(one))
 
 
-def test_leakage_states(tmp_path):
+def test_leakage_states(tables):
     """Every input state of a combinational cell, and every reachable (input, stored value) of a
     state cell, has a leakage_power with its `when`, at every corner."""
     missing = 0
@@ -211,8 +218,7 @@ def test_leakage_states(tmp_path):
         for c in CELLS:
             if c.kind not in ("logic", "state"):
                 continue
-            table = CH.behaviour(c, tmp_path / c.name)
-            states = {(v, out) for (v, _), out in table.items()}
+            states = {(v, out) for (v, _), out in tables[c.name].items()}
             listed = [g for n, _, g in cell_group(lib, c.name)["groups"] if n == "leakage_power"]
             missing += max(0, len(states) - len({g["attrs"].get("when") for g in listed}))
     unmet.judge("liberty-leakage-states", met=not missing,

@@ -3,7 +3,7 @@
 # nets. Detailed routing is bounded by its iteration count (ITERATIONS), never by seconds.
 # Env: TECH_LEF, CELL_LEF, DEF_IN, OUT (folder), TOP, ITERATIONS. Every file is written under a
 # temporary name and renamed when whole.
-source [file join [file dirname [info script]] step.tcl]
+source [file join [file dirname [info script]] .. block step.tcl]
 set out $::env(OUT)
 step read
 read_lef $::env(TECH_LEF)

@@ -153,6 +153,7 @@ def lvs(gds):
     with the macro's structural netlist (power pins) and our cells' schematics; taps and fills
     (no devices) ignored on both sides."""
     from pilar.signoff.extract import extract
+    from pilar.signoff.lvs import setup_ignoring_empty_cells
     work = W / "lvs"
     work.mkdir(parents=True, exist_ok=True)
     layout = extract(gds, TOP, work, "block")
@@ -160,13 +161,7 @@ def lvs(gds):
     macro_v.write_text(N.verilog(power=True))
     cells = work / "cells.spice"
     cells.write_text("".join(c.schematic.read_text() + "\n" for c in C.CELLS))
-    setup = work / "setup.tcl"
-    lines = [f"source {pdk() / 'libs.tech/netgen/sky130A_setup.tcl'}"]
-    for c in C.CELLS:
-        if c.kind in ("tap", "fill"):
-            lines += [f'catch {{ignore class "-circuit1 {c.name}"}}',
-                      f'catch {{ignore class "-circuit2 {c.name}"}}']
-    setup.write_text("\n".join(lines) + "\n")
+    setup = setup_ignoring_empty_cells(work / "setup.tcl")
     report = work / "netgen.txt"
     report.unlink(missing_ok=True)
     (work / "lvs.tcl").write_text(

@@ -141,6 +141,7 @@ def lvs(gds, out, work=None):
     without devices (tap, fill) ignored on both sides. `work`: the run folder (a damaged copy's
     own)."""
     from pilar.signoff.extract import extract
+    from pilar.signoff.lvs import setup_ignoring_empty_cells
     need(gds)
     t0, c0 = time.time(), cpu()
     work = Path(work or M / "routed_lvs")
@@ -151,13 +152,7 @@ def lvs(gds, out, work=None):
     used = sorted({c for _, c, _ in N.instances()})
     cells = work / "cells.spice"
     cells.write_text("".join(C.get(c).schematic.read_text() + "\n" for c in used))
-    setup = work / "setup.tcl"
-    lines = [f"source {pdk() / 'libs.tech/netgen/sky130A_setup.tcl'}"]
-    for c in C.CELLS:
-        if c.kind in ("tap", "fill"):
-            lines += [f'catch {{ignore class "-circuit1 {c.name}"}}',
-                      f'catch {{ignore class "-circuit2 {c.name}"}}']
-    setup.write_text("\n".join(lines) + "\n")
+    setup = setup_ignoring_empty_cells(work / "setup.tcl")
     script = work / "lvs.tcl"
     script.write_text(
         f"set c1 [readnet spice {layout.resolve()}]\n"

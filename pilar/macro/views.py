@@ -123,19 +123,12 @@ def lef(gds, out):
 
 
 def lefcheck(gds, lef_path, out):
-    from pilar.signoff.tools import BUILD, pdk, run, write_json
+    from pilar.signoff.tools import BUILD, write_json
+    from pilar.views.check import openroad_reads
     from pilar.views.lef import check_block
     res = check_block(gds, N.TOP, lef_path)
-    work = BUILD / "macro" / "lef"
-    work.mkdir(parents=True, exist_ok=True)
-    tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-    (work / "read.tcl").write_text(f"read_lef {tlef}\nread_lef {(BUILD / 'views' / 'pilar.lef').resolve()}\n"
-                                   f"read_lef {Path(lef_path).resolve()}\nexit\n")
-    run(["openroad", "-no_init", "-exit", "read.tcl"], work, "read.log")
-    log = (work / "read.log").read_text()
-    m = re.search(rf"{re.escape(Path(lef_path).name)}, created (\d+) library cells", log)
-    res["openroad"] = {"cells": int(m.group(1)) if m else 0,
-                       "warnings": [l for l in log.splitlines() if re.search(r"\[(WARNING|ERROR)", l)]}
+    created, warnings = openroad_reads(BUILD / "macro" / "lef", [BUILD / "views" / "pilar.lef", lef_path])
+    res["openroad"] = {"cells": created[Path(lef_path).name], "warnings": warnings}
     res["pass"] = res["pass"] and res["openroad"]["cells"] == 1 and not res["openroad"]["warnings"]
     write_json(out, res)
 

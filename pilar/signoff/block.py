@@ -156,27 +156,18 @@ def drc():
     write_json(B / "drc.json", res)
 
 
-def lvs_setup(path):
-    """The kit's netgen setup, then our cells without devices (tap, fill) ignored on both sides."""
-    lines = [f"source {pdk() / 'libs.tech/netgen/sky130A_setup.tcl'}"]
-    for c in C.CELLS:
-        if c.kind in ("tap", "fill"):
-            lines += [f'catch {{ignore class "-circuit1 {c.name}"}}',
-                      f'catch {{ignore class "-circuit2 {c.name}"}}']
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def lvs():
     """netgen: the Magic-extracted merged GDS against OpenROAD's powered netlist, read with our
     cells' hand-written schematics."""
     from pilar.signoff.extract import extract
+    from pilar.signoff.lvs import setup_ignoring_empty_cells
     t0 = time.time()
     work = B / "lvs"
     work.mkdir(parents=True, exist_ok=True)
     layout = extract(B / f"{TOP}.gds", TOP, work, "block")
     cells = work / "cells.spice"
     cells.write_text("".join(c.schematic.read_text() + "\n" for c in C.CELLS))
-    lvs_setup(work / "setup.tcl")
+    setup_ignoring_empty_cells(work / "setup.tcl")
     script = work / "lvs.tcl"
     script.write_text(
         f"set c1 [readnet spice {layout.resolve()}]\n"

@@ -33,6 +33,18 @@ def compare(layout, schematic, top, workdir):
             "result": final[-1] if final else "no final result"}
 
 
+def setup_ignoring_empty_cells(path):
+    """A netgen setup file for a block or macro: the kit's setup, then our cells without devices
+    (tap, fill) ignored on both sides (netgen cannot compare a cell with no elements)."""
+    lines = [f"source {pdk() / 'libs.tech/netgen/sky130A_setup.tcl'}"]
+    for c in C.CELLS:
+        if c.kind in ("tap", "fill"):
+            lines += [f'catch {{ignore class "-circuit1 {c.name}"}}',
+                      f'catch {{ignore class "-circuit2 {c.name}"}}']
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
 def check(gds, cell, schematic, workdir):
     t0 = time.time()
     res = compare(extract(gds, cell, workdir), schematic, cell, workdir)

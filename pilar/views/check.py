@@ -308,19 +308,28 @@ def sta(out):
 
 
 # ---- OpenROAD -----------------------------------------------------------------------------------
-def openroad(out):
-    """OpenROAD reads the kit's technology LEF, our cell LEF and the tt Liberty without a warning."""
+def openroad_reads(work, lefs, libs=()):
+    """OpenROAD reads the kit's technology LEF, then `lefs` and `libs`, in `work`:
+    ({LEF file name: library cells it created}, [every WARNING/ERROR line])."""
     from pilar.signoff.tools import pdk
-    work = VIEWS / "openroad"
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     tlef = pdk() / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-    (work / "read.tcl").write_text(f"read_lef {tlef}\nread_lef {(VIEWS / 'pilar.lef').resolve()}\n"
-                                   f"read_liberty {lib_path('tt').resolve()}\nexit\n")
+    (work / "read.tcl").write_text(f"read_lef {tlef}\n"
+                                   + "".join(f"read_lef {Path(l).resolve()}\n" for l in lefs)
+                                   + "".join(f"read_liberty {Path(l).resolve()}\n" for l in libs)
+                                   + "exit\n")
     run(["openroad", "-no_init", "-exit", "read.tcl"], work, "read.log")
     log = (work / "read.log").read_text()
-    m = re.search(r"pilar\.lef, created (\d+) library cells", log)
-    warnings = [l for l in log.splitlines() if re.search(r"\[(WARNING|ERROR)", l)]
-    cells = int(m.group(1)) if m else 0
+    created = {Path(l).name: int(m.group(1)) if (m := re.search(
+        rf"{re.escape(Path(l).name)}, created (\d+) library cells", log)) else 0 for l in lefs}
+    return created, [l for l in log.splitlines() if re.search(r"\[(WARNING|ERROR)", l)]
+
+
+def openroad(out):
+    """OpenROAD reads the kit's technology LEF, our cell LEF and the tt Liberty without a warning."""
+    created, warnings = openroad_reads(VIEWS / "openroad", [VIEWS / "pilar.lef"], [lib_path("tt")])
+    cells = created["pilar.lef"]
     write_json(out, {"cells": cells, "warnings": warnings,
                      "pass": cells == len(C.CELLS) and not warnings})
 

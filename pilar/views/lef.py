@@ -223,6 +223,21 @@ def netlist(ly, cell, top="met3"):
     return l2n, lay
 
 
+def metal_pin_errors(ly, cell, l2n, lay, pin, lname, r):
+    """[] if the LEF pin rectangle r (um) on metal lname lies on GDS metal of that layer whose net
+    (l2n, named by the labels) is `pin`, else what is wrong."""
+    box = kdb.Box(*(round(v / ly.dbu) for v in r))
+    if lname not in lay:
+        return [f"{pin} on unknown layer {lname}"]
+    if not (kdb.Region(box) - region(ly, cell, lname)).is_empty():
+        return [f"{pin} {lname} {r} is not covered by GDS {lname}"]
+    net = l2n.probe_net(lay[lname], kdb.DPoint((r[0] + r[2]) / 2, (r[1] + r[3]) / 2))
+    names = {n for n in (net.name,) if n} if net else set()
+    if net is not None and not names:
+        names = {t for t in net.expanded_name().split(",")}
+    return [] if pin in names else [f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}"]
+
+
 def check(lib, lef):
     ly = kdb.Layout()
     ly.read(str(lib))
@@ -254,18 +269,7 @@ def check(lib, lef):
                     if BODY.get(pin) != lname:
                         errs.append(f"{pin} on {lname}: only {', '.join(BODY)} are body pins")
                     continue
-                if lname not in lay:
-                    errs.append(f"{pin} on unknown layer {lname}")
-                    continue
-                if not (kdb.Region(box) - region(ly, cell, lname)).is_empty():
-                    errs.append(f"{pin} {lname} {r} is not covered by GDS {lname}")
-                    continue
-                net = l2n.probe_net(lay[lname], kdb.DPoint((r[0] + r[2]) / 2, (r[1] + r[3]) / 2))
-                names = {n for n in (net.name,) if n} if net else set()
-                if net is not None and not names:
-                    names = {t for t in net.expanded_name().split(",")}
-                if pin not in names:
-                    errs.append(f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}")
+                errs += metal_pin_errors(ly, cell, l2n, lay, pin, lname, r)
         labels = {n for n, _, _ in pin_labels(ly, cell)}
         missing = sorted(labels - set(m["pins"]))
         if missing:
@@ -381,17 +385,7 @@ def check_block(gds, top, lef):
         if not shapes:
             errs.append(f"{pin} has no shape")
         for lname, r in shapes:
-            box = kdb.Box(*(round(v / dbu) for v in r))
-            if lname not in lay:
-                errs.append(f"{pin} on unknown layer {lname}")
-                continue
-            if not (kdb.Region(box) - region(ly, cell, lname)).is_empty():
-                errs.append(f"{pin} {lname} {r} is not covered by GDS {lname}")
-                continue
-            net = l2n.probe_net(lay[lname], kdb.DPoint((r[0] + r[2]) / 2, (r[1] + r[3]) / 2))
-            names = set(net.expanded_name().split(",")) if net is not None else set()
-            if pin not in names:
-                errs.append(f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}")
+            errs += metal_pin_errors(ly, cell, l2n, lay, pin, lname, r)
     labels = set(block_pins(ly, cell))
     missing = sorted(labels - set(m["pins"]))
     if missing:

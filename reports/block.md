@@ -66,9 +66,9 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 |---|---|
 | synth | 0.3 |
 | pnr | 0.3 |
-| route | 166.6 |
-| merge | 0.1 |
-| drc | 5.7 |
+| route | 126.1 |
+| merge | 0.2 |
+| drc | 6.1 |
 | lvs | 0.8 |
 | gls | 0.1 |
 | sta (tt + ss) | 0.2 |
