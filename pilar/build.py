@@ -1,10 +1,10 @@
 """Write the library GDS and the DRC test placements.
 
   python -m pilar.build cell CELL OUT.gds           one cell (its own process: `make gds` runs
-                                                    one per cell in parallel), its build CPU
-                                                    seconds in OUT.time.json
+                                                    one per cell in parallel), its build cost
+                                                    in OUT.time.json (see cost())
   python -m pilar.build join OUT.gds CELL.gds...    the cells into the library, each a top
-                                                    cell; their times in OUT.times.json
+                                                    cell; their costs in OUT.times.json
   python -m pilar.build gds OUT.gds                 every cell in one process, each a top cell
   python -m pilar.build placements LIB.gds CELL DIR  DIR/tapped.gds and DIR/array.gds
 
@@ -24,39 +24,39 @@ from pilar.layout import arrays
 
 
 def build_library(times=None):
-    """Every cell drawn into one layout; `times` (a dict) gets each cell's build CPU seconds."""
+    """Every cell drawn into one layout; `times` (a dict) gets each cell's cost()."""
     from pilar.layout.canvas import DBU
     ly = kdb.Layout()
     ly.dbu = DBU
     for cell in C.CELLS:
-        t0 = time.process_time()
-        draw(ly, cell)
+        cost = draw(ly, cell)
         if times is not None:
-            times[cell.name] = round(time.process_time() - t0, 1)
+            times[cell.name] = cost
     return ly
 
 
 def draw(ly, cell):
-    """Draw one declared cell into the layout `ly` (a top cell of its name)."""
+    """Draw one declared cell into the layout `ly` (a top cell of its name); returns its cost:
+    {"cpu": build CPU seconds, "rounds": the cell router's negotiation rounds, every seed}."""
     from pilar.layout.canvas import Canvas     # loads the PDKMaster technology
+    t0 = time.process_time()
     canvas = Canvas(ly, cell.name, cell.width, cell.rows)
     cell.draw(canvas)
     missing = set(cell.pins) - set(canvas.pins)
     if missing:
         raise RuntimeError(f"{cell.name}: layout has no pin for {sorted(missing)}")
+    return {"cpu": round(time.process_time() - t0, 1), "rounds": canvas.route_rounds}
 
 
 def build_cell(name, out):
-    """One cell in a GDS of its own, and its build CPU seconds beside it (OUT.time.json)."""
+    """One cell in a GDS of its own, and its cost beside it (OUT.time.json)."""
     from pilar.layout.canvas import DBU
     cell = C.get(name)
     ly = kdb.Layout()
     ly.dbu = DBU
-    t0 = time.process_time()
-    draw(ly, cell)
-    secs = round(time.process_time() - t0, 1)
+    cost = draw(ly, cell)
     write_atomic(ly, out)
-    write_text(Path(out).with_suffix(".time.json"), json.dumps({name: secs}) + "\n")
+    write_text(Path(out).with_suffix(".time.json"), json.dumps({name: cost}) + "\n")
 
 
 def join(out, parts):
@@ -108,7 +108,7 @@ def main(argv):
     if argv[:1] == ["gds"] and len(argv) == 2:
         times = {}
         write_atomic(build_library(times), argv[1])
-        # each cell's build CPU time beside the library (tests/test_ci.py: the slowest cell)
+        # each cell's build cost beside the library (tests/test_ci.py: the slowest cell, rounds)
         write_text(Path(argv[1]).with_suffix(".times.json"), json.dumps(times, indent=1) + "\n")
     elif argv[:1] == ["cell"] and len(argv) == 3:
         build_cell(*argv[1:])

@@ -62,17 +62,23 @@ def test_gds_stage():
 
 def test_slowest_cell_build():
     """Issue 15: no cell takes more than 90 CPU s to build (build/gds/pilar.times.json)."""
-    times = json.loads((BUILD / "gds" / "pilar.times.json").read_text())
-    cell, secs = max(times.items(), key=lambda kv: kv[1])
-    timed("slowest-cell-build", secs <= 90, round(secs), f"{cell} {secs:.0f} CPU s")
+    cell, cost = max(build_costs().items(), key=lambda kv: kv[1]["cpu"])
+    timed("slowest-cell-build", cost["cpu"] <= 90, round(cost["cpu"]), f"{cell} {cost['cpu']:.0f} CPU s")
 
 
 def test_router_rounds():
-    """Issue 15: no cell needs more than 150 negotiation rounds of the cell router."""
-    rounds = [int(n) for p in (ROOT / "pilar" / "layout").glob("*.py")
-              for n in re.findall(r"\bland_rounds=(\d+)", p.read_text())]
-    most = max(rounds, default=0)
-    unmet.judge("router-rounds", met=most <= 150, measured=f"{most} rounds", value=most, tol=0)
+    """Issue 15: no cell's build runs more than 150 negotiation rounds of the cell router (every
+    seed it tried), as the build counted them; the matrix cells did route."""
+    costs = build_costs()
+    assert costs["pilar__dnul_1"]["rounds"] > 0 and costs["pilar__cmp4_1"]["rounds"] > 0
+    cell, cost = max(costs.items(), key=lambda kv: kv[1]["rounds"])
+    unmet.judge("router-rounds", met=cost["rounds"] <= 150, measured=f"{cell} {cost['rounds']} rounds",
+                value=cost["rounds"], tol=0)
+
+
+def build_costs():
+    """{cell: {"cpu": build CPU s, "rounds": router rounds}} of the last `make gds`."""
+    return json.loads((BUILD / "gds" / "pilar.times.json").read_text())
 
 
 def test_lib_stage_cpu():

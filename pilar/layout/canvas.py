@@ -33,6 +33,7 @@ class Canvas:
         self.rows = rows
         self.height = rows * T.ROW_H
         self.pins = {}          # pin name -> layer name it was drawn on
+        self.route_rounds = 0   # negotiation rounds the cell router ran for it (every seed tried)
 
     def _li(self, lname):
         return self.layout.layer(*T.LAYERS[lname])

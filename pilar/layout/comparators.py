@@ -109,7 +109,8 @@ def cmp4_program():
     right = join(oai21("W23", "H01n", "G23n", "GT", "m4"), bit(2),
                  aoi21("nl3", "g2", "g3", "G23n", "m3"),
                  pair(("nl2", "nl3"), ("g2", "g3"), "W23", "Z23"), bit(3))
-    return spread(left) + TAP_BREAK + spread(right), len(spread(left)) + len(TAP_BREAK) // 2
+    left, right = spread(left, flex=True), spread(right, flex=True)
+    return left + TAP_BREAK + right, len(left) + len(TAP_BREAK) // 2
 
 
 # The cell is about 31 um wide: two abutted copies would put the diffusion in their middle more
@@ -145,12 +146,13 @@ TAP_X_HALF = (T.TRACK - 2 * T.DIFF_EDGE) / 2        # the 0.19 wide tap strip of
 
 def cmp4(c):
     """pilar__cmp4_1: EQ = (A == B), GT = (A > B), 4-bit unsigned."""
-    # seed 1 converges within the default rounds (about 25 s). Every port lands on met3 for a
-    # block router (m3_pins): A0-A3 find no room for an added landing in that routing, so the
-    # cell is routed again with them taken to met3 by the router, which needs more than the
-    # default 150 negotiation rounds here (400: about 9 minutes)
+    # flex: each A input's two inverter gates share one pad (a poly bar over the An contact
+    # between them), so A and An no longer cross in the bit. A0-A3 are boxed in by the bit's
+    # routing: the router takes them to met3 (land); the other ports get additive landings.
+    # Seed 3 converges in 42 rounds.
     prog, tap_slot = cmp4_program()
-    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=1, m3_pins=True, land_rounds=400)
+    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=3, flex=True, m3_pins=True,
+                land=("A0", "A1", "A2", "A3"))
     tap_column(c, X0 + tap_slot * SLOT)
     # the tap ties the bodies to the rails: no separate VPB / VNB pins (as pilar__tap_1)
     for name in ("nwell.pin", "nwell.label", "pwell.pin", "pwell.label"):

@@ -117,8 +117,9 @@ def dnul(c):
     TG3 on every D edge; clocked, it drives Q only in hold. GATE_N is made here by an
     inverter; GATE itself is the clock of the nmos TG devices and the pmos clocked devices.
     """
+    # Q is boxed in by the loop's routing: the router takes it to met3 (land)
     matrix_cell(c, dnul_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)],
-                m3_pins=True)
+                m3_pins=True, land=("Q",))
 
 
 def keeper():
@@ -138,10 +139,11 @@ def dnulk_halves():
     return [spread(join(a, keeper())), b]
 
 
-def dnulk(c, seed=1):
+def dnulk(c):
     """pilar__dnulk_1: pilar__dnul_1 with an output keeper for long storage (the paper's
     DNUL_keeper, section 3.2). After some double upsets one of N1, N3, N5 stays wrong until the
     next write, the output C-element is off and Q would be held only by its capacitance against
-    leakage (through TG3 to D among others); the keeper (see keeper()) holds it."""
+    leakage (through TG3 to D among others); the keeper (see keeper()) holds it. Seed 4 is the
+    first whose negotiation converges (in 140 of 150 rounds)."""
     matrix_cell(c, dnulk_halves(), ["D", "GATE", "Q"], labels=[f"N{i}" for i in range(6)],
-                seed=seed, m3_pins=True)
+                seed=4, m3_pins=True)

@@ -287,6 +287,7 @@ class Router:
         self.nlev = len(levels)
         self.pins = pins                                   # net -> [(slot, level)]
         self.land = set()          # nets that must also reach met3 (a landing for a block router)
+        self.rounds = 0            # negotiation rounds of the last route()
         m1 = [i for i, (_, half, k) in enumerate(levels) if k is not None]
         self.m1_next = {i: [j for j in m1 if levels[j][1] == levels[i][1]
                             and abs(levels[j][2] - levels[i][2]) == 1] for i in m1}
@@ -406,7 +407,7 @@ class Router:
         hist, block, routes = {}, {}, {}
         self.trace = []
         pres = 0.5
-        for _ in range(rounds):
+        for self.rounds in range(1, rounds + 1):
             for net in nets:
                 if net in routes:                               # rip up
                     self._mark(net, routes[net], block, -1)
@@ -764,17 +765,23 @@ def _notch_fill(boxes, space):
 
 
 def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=False,
-                m3_pins=False, land_rounds=150):
+                m3_pins=False, land=()):
     """Draw a cell from its half-row slot lists (row 0 first) and route it.
     ports: the signal pins (every other net is internal); labels: internal nets to name in the
     layout (a met1 label, no pin), so that extraction keeps their names. flex: one-sided gates
     alternate pad levels like through gates (see _pad_levels). A gate net VGND is an nmos held
-    off (see _tie_low). m3_pins: every port net that has met2 and no met3 gets a met3 landing
-    pad (see _draw_m3_landings), drawn after everything else; a port with no room for one is
-    taken to met3 by the router itself in a reroute of land_rounds negotiation rounds."""
+    off (see _tie_low). m3_pins: every port gets met3 for a block router: the ports in `land`
+    are taken to met3 by the router itself, in the one routing (planned from the start: the
+    ports that the cell's own routing boxes in are declared by its generator), every other
+    port gets an additive landing pad drawn after everything else (see _draw_m3_landings); a
+    port with no room for one is an error that names it. seed: the routing's first seed (the
+    one a generator declares converges; the restarts are a fallback). The negotiation rounds
+    of every seed tried are added to c.route_rounds."""
     name = c.name
     if len(halves) != c.rows:
         raise MatrixError(f"{name}: {len(halves)} half-rows for a {c.rows}-row cell")
+    if set(land) - set(ports) or (land and not m3_pins):
+        raise MatrixError(f"{name}: land={sorted(land)} must be ports of a cell with m3_pins")
     _check_halves(name, halves)
     nslots = max(len(h) for h in halves)
     need = X0 + (nslots - 1) * SLOT + X0
@@ -800,6 +807,7 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
         raise MatrixError(f"{name}: port(s) {missing} touch no device")
     pads = pin_pads(levels, pins)
     router = Router(nslots, levels, pins, pads)
+    router.land = set(land)
     for key, boxes in _tie_boxes(ties).items():
         router.hard.setdefault(key, []).extend(boxes)
     for attempt in range(TRIES):            # negotiation can stall: restart with another order
@@ -809,34 +817,8 @@ def matrix_cell(c, halves, ports, seed=1, labels=(), wn=None, wp=None, flex=Fals
         except MatrixError as e:
             if attempt == TRIES - 1:
                 raise MatrixError(f"{name}: {e} (seeds {seed}..{seed + attempt})") from None
-    if m3_pins:
-        # a port net with no met3 gets an additive landing (see _draw_m3_landings) where the
-        # cell has room for one; where a net has none, the cell is routed again with that net
-        # taken to met3 by the router itself (Router.land). Rerouting moves other nets: each
-        # seed's routes are tried again, and a net that lost its room on every seed joins the
-        # landing set
-        failed = _trial_draw(c, levels, routes, pins, pads, ports, ties)
-        while failed:
-            if set(failed) <= router.land:
-                raise MatrixError(f"{name}: no room for a met3 landing of port(s) {failed}, "
-                                  f"landing {sorted(router.land)} on met3")
-            router.land |= set(failed)
-            lost, err = None, None
-            for attempt in range(TRIES):
-                try:
-                    routes = router.route(rounds=land_rounds, seed=seed + attempt)
-                except MatrixError as e:
-                    err = e
-                    continue
-                failed = _trial_draw(c, levels, routes, pins, pads, ports, ties)
-                if not failed:
-                    break
-                lost = failed if lost is None or len(failed) < len(lost) else lost
-            else:
-                if lost is None:
-                    raise MatrixError(f"{name}: {err} (seeds {seed}..{seed + TRIES - 1}, ports "
-                                      f"{sorted(router.land)} landing on met3)") from None
-                failed = lost
+        finally:
+            c.route_rounds += router.rounds
     metal = draw_routes(c, levels, routes, pins, pads, ports)
     _draw_ties(c, ties)
     if m3_pins:
@@ -1008,23 +990,9 @@ def _m3_landing(c, own, other, m3):
     return best
 
 
-def _trial_draw(c, levels, routes, pins, pads, ports, ties):
-    """Draw the cell's routes and landings on a scratch copy: the port nets with no room for
-    a landing."""
-    from pilar.layout.canvas import Canvas
-    ly = kdb.Layout()
-    ly.dbu = c.layout.dbu
-    t = Canvas(ly, c.name, c.width, c.rows)
-    draw_frame(t)
-    metal = draw_routes(t, levels, routes, pins, pads, ports)
-    _draw_ties(t, ties)
-    return _draw_m3_landings(t, metal, ports, strict=False)
-
-
-def _draw_m3_landings(c, metal, ports, strict=True):
-    """A met3 landing (see above) for every port net with no met3 of its own. Returns the
-    nets with no room for one (strict: raises instead)."""
-    failed = []
+def _draw_m3_landings(c, metal, ports):
+    """A met3 landing (see above) for every port net with no met3 of its own; a port with no
+    room for one is an error."""
     merged = {k: kdb.Region(c.cell.shapes(c._li(f"met{k}"))).merged() for k in (1, 2)}
     m3 = _boxes(kdb.Region(c.cell.shapes(c._li("met3"))).merged())
     for net in ports:
@@ -1036,10 +1004,8 @@ def _draw_m3_landings(c, metal, ports, strict=True):
                  else _boxes(merged[k]) for k in (1, 2)}
         got = _m3_landing(c, own, other, m3)
         if got is None or not got[0][0]:
-            if strict:
-                raise MatrixError(f"{c.name}: no room for a met3 landing of port {net}")
-            failed.append(net)
-            continue
+            raise MatrixError(f"{c.name}: no room for a met3 landing of port {net}: "
+                              "route it to met3 (matrix_cell's land=)")
         _, new, cuts = got
         for cut, x, y in cuts:
             v = (T.VIA if cut == "via" else VIA2) / 2
@@ -1050,4 +1016,3 @@ def _draw_m3_landings(c, metal, ports, strict=True):
             if k in merged:
                 merged[k] = (merged[k] + _region(boxes)).merged()
         m3 += new[3]
-    return failed

@@ -91,7 +91,14 @@ def compact_xor(c, inverted=False, drive=1):
         fingers = [RAILS, ("x", "x"), ("Y", "Y"), ("x", "x"), RAILS]
         prog = (left + GAP + nand("n", "B", "q") + fingers[1:] + nand("q", "p", "x")[::-1][1:])
     slots = spread(prog, flex=True)
-    matrix_cell(c, [slots], ["A", "B", out if not inverted else "Y"], flex=True, m3_pins=True)
+    land, seed = COMPACT_LANDING[(inverted, drive)]
+    matrix_cell(c, [slots], ["A", "B", out if not inverted else "Y"], flex=True, m3_pins=True,
+                land=land, seed=seed)
+
+
+# per compact variant (inverted, drive): the port that the cell's routing boxes in (taken to
+# met3 by the router, see matrix_cell) and the first seed whose negotiation converges with it
+COMPACT_LANDING = {(False, 1): (("A",), 1), (True, 1): (("Y",), 8), (True, 2): (("A",), 2)}
 
 
 def compact_xor3(c):

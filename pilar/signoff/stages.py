@@ -44,7 +44,7 @@ def per_cell():
     head = ["cell", "gds cpu"] + [f"lib {k}" for k in CORNERS] + [f"seu {k}" for k in CORNERS] + ["hold ss"]
     rows = []
     for c in CELLS:
-        vals = [gds.get(c.name)] + [secs(c.name, f"char_{k}") for k in CORNERS] \
+        vals = [gds.get(c.name, {}).get("cpu")] + [secs(c.name, f"char_{k}") for k in CORNERS] \
             + [secs(c.name, f"seu_{k}") for k in CORNERS] + [secs(c.name, "hold_ss")]
         rows.append([c.name] + ["-" if v is None else f"{v:.1f}" for v in vals])
     total = ["total"] + [f"{sum(float(r[i]) for r in rows if r[i] != '-'):.1f}" for i in range(1, len(head))]
