@@ -12,15 +12,19 @@ SRC   := $(wildcard pilar/*.py pilar/layout/*.py)
 
 .PHONY: gds drc lvs pex sim copycheck seu compare report logic kitcmp mutants
 .SECONDEXPANSION:
-# the library: one process per cell (make -j), slowest first, each written atomically, then
-# joined (the stage takes as long as its slowest cell, not the sum)
-GDS_FIRST := pilar__cmp4_1 pilar__dnulk_1 pilar__xnor2_1 pilar__dnul_1
-GDS_CELLS := $(GDS_FIRST:%=build/gds/cells/%.gds) $(filter-out $(GDS_FIRST:%=build/gds/cells/%.gds),$(CELLS:%=build/gds/cells/%.gds))
+# the library: each slow cell (the routed matrix cells) in a process of its own, slowest first,
+# the quick rest in one process (a process pays about 6 CPU s to load the PDKMaster technology);
+# every cell written atomically to a GDS of its own, then joined: the stage takes about as long as
+# its slowest cell, not the sum
+GDS_ALONE := pilar__dnulk_1 pilar__cmp4_1 pilar__dnul_1 pilar__xor3_1
+GDS_REST := $(filter-out $(GDS_ALONE),$(CELLS))
 gds: $(LIB)
-$(LIB): $(GDS_CELLS) pilar/build.py
-	$(PY) -m pilar.build join $@ $(GDS_CELLS)
+$(LIB): $(GDS_ALONE:%=build/gds/cells/%.gds) build/gds/cells/rest.done pilar/build.py
+	$(PY) -m pilar.build join $@ $(CELLS:%=build/gds/cells/%.gds)
 build/gds/cells/%.gds: $(SRC)
 	$(PY) -m pilar.build cell $* $@
+build/gds/cells/rest.done: $(SRC)
+	$(PY) -m pilar.build cells build/gds/cells $(GDS_REST) && touch $@
 
 drc:       $(CELLS:%=$(S)/%/drc.json)
 lvs:       $(CELLS:%=$(S)/%/lvs.json)

@@ -3,6 +3,8 @@
   python -m pilar.build cell CELL OUT.gds           one cell (its own process: `make gds` runs
                                                     one per cell in parallel), its build cost
                                                     in OUT.time.json (see cost())
+  python -m pilar.build cells DIR CELL...          several cells in one process, each as
+                                                    `cell` writes it: DIR/CELL.gds
   python -m pilar.build join OUT.gds CELL.gds...    the cells into the library, each a top
                                                     cell; their costs in OUT.times.json
   python -m pilar.build gds OUT.gds                 every cell in one process, each a top cell
@@ -112,6 +114,9 @@ def main(argv):
         write_text(Path(argv[1]).with_suffix(".times.json"), json.dumps(times, indent=1) + "\n")
     elif argv[:1] == ["cell"] and len(argv) == 3:
         build_cell(*argv[1:])
+    elif argv[:1] == ["cells"] and len(argv) >= 3:
+        for name in argv[2:]:
+            build_cell(name, Path(argv[1]) / f"{name}.gds")
     elif argv[:1] == ["join"] and len(argv) >= 3:
         join(argv[1], argv[2:])
     elif argv[:1] == ["placements"] and len(argv) == 4:

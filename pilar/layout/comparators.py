@@ -147,12 +147,11 @@ TAP_X_HALF = (T.TRACK - 2 * T.DIFF_EDGE) / 2        # the 0.19 wide tap strip of
 def cmp4(c):
     """pilar__cmp4_1: EQ = (A == B), GT = (A > B), 4-bit unsigned."""
     # flex: each A input's two inverter gates share one pad (a poly bar over the An contact
-    # between them), so A and An no longer cross in the bit. A0-A3 are boxed in by the bit's
-    # routing: the router takes them to met3 (land); the other ports get additive landings.
-    # Seed 3 converges in 42 rounds.
+    # between them), so A and An no longer cross in the bit. Every input is boxed in by its
+    # bit's routing: the router takes A0-A3 and B0-B3 to met3 (land) in the one routing, EQ and
+    # GT get additive landings. Seed 3 converges in 41 rounds.
     prog, tap_slot = cmp4_program()
-    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=3, flex=True, m3_pins=True,
-                land=("A0", "A1", "A2", "A3"))
+    matrix_cell(c, [prog], list(INPUTS + OUTPUTS), seed=3, flex=True, m3_pins=True, land=INPUTS)
     tap_column(c, X0 + tap_slot * SLOT)
     # the tap ties the bodies to the rails: no separate VPB / VNB pins (as pilar__tap_1)
     for name in ("nwell.pin", "nwell.label", "pwell.pin", "pwell.label"):

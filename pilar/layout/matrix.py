@@ -104,9 +104,10 @@ def _pad_levels(name, slots, flex=False):
         if gn is None and gp is None:
             continue
         if gn == gp or (flex and (gn is None) != (gp is None)):
-            gn = gn or gp
+            through = gn == gp           # a one-sided gate's poly stops short of the other
+            gn = gn or gp                # pad level: it cannot take a bar
             prev = pads.get(i - 2, {})
-            if flex and gn == gp and i >= 2 and slots[i - 2] == (gn, gn) and len(prev) == 1 \
+            if flex and through and i >= 2 and slots[i - 2] == (gn, gn) and len(prev) == 1 \
                     and "bar" not in prev and list(prev.values()) == [gn]:
                 # the same net as the gate before: a poly bar at that gate's pad level joins
                 # them (no pad of its own); the next gate alternates from the bar's level
@@ -257,6 +258,7 @@ M3_AREA = 0.24
 M3_W = VIA2_M3_PAD      # met3 wires as wide as the via2 pads: no 0.015 ledges to make notches
 M3_S = 0.3
 SPACE = {1: T.M1_S, 2: T.M1_S, 3: M3_S}               # met2 spacing = met1's 0.14
+SPACE_FAR = {k: v + 1e-6 for k, v in SPACE.items()}   # farther than this along x or y: no hit
 VERBOSE = False
 TRIES = 8                  # routing restarts (seeds) before a cell is declared unroutable
 HIST_STEP, PRES_GROW = 1.0, 1.15
@@ -352,9 +354,28 @@ class Router:
     def _hit(sa, sb):
         for la, _, ba in sa:
             for lb, _, bb in sb:
-                if la == lb and _gap(ba, bb) < SPACE[la] - 1e-9:
+                # boxes farther apart than the spacing along x or y never hit: skip the root
+                if la != lb or ba[0] - bb[2] > SPACE_FAR[la] or bb[0] - ba[2] > SPACE_FAR[la] \
+                        or ba[1] - bb[3] > SPACE_FAR[la] or bb[1] - ba[3] > SPACE_FAR[la]:
+                    continue
+                if _gap(ba, bb) < SPACE[la] - 1e-9:
                     return True
         return False
+
+    def _adj(self, node):
+        """The moves from node, each with its step key, the nets whose pins the step comes too
+        near, and the two via positions beside its via (None for a wire): cached, as the
+        search takes them millions of times."""
+        out = self._adj_cache.get(node)
+        if out is None:
+            out = []
+            for nxt, step in self._moves(node):
+                st = (node, nxt) if node <= nxt else (nxt, node)
+                cut = self._cut(node, nxt)
+                beside = ((cut[0], cut[1] - 1, cut[2]), (cut[0], cut[1] + 1, cut[2])) if cut else None
+                out.append((nxt, step, st, self._pin_block(st), beside))
+            out = self._adj_cache[node] = tuple(out)
+        return out
 
     def _pin_block(self, st):
         """Nets whose pins this step comes too near (cached: pins never move)."""
@@ -383,8 +404,7 @@ class Router:
                         n = (ly, s, l)
                         if ly == 1 and self.levels[l][2] is None:
                             continue
-                        for m, _ in self._moves(n):
-                            c = (n, m) if n <= m else (m, n)
+                        for _, _, c, _, _ in self._adj(n):
                             if self._hit(self.step_shapes(st), self.step_shapes(c)):
                                 out.add(c)
             self._near_cache[st] = out
@@ -400,7 +420,7 @@ class Router:
 
     def route(self, rounds=150, seed=1):
         rng = random.Random(seed)
-        self._shape_cache, self._pin_cache, self._near_cache = {}, {}, {}
+        self._shape_cache, self._pin_cache, self._near_cache, self._adj_cache = {}, {}, {}, {}
         # a single-pin net is routed only when it must land on met3 (self.land)
         nets = sorted((n for n, p in self.pins.items() if len(p) > 1 or n in self.land),
                       key=self._span)
@@ -490,15 +510,13 @@ class Router:
                 return path[::-1]
             if g > cost[node]:
                 continue
-            for nxt, step in self._moves(node):
-                st = (node, nxt) if node <= nxt else (nxt, node)
-                if self._pin_block(st) - {net}:
+            for nxt, step, st, near_pins, beside in self._adj(node):
+                if near_pins and (len(near_pins) > 1 or net not in near_pins):
+                    continue                                    # another net's pin
+                if beside and (beside[0] in own_cuts or beside[1] in own_cuts):
                     continue
-                cut = self._cut(node, nxt)
-                if cut and ((cut[0], cut[1] - 1, cut[2]) in own_cuts or
-                            (cut[0], cut[1] + 1, cut[2]) in own_cuts):
-                    continue
-                others = len(set(block.get(st, {})) - {net})
+                d = block.get(st)
+                others = len(d) - (net in d) if d else 0        # other nets' metal near
                 ng = g + (step + hist.get(nxt, 0.0)) * (1 + pres * others)
                 if ng < cost.get(nxt, float("inf")):
                     cost[nxt], came[nxt] = ng, node

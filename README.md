@@ -36,10 +36,12 @@ its own venv (.venv) from the pinned requirements.txt with python3 (3.11).
 every cell, with the longest characterizations started first; the stages that are one or a
 few long processes (mutants, compare, logic, kitcmp, macro, block) run together as goals of one
 make, sharing its job server, so no core idles and no more than nproc jobs run. .ci/run prints
-the stage table again as its last lines. `make gds` draws every cell in its own process
-(build/gds/cells/<cell>.gds, the slowest first, each written atomically with its build CPU
-time beside it) and joins them into build/gds/pilar.gds, so the stage takes about as long as
-its slowest cell (pilar__cmp4_1, row slowest-cell-build of unmet.toml), not the sum.
+the stage table again as its last lines. `make gds` draws each slow cell (the routed matrix
+cells) in a process of its own, the slowest first, and the quick rest in one process (a process
+pays about 6 CPU s to load the PDKMaster technology); every cell is written atomically to
+build/gds/cells/<cell>.gds with its build cost beside it (CPU seconds and the cell router's
+negotiation rounds), then joined into build/gds/pilar.gds, so the stage takes about as long as
+its slowest cell, not the sum.
 
 `make bench-ci` prints what the last `make test` cost: wall and CPU seconds per stage, and per
 cell the gds build CPU seconds and the wall seconds of each lib and seu run (.ci/run prints it
@@ -109,10 +111,12 @@ ends on met3 with nothing above it, and the LEF pin is that met3 (see Library vi
 with no met3 of its own gets an additive landing: a met3 pad (grown up to 1.4 x 0.7 um, clear
 of every other met3 by 0.3 and of the cell edges by 0.15) over a via2, reached from the net's
 met1/met2 by new met1/met2 wires and via1s where the net's own metal has no room for it; nothing
-drawn before moves. dnulk_1's D has such a landing (its layout is otherwise unchanged). dnul_1's
-Q has no room for one (met1 only, under other nets' met2 and met3), so dnul_1 is routed again
-with Q taken to met3 by the cell router (`Router.land`), and D then gets a landing: same devices,
-same slot programs, new wiring; its SEU results (reports/seu.md) predate this and want a re-run.
+drawn before moves. dnulk_1's D has such a landing. A port that its cell's routing boxes in is
+declared by the generator (`matrix_cell(..., land=...)`) and taken to met3 by the cell router in
+the one routing, planned from the start: dnul_1's Q (met1 only, under other nets' met2 and
+met3), and in the XOR family and cmp4_1 the ports named in their generators. A port with no
+room for a landing is an error that names it. Each generator also names the seed whose
+negotiation converges (dnulk_1: seed 4, 140 rounds), so no cell routes twice.
 
 pilar__dnulk_1 is the same latch with an output keeper for long storage (the paper's
 DNUL_keeper): after some double upsets one of N1/N3/N5 stays wrong until the next write, the
@@ -423,11 +427,13 @@ pilar__cmp4_1 included), rails, STA, the gate-level simulation, LVS, and DRC of 
 pilar__cmp4_1 lands on met3 (`m3_pins`), so the LEF pins are met3 with nothing above; the 5 met1
 spacing violations at A of pilar__xnor2_1 (a via on its 0.23 um met1 bar) went with its met3
 pins. A landing's lone via2 pad grows to met3 min area away from other nets' met3 (the usual
-growth along x came 0.11 um from a neighbour in xor2_1 and xnor2_2: met3.2). cmp4_1's A0-A3
-(inverter gates under other nets' met2/met3) have no room for an added landing, so cmp4_1 is
-routed again with them taken to met3 by the cell router, which converges only with 400
-negotiation rounds (`land_rounds`; the cell takes about 9 minutes of `make gds`); same devices,
-same slot programs, same width (67 tracks), new wiring. pnr.tcl places pilar__cmp4_1 fixed at
+growth along x came 0.11 um from a neighbour in xor2_1 and xnor2_2: met3.2). cmp4_1's inputs
+(inverter gates under other nets' met2/met3) have no room for an added landing: the cell router
+takes A0-A3 and B0-B3 to met3 in its one routing, and each A input's two inverter gates share one
+pad through a poly bar over the An contact between them (flex pads), so that A and An do not
+cross in a bit: 41 negotiation rounds (seed 3), about 25 CPU s, where taking A0-A3 to met3 in
+a reroute of the old layout needed 400 rounds and 6 to 13 minutes; same devices, same width
+(67 tracks), new wiring. pnr.tcl places pilar__cmp4_1 fixed at
 the left end of the second row and removes the tap cells under it (its own tap column serves
 it; Magic's LU rules are clean with it in the block). The 6 psdm.1/psdm.2 errors (and the nsdm.1/.2 ones a later placement
 showed) where two cells met only at a corner across a row edge are gone: fill cells and the

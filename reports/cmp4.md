@@ -3,8 +3,8 @@
 EQ = (A == B), GT = (A > B), unsigned, pins A0..A3, B0..B3, EQ, GT, VPWR, VGND. Plain pin names
 (no `A[3:0]` bus) because Magic labels, netgen ports, Verilog ports and LEF pins all take them
 as they are. Single height (SITE pilar_row), gate-matrix generator (pilar/layout/comparators.py
-on pilar/layout/matrix.py; every port lands on met3 for a block router, A0-A3 taken there by a
-400-round reroute of the cell router, same devices and width), hand-written schematic and Verilog model in cells/pilar__cmp4_1/. All numbers were measured on
+on pilar/layout/matrix.py; every port lands on met3 for a block router, the eight inputs taken
+there by the cell router in its one routing, same devices and width), hand-written schematic and Verilog model in cells/pilar__cmp4_1/. All numbers were measured on
 this machine on 2026-12-16 (a loaded machine: timings are wall clock).
 
 ## Logic
