@@ -75,10 +75,14 @@ def _load_kit(path):
     return _KIT[path]
 
 
-def _ratio(a, b):
-    x = sum((ra ^ rb).area() for ra, rb in zip(a, b))
-    u = sum((ra + rb).merged().area() for ra, rb in zip(a, b))
-    return x / u if u else 0.0  # both empty on all layers: identical
+def _ratio(a, b, area_a, area_b):
+    """XOR over union from one boolean per layer: with the overlap I of merged regions A and B,
+    xor = A + B - 2I and union = A + B - I (integer dbu^2 areas, so exactly the same ratio as the
+    XOR and the merged OR themselves)."""
+    both = sum((ra & rb).area() for ra, rb in zip(a, b))
+    total = sum(area_a) + sum(area_b)
+    u = total - both
+    return (total - 2 * both) / u if u else 0.0  # both empty on all layers: identical
 
 
 def check(gds_path, cell_name, kit_gds=None):
@@ -116,7 +120,7 @@ def check(gds_path, cell_name, kit_gds=None):
         for k in shifts(width, kwidth, track):
             moved = [r.moved(k * track, 0) for r in regs]
             for orient, ours in (("R0", r0), ("MY", my)):
-                r = _ratio(ours, moved)
+                r = _ratio(ours, moved, areas, kareas)
                 if r < best_r:
                     best, best_r, best_at = name, r, {"orient": orient, "shift_tracks": k}
     kit_cells = len(kit)
