@@ -5,7 +5,8 @@ tau1 = 50 ps, tau2 = 164 ps, is injected into the struck node in the direction t
 away from the value it holds (the bench integrates the pulse and checks it carries Q).
 
   single: the critical charge of every node of {N0..N5, Q} at both stored values: the least Q
-          that takes the struck node across VDD/2 (bisection, many cases per ngspice run).
+          that takes the struck node across VDD/2 (bisection; each strike a run of one latch
+          copy in an ngspice session that reads the deck once: see Session).
   pairs:  every pair of those nodes, both stored values, struck at the same instant with
           Q_INJ = PAIR_FACTOR x the largest single-node critical charge (rounded up to 1 fC):
           Q must be back within 10% of its rail at the end of the hold phase, and the next
@@ -22,10 +23,13 @@ latch must ignore it), strike at T_STRIKE, hold until T_HOLD_END, write !v, clos
   python -m pilar.signoff.seu CELL PEX.spice CORNER OUT.json [--hold 1e-3]
   python -m pilar.signoff.seu hold CELL PEX.spice SEU_ss.json OUT.json
 """
+import contextlib
 import itertools
 import json
 import math
+import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -51,8 +55,10 @@ Q_MAX_GROW = 2                   # above Q_MAX: 200 fC / 3**5 = 0.82 fC, then 2.
 
 
 def pulse(q, ts):
-    """ngspice expression of the injected current (A), zero before ts."""
-    return (f"{q:.6e}/({TAU2:.3e}-{TAU1:.3e})*(exp(-(time-{ts:.3e})/{TAU2:.3e})"
+    """ngspice expression of the injected current (A), zero before ts; q in C, or an expression
+    (the voltage of a source that `alter` sets to the charge, written as the number would be)."""
+    q = q if isinstance(q, str) else f"{q:.6e}"
+    return (f"{q}/({TAU2:.3e}-{TAU1:.3e})*(exp(-(time-{ts:.3e})/{TAU2:.3e})"
             f"-exp(-(time-{ts:.3e})/{TAU1:.3e}))*(time>{ts:.3e})")
 
 
@@ -115,27 +121,124 @@ class Bench:
         self.meas.append(f".meas tran {name} {expr}")
 
     def run(self, tag):
-        # the pulse must carry Q: the solver integrates it on a spare 1 pF (time steps as coarse
-        # as the strikes'), read back as V = Q / C; the 1 TOhm only gives the node a DC path
-        qref, cref = 10e-15, 1e-12
-        self.lines += [f"Bchk 0 chk I={pulse(qref, T_STRIKE)}", f"Cchk chk 0 {cref}", "Rchk chk 0 1e12"]
+        """The deck as one batch run: every copy's strikes in one transient."""
+        self.lines += self.charge_check()
         self.measure("qchk", f"FIND v(chk) AT={self.end - 10e-12:.9e}")
-        maxstep = ""
-        if self.hold:       # time steps of at most 20 ps through the strike (PWL corners), then coarse
-            pts = " ".join(f"{T_STRIKE + k * 20e-12:.9e} {k % 2}" for k in range(101))
-            self.lines += [f"Vbp bp 0 PWL(0 0 {pts})", "Rbp bp 0 1k"]
-            maxstep = f" 0 {LONG_TMAX:.1e}"
-        # 10 ps print step (and so at most 10 ps time steps): a fifth of tau1; the charge check
-        # above proves the pulse is still integrated within 1%
-        deck = self.lines + self.meas + [f".tran 10p {self.end:.9e}{maxstep}", ".end"]
+        deck = self.lines + self.meas + [f".tran {self.tran(self.end)}", ".end"]
         t0 = time.time()
         vals = ngspice("\n".join(deck) + "\n", self.workdir, tag)
-        if self.end < 3e-9:
-            raise RuntimeError("runs shorter than 3 ns cannot check the pulse's charge")
-        carried = abs(vals.get("qchk", 0.0)) * cref
-        if not math.isclose(carried, qref, rel_tol=0.01):
-            raise RuntimeError(f"injected pulse carries {carried:.4e} C, not {qref:.4e} C")
+        check_charge(vals, self.end)
         return vals, time.time() - t0
+
+    def charge_check(self):
+        """The pulse must carry Q: the solver integrates it on a spare 1 pF (time steps as coarse
+        as the strikes'), read back as V = Q / C; the 1 TOhm only gives the node a DC path. With a
+        long hold, also the source whose PWL corners keep time steps at most 20 ps through the
+        strike."""
+        lines = [f"Bchk 0 chk I={pulse(QREF, T_STRIKE)}", f"Cchk chk 0 {CREF}", "Rchk chk 0 1e12"]
+        if self.hold:
+            pts = " ".join(f"{T_STRIKE + k * 20e-12:.9e} {k % 2}" for k in range(101))
+            lines += [f"Vbp bp 0 PWL(0 0 {pts})", "Rbp bp 0 1k"]
+        return lines
+
+    def tran(self, end):
+        """Arguments of the transient: 10 ps print step (and so at most 10 ps time steps, a fifth
+        of tau1; the charge check proves the pulse is still integrated within 1%), or with a
+        long hold at most LONG_TMAX after the strike."""
+        return f"10p {end:.9e}" + (f" 0 {LONG_TMAX:.1e}" if self.hold else "")
+
+    def session(self, value, gold, tag):
+        """A Session on this bench with one copy storing `value`."""
+        return Session(self, value, gold, tag)
+
+
+QREF, CREF = 10e-15, 1e-12          # the charge check's pulse and capacitor
+
+
+def check_charge(vals, end):
+    if end < 3e-9:
+        raise RuntimeError("runs shorter than 3 ns cannot check the pulse's charge")
+    carried = abs(vals.get("qchk", 0.0)) * CREF
+    if not math.isclose(carried, QREF, rel_tol=0.01):
+        raise RuntimeError(f"injected pulse carries {carried:.4e} C, not {QREF:.4e} C")
+
+
+class Session:
+    """One copy of the latch storing `value`, alone in an ngspice process in pipe mode (-p:
+    commands on stdin, answers on stdout), with a strike source on every node of NODES whose
+    charge is the voltage of a source (0: no strike). The models and the copy are read and
+    expanded once, then each strike is `alter`s and a `tran`, measured as a batch run measures.
+    Cheaper than many copies in one deck: ngspice expands each copy's fet subcircuits with their
+    own model cards (about 0.25 s and 40 MB a copy), and its device load and factorization per
+    time point grow faster than the copy count (28 copies: 2.4x the CPU per copy of one alone).
+    A run prints the same numbers as a fresh deck of that copy alone (all 21 pairs of a stored
+    value: every printed digit) as long as the operating point needs no fallback: a singular
+    matrix (a floating gate) would start from the run before, so it is refused (see
+    pair_test_decks). Against one copy among many, the numbers move by the Newton iterations the
+    other copies force (up to 3e-5 V on a Q excursion)."""
+
+    def __init__(self, bench, value, gold, tag):
+        self.bench, self.tag = bench, tag
+        _, self.nets = bench.copy(value, [(n, f"v(qs_{n.lower()})", gold[value][n]) for n in NODES])
+        bench.lines += [f"Vqs_{n.lower()} qs_{n.lower()} 0 0" for n in NODES]
+        deck = bench.lines + bench.charge_check() + [".end"]
+        wd = bench.workdir
+        tools.spiceinit(wd)
+        (wd / f"{tag}.cir").write_text("\n".join(deck) + "\n")
+        self.log = open(wd / f"{tag}.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", f"{tag}.cir"], cwd=wd, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     env={**os.environ, **tools.NGSPICE_ENV})
+        self.marks, self.seconds = 0, 0.0
+        self.command()                              # the deck is read
+
+    def command(self, *lines):
+        """Send `lines`, return what ngspice printed for them (up to a marker echoed after them)."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        self.proc.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                return out
+            out.append(line)
+        raise RuntimeError(f"ngspice ended (see {self.bench.workdir / self.tag}.log)")
+
+    def run(self, charges, measures, end):
+        """Strike {node: charge} (C), run to `end`, return {name: value} of `measures`
+        ({name: .meas expression}) as a batch run prints them; checks the pulse's charge."""
+        t0 = time.time()
+        measures = {**measures, "qchk": f"FIND v(chk) AT={end - 10e-12:.9e}"}
+        out = self.command(*[f"alter vqs_{n.lower()} dc = {charges[n]:.6e}" if n in charges else
+                             f"alter vqs_{n.lower()} dc = 0" for n in NODES],
+                           f"tran {self.bench.tran(end)}",
+                           *[f"meas tran {k} {x}" for k, x in measures.items()], "destroy all")
+        vals = {k.lower(): float(v) for k, v in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", "".join(out), re.M)}
+        if any("singular matrix" in line for line in out):
+            raise RuntimeError(f"singular matrix: the operating point depends on the run before "
+                               f"(see {self.bench.workdir / self.tag}.log)")
+        missing = [k for k in measures if k.lower() not in vals]
+        if missing:
+            raise RuntimeError(f"ngspice measured no {missing} (see {self.bench.workdir / self.tag}.log)")
+        check_charge(vals, end)
+        self.seconds += time.time() - t0
+        return vals
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.close()
+        except OSError:                             # it has ended already (the error is raised)
+            pass
+        for line in self.proc.stdout:
+            self.log.write(line)
+        self.proc.wait()
+        self.log.close()
 
 
 def golden(cell, pex, corner, workdir):
@@ -154,91 +257,119 @@ def golden(cell, pex, corner, workdir):
     return out
 
 
-def critical_charges(cell, pex, corner, workdir, gold):
-    """Bisection, BISECT_POINTS charges per case and round, all cases in one deck per round.
-    A case that does not flip below Q_MAX (a node with a keeper) is bisected again above it, up
-    to Q_MAX * 3**Q_MAX_GROW, in decks of only those cases."""
-    cases = [(v, n) for v in (0, 1) for n in NODES]
-    lo = {c: 0.0 for c in cases}
-    hi = {c: Q_MAX for c in cases}
-    seconds = 0.0
-    todo, top = list(cases), Q_MAX
-    for grow in range(Q_MAX_GROW + 1):
-        for rnd in range(BISECT_ROUNDS):
-            b = Bench(cell, pex, corner, workdir, end=T_SINGLE_END)
-            tried = {}
-            for (v, n) in todo:
-                for i in range(BISECT_POINTS):
-                    q = lo[(v, n)] + (hi[(v, n)] - lo[(v, n)]) * (i + 1) / (BISECT_POINTS + 1)
-                    held = gold[v][n]
-                    k, nets = b.copy(v, [(n, q, held)])
-                    fn = "MIN" if held else "MAX"
-                    b.measure(f"c{k}", f"{fn} v({nets[n]}) FROM={T_STRIKE:.4e} TO={T_SINGLE_END:.4e}")
-                    tried.setdefault((v, n), []).append((q, k, held))
-            vals, secs = b.run(f"qcrit{rnd}" + (f"_grow{grow}" if grow else ""))
-            seconds += secs
-            for c, pts in tried.items():
-                for q, k, held in pts:
-                    flipped = vals[f"c{k}"] < b.vdd / 2 if held else vals[f"c{k}"] > b.vdd / 2
-                    if flipped:
-                        hi[c] = min(hi[c], q)
-                    else:
-                        lo[c] = max(lo[c], q)
-        todo = [c for c in cases if hi[c] >= top]
-        if not todo or grow == Q_MAX_GROW:
-            break
-        for c in todo:
-            lo[c], hi[c] = top, 3 * top
-        top *= 3
-    if todo:
-        raise RuntimeError(f"no flip up to {top:.0e} C for {todo}")
-    return {f"{n}@{v}": hi[(v, n)] for (v, n) in cases}, seconds
-
-
-def pair_test(cell, pex, corner, workdir, gold, q_inj, hold=None, tag="pairs"):
-    """Every pair x both stored values at q_inj; Q's excursion, hold and next write."""
-    hold_end = hold or T_HOLD_END
-    end = hold_end + T_END - T_HOLD_END
-    b = Bench(cell, pex, corner, workdir, end=end, hold=hold)
-    copies = {}
+def critical_charges(latch, gold):
+    """Bisection per case, in the session of its stored value: BISECT_ROUNDS rounds of
+    BISECT_POINTS charges evenly inside [lo, hi], run from the lowest up. A point that flips
+    ends its round: every higher point of it would flip as well (the bisection takes the flip to
+    be monotonic in Q, as hi only comes down and lo only goes up), so running it would change
+    neither bound. A case that does not flip below Q_MAX (a node with a keeper) is bisected
+    again above it, up to Q_MAX * 3**Q_MAX_GROW."""
+    out = {}
     for v in (0, 1):
-        for pair in itertools.combinations(NODES, 2):
-            k, nets = b.copy(v, [(n, q_inj, gold[v][n]) for n in pair])
-            q = nets["Q"]
-            b.measure(f"x{k}", f"{'MIN' if v else 'MAX'} v({q}) FROM={T_STRIKE:.9e} TO={hold_end:.9e}")
-            b.measure(f"h{k}", f"FIND v({q}) AT={hold_end - 0.05e-9:.9e}")
-            b.measure(f"w{k}", f"FIND v({q}) AT={end - 0.05e-9:.9e}")
-            for n in NODES[:-1]:
-                b.measure(f"s{k}_{n.lower()}", f"FIND v({nets[n]}) AT={hold_end - 0.05e-9:.9e}")
-            copies[(v, pair)] = k
-    vals, secs = b.run(tag)
-    vdd = b.vdd
+        s, vdd = latch[v], latch[v].bench.vdd
+        for n in NODES:
+            held = gold[v][n]
+            meas = {"c": f"{'MIN' if held else 'MAX'} v({s.nets[n]}) FROM={T_STRIKE:.4e} TO={T_SINGLE_END:.4e}"}
+            lo, hi, top = 0.0, Q_MAX, Q_MAX
+            for grow in range(Q_MAX_GROW + 1):
+                for rnd in range(BISECT_ROUNDS):
+                    a, b = lo, hi
+                    for i in range(BISECT_POINTS):
+                        q = a + (b - a) * (i + 1) / (BISECT_POINTS + 1)
+                        c = s.run({n: q}, meas, T_SINGLE_END)["c"]
+                        if c < vdd / 2 if held else c > vdd / 2:
+                            hi = min(hi, q)
+                            break
+                        lo = max(lo, q)
+                if hi < top:
+                    break
+                if grow == Q_MAX_GROW:
+                    raise RuntimeError(f"no flip up to {top:.0e} C for {n}@{v}")
+                lo, hi, top = top, 3 * top, 3 * top
+            out[(v, n)] = hi
+    return {f"{n}@{v}": out[(v, n)] for v in (0, 1) for n in NODES}
+
+
+@contextlib.contextmanager
+def latches(cell, pex, corner, workdir, gold, hold=None, tag="latch"):
+    """{stored value: Session} on the cell's extracted netlist (a long hold if `hold`)."""
+    with contextlib.ExitStack() as stack:
+        yield {v: stack.enter_context(Bench(cell, pex, corner, workdir, hold=hold).session(v, gold, f"{tag}{v}"))
+               for v in (0, 1)}
+
+
+def pair_measures(nets, value, hold_end, end):
+    """{name: .meas expression} of one struck copy: Q's excursion, Q at the end of the hold and
+    after the next write, and the storage nodes at the end of the hold."""
+    q = nets["Q"]
+    return {"x": f"{'MIN' if value else 'MAX'} v({q}) FROM={T_STRIKE:.9e} TO={hold_end:.9e}",
+            "h": f"FIND v({q}) AT={hold_end - 0.05e-9:.9e}",
+            "w": f"FIND v({q}) AT={end - 0.05e-9:.9e}",
+            **{f"s_{n.lower()}": f"FIND v({nets[n]}) AT={hold_end - 0.05e-9:.9e}" for n in NODES[:-1]}}
+
+
+def pair_row(vals, value, pair, vdd):
+    rail = vdd * value
+    excursion = abs(vals["x"] - rail)
+    held = abs(vals["h"] - rail) <= HOLD_TOL * vdd
+    rewritten = abs(vals["w"] - vdd * (1 - value)) <= HOLD_TOL * vdd
+    state = {n: int(vals[f"s_{n.lower()}"] > vdd / 2) for n in NODES[:-1]}
+    return {"value": value, "pair": list(pair), "q_excursion_V": round(excursion, 4),
+            "held": held, "rewritten": rewritten, "nodes_after": state, "pass": held and rewritten}
+
+
+def pair_test(latch, q_inj):
+    """Every pair x both stored values at q_inj, one strike per run in the sessions `latch`
+    ({stored value: Session}); Q's excursion, hold and next write."""
+    hold_end = latch[0].bench.hold or T_HOLD_END
+    end = hold_end + T_END - T_HOLD_END
     rows = []
-    for (v, pair), k in copies.items():
-        rail = vdd * v
-        excursion = abs(vals[f"x{k}"] - rail)
-        held = abs(vals[f"h{k}"] - rail) <= HOLD_TOL * vdd
-        rewritten = abs(vals[f"w{k}"] - vdd * (1 - v)) <= HOLD_TOL * vdd
-        state = {n: int(vals[f"s{k}_{n.lower()}"] > vdd / 2) for n in NODES[:-1]}
-        rows.append({"value": v, "pair": list(pair), "q_excursion_V": round(excursion, 4),
-                     "held": held, "rewritten": rewritten, "nodes_after": state,
-                     "pass": held and rewritten})
-    return rows, secs
+    for v in (0, 1):
+        s = latch[v]
+        meas = pair_measures(s.nets, v, hold_end, end)
+        for pair in itertools.combinations(NODES, 2):
+            rows.append(pair_row(s.run({n: q_inj for n in pair}, meas, end), v, pair, s.bench.vdd))
+    return rows, sum(s.seconds for s in latch.values())
+
+
+def pair_test_decks(cell, pex, corner, workdir, gold, q_inj):
+    """pair_test with each pair a fresh deck of two copies, one per stored value. For the damaged
+    copies: their floating gate makes the matrix singular, and the operating point that
+    ngspice's fallback (gmin and source stepping, then a transient op) gives it depends on what
+    is in the matrix: in a session on the run before, in a deck of one copy on the other stored
+    value's absence. A copy of each stored value gives the operating point of the deck of every
+    pair that this replaces (to the printed digit), at a fifth of its cost."""
+    rows, secs = {}, 0.0
+    names = ("x", "h", "w", *(f"s_{n.lower()}" for n in NODES[:-1]))
+    for i, pair in enumerate(itertools.combinations(NODES, 2)):
+        b = Bench(cell, pex, corner, workdir, end=T_END)
+        ks = {}
+        for v in (0, 1):
+            ks[v], nets = b.copy(v, [(n, q_inj, gold[v][n]) for n in pair])
+            for name, expr in pair_measures(nets, v, T_HOLD_END, T_END).items():
+                b.measure(f"{name[0]}{ks[v]}{name[1:]}", expr)
+        vals, s = b.run(f"pair{i}")
+        secs += s
+        for v, k in ks.items():
+            rows[(v, pair)] = pair_row({name: vals[f"{name[0]}{k}{name[1:]}"] for name in names}, v, pair, b.vdd)
+    return [rows[(v, p)] for v in (0, 1) for p in itertools.combinations(NODES, 2)], secs
 
 
 def run_suite(cell, pex, corner, workdir, hold=None, q_inj=None):
     t0 = time.time()
     workdir = Path(workdir)
     gold = golden(cell, pex, corner, workdir)
-    qcrit, _ = critical_charges(cell, pex, corner, workdir, gold) if q_inj is None else ({}, 0)
-    if q_inj is None:
-        q_inj = math.ceil(PAIR_FACTOR * max(qcrit.values()) * 1e15) * 1e-15
-    rows, _ = pair_test(cell, pex, corner, workdir, gold, q_inj)
+    with latches(cell, pex, corner, workdir, gold) as latch:
+        qcrit = critical_charges(latch, gold) if q_inj is None else {}
+        if q_inj is None:
+            q_inj = math.ceil(PAIR_FACTOR * max(qcrit.values()) * 1e15) * 1e-15
+        rows, _ = pair_test(latch, q_inj)
     res = {"cell": cell, "corner": corner, "vdd": CORNERS[corner][1],
            "qcrit_C": qcrit, "q_inj_C": q_inj, "pairs": rows,
            "pass": all(r["pass"] for r in rows)}
     if hold:
-        hrows, _ = pair_test(cell, pex, corner, workdir, gold, q_inj, hold=hold, tag="pairs_long")
+        with latches(cell, pex, corner, workdir, gold, hold=hold, tag="long") as latch:
+            hrows, _ = pair_test(latch, q_inj)
         res["long_hold_s"] = hold
         res["long_hold_pairs"] = hrows
         res["long_hold_pass"] = all(r["held"] for r in hrows)
@@ -253,8 +384,8 @@ def long_hold(cell, pex, intact, workdir):
                            f"{intact['cell']} at {intact['corner']}")
     t0 = time.time()
     gold = golden(cell, pex, LONG_CORNER, workdir)
-    rows, secs = pair_test(cell, pex, LONG_CORNER, workdir, gold, intact["q_inj_C"],
-                           hold=LONG_HOLD, tag="pairs_long")
+    with latches(cell, pex, LONG_CORNER, workdir, gold, hold=LONG_HOLD, tag="long") as latch:
+        rows, secs = pair_test(latch, intact["q_inj_C"])
     return {"cell": cell, "corner": LONG_CORNER, "vdd": CORNERS[LONG_CORNER][1],
             "temp_C": CORNERS[LONG_CORNER][2], "hold_s": LONG_HOLD, "q_inj_C": intact["q_inj_C"],
             "pairs": rows, "lost": [(r["value"], r["pair"]) for r in rows if not r["held"]],
@@ -281,7 +412,7 @@ def damaged(lib, case, intact, workdir):
         gold = golden(case["cell"], pex, intact["corner"], workdir)
     except RuntimeError as e:                     # it no longer stores what is written
         return {**res, "caught_by": "Q", "detail": str(e), "flagged": True}
-    rows, _ = pair_test(case["cell"], pex, intact["corner"], workdir, gold, intact["q_inj_C"])
+    rows, _ = pair_test_decks(case["cell"], pex, intact["corner"], workdir, gold, intact["q_inj_C"])
     ref = {(r["value"], tuple(r["pair"])): r for r in intact["pairs"]}
     q_fail = [r for r in rows if not r["pass"]]
     state = [r for r in rows if r["nodes_after"] != ref[(r["value"], tuple(r["pair"]))]["nodes_after"]]

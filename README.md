@@ -127,7 +127,12 @@ charges of N0..N5 and Q at both stored values, then every pair at 3x the largest
 and ff; then every pair at the ss charge followed by 1 ms of hold at ss (100 C) with D at the
 opposite value (build/signoff/<cell>/hold_ss.json): pilar__dnulk_1 must hold Q after every
 pair, pilar__dnul_1's losses are reported. Damaged copies with one ISC's P or N input cut
-(tests/cases/seu_*.json) must be flagged.
+(tests/cases/seu_*.json) must be flagged. Each strike of the intact latches is one run of a
+latch copy alone in an ngspice session (pipe mode) that reads the deck once per stored value:
+ngspice's cost per copy grows with the copies in a deck (28 in one deck: 2.4x the CPU per copy
+of one alone), and a copy alone gives the same numbers as a deck of that copy alone. The damaged
+copies run each pair as a fresh deck of one copy per stored value: their floating gate's
+operating point depends on what is in the matrix, and this gives the one of a deck of every pair.
 
 ## The XOR family (pilar__xor2_1/2, xnor2_1/2, xor3_1)
 
