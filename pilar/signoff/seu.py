@@ -169,8 +169,9 @@ class Session:
     charge is the voltage of a source (0: no strike). The models and the copy are read and
     expanded once, then each strike is `alter`s and a `tran`, measured as a batch run measures.
     Cheaper than many copies in one deck: ngspice expands each copy's fet subcircuits with their
-    own model cards (about 0.25 s and 40 MB a copy), and its device load and factorization per
-    time point grow faster than the copy count (28 copies: 2.4x the CPU per copy of one alone).
+    own model cards (about 0.25 s and 40 MB a copy, here once for all runs), and its device load
+    per time point grows faster than the copy count (3.5 ns: 0.21 s for one copy, 14.4 s for 28;
+    the whole deck 0.67 s for one copy, 33 s for 28).
     A run prints the same numbers as a fresh deck of that copy alone (all 21 pairs of a stored
     value: every printed digit) as long as the operating point needs no fallback: a singular
     matrix (a floating gate) would start from the run before, so it is refused (see

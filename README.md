@@ -129,8 +129,9 @@ opposite value (build/signoff/<cell>/hold_ss.json): pilar__dnulk_1 must hold Q a
 pair, pilar__dnul_1's losses are reported. Damaged copies with one ISC's P or N input cut
 (tests/cases/seu_*.json) must be flagged. Each strike of the intact latches is one run of a
 latch copy alone in an ngspice session (pipe mode) that reads the deck once per stored value:
-ngspice's cost per copy grows with the copies in a deck (28 in one deck: 2.4x the CPU per copy
-of one alone), and a copy alone gives the same numbers as a deck of that copy alone. The damaged
+ngspice's cost per copy grows with the copies in a deck (3.5 ns: 0.67 CPU s for one copy, 33 s
+for 28), most of one copy's deck is reading and expanding it (0.41 s), which a session does
+once, and a run in it gives the same numbers as a deck of that copy alone. The damaged
 copies run each pair as a fresh deck of one copy per stored value: their floating gate's
 operating point depends on what is in the matrix, and this gives the one of a deck of every pair.
 
