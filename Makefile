@@ -8,7 +8,7 @@ LIB    := build/gds/pilar.gds
 SIGNOFF = $(MAKE) --no-print-directory -f flows/signoff.mk -j$(JOBS) PY=$(PY) LIB=$(LIB)
 
 .PHONY: all library tools venv gds drc lvs pex sim copycheck seu compare logic kitcmp report mutants test clean \
-	lef char lib views block macro macro-gds macro-full unmet release bench-ci
+	lef char lib views block macro macro-gds macro-full unmet release bench-ci record-2core
 all: library
 
 tools:
@@ -44,6 +44,11 @@ test: tools venv
 # What the last `make test` cost: wall and CPU s per stage, and per cell for gds, lib and seu.
 bench-ci: venv
 	@$(PY) -m pilar.signoff.stages bench
+
+# Keep the last .ci/run's cost as reports/ci_2core.json (only a passing 2-core run of a clean
+# tree: the proof of the 2-core time targets, which a run on more cores cannot give).
+record-2core: venv
+	@$(PY) -m pilar.signoff.stages record
 
 # The one list of unmet figures (unmet.toml); a release (tag, lib/ and reports/ under
 # build/release/) is refused while it holds a row.

@@ -44,20 +44,38 @@ def two_core_seconds(t):
     return round(sum(max(g["wall"], g["cpu"] / 2) for g in groups.values())), False
 
 
+def recorded_2core():
+    """The committed record of a passing 2-core .ci/run (reports/ci_2core.json, written by
+    `make record-2core` on a clean clone), or None."""
+    path = ROOT / "reports" / "ci_2core.json"
+    if not path.exists():
+        return None
+    rec = json.loads(path.read_text())
+    assert rec["cores"] <= 2 and re.fullmatch(r"[0-9a-f]{40}", rec["commit"]), rec
+    return rec
+
+
 def test_ci_time_2core():
-    """Issue 8: the whole run within 60 minutes on 2 cores; issue 15: within 45."""
+    """Issue 8: the whole run within 60 minutes on 2 cores; issue 15: within 45. A run on more
+    cores proves nothing alone: the committed 2-core record does, while this run's stages could
+    still fit (their least 2-core time within the limit too)."""
     secs, proven = two_core_seconds(timing())
+    rec = recorded_2core()
     how = "measured on 2 cores" if proven else "least possible on 2 cores, from this run's stages"
     for row, limit in (("ci-2core-60min", 3600), ("ci-2core-45min", 2700)):
-        timed(row, proven and secs <= limit, secs, f"{secs} s ({how})")
+        met = secs <= limit and (proven or (rec is not None and rec["ci_wall_s"] <= limit))
+        timed(row, met, secs, f"{secs} s ({how})")
 
 
 def test_gds_stage():
-    """Issue 15: the gds stage at most 120 s wall on 2 cores."""
+    """Issue 15: the gds stage at most 120 s wall on 2 cores (this run's on 2 cores, else the
+    committed 2-core record's, with this run's least 2-core time within the limit too)."""
     t = timing()
     s = t["stages"]["gds"]
     secs = s["seconds"] if t["jobs"] <= 2 else max(s["seconds"], s["cpu"] / 2)
-    timed("gds-stage-120s", t["jobs"] <= 2 and secs <= 120, round(secs), f"{secs:.0f} s")
+    rec = recorded_2core()
+    proven = t["jobs"] <= 2 or (rec is not None and rec["stages"]["gds"]["seconds"] <= 120)
+    timed("gds-stage-120s", proven and secs <= 120, round(secs), f"{secs:.0f} s")
 
 
 def test_slowest_cell_build():

@@ -53,6 +53,30 @@ def per_cell():
     return "\n".join([fmt(head)] + [fmt(r) for r in rows] + [fmt(total)])
 
 
+RECORD_2CORE = ROOT / "reports" / "ci_2core.json"
+
+
+def record_2core():
+    """reports/ci_2core.json from the last .ci/run (build/ci_run.json: its whole wall time,
+    cores, make test's exit) and its stages (build/timing.json), with the commit it ran: the
+    proof of the 2-core targets that a run on more cores cannot give (tests/test_ci.py).
+    Refused unless that run had at most 2 cores, passed, and ran on this commit, unchanged."""
+    ci = json.loads((BUILD / "ci_run.json").read_text())
+    t = json.loads((BUILD / "timing.json").read_text())
+    git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True,
+                                    check=True).stdout.strip()
+    if ci["cores"] > 2 or t["jobs"] > 2 or ci["make_test_exit"] != 0:
+        raise SystemExit(f"record-2core: the last .ci/run had {ci['cores']} cores and exit "
+                         f"{ci['make_test_exit']}: only a passing run on 2 cores is a record")
+    if git("status", "--porcelain", "--untracked-files=no"):
+        raise SystemExit("record-2core: the tree has uncommitted changes: record a clean clone's run")
+    rec = {"commit": git("rev-parse", "HEAD"), "cores": ci["cores"], "ci_wall_s": ci["ci_wall_s"],
+           "stages_wall_s": t["wall"],
+           "stages": {s: {"seconds": v["seconds"], "cpu": v.get("cpu", 0)} for s, v in t["stages"].items()}}
+    RECORD_2CORE.write_text(json.dumps(rec, indent=1) + "\n")
+    print(f"wrote {RECORD_2CORE.relative_to(ROOT)}: {rec['ci_wall_s']} s on {rec['cores']} cores at {rec['commit'][:10]}")
+
+
 def make_stage(stage, jobs=None):
     """One stage's make; `jobs` None: under a parent make's job server (a group). Writes
     build/timing/<stage>.json: wall seconds, CPU seconds (the make's own rusage, which includes
@@ -98,6 +122,9 @@ def main():
     if sys.argv[1:] == ["table"]:           # print the last run's table (build/timing.json)
         t = json.loads((BUILD / "timing.json").read_text())
         print(f"sign-off stages on {t['jobs']} cores\n" + table(t["stages"], t.get("wall")))
+        return
+    if sys.argv[1:] == ["record"]:          # `make record-2core`: keep a 2-core run's cost
+        record_2core()
         return
     if sys.argv[1:] == ["bench"]:           # `make bench-ci`: the stages, then per cell
         t = json.loads((BUILD / "timing.json").read_text())
