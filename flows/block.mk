@@ -12,7 +12,6 @@ LIB_TT   := lib/pilar__tt_025C_1v80.lib
 DIE      := 0 0 70 70
 CORE     := 9.66 10.88 59.80 59.84
 BLOCK_PY := $(PY) -m pilar.signoff.block
-OR       := openroad -exit -no_init -threads 2
 export TECH_LEF CELL_LEF TOP DIE CORE
 
 .PHONY: block block-views block-checks

@@ -60,8 +60,8 @@ $(S)/damaged/seu_dnul_%.json: tests/cases/seu_dnul_%.json $(S)/pilar__dnul_1/seu
 
 # pilar__dnul_1 beside the kit's dlxtp_1 in one bench (reports/dnul.md)
 compare: $(S)/compare.json
-$(S)/compare.json: $(LIB) pilar/signoff/compare.py
-	$(PY) -m pilar.signoff.compare $@
+$(S)/compare.json: $(S)/pilar__dnul_1/pex.spice pilar/signoff/compare.py
+	$(PY) -m pilar.signoff.compare $< $@
 
 # rise/fall of every arc and the kit neighbours, per bench cell (reports/logic.md)
 logic: $(LOGIC_CELLS:%=$(S)/%/logic.json)
@@ -71,8 +71,8 @@ $(S)/%/logic.json: $(S)/%/pex.spice pilar/signoff/logic.py
 
 # pilar__cmp4_1 beside the yosys + abc mapping of its Verilog onto the kit (reports/cmp4.md)
 kitcmp: $(S)/kitcmp.json
-$(S)/kitcmp.json: $(LIB) pilar/signoff/kitcmp.py flows/cmp4_kit.tcl cells/pilar__cmp4_1/pilar__cmp4_1.v
-	$(PY) -m pilar.signoff.kitcmp $@
+$(S)/kitcmp.json: $(S)/pilar__cmp4_1/pex.spice pilar/signoff/kitcmp.py flows/cmp4_kit.tcl cells/pilar__cmp4_1/pilar__cmp4_1.v
+	$(PY) -m pilar.signoff.kitcmp $< $@
 
 report:
 	$(PY) -m pilar.signoff.report

@@ -10,7 +10,8 @@ with 50 ps edges.
   energy       supply energy of one write (four writes of alternating data, averaged)
   leakage      DC supply current, transparent (GATE = 1), mean of D = 0 and D = 1
 
-  python -m pilar.signoff.compare OUT.json
+  python -m pilar.signoff.compare PEX.spice OUT.json
+                            (PEX.spice: pilar__dnul_1 as the pex stage extracted it)
 """
 import json
 import sys
@@ -29,6 +30,10 @@ OURS, KIT = "pilar__dnul_1", "sky130_fd_sc_hd__dlxtp_1"
 CORNERS = {k: tools.CORNERS[k] for k in ("tt", "ss")}
 EDGE, LOAD = 50e-12, 5e-15
 SETUP_STEP, SETUP_N = 25e-12, 24
+# Two transients per corner: the delay and setup copies are over by SETUP_AT (Q of every setup
+# copy sampled there), only the energy copies need the four writes to ENERGY_END. In one deck
+# every copy ran to ENERGY_END: 96 setup copies simulated for 4 ns that measured nothing.
+SETUP_AT, ENERGY_END = 5e-9, 9e-9
 PAPER = {"delay_ps": 2.30, "power_uW": 0.28, "area_um2": 74.20e-3, "setup_ps": 22.03,
          "qcrit_fC": 4.05, "note": "22 nm, 0.8 V (Table 1 of the reference)"}
 
@@ -88,7 +93,8 @@ class Deck:
 
 
 def measure(corner, netlists, workdir):
-    d = Deck(corner, netlists)
+    d = Deck(corner, netlists)          # delays and setup, to SETUP_AT
+    e = Deck(corner, netlists)          # energy, to ENERGY_END
     half = d.vdd / 2
     out = {}
     for cell in (OURS, KIT):
@@ -109,14 +115,16 @@ def measure(corner, netlists, workdir):
                 s = i * SETUP_STEP
                 q, dn, gn, _ = d.latch(cell, step(0, 1 - v, [(3e-9 - s - EDGE, v)]),
                                        step(0, 1, [(0.5e-9, 0), (1e-9, 1), (3e-9 - EDGE / 2, 0)]))
-                d.meas.append(f".meas tran {tag}_su{v}_{i} FIND v({q}) AT=5e-9")
+                d.meas.append(f".meas tran {tag}_su{v}_{i} FIND v({q}) AT={SETUP_AT:.0e}")
         # energy: four writes of alternating data, each a 1 ns GATE pulse, own supply
         gate = step(0, 0, [(t, x) for c in range(4) for t, x in ((1e-9 + 2e-9 * c, 1), (2e-9 + 2e-9 * c, 0))])
         data = step(0, 0, [(0.5e-9 + 2e-9 * c, (c + 1) % 2) for c in range(4)])
-        q, dn, gn, sup = d.latch(cell, data, gate, own_supply=True)
-        d.meas.append(f".meas tran {tag}_energy INTEG par('-i({sup})*{d.vdd}') FROM=0.4e-9 TO=8.4e-9")
-    d.lines += d.meas + [".tran 10p 9e-9", ".end"]
+        q, dn, gn, sup = e.latch(cell, data, gate, own_supply=True)
+        e.meas.append(f".meas tran {tag}_energy INTEG par('-i({sup})*{e.vdd}') FROM=0.4e-9 TO=8.4e-9")
+    d.lines += d.meas + [f".tran 10p {SETUP_AT:.0e}", ".end"]
+    e.lines += e.meas + [f".tran 10p {ENERGY_END:.0e}", ".end"]
     vals = ngspice("\n".join(d.lines) + "\n", workdir, f"compare_{corner}")
+    vals.update(ngspice("\n".join(e.lines) + "\n", workdir, f"compare_energy_{corner}"))
     # leakage: DC operating points, transparent (GATE = 1) with D = 0 and D = 1, where the state
     # is forced and the point unique (a transient's supply current still creeps after 1 us)
     dc = Deck(corner, netlists)
@@ -161,11 +169,13 @@ def area(cell_name):
     return float(m.group(1)) * float(m.group(2))
 
 
-def main(out, lib="build/gds/pilar.gds"):
+def main(ours, out):
     t0 = time.time()
+    if not Path(ours).exists():
+        sys.exit(f"no extracted netlist {ours}: run make pex first")
     work = BUILD / "compare"
     work.mkdir(parents=True, exist_ok=True)
-    netlists = {OURS: extract(lib, OURS, work / "ours", "pex"), KIT: kit_netlist(work / "kit")}
+    netlists = {OURS: Path(ours).resolve(), KIT: kit_netlist(work / "kit")}
     res = {"area_um2": {OURS: area(OURS), KIT: area(KIT)}, "paper_dnul": PAPER}
     # one ngspice process per corner, side by side (each is a few minutes of one core)
     with ThreadPoolExecutor(len(CORNERS)) as pool:
@@ -177,6 +187,6 @@ def main(out, lib="build/gds/pilar.gds"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
-    main(sys.argv[1])
+    main(*sys.argv[1:])

@@ -9,7 +9,8 @@ output edge that follows is one arc sample, delay 50% to 50%, output
 transition 20% to 80%. The kit netlist has no wire load between its cells (cell-level
 extraction only), which favours it slightly.
 
-  python -m pilar.signoff.kitcmp OUT.json [corner ...]
+  python -m pilar.signoff.kitcmp PEX.spice OUT.json [corner ...]
+                            (PEX.spice: pilar__cmp4_1 as the pex stage extracted it)
 """
 import itertools
 import re
@@ -211,16 +212,14 @@ def summary(res):
     return out
 
 
-def main(out, corners=("tt", "ss")):
+def main(ours, out, corners=("tt", "ss")):
     t0 = time.time()
     WORK.mkdir(parents=True, exist_ok=True)
-    lib = BUILD / "gds" / "pilar.gds"
-    if not lib.exists():
-        sys.exit(f"no library {lib}: run make gds first")
+    if not Path(ours).exists():
+        sys.exit(f"no extracted netlist {ours}: run make pex first")
     stats, insts = kit_map(WORK)
     nets = kit_cells({typ for typ, _, _ in insts}, WORK)
     (WORK / "kit_cells.spice").write_text("".join(f".include {Path(n).resolve()}\n" for n in nets.values()))
-    ours = extract(lib, OURS, WORK / "ours", "pex")
     seq = stimulus(C.get(OURS).inputs)
     result = {"kit_map": stats, "ours_area_um2": C.get(OURS).area, "ours_tracks": C.get(OURS).tracks,
               "load_F": LOAD, "edge_s": EDGE, "samples": len(seq) - 1}
@@ -237,6 +236,6 @@ def main(out, corners=("tt", "ss")):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
+    if len(sys.argv) < 3:
         sys.exit(__doc__)
-    main(sys.argv[1], tuple(sys.argv[2:]) or ("tt", "ss"))
+    main(sys.argv[1], sys.argv[2], tuple(sys.argv[3:]) or ("tt", "ss"))

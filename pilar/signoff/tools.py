@@ -125,6 +125,14 @@ def models(section):
 NGSPICE_ENV = {"GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4,-AVX512F,-AVX512DQ,-AVX512VL"}
 
 
+# OpenROAD's thread count for every flow (block, macro route, macro in a block). The detailed
+# router gives the same DEF with 1 or 2 threads (the macro route: byte-identical, 17 iterations);
+# run beside each other on a busy machine, 2 threads took 1939 s wall and 1076 CPU s, 1 thread
+# 1055 s and 1035 CPU s. The group of stages runs its jobs side by side on every core (make -j),
+# where a second thread only takes a core from another job.
+OPENROAD_THREADS = 1
+
+
 def spiceinit(workdir):
     """ngspice's start-up file in workdir (kit models in HSPICE syntax, one device-evaluation
     thread), written atomically: runs that share a folder may start while another writes it.

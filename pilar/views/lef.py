@@ -238,13 +238,15 @@ def metal_pin_errors(ly, cell, l2n, lay, pin, lname, r):
     return [] if pin in names else [f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}"]
 
 
-def check(lib, lef):
+def check(lib, lef, cells=None):
+    """{cell: {"pass", "errors", ...}} of every cell, or of the cell names in `cells` (each
+    cell's verdict reads that cell's MACRO and GDS only)."""
     ly = kdb.Layout()
     ly.read(str(lib))
     views = parse(lef)
     dbu = ly.dbu
     res = {}
-    for c in C.CELLS:
+    for c in C.CELLS if cells is None else map(C.get, cells):
         errs = []
         m = views.get(c.name)
         if m is None:
