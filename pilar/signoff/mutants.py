@@ -474,7 +474,7 @@ def run_lef(rng, lib, work):
     where = f"{pin} {lname} {r} -> {moved}"
 
     def check():
-        res = lef.check(lib, out, [cell])[cell]     # the damaged cell's verdict
+        res = lef.check(lib, out)[cell]
         errs = [e for e in res["errors"] if e.startswith(f"{pin} ")]
         return {"caught": not res["pass"] and bool(errs), "detail": "; ".join(errs) or "no error"}
     return cell, where, rejected, {"lef_check": guarded(check)}

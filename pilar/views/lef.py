@@ -238,15 +238,13 @@ def metal_pin_errors(ly, cell, l2n, lay, pin, lname, r):
     return [] if pin in names else [f"{pin} {lname} {r} lies on net {sorted(names) or 'unnamed'}"]
 
 
-def check(lib, lef, cells=None):
-    """{cell: {"pass", "errors", ...}} of every cell, or of the cell names in `cells` (each
-    cell's verdict reads that cell's MACRO and GDS only)."""
+def check(lib, lef):
     ly = kdb.Layout()
     ly.read(str(lib))
     views = parse(lef)
     dbu = ly.dbu
     res = {}
-    for c in C.CELLS if cells is None else map(C.get, cells):
+    for c in C.CELLS:
         errs = []
         m = views.get(c.name)
         if m is None:
