@@ -43,7 +43,9 @@ def reference(path):
 def main(gds, out):
     t0 = time.time()
     W.mkdir(parents=True, exist_ok=True)
-    layout = extract(gds, TILED, W)
+    # block mode (no parasitic extraction): the same netlist, byte for byte, as the lvs mode's
+    # full extraction of the tiling, in under 2 s instead of 35
+    layout = extract(gds, TILED, W, "block")
     ref = W / "reference.spice"
     empty = reference(ref)
     setup = W / "setup.tcl"

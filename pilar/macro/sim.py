@@ -116,7 +116,7 @@ def nn(net):
 
 def deck(seq, corner, out):
     lib, vdd, temp = tools.CORNERS[corner]
-    L = [f"* {N.TOP} at {corner}: extracted cells, ideal wiring", models(lib)]
+    L = [f"* {N.TOP} at {corner}: extracted cells, ideal wiring", models(lib), tools.KLU]
     L += [f".include {BUILD / 'signoff' / c / 'pex.spice'}" for c in CELLS]
     L += [f".temp {temp}", "Vdd VPWR 0 " + str(vdd), "Vgnd VGND 0 0"]
     ports = {c: subckt(BUILD / "signoff" / c / "pex.spice", c)[0] for c in CELLS}

@@ -1,7 +1,8 @@
 """pilar__dnul_1 beside sky130_fd_sc_hd__dlxtp_1 (reports/dnul.md): both Magic-extracted with
-parasitic capacitance (the kit cell from $PDK_ROOT's GDS, at run time) and simulated in one
-ngspice deck per corner, each measurement on its own copy of each latch, 5 fF on Q, inputs
-with 50 ps edges.
+parasitic capacitance (the kit cell from $PDK_ROOT's GDS, at run time) and simulated side by
+side in the same ngspice decks per corner (delays and setup to SETUP_AT, energy to ENERGY_END,
+leakage at DC), each measurement on its own copy of each latch, 5 fF on Q, inputs with 50 ps
+edges.
 
   D to Q       GATE = 1, D rises / falls: 50% to 50%
   GATE to Q    D changed while closed, GATE rises: 50% to 50% (Q rising and falling)
@@ -71,7 +72,7 @@ class Deck:
     def __init__(self, corner, netlists):
         lib, self.vdd, temp = CORNERS[corner]
         self.lines = [f"* {OURS} vs {KIT} at {corner}",
-                      models(lib),
+                      models(lib), tools.KLU,
                       *(f".include {n}" for n in netlists.values()), f".temp {temp}",
                       f"Vdd vdd 0 {self.vdd}"]
         self.ports = {c: subckt(n, c)[0] for c, n in netlists.items()}

@@ -88,7 +88,7 @@ class Deck:
     def __init__(self, corner, netlists):
         lib, self.vdd, temp = CORNERS[corner]
         self.lines = [f"* logic bench at {corner}",
-                      models(lib),
+                      models(lib), tools.KLU,
                       *(f".include {Path(n).resolve()}" for n in netlists.values()),
                       f".temp {temp}"]
         self.ports = {c: subckt(n, c)[0] for c, n in netlists.items()}

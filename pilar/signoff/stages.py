@@ -11,8 +11,13 @@ from pilar.signoff.tools import BUILD, ROOT, require
 
 # A tuple is a group of stages that run at once: each of these is one or a few long processes
 # (the kit comparison benches, the block flow, the macro), which alone would leave cores idle.
+# The group's make starts its stages in this order as job slots free up, each stage's own jobs
+# one at a time when slots are short: on 2 cores two stages run side by side, so the costliest
+# go first (CPU s of each, measured side by side on a busy machine, issue 15: macro 1580 with
+# its route, mutants 700, kitcmp 525, block 490, logic 355, compare 175). With nproc >= 6 every
+# stage starts at once.
 STAGES = ("gds", "drc", "lvs", "pex", "lef", "lib", "views", "sim", "copycheck", "seu",
-          ("mutants", "compare", "logic", "kitcmp", "macro", "block"), "report")
+          ("macro", "mutants", "kitcmp", "block", "logic", "compare"), "report")
 
 
 def table(timing, wall=None):

@@ -125,6 +125,17 @@ def models(section):
 NGSPICE_ENV = {"GLIBC_TUNABLES": "glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4,-AVX512F,-AVX512DQ,-AVX512VL"}
 
 
+# ngspice's KLU matrix solver instead of its default Sparse 1.3, for the big decks of the benches
+# that report (compare, logic, the macro's simulation: many copies of a cell, or thousands of
+# devices, in one deck). Both solve the same equations with the same tolerances and differ in
+# round-off only: compare's deck ran in 2.2x less CPU time, its delays and setup the same to 6
+# digits (energy within 0.06%); the macro's quick benches in 1.8x less, the same verdicts and
+# timings within 0.3 ps except where a latch not yet written came up in the other state (the
+# model's x, not compared). Not for one copy of a cell (kitcmp, sim: 0-10% faster), nor the
+# characterization or the SEU suite: their tables are compared digit for digit with lib/.
+KLU = ".options klu"
+
+
 # OpenROAD's thread count for every flow (block, macro route, macro in a block). The detailed
 # router gives the same DEF with 1 or 2 threads (the macro route: byte-identical, 17 iterations);
 # run beside each other on a busy machine, 2 threads took 1939 s wall and 1076 CPU s, 1 thread
