@@ -64,11 +64,11 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 
 | step | seconds |
 |---|---|
-| synth | 0.8 |
-| pnr | 0.8 |
-| route | 480.6 |
-| merge | 0.4 |
-| drc | 15.4 |
-| lvs | 2.7 |
-| gls | 0.3 |
-| sta (tt + ss) | 0.4 |
+| synth | 0.3 |
+| pnr | 0.3 |
+| route | 126.1 |
+| merge | 0.2 |
+| drc | 6.1 |
+| lvs | 0.8 |
+| gls | 0.1 |
+| sta (tt + ss) | 0.2 |
