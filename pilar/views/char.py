@@ -12,7 +12,7 @@ slew (the cut model file loads in 0.1 s). Each step lasts only as long as the ou
 settle (its ramp plus a settle time that starts at SETTLE and is doubled for a slew until every
 output has settled), so that fast cells are not simulated through nanoseconds of nothing.
 Constraints are found by a bracketed search
-(SEARCH_RUNS decks, each testing SEARCH_K offsets of every case at once).
+(SEARCH_RUNS rounds, each testing SEARCH_K offsets of every case, a deck per case).
 
   python -m pilar.views.char CELL PEX.spice CORNER OUT.json
 """
@@ -58,7 +58,7 @@ CON_TSTEP = "20p"       # constraints read Q 1.5 ns after the event: a pass/fail
 # constraints of D latches: slews (indices into SLEWS) of the 3 x 3 tables, search range
 CON_SLEWS = (0, 6)       # 2 x 2 tables: the search is the costliest part of a latch
 CON_RANGE = (-0.5e-9, 1.5e-9)
-SEARCH_K, SEARCH_RUNS = 1, 7        # offsets per case per deck, decks: bisection, 2 ns / 2^7
+SEARCH_K, SEARCH_RUNS = 1, 7        # offsets per case per deck, rounds: bisection, 2 ns / 2^7
 
 
 def sig(v):
@@ -538,16 +538,19 @@ def case_waves(case, off, en, vdd_unused=None):
 
 
 def constraints(c, netlist, corner, workdir, model):
-    """{case: least passing offset (ns)} by a bracketed search over SEARCH_RUNS decks."""
+    """{case: least passing offset (ns)} by a bracketed search over SEARCH_RUNS rounds. Each
+    case is a deck of its own in every round: ngspice's cost per copy grows with the copies in
+    a deck (dnulk_1's 18 cases at tt: 29 CPU s in one deck, 10 s as 18 decks, Q at the read
+    time the same to 1e-4 V), and a pass/fail does not need the time steps of the others."""
     _, k, en, d = model
     ports, _ = subckt(netlist, c.name)
     cases = constraint_cases(c, model)
     lo = {cs: max(CON_RANGE[0], 0.0) if cs[0] == "pulse" else CON_RANGE[0] for cs in cases}
     hi = {cs: CON_RANGE[1] for cs in cases}
     for r in range(SEARCH_RUNS):
-        lines, vdd = header(c, netlist, corner)
-        probes, meas, tend = [], [], 0
         for ci, cs in enumerate(cases):
+            lines, vdd = header(c, netlist, corner)
+            probes, meas, tend = [], [], 0
             for j in range(SEARCH_K):
                 off = lo[cs] + (hi[cs] - lo[cs]) * (j + 1) / (SEARCH_K + 1)
                 data, gate, t_read, want = case_waves(cs, off, en)
@@ -555,13 +558,12 @@ def constraints(c, netlist, corner, workdir, model):
                 waves = {d: data, k: gate}
                 nets = copy(lines, ports, c, tag, vdd, waves, LOADS[0])
                 meas.append(f".meas tran {tag} FIND v({nets[c.outputs[0]]}) AT={t_read:.6e}")
-                probes.append((cs, off, tag, want))
+                probes.append((off, tag, want))
                 tend = max(tend, t_read)
-        save = sorted({w for l in meas for w in re_vec(l)})
-        lines += meas + [".save " + " ".join(save), f".tran {CON_TSTEP} {tend + 1e-10:.6e}", ".end"]
-        vals = ngspice("\n".join(lines) + "\n", workdir, f"con_{corner}_{r}")
-        for cs in cases:
-            res = [(off, (vals[tag] > vdd / 2) == bool(want)) for c2, off, tag, want in probes if c2 == cs]
+            save = sorted({w for l in meas for w in re_vec(l)})
+            lines += meas + [".save " + " ".join(save), f".tran {CON_TSTEP} {tend + 1e-10:.6e}", ".end"]
+            vals = ngspice("\n".join(lines) + "\n", workdir, f"con_{corner}_{r}_{ci}")
+            res = [(off, (vals[tag] > vdd / 2) == bool(want)) for off, tag, want in probes]
             # the bracket: the largest failing offset below the smallest passing one
             passing = [o for o, ok in res if ok]
             if not passing:
