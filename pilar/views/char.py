@@ -27,7 +27,7 @@ from pilar import cells as C
 from pilar.signoff.extract import subckt
 from pilar.signoff.sim import ngspice
 from pilar.signoff import tools
-from pilar.signoff.tools import BUILD, pdk, run, write_json, models
+from pilar.signoff.tools import BUILD, pdk, run, write_json, models_for
 
 # corner: (model section, VDD, temperature, Liberty name)
 CORNERS = {k: (*v, tools.LIBERTY_NAMES[k]) for k, v in tools.CORNERS.items()}
@@ -268,7 +268,7 @@ def timeline(c, nxt, arclist):
 def header(c, netlist, corner):
     lib, vdd, temp, _ = CORNERS[corner]
     return [f"* characterization of {c.name} at {corner}",
-            models(lib),
+            models_for(lib, netlist),
             f".include {Path(netlist).resolve()}", f".temp {temp}"], vdd
 
 
