@@ -124,9 +124,10 @@ def models_for(section, netlist):
     of `netlist` can select (its W and L inside the bin's wmin..wmax, lmin..lmax; every model
     without those bounds is kept). ngspice copies every bin of a fet's subcircuit for each
     instance and walks them all at every time point: cmp4_1's 7-copy characterization deck at
-    tt took 103 CPU s on the 29 bins its sizes can select against 146 s on all 226, every
+    tt took 100 CPU s on the 7 models its sizes can select against 146 s on all 226, every
     measurement the same to its last printed digit. A bin cut wrongly stops ngspice ("could
-    not find a valid modelname"); it cannot change a number."""
+    not find a valid modelname"); it cannot change a number. A netlist without devices (tap,
+    fill) gets no bins."""
     full = Path(models(section).split(" ", 1)[1])
     text = full.read_text()
     scale = re.search(r"^\.option scale=([0-9.]+)u$", text, re.M)
@@ -138,8 +139,6 @@ def models_for(section, netlist):
         if line[:1] in "Xx" and "sky130_fd_pr__" in line:
             val = dict(re.findall(r"\b(w|l|nf)=([0-9.eE+-]+)", line))
             sizes.add((float(val["w"]) / float(val.get("nf", 1)) * scale, float(val["l"]) * scale))
-    if not sizes:
-        raise ValueError(f"{netlist}: no sky130_fd_pr__ devices")
     tag = hashlib.sha1(repr(sorted(sizes)).encode()).hexdigest()[:12]
     out = BUILD / "models" / f"{section}_bins_{tag}.spice"
     if out.exists():
