@@ -42,19 +42,29 @@ def need(*paths):
 
 
 def cut_wire(routed_def, net, out):
-    """A damaged copy of the routed DEF: the second routed segment of `net` removed (the wire
-    between two of its pins cut). Raises if the net has fewer than two segments."""
+    """A damaged copy of the routed DEF: the longest wire of `net` removed (a wire between two
+    of its pins cut; a short one may lie within the via pads at its ends and cut nothing).
+    Raises if the net has no wire."""
     text = Path(routed_def).read_text()
     nets = text.split("\nNETS", 1)[1]
     m = re.search(rf"^\s*- {re.escape(net)}\b.*?;", nets, re.M | re.S)
     if not m:
         raise ValueError(f"{routed_def}: no net {net}")
     parts = re.split(r"\n\s*NEW ", m.group(0))
-    if len(parts) < 3:
-        raise ValueError(f"{routed_def}: net {net} has {len(parts)} routed segments, too few to cut one")
-    cut = "\n      NEW ".join(parts[:1] + parts[2:])
+
+    def length(part):               # "met1 ( x y ) ( x2|* y2|* ...": a wire; vias and RECTs: 0
+        w = re.search(r"(\w+) \( (\d+) (\d+) \) \( (\*|\d+) (\*|\d+)", part)
+        if not w:
+            return 0
+        x, y = int(w.group(2)), int(w.group(3))
+        x2, y2 = (x if w.group(4) == "*" else int(w.group(4))), (y if w.group(5) == "*" else int(w.group(5)))
+        return abs(x2 - x) + abs(y2 - y)
+    k = max(range(1, len(parts)), key=lambda i: length(parts[i]), default=None)
+    if k is None or not length(parts[k]):
+        raise ValueError(f"{routed_def}: net {net} has no routed wire to cut")
+    cut = "\n      NEW ".join(parts[:k] + parts[k + 1:])
     Path(out).write_text(text.replace(m.group(0), cut, 1))
-    return parts[1].split("\n")[0].strip()
+    return parts[k].split("\n")[0].strip()
 
 
 def merge(lib, routed_def, tiled, out):
