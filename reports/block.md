@@ -9,10 +9,10 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | | |
 |---|---|
 | die / core (um) | 0 0 70 70 / 9.66 10.88 59.80 59.84 |
-| instances (all) | 317 |
+| instances (all) | 315 |
 | cells (logic and state) | 56 |
 | tap cells | 29 |
-| fill and decap cells | 232 |
+| fill and decap cells | 230 |
 | cell area (um2) | 1109.8 (taps 36.3) |
 | core area (um2) | 2454.9 |
 | utilization (cells and taps / core) | 46.7% |
@@ -22,11 +22,11 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | cell | instances |
 |---|---|
 | pilar__tap_1 | 29 |
-| pilar__fill_1 | 18 |
-| pilar__fill_2 | 94 |
-| pilar__fill_4 | 15 |
-| pilar__fill_8 | 90 |
-| pilar__decap_4 | 15 |
+| pilar__fill_1 | 22 |
+| pilar__fill_2 | 90 |
+| pilar__fill_4 | 13 |
+| pilar__fill_8 | 93 |
+| pilar__decap_4 | 12 |
 | pilar__conb_1 | 2 |
 | pilar__inv_1 | 4 |
 | pilar__inv_2 | 1 |
@@ -55,8 +55,8 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 | DRC, merged GDS | Magic drc(full) 0, KLayout sky130A_mr.drc 0 (FEOL section, BEOL section, OFFGRID-ANGLES section) |
 | LVS (netgen, Magic extraction vs OpenROAD powered netlist) | Circuits match uniquely. |
 | double-height instances with VGND on both outer rails | 15 of 15 |
-| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.472 ns of the latches' transparent half), hold 2.1961 ns |
-| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.381 ns of the latches' transparent half), hold 2.3092 ns |
+| OpenSTA tt, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 3.467 ns of the latches' transparent half), hold 2.198 ns |
+| OpenSTA ss, period 12.0 ns, OpenROAD SPEF | WNS setup 0.0 ns (the worst path borrows 4.372 ns of the latches' transparent half), hold 2.3124 ns |
 | gate-level simulation vs RTL (256 cycles, 512 samples) | 0 mismatches |
 | detailed-route violations left by OpenROAD | 0 |
 
@@ -64,11 +64,11 @@ blocks/pilar_block.v: eight pilar__dnulk_1 latches and a pilar__dnul_1 parity la
 
 | step | seconds |
 |---|---|
-| synth | 0.3 |
-| pnr | 0.3 |
-| route | 126.1 |
-| merge | 0.2 |
-| drc | 6.1 |
-| lvs | 0.8 |
-| gls | 0.1 |
-| sta (tt + ss) | 0.2 |
+| synth | 0.5 |
+| pnr | 0.6 |
+| route | 201.0 |
+| merge | 0.8 |
+| drc | 31.5 |
+| lvs | 4.5 |
+| gls | 0.3 |
+| sta (tt + ss) | 0.6 |

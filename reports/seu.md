@@ -100,8 +100,8 @@ Same pairs and charge per node as the cell's ss run, D at the opposite value dur
 
 | cell | injected per node (fC) | pairs held | Q lost after (stored value: pair) | rewritten | ngspice time (s) |
 |---|---|---|---|---|---|
-| pilar__dnul_1 | 82 | 36 / 42 | 0: N0+N1, 0: N0+N2, 0: N0+N4, 0: N2+N3, 0: N2+N4, 0: N4+N5 | 42 / 42 | 86 |
-| pilar__dnulk_1 | 136 | 42 / 42 | none | 42 / 42 | 100 |
+| pilar__dnul_1 | 82 | 36 / 42 | 0: N0+N1, 0: N0+N2, 0: N0+N4, 0: N2+N3, 0: N2+N4, 0: N4+N5 | 42 / 42 | 49 |
+| pilar__dnulk_1 | 136 | 42 / 42 | none | 42 / 42 | 54 |
 
 ## Damaged copies (one ISC input cut, the gate floats; tt, intact charge)
 
