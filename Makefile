@@ -45,10 +45,11 @@ test: tools venv
 bench-ci: venv
 	@$(PY) -m pilar.signoff.stages bench
 
-# Keep the last .ci/run's cost as reports/ci_2core.json (only a passing 2-core run of a clean
-# tree: the proof of the 2-core time targets, which a run on more cores cannot give).
+# Keep the cost of the last .ci/run in CLONE (a clean clone: `taskset -c 0,1 bash .ci/run`
+# there) as reports/ci_2core.json: only a passing 2-core run, the proof of the 2-core time
+# targets that a run on more cores cannot give.
 record-2core: venv
-	@$(PY) -m pilar.signoff.stages record
+	@$(PY) -m pilar.signoff.stages record $(or $(CLONE),$(error give CLONE=<a clean clone where .ci/run ran on 2 cores>))
 
 # The one list of unmet figures (unmet.toml); a release (tag, lib/ and reports/ under
 # build/release/) is refused while it holds a row.

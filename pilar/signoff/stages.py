@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 from pilar.signoff.tools import BUILD, ROOT, require
 
@@ -61,20 +62,22 @@ def per_cell():
 RECORD_2CORE = ROOT / "reports" / "ci_2core.json"
 
 
-def record_2core():
-    """reports/ci_2core.json from the last .ci/run (build/ci_run.json: its whole wall time,
-    cores, make test's exit) and its stages (build/timing.json), with the commit it ran: the
-    proof of the 2-core targets that a run on more cores cannot give (tests/test_ci.py).
-    Refused unless that run had at most 2 cores, passed, and ran on this commit, unchanged."""
-    ci = json.loads((BUILD / "ci_run.json").read_text())
-    t = json.loads((BUILD / "timing.json").read_text())
-    git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True,
+def record_2core(clone):
+    """reports/ci_2core.json from the last .ci/run in `clone` (a clean clone of a commit:
+    build/ci_run.json, its whole wall time, cores, make test's exit; build/timing.json, its
+    stages) with that commit: the proof of the 2-core targets that a run on more cores cannot
+    give (tests/test_ci.py). Refused unless the run had at most 2 cores and passed, and the
+    clone's tracked files are its commit's (reports/, which the run rewrites, aside)."""
+    clone = Path(clone).resolve()
+    ci = json.loads((clone / "build" / "ci_run.json").read_text())
+    t = json.loads((clone / "build" / "timing.json").read_text())
+    git = lambda *a: subprocess.run(["git", *a], cwd=clone, capture_output=True, text=True,
                                     check=True).stdout.strip()
     if ci["cores"] > 2 or t["jobs"] > 2 or ci["make_test_exit"] != 0:
-        raise SystemExit(f"record-2core: the last .ci/run had {ci['cores']} cores and exit "
-                         f"{ci['make_test_exit']}: only a passing run on 2 cores is a record")
-    if git("status", "--porcelain", "--untracked-files=no"):
-        raise SystemExit("record-2core: the tree has uncommitted changes: record a clean clone's run")
+        raise SystemExit(f"record-2core: the last .ci/run in {clone} had {ci['cores']} cores and "
+                         f"exit {ci['make_test_exit']}: only a passing run on 2 cores is a record")
+    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports"):
+        raise SystemExit(f"record-2core: {clone} has changes of its own: record a clean clone's run")
     rec = {"commit": git("rev-parse", "HEAD"), "cores": ci["cores"], "ci_wall_s": ci["ci_wall_s"],
            "stages_wall_s": t["wall"],
            "stages": {s: {"seconds": v["seconds"], "cpu": v.get("cpu", 0)} for s, v in t["stages"].items()}}
@@ -128,8 +131,8 @@ def main():
         t = json.loads((BUILD / "timing.json").read_text())
         print(f"sign-off stages on {t['jobs']} cores\n" + table(t["stages"], t.get("wall")))
         return
-    if sys.argv[1:] == ["record"]:          # `make record-2core`: keep a 2-core run's cost
-        record_2core()
+    if sys.argv[1:2] == ["record"] and len(sys.argv) == 3:     # `make record-2core CLONE=...`
+        record_2core(sys.argv[2])
         return
     if sys.argv[1:] == ["bench"]:           # `make bench-ci`: the stages, then per cell
         t = json.loads((BUILD / "timing.json").read_text())

@@ -47,14 +47,31 @@ its slowest cell, not the sum.
 cell the gds build CPU seconds and the wall seconds of each lib and seu run (.ci/run prints it
 at its end, before the list of unmet figures).
 
-CI time, measured on a clean clone with an empty HOME by .ci/run on this machine (8 cores, with
-a niced `make` of another clone beside it for its first 18 minutes): 1739 s wall, 5950 CPU s of
-stages. Per stage (wall / CPU s): gds 362 / 589 (a process per cell; pilar__cmp4_1 357 CPU s),
-drc 33 / 193, lib 383 / 1874, sim 84 / 124, copycheck 94 / 182, seu 237 / 1031, then mutants,
-compare, logic, kitcmp, macro (with the 5-minute route of the register macro) and block
-together 399 s wall, 1915 CPU s. The least a 2-core run can take is derived from each run's
-stage table (tests/test_ci.py; rows ci-2core-60min and ci-2core-45min of unmet.toml: 3069 s
-from this run).
+CI time, measured on clean clones with an empty HOME by .ci/run, wall / CPU seconds per stage
+(`make bench-ci`). Issue 15 cut the work (a cell router that routes each cell once, the copy
+check's one boolean per layer, characterization decks holding only the model bins their devices
+select and a deck per latch constraint case, the SEU suite's strikes as runs of one copy in an
+ngspice session, KLU for the big report benches, one OpenROAD thread); the host of 2026-12-17
+ran the same old code about 1.8 times slower than that of 2026-12-16 (pilar__cmp4_1's
+characterization: 1050 against 580-600 CPU s a corner), so compare CPU within a column pair
+of one day.
+
+| stage | 12-16, 8 cores, old | 12-16, 2 cores, old (issue 15) | 12-17, 6 cores, new | 12-17, 2 cores, new |
+|---|---|---|---|---|
+| gds | 362 / 589 | 804 / 804 | 45 / 145 | 63 / 118 |
+| drc | 33 / 193 | 132 / 252 | 101 / 486 | 281 / 540 |
+| lib | 383 / 1874 | 1303 / 2563 | 1074 / 3997 | TWO_LIB |
+| sim | 84 / 124 | 137 / 160 | 206 / 304 | TWO_SIM |
+| copycheck | 94 / 182 | | 104 / 201 | TWO_COPY |
+| seu | 237 / 1031 | 666 / 1272 | 135 / 643 | TWO_SEU |
+| group (macro, mutants, kitcmp, block, logic, compare) | 399 / 1915 | 880 / (no macro route) | 1314 / 3610 | TWO_GROUP |
+| whole .ci/run | 1739 | 4125 | 3416 | TWO_WHOLE |
+
+The 6-core run of 12-17 shared the machine with a 2-core run for its first 10 minutes (drc,
+part of lib). Only a 2-core run proves the 2-core targets (rows ci-2core-60min and
+ci-2core-45min of unmet.toml; tests/test_ci.py): `make record-2core CLONE=<clone>` after a
+passing 2-core .ci/run in a clean clone keeps its figures in reports/ci_2core.json, which a run on more cores
+then takes as the proof, as long as its own least 2-core time is within the target too.
 
 Single verbs, each over every cell, results in build/signoff/<cell>/:
 `make gds`, `make drc`, `make lvs`, `make pex`, `make sim`, `make copycheck`, `make seu`,
