@@ -51,18 +51,19 @@ CI time, measured on clean clones with an empty HOME by .ci/run, wall / CPU seco
 (`make bench-ci`). Issue 15 cut the work (a cell router that routes each cell once, the copy
 check's one boolean per layer, characterization decks holding only the model bins their devices
 select and a deck per latch constraint case, the SEU suite's strikes as runs of one copy in an
-ngspice session, KLU for the big report benches, one OpenROAD thread); the host of 2026-12-17
-ran the same old code about 1.8 times slower than that of 2026-12-16 (pilar__cmp4_1's
-characterization: 1050 against 580-600 CPU s a corner), so compare CPU within a column pair
-of one day.
+ngspice session, KLU for the big report benches, one OpenROAD thread). The host of 2026-12-17
+is slower than that of 2026-12-16: the drc stage, whose code did not change, took 540 against
+252 CPU s on 2 cores, and the old code's pilar__cmp4_1 characterization 1050 against 580-600 CPU
+s a corner (on a busy machine); compare CPU within one day's columns, or the side-by-side
+figures of the issue's closing note.
 
 | stage | 12-16, 8 cores, old | 12-16, 2 cores, old (issue 15) | 12-17, 6 cores, new | 12-17, 2 cores, new |
 |---|---|---|---|---|
 | gds | 362 / 589 | 804 / 804 | 45 / 145 | 63 / 118 |
 | drc | 33 / 193 | 132 / 252 | 101 / 486 | 281 / 540 |
-| lib | 383 / 1874 | 1303 / 2563 | 1074 / 3997 | TWO_LIB |
-| sim | 84 / 124 | 137 / 160 | 206 / 304 | TWO_SIM |
-| copycheck | 94 / 182 | | 104 / 201 | TWO_COPY |
+| lib | 383 / 1874 | 1303 / 2563 | 1074 / 3997 | 1334 / 2539 |
+| sim | 84 / 124 | 137 / 160 | 206 / 304 | 210 / 277 |
+| copycheck | 94 / 182 | | 104 / 201 | 104 / 146 |
 | seu | 237 / 1031 | 666 / 1272 | 135 / 643 | TWO_SEU |
 | group (macro, mutants, kitcmp, block, logic, compare) | 399 / 1915 | 880 / (no macro route) | 1314 / 3610 | TWO_GROUP |
 | whole .ci/run | 1739 | 4125 | 3416 | TWO_WHOLE |
