@@ -64,9 +64,9 @@ figures of the issue's closing note.
 | lib | 383 / 1874 | 1303 / 2563 | 1074 / 3997 | 1334 / 2539 |
 | sim | 84 / 124 | 137 / 160 | 206 / 304 | 210 / 277 |
 | copycheck | 94 / 182 | | 104 / 201 | 104 / 146 |
-| seu | 237 / 1031 | 666 / 1272 | 135 / 643 | TWO_SEU |
-| group (macro, mutants, kitcmp, block, logic, compare) | 399 / 1915 | 880 / (no macro route) | 1314 / 3610 | TWO_GROUP |
-| whole .ci/run | 1739 | 4125 | 3416 | TWO_WHOLE |
+| seu | 237 / 1031 | 666 / 1272 | 135 / 643 | 261 / 497 |
+| group (macro, mutants, kitcmp, block, logic, compare) | 399 / 1915 | 880 / (no macro route) | 1314 / 3610 | 1575 / 3117 |
+| whole .ci/run | 1739 | 4125 | 3416 | 4165 |
 
 The 6-core run of 12-17 shared the machine with a 2-core run for its first 10 minutes (drc,
 part of lib). Only a 2-core run proves the 2-core targets (rows ci-2core-60min and
