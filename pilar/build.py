@@ -2,7 +2,7 @@
 
   python -m pilar.build cell CELL OUT.gds           one cell (its own process: `make gds` runs
                                                     one per cell in parallel), its build cost
-                                                    in OUT.time.json (see cost())
+                                                    in OUT.time.json (see draw())
   python -m pilar.build cells DIR CELL...          several cells in one process, each as
                                                     `cell` writes it: DIR/CELL.gds
   python -m pilar.build join OUT.gds CELL.gds...    the cells into the library, each a top
@@ -26,7 +26,7 @@ from pilar.layout import arrays
 
 
 def build_library(times=None):
-    """Every cell drawn into one layout; `times` (a dict) gets each cell's cost()."""
+    """Every cell drawn into one layout; `times` (a dict) gets each cell's cost (see draw())."""
     from pilar.layout.canvas import DBU
     ly = kdb.Layout()
     ly.dbu = DBU

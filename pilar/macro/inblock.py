@@ -29,7 +29,7 @@ from pathlib import Path
 
 from pilar import cells as C
 from pilar.macro import netlist as N
-from pilar.signoff.tools import BUILD, FLOWS, OPENROAD_THREADS, ROOT, LIBERTY_NAMES, pdk, run, write_json
+from pilar.signoff.tools import BUILD, FLOWS, ROOT, LIBERTY_NAMES, openroad_cmd, pdk, run, write_json
 
 TOP = "pilar_macro_top"
 INST = "u_regs"                     # the macro's instance in blocks/pilar_macro_top.v
@@ -99,7 +99,7 @@ class Steps:
 
 # ---- the flow --------------------------------------------------------------------------------
 def openroad(script, log):
-    run(["openroad", "-exit", "-no_init", "-threads", str(OPENROAD_THREADS), str(FLOW / script)], W, log, env=env())
+    run(openroad_cmd(FLOW / script), W, log, env=env())
     return (W / log).read_text(errors="replace")
 
 

@@ -40,7 +40,7 @@ from pilar.cells import ROW_H, TRACK
 from pilar.macro import layout as L
 from pilar.macro import netlist as N
 from pilar.macro import place as P
-from pilar.signoff.tools import BUILD, FLOWS, OPENROAD_THREADS, pdk, run, write_json
+from pilar.signoff.tools import BUILD, FLOWS, openroad_cmd, pdk, run, write_json
 
 M = BUILD / "macro"
 MF = FLOWS / "macro"
@@ -168,7 +168,7 @@ def route(def_in, out=None):
     env = {"TECH_LEF": str(TECH_LEF), "CELL_LEF": str(CELL_LEF.resolve()),
            "DEF_IN": str(Path(def_in).resolve()), "OUT": str(M.resolve()), "TOP": N.TOP,
            "ITERATIONS": str(ROUTE_ITERATIONS), "TMPDIR": "/tmp"}
-    run(["openroad", "-exit", "-no_init", "-threads", str(OPENROAD_THREADS), str(MF / "route.tcl")], M, log, env=env)
+    run(openroad_cmd(MF / "route.tcl"), M, log, env=env)
     c1 = os.times()
     text = (M / log).read_text(errors="replace")
     m = re.search(r"^ROUTE_DRVS (\d+)", text, re.M)

@@ -16,7 +16,7 @@ import time
 from pathlib import Path
 
 from pilar import cells as C
-from pilar.signoff.tools import BUILD, FLOWS, LIBERTY_NAMES, OPENROAD_THREADS, ROOT, pdk, run, write_json
+from pilar.signoff.tools import BUILD, FLOWS, LIBERTY_NAMES, ROOT, openroad_cmd, pdk, run, write_json
 
 B = BUILD / "block"
 BF = FLOWS / "block"
@@ -44,7 +44,7 @@ def env():
 
 
 def openroad(script, log, **extra):
-    run(["openroad", "-exit", "-no_init", "-threads", str(OPENROAD_THREADS), str(BF / script)], B, log,
+    run(openroad_cmd(BF / script), B, log,
         env={**env(), **extra})      # detailed route is capped by its iteration count
     return {m.group(1): float(m.group(2))
             for m in re.finditer(r"^TIME (\S+) ([\d.]+)", (B / log).read_text(), re.M)}

@@ -196,6 +196,11 @@ KLU = ".options klu"
 OPENROAD_THREADS = 1
 
 
+def openroad_cmd(script):
+    """The command line of one OpenROAD run of a flow's Tcl script (every flow runs it so)."""
+    return ["openroad", "-exit", "-no_init", "-threads", str(OPENROAD_THREADS), str(script)]
+
+
 def spiceinit(workdir):
     """ngspice's start-up file in workdir (kit models in HSPICE syntax, one device-evaluation
     thread), written atomically: runs that share a folder may start while another writes it.
